@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+"""Schematic-level sizing runs of daxlate_lshc_1 at the tt and ss corners.
+
+It sweeps VDDL, finds the DC points of both input states and prints the figures of
+the sizing note as "name = value" lines. It exits non-zero when a deck errors, a line
+is missing or the cell does not convert at its nominal VDDL. --device runs a copy of
+the schematic with other sizes, which is how the note's comparisons were made.
+"""
+
+import argparse
+import concurrent.futures
+import os
+import pathlib
+import re
+import shutil
+import subprocess
+import sys
+
+CELL = "daxlate_lshc_1"
+HERE = pathlib.Path(__file__).resolve().parent
+ROOT = HERE.parents[2]
+BUILD = ROOT / "build" / "sizing" / CELL
+
+# Operating conditions of the architecture, with the cell's own nominal VDDL.
+CORNERS = {
+    "tt": {"lib": "mos_tt", "vdd": 1.20, "temp": 25, "vddl_scale": 1.0},
+    "ss": {"lib": "mos_ss", "vdd": 1.32, "temp": 0, "vddl_scale": 0.9},
+}
+VDDL_NOMINAL = 0.60
+LOW, HIGH = 0.1, 0.9
+NUMBER = r"[-+0-9.eE]+"
+
+
+class Failed(Exception):
+    pass
+
+
+def resized(changes):
+    """The schematic with each named device set to fingers x finger width (um)."""
+    text = (HERE.parent / f"{CELL}.spice").read_text()
+    for name, (fingers, width) in changes.items():
+        pattern = rf"^({re.escape(name)} .*? )w=\S+ (l=\S+) ng=\d+"
+        text, found = re.subn(pattern, rf"\g<1>w={fingers * width:.2f}u \2 ng={fingers}", text, flags=re.M)
+        if found != 1:
+            raise Failed(f"no device {name} with w, l and ng in the schematic")
+    return text
+
+
+def simulate(corner, deck, folder_name, schematic, variant, steps=None):
+    folder = BUILD / variant / corner / folder_name
+    shutil.rmtree(folder, ignore_errors=True)
+    folder.mkdir(parents=True)
+
+    # Kit start-up file, one thread per run
+    if "PDK_ROOT" not in os.environ:
+        raise Failed("PDK_ROOT is not set")
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise Failed(f"no {kit}")
+    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+
+    # Deck, schematic and the corner's values
+    (folder / f"{CELL}.spice").write_text(schematic)
+    shutil.copy(HERE / f"{deck}.cir", folder)
+    values = CORNERS[corner]
+    (folder / "corner.inc").write_text(
+        f".lib cornerMOSlv.lib {values['lib']}\n"
+        f".param vdd = {values['vdd']} vddl_scale = {values['vddl_scale']}\n"
+        f".option temp = {values['temp']}\n")
+    if steps:
+        first, size, count = steps
+        (folder / "steps.inc").write_text(f".csparam first = {first:.3f}\n.csparam step_size = {size:.3f}\n.csparam steps = {count}\n")
+
+    # The kit's start-up file names $PDK in its OSDI paths, and PDK may name another kit here.
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", f"{deck}.cir"], cwd=folder, env=environment,
+                                capture_output=True, text=True)
+    except FileNotFoundError:
+        raise Failed("ngspice is not on PATH")
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+
+    # Gmin stepping reports a failed stage as a warning and goes on, so warnings do not count.
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|failed|aborted|too small", line, re.I) and not line.startswith(("Warning:", "Note:"))]
+    if result.returncode != 0 or errors:
+        raise Failed(f"{corner} {folder_name}: ngspice exit {result.returncode}, "
+                     f"{errors[0].strip() if errors else 'no error line'}, see {folder / 'ngspice.log'}")
+    return log, folder
+
+
+def sweep(corner, folder_name, schematic, variant, first, size, count):
+    """{nominal VDDL: (whether the step converts, least level of Q1 and Q2)}, highest first."""
+    log, folder = simulate(corner, "sweep", folder_name, schematic, variant, (first, size, count))
+    vdd = CORNERS[corner]["vdd"]
+    rows = re.findall(rf"^step" + rf" ({NUMBER})" * 8 + r"\s*$", log, re.M)
+    if len(rows) != count:
+        raise Failed(f"{corner} {folder_name}: {len(rows)} of {count} steps printed, see {folder / 'ngspice.log'}")
+
+    # X low, high, low, high, low at the ends of the five windows
+    steps = {}
+    for nominal, *levels, q1_min, q2_min in rows:
+        levels = [float(level) / vdd for level in levels]
+        good = all(level >= HIGH if window % 2 else level <= LOW for window, level in enumerate(levels))
+        steps[round(float(nominal), 3)] = (good, min(float(q1_min), float(q2_min)))
+    (folder / "steps.txt").write_text("".join(f"{nominal:.3f} {int(good)} {least:.4f}\n" for nominal, (good, least) in steps.items()))
+    return steps
+
+
+def last_working(works, above=None):
+    """The lowest step before the first failure."""
+    lowest = above
+    for nominal, (good, _) in works.items():
+        if not good:
+            break
+        lowest = nominal
+    return lowest
+
+
+def static(corner, schematic, variant):
+    log, folder = simulate(corner, "static", "static", schematic, variant)
+    vdd = CORNERS[corner]["vdd"]
+    rows = re.findall(rf"^state ([01])" + rf" ({NUMBER})" * 7 + r"\s*$", log, re.M)
+    if [row[0] for row in rows] != ["0", "1"]:
+        raise Failed(f"{corner} static: the two states were not printed, see {folder / 'ngspice.log'}")
+
+    figures = {}
+    for state, out, q1_low, q1_high, q2_low, q2_high, from_vdd, from_vddl in rows:
+        out = float(out) / vdd
+        if not (out >= HIGH if state == "1" else out <= LOW):
+            raise Failed(f"{corner} static: X is at {out:.3f} of VDD with A = {state}")
+
+        # Q1 is high while A is low, and Q2 the other way round.
+        q1, q2 = (q1_high, q2_low) if state == "0" else (q1_low, q2_high)
+        figures[f"a{state}_supply_na"] = (float(from_vdd) + float(from_vddl)) * 1e9
+        figures[f"a{state}_q1_held"] = abs(float(q1)) / vdd
+        figures[f"a{state}_q2_held"] = abs(float(q2)) / vdd
+    return figures
+
+
+def corner_figures(corner, schematic, variant):
+    coarse = sweep(corner, "sweep", schematic, variant, 0.80, 0.02, 36)
+    lowest = last_working(coarse)
+    figures = {"vddl_min": lowest}
+
+    # 2 mV steps below the last working 20 mV step
+    if lowest is not None:
+        fine = sweep(corner, "sweep_fine", schematic, variant, lowest - 0.002, 0.002, 9)
+        figures["vddl_min_fine"] = last_working(fine, lowest)
+
+    converts, least = coarse[VDDL_NOMINAL]
+    figures |= {"converts_at_nominal": int(converts), "q_least_at_nominal_v": least}
+
+    figures |= static(corner, schematic, variant)
+    figures["supply_na"] = max(figures["a0_supply_na"], figures["a1_supply_na"])
+    figures["held_worst"] = max(value for name, value in figures.items() if name.endswith("_held"))
+    return figures
+
+
+def device_size(text):
+    match = re.fullmatch(r"(\w+)=(\d+)x([0-9.]+)", text)
+    if not match:
+        raise argparse.ArgumentTypeError(f"expected NAME=FINGERSxWIDTH, such as XMN1=32x0.63, not {text}")
+    fingers, width = int(match[2]), float(match[3])
+    if fingers < 1 or abs(width * 100 - round(width * 100)) > 1e-6:
+        raise argparse.ArgumentTypeError(f"{text}: at least one finger, each a multiple of 10 nm wide")
+    return match[1], (fingers, width)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Sizing runs of daxlate_lshc_1 on its schematic.")
+    parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="one corner (default: both)")
+    parser.add_argument("--device", action="append", type=device_size, default=[], metavar="NAME=FINGERSxWIDTH",
+                        help="run a copy of the schematic with this device resized, finger width in um")
+    options = parser.parse_args()
+    changes = dict(options.device)
+    variant = "_".join(f"{name}-{fingers}x{width:g}" for name, (fingers, width) in changes.items()) or "schematic"
+    try:
+        schematic = resized(changes)
+    except Failed as error:
+        print(f"error = {error}")
+        return 1
+
+    failed = False
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        jobs = {corner: pool.submit(corner_figures, corner, schematic, variant) for corner in options.corner or CORNERS}
+    for corner, job in jobs.items():
+        try:
+            figures = job.result()
+        except Failed as error:
+            print(f"{corner}.error = {error}")
+            failed = True
+            continue
+        for name, value in figures.items():
+            if value is None:
+                print(f"{corner}.{name} = none")
+            elif isinstance(value, float):
+                print(f"{corner}.{name} = {value:.4g}")
+            else:
+                print(f"{corner}.{name} = {value}")
+        if figures["vddl_min"] is None or not figures["converts_at_nominal"]:
+            failed = True
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* VDDL sweep of daxlate_lshc_1
+
+.include corner.inc
+.include steps.inc
+.include daxlate_lshc_1.spice
+
+.param vddl_nominal = 0.80
+.param vddl = {vddl_nominal * vddl_scale}
+
+vvdd vdd 0 {vdd}
+vvddl vddl 0 {vddl}
+vvss vss 0 0
+va a 0 pulse(0 {vddl} 0.5u 100p 100p 499.9n 1u)
+xcell a x vdd vddl vss daxlate_lshc_1
+cload x 0 5f
+
+* One line per step of nominal VDDL. X is read 1 ns before each input edge, so a
+* level past its threshold there was reached in time. The least levels of Q1 and Q2
+* show how far the turning-off pull-down drives its node below VSS.
+.control
+let step = 0
+while step < steps
+  let nominal = first - step_size * step
+  alterparam vddl_nominal = $&nominal
+  reset
+  tran 0.5n 2.5u
+  meas tran x0 find v(x) at=0.499u
+  meas tran x1 find v(x) at=0.999u
+  meas tran x2 find v(x) at=1.499u
+  meas tran x3 find v(x) at=1.999u
+  meas tran x4 find v(x) at=2.499u
+  meas tran q1_min min v(xcell.q1)
+  meas tran q2_min min v(xcell.q2)
+  echo "step $&nominal $&x0 $&x1 $&x2 $&x3 $&x4 $&q1_min $&q2_min"
+  let step = step + 1
+end
+quit
+.endc
+
+.end

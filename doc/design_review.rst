@@ -1,0 +1,156 @@
+Design review
+=============
+
+This table follows the findings of the *Design review of the daxlate plan*,
+one row for each of its eleven findings. For each we state the case that
+fails, how severe it is, what the design does about it and which test or
+run shows that the fix holds. Where nothing covers a finding yet, the row
+says so and names the part of the library that will.
+
+Findings
+--------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 1
+     - The minimality proof at W - 1 runs out of time. With a pairwise
+       non-overlap encoding, the proof one site below the bound grows about a
+       hundredfold for every two devices past ten in a band, and a flip-flop
+       band has about eleven devices. An unknown result fails the build.
+     - high
+     - Each band is a row of ordered slots with a one-hot device assignment,
+       identical devices are ordered, and a strip-count lemma from Boost Graph
+       bounds the width. The search starts at the widest band with the VDDL
+       column. The proof is required on the central and single-bit cells
+       only, and multi-bit cells are tiled from the proven slice.
+     - The engine's unit test of the strip lemma against brute force, and the
+       engine report of daxlate_lshc_1 with sat at its width and unsat one
+       site below. The proof study on the transistor list of sg13g2_dfrbp_1
+       measures the flip-flop's size. The proof report of daxlate_lsdfrbp_1
+       itself is not covered yet and comes with that cell.
+   * - 2
+     - A Metal1 stub can cross another net's segment in the channel, which
+       only LVS would see as a short. A vertical constraint graph built before
+       solving either refuses routable cells or misses the real cycle, since
+       it depends on where the devices land.
+     - medium
+     - A stub that ends on a track forbids other nets' segments on every track
+       it passes at that column. Vertical constraints are encoded in the
+       problem, conditional on slot and flip, and Boost Graph checks the
+       solved model for cycles and open nets.
+     - The engine's unit case with a crossing stub, which must be refused, and
+       signoff's LVS of every cell, now daxlate_lshc_1.
+   * - 3
+     - pdngen cannot reach a Metal2 VDDL pin of a core cell, with or without a
+       Metal2 to Metal3 connect, and a macro grid ignores core cells.
+       Full-height VDDL pins of cells in neighbouring row pairs one site apart
+       would meet 0.18 um apart, under the 0.21 um Metal2 spacing.
+     - high
+     - Cells stand in VDDL columns, placed FIRM with their pins on one Metal2
+       track, and one pdngen stripe over that track joins them to a Metal3 and
+       Metal4 ring. The VDDL pin stops 0.30 um short of the top and bottom
+       cell edges.
+     - Not covered yet. The routed check on the test block in block/ will
+       cover it.
+   * - 4
+     - The detailed placer mirrors double-height cells with symmetry X onto
+       flipped lower rows, where their VSS rails land on VDD rails, and the
+       placement check accepts it.
+     - medium
+     - The LEF states no symmetry, and the block flow checks after placement
+       that every double-height cell is R0 on an unflipped lower row.
+     - Not covered yet. The block flow's post-placement check, with a case
+       placed on a flipped row that must fail, will cover it.
+   * - 5
+     - The conventional shifter cannot convert 0.36 V applied at the slow
+       corner without pull-downs of about 140 um. A schematic sized as one
+       wide finger would convert, but would not carry the layout's current,
+       and LVS merges fingers so it would not notice.
+     - high
+     - daxlate_lshc_1 is specified at a nominal VDDL of 0.60 V (corner
+       parameter vddl_ref), and its sweep still runs to its failure point.
+       Every schematic states the drawn finger count, with each finger within
+       its band.
+     - The specification row lshc_1_vddl_min at 0.60 V nominal, the sizing
+       note beside the schematic of daxlate_lshc_1, and the engine's
+       finger-width check with its unit test at and one grid step past the
+       limit. The sweep itself is not covered yet and comes with the bench
+       sweep_lshc_1.
+   * - 6
+     - The held node of daxlate_lsh_1 settles at DC where two off-currents
+       balance, well short of the rail at the slow corner, and the output
+       inverter then draws static current. No bench at 1 MHz sees the slow
+       drift.
+     - medium
+     - A keeper sized at the slow corner, static benches at DC in every
+       stable state and with RESET_B low against each D, and flip-flop master
+       generators gated by RESET_B.
+     - Not covered yet. The static benches and their held and static current
+       rows will cover it, with daxlate_lsh_1 and its keeper.
+   * - 7
+     - Critical charge has no single meaning. Judged at one node the shifter
+       upsets at a fraction of a femtocoulomb, judged at the output nothing
+       upsets, and the VDDL-side input node alone sets a margin that no
+       keeper can move.
+     - medium
+     - An upset is a struck node crossing VDD/2 and staying across 5 ns
+       later. The margin covers storage nodes only, over both stored states,
+       both start conditions and both clock levels. A node with no upset up to
+       its ceiling never sets the least, and other nodes are printed apart.
+     - Not covered yet. The Qcrit benches and a unit case with a node that
+       never upsets will cover it.
+   * - 8
+     - The Qcrit runs alone overrun CI. A plain bisection over every node at
+       two corners is hours of CPU, and ngspice starts extra threads unless
+       told not to.
+     - high
+     - The charge is bracketed from the extracted capacitance and bisected to
+       3%, the same node of every slice is struck in one run, the reference is
+       computed once per corner, every ngspice run has one thread and every
+       bench states its minutes.
+     - Not covered yet. CI prints the time of each stage now. The measured
+       stage-time table comes with the Qcrit benches.
+   * - 9
+     - The flip-flop sweep never toggles Q. With D and CLK at the same
+       frequency every rising edge samples the same level, so every
+       flip-flop row fails at its first step.
+     - low
+     - D is a 1 MHz square wave and CLK a 2 MHz clock whose rising edges come
+       250 ns after each D edge.
+     - Not covered yet. The flip-flop sweep bench, run on sg13g2_dfrbp_1 as a
+       second simulation that must toggle, will cover it.
+   * - 10
+     - A sweep with no working step has no result, and a failed measure that
+       other lines use voids the run. The planted mirror-gate fault would
+       then read as a crash, which is no catch.
+     - medium
+     - Per-step measures are listed in may_fail. With no working step the
+       bench prints vddl_min one step above the start and no_conversion = 1.
+     - Not covered yet. The mirror-gate fault of daxlate_lsh_1 and a unit case
+       of the sweep bench with no working step will cover it.
+   * - 11
+     - signoff drives inputs from VDD unless told otherwise, so A would swing
+       to 1.2 V in its re-simulation and the arcs would miss by far.
+     - low
+     - The configuration sets bias = {VDDL = "vddl"} and levels [0, "vddl"]
+       on every VDDL-side input, with vddl_ref for daxlate_lshc_1.
+     - The bias and levels keys in signoff/daxlate.toml, which signoff's logic
+       check reads for daxlate_lshc_1. The arcs check is not covered yet and
+       comes with the Liberty files.
+
+Left open by the review
+-----------------------
+
+The review did not cover the power-up order of VDD and VDDL, whether the
+dropped-spacing fault could come out DRC-clean, the reset of the
+level-converting master, the characterisation and block stage times, or the
+track capacity of each channel. None of these is covered yet. The
+dropped-spacing fault is judged by signoff's faults check once its patch is
+in place, which answers the second question for daxlate_lshc_1.

@@ -1,0 +1,198 @@
+#include <algorithm>
+#include <cmath>
+
+#include "placer.h"
+
+namespace daxlate {
+
+namespace {
+
+int centre(const std::pair<int, int>& p) { return (p.first + p.second) / 2; }
+
+int ceil_div(int a, int b) { return (a + b - 1) / b; }
+
+}  // namespace
+
+bool is_power(const std::string& net) { return net == "VDD" || net == "VSS" || net == "VDDL"; }
+
+const Footprint* Geometry::footprint(const Device& d) const {
+  for (auto& f : footprints)
+    if (f.pcell == (d.kind == 'n' ? "nmos" : "pmos") && f.total_width == d.total_width &&
+        f.length == d.length && f.fingers == d.fingers)
+      return &f;
+  return nullptr;
+}
+
+int Geometry::last_column(int sites) const {
+  int room = sites * site_width - edge_margin - diffusion_half - origin;
+  return room < 0 ? -1 : room / half_pitch;
+}
+
+Geometry derive_geometry(const Rules& rules, const Frame& frame,
+                         const std::vector<Footprint>& footprints) {
+  Geometry g;
+  g.footprints = footprints;
+  g.site_width = frame.site_width;
+  g.cell_height = frame.cell_height;
+  g.tracks = frame.tracks_per_channel;
+
+  // column grid from the PCells
+  const Footprint& first = footprints.front();
+  int c0 = centre(first.diffusion_columns[0]);
+  g.half_pitch = centre(first.gates[0]) - c0;
+  g.diffusion_half = c0 - first.activ[0];
+  g.gate_length = first.gates[0].second - first.gates[0].first;
+  g.poly_extension = first.poly_y[1] - first.activ[3];
+  if (g.half_pitch <= 0 || g.diffusion_half <= 0) throw InputError("footprints: no usable column grid");
+  for (auto& f : footprints) {
+    int base = centre(f.diffusion_columns[0]);
+    for (size_t j = 0; j < f.diffusion_columns.size(); ++j)
+      if (centre(f.diffusion_columns[j]) != base + 2 * static_cast<int>(j) * g.half_pitch)
+        throw InputError("footprints: " + f.pcell + " with ng=" + std::to_string(f.fingers) +
+                         " is off the column grid");
+    for (size_t j = 0; j < f.gates.size(); ++j)
+      if (centre(f.gates[j]) != base + (2 * static_cast<int>(j) + 1) * g.half_pitch)
+        throw InputError("footprints: " + f.pcell + " gates are off the column grid");
+    if (base - f.activ[0] != g.diffusion_half)
+      throw InputError("footprints: " + f.pcell + " has another diffusion column width");
+  }
+
+  // rule values
+  int act_space = rules.nm("Act_b");
+  g.m1_width = rules.nm("M1_a");
+  g.m1_space = rules.nm("M1_b");
+  auto area = rules.microns.find("M1_d");
+  if (area == rules.microns.end()) throw InputError(rules.source + ": rule 'M1_d' is missing");
+  g.m1_min_area = static_cast<int>(std::lround(area->second * 1e6 / 1000.0));
+  g.cont = rules.nm("Cnt_a");
+  int cont_activ = rules.nm("Cnt_c");
+  g.cont_poly_enclosure = rules.nm("Cnt_d");
+  int cont_poly_to_activ = rules.nm("Cnt_e");
+  int poly_to_activ = rules.nm("Gat_d");
+  g.cont_m1_endcap = rules.nm("M1_c1");
+  g.via = rules.nm("V1_a");
+  g.via_m1_enclosure = rules.nm("V1_c");
+  g.via_m1_endcap = rules.nm("V1_c1");
+  g.via_m2_enclosure = rules.nm("Mn_c");
+  // The deck file has no Metal2 endcap value (M2.c1 is only in the maximal
+  // deck), so Metal2 ends take Metal1's V1_c1, equal to M2.c1 in the kit's table.
+  g.via_m2_endcap = rules.nm("V1_c1");
+  g.m2_width = rules.nm("Mn_a");
+  int m2_space = rules.nm("Mn_b");
+  g.nwell_gap = rules.nm("NW_b1");
+  g.nwell_enclose_p = rules.nm("NW_c");
+  g.nwell_enclose_tie = rules.nm("NW_e");
+  g.psd_enclose = rules.nm("pSD_c");
+
+  // Bands along the rails keep M1_b from the rail, and their gates keep
+  // pSD_i inside the device pSD and pSD_j from the tie pSD.
+  int psd_enclose_gate = rules.nm("pSD_i");
+  int psd_space_gate = rules.nm("pSD_j");
+  int rail_half = frame.rail_width / 2;
+  int vdd = frame.vdd_rail_y, top = frame.cell_height;
+  int n0_edge = std::max(rail_half + g.m1_space, frame.psd_tie_y0[1] + psd_space_gate);
+  int p0_edge = std::min(vdd - rail_half - g.m1_space, frame.psd_device_y0[1] - psd_enclose_gate);
+  int p1_edge = std::max(vdd + rail_half + g.m1_space, frame.psd_device_y1[0] + psd_enclose_gate);
+  int n1_edge = std::min(top - rail_half - g.m1_space, frame.psd_tie_y1[0] - psd_space_gate);
+
+  // tracks leave room for a Via1 pad on any track
+  int pad_height = g.via + 2 * g.via_m1_enclosure;
+  g.track_pitch = pad_height + g.m1_space;
+  g.track_margin = g.m1_space + pad_height / 2;
+  g.pmos_finger_max = frame.pmos_finger_max;
+  int channel = p0_edge - n0_edge;
+  g.nmos_finger_max = channel - g.pmos_finger_max - 2 * g.track_margin - g.track_pitch * (g.tracks - 1);
+  g.nmos_finger_max -= g.nmos_finger_max % 10;
+  if (g.nmos_finger_max < 2 * g.diffusion_half)
+    throw InputError("frame: " + std::to_string(g.tracks) + " tracks leave no room for NMOS");
+  if (n1_edge - p1_edge != channel) throw InputError("frame: the two rows are not mirror images");
+  for (int t = 0; t < g.tracks; ++t) {
+    g.track_y[0].push_back(n0_edge + g.nmos_finger_max + g.track_margin + t * g.track_pitch);
+    g.track_y[1].push_back(p1_edge + g.pmos_finger_max + g.track_margin + t * g.track_pitch);
+  }
+  if (n0_edge + g.nmos_finger_max > frame.psd_device_y0[0] - psd_space_gate ||
+      p0_edge - g.pmos_finger_max < frame.psd_device_y0[0] + psd_enclose_gate)
+    throw InputError("frame: the channel side of the bands breaks pSD_i or pSD_j");
+  int first_gap = g.track_margin;
+  if (first_gap - g.cont / 2 < cont_poly_to_activ || first_gap - g.cont / 2 - g.cont_poly_enclosure < poly_to_activ)
+    throw InputError("frame: the first track is too close to the devices for a gate contact");
+
+  g.bands["n0"] = {"n0", 'n', 0, Side::lower, n0_edge, 0, false, "VSS", g.nmos_finger_max};
+  g.bands["p0"] = {"p0", 'p', 0, Side::upper, p0_edge, vdd, true, "VDD", g.pmos_finger_max};
+  g.bands["vddl"] = {"vddl", 'p', 0, Side::upper, p0_edge, vdd, true, "", g.pmos_finger_max};
+  g.bands["p1"] = {"p1", 'p', 1, Side::lower, p1_edge, vdd, false, "VDD", g.pmos_finger_max};
+  g.bands["n1"] = {"n1", 'n', 1, Side::upper, n1_edge, top, true, "VSS", g.nmos_finger_max};
+
+  // column origin puts an even column under the VDDL pin
+  g.edge_margin = ceil_div(act_space, 2);
+  int least = g.edge_margin + g.diffusion_half;
+  int pitch2 = 2 * g.half_pitch;
+  g.origin = ((frame.vddl_pin_x % pitch2) + pitch2) % pitch2;
+  while (g.origin < least) g.origin += pitch2;
+  g.pin_column = (frame.vddl_pin_x - g.origin) / g.half_pitch;
+
+  // VDDL island and the VDD NWell after it
+  int island_left = frame.neighbour_nwell_reach + g.nwell_gap + g.nwell_enclose_p;
+  g.island_start = 0;
+  while (g.x(g.island_start) - g.diffusion_half < island_left) g.island_start += 2;
+  if (g.island_start > g.pin_column)
+    throw InputError("frame: the VDDL pin lies left of the first island column");
+  g.island_gap = ceil_div(2 * g.diffusion_half + 2 * g.nwell_enclose_p + g.nwell_gap, g.half_pitch);
+  g.island_gap += g.island_gap % 2;
+
+  int keep = frame.vddl_pin_width / 2 + m2_space + g.m2_width / 2;
+  g.metal2_keepout = ceil_div(keep, g.half_pitch) - 1;
+
+  // Island tie pad, square, big enough for Via1 and the Metal1 area. Its
+  // Activ is square too and meets Act_d. Both sit just above the VDD rail.
+  int side = std::max(g.via + 2 * g.via_m1_endcap, g.cont + 2 * g.cont_m1_endcap);
+  while (static_cast<long long>(side) * side <= 1000LL * g.m1_min_area) side += 10;
+  g.tie_pad = side;
+  g.neighbour_reach = frame.neighbour_nwell_reach;
+  auto activ_area = rules.microns.find("Act_d");
+  if (activ_area == rules.microns.end()) throw InputError(rules.source + ": rule 'Act_d' is missing");
+  int activ_side = g.cont + 2 * cont_activ;
+  while (static_cast<double>(activ_side) * activ_side <= activ_area->second * 1e6) activ_side += 10;
+  int tie_mid = vdd + rail_half + g.m1_space + side / 2;
+  g.tie_activ = activ_side;
+  g.tie_y[0] = tie_mid - activ_side / 2;
+  g.tie_y[1] = tie_mid + activ_side / 2;
+  // VDDL source pad, Via1 wide, tall enough for the Metal1 area
+  int pad_width = g.via + 2 * g.via_m1_enclosure;
+  g.vddl_pad_height = std::max(g.via + 2 * g.via_m1_endcap, ceil_div(1000 * g.m1_min_area, pad_width));
+  g.vddl_pad_height += (10 - g.vddl_pad_height % 10) % 10 + 10;
+
+  g.vdd_nwell_y0 = frame.vdd_nwell_y[0];
+  g.psd_device_y[0] = frame.psd_device_y0[0];
+  g.psd_device_y[1] = frame.psd_device_y0[1];
+  g.pin_spot = g.via / 2;
+  return g;
+}
+
+void check_devices(const Cell& cell, const Geometry& g) {
+  for (auto& d : cell.devices) {
+    std::string where = d.name + " (line " + std::to_string(d.line) + ")";
+    auto& band = g.bands.at(d.band);
+    if (band.kind != d.kind)
+      throw InputError(where + ": a " + std::string(d.kind == 'n' ? "NMOS" : "PMOS") +
+                       " cannot sit in band " + d.band);
+    if (d.finger_width > band.finger_max)
+      throw InputError(where + ": finger width " + std::to_string(d.finger_width) +
+                       " nm exceeds the " + d.band + " band limit of " +
+                       std::to_string(band.finger_max) + " nm");
+    if (d.length != g.gate_length)
+      throw InputError(where + ": L = " + std::to_string(d.length) + " nm is off the column grid of L = " +
+                       std::to_string(g.gate_length) + " nm");
+    if (!g.footprint(d)) throw InputError(where + ": no measured footprint for this size");
+    std::string well = d.kind == 'n' ? "VSS" : (d.band == "vddl" ? "VDDL" : "VDD");
+    if (d.bulk != well) throw InputError(where + ": bulk must be " + well + " in band " + d.band);
+    if (is_power(d.gate)) throw InputError(where + ": a gate tied to a supply is not drawn");
+    for (auto& net : {d.source, d.drain}) {
+      if (!is_power(net)) continue;
+      if (net != (d.band == "vddl" ? std::string("VDDL") : band.power))
+        throw InputError(where + ": " + net + " cannot be reached from band " + d.band);
+    }
+  }
+}
+
+}  // namespace daxlate

@@ -1,0 +1,108 @@
+#include <algorithm>
+#include <numeric>
+
+#include <boost/graph/adjacency_list.hpp>
+#include <boost/graph/connected_components.hpp>
+
+#include "placer.h"
+
+namespace daxlate {
+
+namespace {
+
+std::string right_net(const Device& d, bool flipped) {
+  std::string right = d.fingers % 2 ? d.drain : d.source;
+  return flipped ? d.source : right;
+}
+
+std::string left_net(const Device& d, bool flipped) {
+  std::string right = d.fingers % 2 ? d.drain : d.source;
+  return flipped ? right : d.source;
+}
+
+}  // namespace
+
+// Devices that can share a diffusion have one finger width, so each width
+// forms its own diffusion graph: nets are vertices and devices are edges.
+// A connected component with k odd vertices needs max(1, k/2) strips.
+int least_strips(const std::vector<const Device*>& band) {
+  std::map<int, std::vector<const Device*>> by_width;
+  for (auto* d : band) by_width[d->finger_width].push_back(d);
+
+  int strips = 0;
+  for (auto& [width, devices] : by_width) {
+    std::map<std::string, int> index;
+    for (auto* d : devices)
+      for (auto& net : {left_net(*d, false), right_net(*d, false)})
+        index.emplace(net, static_cast<int>(index.size()));
+
+    using Graph = boost::adjacency_list<boost::vecS, boost::vecS, boost::undirectedS>;
+    Graph graph(index.size());
+    std::vector<int> degree(index.size(), 0);
+    for (auto* d : devices) {
+      int a = index[left_net(*d, false)], b = index[right_net(*d, false)];
+      boost::add_edge(a, b, graph);
+      ++degree[a];
+      ++degree[b];
+    }
+
+    std::vector<int> component(index.size());
+    int count = boost::connected_components(graph, component.data());
+    std::vector<int> odd(count, 0);
+    for (size_t v = 0; v < index.size(); ++v) odd[component[v]] += degree[v] % 2;
+    for (int c = 0; c < count; ++c) strips += std::max(1, odd[c] / 2);
+  }
+  return strips;
+}
+
+int least_strips_brute_force(const std::vector<const Device*>& band) {
+  int n = static_cast<int>(band.size());
+  if (n == 0) return 0;
+  std::vector<int> order(n);
+  std::iota(order.begin(), order.end(), 0);
+  int best = n;
+  do {
+    for (int flips = 0; flips < (1 << n); ++flips) {
+      int strips = 1;
+      for (int k = 0; k + 1 < n; ++k) {
+        const Device& a = *band[order[k]];
+        const Device& b = *band[order[k + 1]];
+        bool shares = a.finger_width == b.finger_width &&
+                      right_net(a, flips >> k & 1) == left_net(b, flips >> (k + 1) & 1);
+        strips += !shares;
+      }
+      best = std::min(best, strips);
+    }
+  } while (std::next_permutation(order.begin(), order.end()));
+  return best;
+}
+
+int band_columns(const std::vector<const Device*>& band) {
+  if (band.empty()) return 0;
+  int columns = 1;
+  for (auto* d : band) columns += 2 * d->fingers;
+  return columns + 2 * (least_strips(band) - 1);
+}
+
+int lower_bound_sites(const Cell& cell, const Geometry& g) {
+  std::map<std::string, std::vector<const Device*>> bands;
+  for (auto& d : cell.devices) bands[d.band].push_back(&d);
+
+  int p_start = 0;
+  int last = 0;
+  if (bands.count("vddl")) {
+    int island_end = g.island_start + band_columns(bands["vddl"]) - 1;
+    p_start = island_end + g.island_gap;
+    last = std::max(last, island_end);
+  }
+  for (auto& [name, devices] : bands) {
+    if (name == "vddl") continue;
+    int start = name[0] == 'p' ? p_start : 0;
+    last = std::max(last, start + band_columns(devices) - 1);
+  }
+  int sites = 1;
+  while (g.last_column(sites) < last) ++sites;
+  return sites;
+}
+
+}  // namespace daxlate

@@ -1,0 +1,184 @@
+// Short tests of the placer, one per CTest entry. Each is written to fail on a
+// wrong engine: the expected numbers are worked out by hand in the comments.
+#include <functional>
+#include <iostream>
+
+#include "placer.h"
+
+using namespace daxlate;
+
+namespace {
+
+std::string cases, deck, footprints, frame;
+
+int failures = 0;
+#define EXPECT(cond)                                                               \
+  do {                                                                             \
+    if (!(cond)) {                                                                 \
+      std::cerr << __FILE__ << ":" << __LINE__ << ": expected " #cond << "\n";     \
+      ++failures;                                                                  \
+    }                                                                              \
+  } while (0)
+
+Cell load(const std::string& name) {
+  Cell cell = read_spice(cases + "/" + name + ".spice");
+  read_floorplan(cases + "/" + name + ".floor", cell);
+  return cell;
+}
+
+Geometry geometry() { return derive_geometry(read_rules(deck), read_frame(frame), read_footprints(footprints)); }
+
+Result solve(const Cell& cell, const Geometry& g, int sites, std::function<void(Encoder&)> extra = {}) {
+  Encoder encoder(cell, g, sites, 1, 20000000);
+  if (extra) extra(encoder);
+  Result r = encoder.check();
+  if (r == Result::sat) check_solution(cell, g, encoder.solution());
+  return r;
+}
+
+// The lemma against every order and flip of each band of up to seven devices.
+void strip_lemma() {
+  int bands_tried = 0;
+  for (auto name : {"inverter", "pulldown", "chain_wide_first", "chain_wide_last", "mixed_bands"}) {
+    Cell cell = load(name);
+    std::map<std::string, std::vector<const Device*>> bands;
+    for (auto& d : cell.devices) bands[d.band].push_back(&d);
+    for (auto& [band, devices] : bands) {
+      if (devices.size() > 7) continue;
+      int lemma = least_strips(devices), brute = least_strips_brute_force(devices);
+      if (lemma != brute)
+        std::cerr << name << " " << band << ": lemma " << lemma << ", brute force " << brute << "\n";
+      EXPECT(lemma == brute);
+      ++bands_tried;
+    }
+  }
+  // mixed_bands n0: widths 500 (Q-VSS, Q-VSS, Z-Y), 400 (X-Q, Y-X, Y-VSS) and a
+  // two-finger 500 device whose ends are both VSS. Width 500 gives the components
+  // {Q, VSS} with the VSS loop (even degrees, one strip) and {Z, Y} (one strip);
+  // width 400 is one path Q-X-Y-VSS (one strip). Three strips in all.
+  Cell mixed = load("mixed_bands");
+  std::vector<const Device*> n0;
+  for (auto& d : mixed.devices)
+    if (d.band == "n0") n0.push_back(&d);
+  EXPECT(least_strips(n0) == 3);
+  EXPECT(bands_tried >= 8);
+}
+
+// The VDD inverter. Columns sit at x = 330 + 255 c and a cell of n sites
+// offers columns up to (480 n - 585) / 255, so the lower bound is 3 sites
+// (columns 0 to 3) for bands of three columns. A pin's Metal1 must cover two
+// Via1 spots at 480 k +- 95, which from column 0 needs the segment to reach
+// column 3. At 3 sites both A and X would span columns 0 to 3, and X's stubs
+// come into the channel from both sides next to A's contact, so A could sit on
+// no track: unsat. At 4 sites the devices flip to put X on column 0, A's
+// contact jogs to column 2 and spans columns 2 to 5: sat.
+void least_width() {
+  Geometry g = geometry();
+  Cell cell = load("inverter");
+  EXPECT(lower_bound_sites(cell, g) == 3);
+  EXPECT(solve(cell, g, 3) == Result::unsat);
+  EXPECT(solve(cell, g, 4) == Result::sat);
+}
+
+// A stub from n0 at X's column may not pass a track on which A's segment
+// reaches that column. With A's segment held across X's column, A below X is
+// refused, while A above X is routable.
+void crossing_stub() {
+  Geometry g = geometry();
+  Cell cell = load("pulldown");
+  int sites = 4;
+  auto across = [](Encoder& e) {
+    z3::expr x_column = z3::ite(e.flip("XMN"), e.start("XMN"), e.start("XMN") + 2);
+    e.add(e.left("A", 0) <= x_column && x_column <= e.right("A", 0));
+  };
+  auto below = [&](Encoder& e) {
+    across(e);
+    e.add(e.track("A", 0) < e.track("X", 0));
+  };
+  auto above = [&](Encoder& e) {
+    across(e);
+    e.add(e.track("A", 0) > e.track("X", 0));
+  };
+  EXPECT(solve(cell, g, sites, below) == Result::unsat);
+  EXPECT(solve(cell, g, sites, above) == Result::sat);
+
+  // the model check refuses a hand-made crossing too
+  Solution s;
+  s.sites = sites;
+  s.start["XMN"] = 0;
+  s.mirror["XMN"] = false;        // VSS on 0, gate on 1, X on 2
+  s.contact["XMN"] = {1};
+  s.routes[0]["X"] = {1, 2, 2};   // X on track 1
+  s.routes[0]["A"] = {0, 0, 3};   // A on track 0 across column 2
+  s.pin_channel["A"] = 0;
+  s.pin_channel["X"] = 0;
+  bool refused = false;
+  try {
+    check_solution(cell, g, s);
+  } catch (const std::runtime_error& e) {
+    refused = std::string(e.what()).find("crosses") != std::string::npos;
+  }
+  EXPECT(refused);
+}
+
+// n0 fingers may be 630 nm wide, one grid step more is refused.
+void finger_limit() {
+  Geometry g = geometry();
+  EXPECT(g.nmos_finger_max == 630);
+  Cell at = load("finger_limit");
+  bool accepted = true;
+  try {
+    check_devices(at, g);
+  } catch (const InputError&) {
+    accepted = false;
+  }
+  EXPECT(accepted);
+
+  Cell past = load("finger_past");
+  std::string message;
+  try {
+    check_devices(past, g);
+  } catch (const InputError& e) {
+    message = e.what();
+  }
+  EXPECT(message.find("635 nm exceeds the n0 band limit of 630 nm") != std::string::npos);
+}
+
+// Four single-finger devices in a stack make one strip of 9 columns, the lone
+// device 3. The widest band sets the bound either way: columns 0 to 8 need
+// (480 n - 585) / 255 >= 8, so n = 6.
+void bound_order() {
+  Geometry g = geometry();
+  int first = lower_bound_sites(load("chain_wide_first"), g);
+  int last = lower_bound_sites(load("chain_wide_last"), g);
+  EXPECT(first == 6);
+  EXPECT(last == 6);
+}
+
+}  // namespace
+
+int main(int argc, char** argv) {
+  if (argc != 6) {
+    std::cerr << "usage: engine_tests TEST CASES DECK FOOTPRINTS FRAME\n";
+    return 2;
+  }
+  cases = argv[2];
+  deck = argv[3];
+  footprints = argv[4];
+  frame = argv[5];
+  std::map<std::string, std::function<void()>> tests = {
+      {"strip_lemma", strip_lemma},   {"least_width", least_width}, {"crossing_stub", crossing_stub},
+      {"finger_limit", finger_limit}, {"bound_order", bound_order}};
+  auto it = tests.find(argv[1]);
+  if (it == tests.end()) {
+    std::cerr << "no test " << argv[1] << "\n";
+    return 2;
+  }
+  try {
+    it->second();
+  } catch (const std::exception& e) {
+    std::cerr << "error: " << e.what() << "\n";
+    return 1;
+  }
+  return failures ? 1 : 0;
+}

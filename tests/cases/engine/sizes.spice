@@ -1,0 +1,10 @@
+* every device size the engine tests use, for the footprint fixture
+.subckt sizes a b c d VDD VSS
+XS1 a b c VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XS2 a b c VSS sg13_lv_nmos w=0.4u l=0.13u ng=1 m=1
+XS3 a b c VSS sg13_lv_nmos w=1.0u l=0.13u ng=2 m=1
+XS4 a b c VSS sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
+XS5 a b c VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
+XS6 a b c VDD sg13_lv_pmos w=0.8u l=0.13u ng=1 m=1
+XS7 a b c VDD sg13_lv_pmos w=1.6u l=0.13u ng=2 m=1
+.ends

@@ -1,0 +1,35 @@
+# daxlate
+
+daxlate is a small library of level-converting cells for IHP SG13G2. Its cells carry signals from a near- or sub-threshold VDDL island into the 1.2 V core, so a design can run part of its logic from a low supply and still use the kit's standard cells everywhere else. Every cell is double height and drops into the kit's 3.78 um rows beside sg13g2_stdcell cells, with the kit's pin names, so a netlist can swap a kit buffer or flip-flop for a daxlate cell without renaming. The first cell built is daxlate_lshc_1, the conventional cross-coupled shifter that serves as the reference. The other shifters and the level-shifting flip-flops follow, and the cells still to come stand on signoff/pending.
+
+No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a floorplan that puts each device in a band. A C++17 engine places and routes the transistors of the cell as one z3 problem, searching the width upward from a lower bound. For every single-bit cell it also proves that one site less cannot be done. A KLayout script then builds the GDS from the kit's SG13_dev PCells, and a second one writes the LEF. The LEF files are committed, and sign-off holds them equal to the rebuilt ones.
+
+## Building and testing
+
+| command | what it does |
+|---|---|
+| `make` | builds the engine and the whole library from source, with GDS in build/gds/ and LEF in build/lef/ |
+| `make test` | runs the engine's unit tests, the project's own tests and `signoff run signoff/daxlate.toml` |
+
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, each with its reason.
+
+The flow also uses ngspice, KLayout, Magic, Netgen, Yosys and OpenSTA, which come with the machine, and the IHP SG13G2 kit in `$PDK_ROOT`. From Debian it uses cmake, g++, make, patch and libboost-graph-dev. The engine takes the z3 C++ API from the z3-solver wheel, pinned at 5.5.0.0 in a virtual environment .venv inside the work tree. Every package that the specification names is served, so none was replaced. `bash .ci/run` installs what is missing, runs `make test` and prints the time of each stage.
+
+## The frame
+
+All cells share one frame, matched to the kit's LEF and GDS. The page *Layout model* in doc/ gives the full geometry, and klayout/frame.json holds the library's own values.
+
+| item | value | matched to |
+|---|---|---|
+| site and height | CoreSite, 0.48 x 3.78 um, two rows, 7.56 um high, widths in whole sites | kit LEF |
+| rails | Metal1, 0.44 um wide across the full width, centred on y = 0 (VSS), 3.78 (VDD) and 7.56 (VSS) | kit LEF, RECT 0 -0.22 to 0.22 |
+| VDD NWell | y = 1.74 to 5.82 um, 0.24 um past the left and right edges | kit GDS |
+| pSD edges | y = 1.76 to 3.60 and 3.96 to 5.80 um over the PMOS bands, -0.18 to 0.18 and 7.38 to 7.74 um over the substrate ties, 0.07 um past the left and right edges | kit GDS |
+| signal pin tracks | Metal1, three channel tracks per row at a 0.39 um pitch (y = 1.315, 1.705, 2.095 and 5.465, 5.855, 6.245 um), each pin covering two Via1 landing spots on the Metal2 grid at x = 0.48 k um | this library |
+| VDDL pin | Metal2, 0.30 um wide, centred at x = 2.88 um, y = 0.30 to 7.26 um, USE POWER | this library |
+| LEF symmetry | none, so a cell is only placed R0 on a row pair whose lower row is not flipped | this library |
+| tap policy | tapless, as the kit's cells are | kit |
+
+Each cell ties its own wells. The substrate is tied under both VSS rails, the VDD NWell under the VDD rail and the VDDL island to VDDL, so a row needs no tap cell and the sign-off configuration names none. daxlate_tapvddl_1 adds a VDDL well tie and decoupling for rows of wide crossings, and does not stand in for the ties inside each cell.
+
+The VDDL pin stops 0.30 um short of the top and bottom edges. Full-height pins of two cells in neighbouring row pairs one site apart would otherwise meet 0.18 um apart, under the 0.21 um Metal2 spacing.

@@ -1,0 +1,27 @@
+# Proof study on a flip-flop's transistor list
+
+The design review found that a pairwise encoding could not prove a width minimal for a flip-flop (finding 1). The engine now uses ordered slots, and this study measures what its proof costs at the size of daxlate_lsdfrbp_1, before that cell exists. It stands in with the transistor list of the kit's sg13g2_dfrbp_1, 17 NMOS and 17 PMOS, read from the kit's stdcell netlist under PDK_ROOT. Devices wider than a band are split into fingers, since the kit draws its 1.12 um PMOS and 0.74 um NMOS as single fingers. The floorplan engine/study/sg13g2_dfrbp_1.floor puts the clock inverters and the master in row 0 and the slave and outputs in row 1, nine or eight devices a band. The study gates nothing.
+
+## Run
+
+    engine/study/run_proof_study.sh
+    TRACKS=4 PMOS_MAX=600 engine/study/run_proof_study.sh
+
+The first run uses the committed frame (three tracks a channel, NMOS fingers up to 630 nm, PMOS up to 840 nm). The second uses a frame with four tracks, which leaves NMOS fingers of 480 nm and PMOS of 600 nm. Both use seed 1 and an rlimit of 400,000,000 for each check, and search 40 sites above the lower bound.
+
+## Results
+
+| frame | lower bound | widths tried | result at every width | rlimit used per check | time per check | wall time |
+|---|---|---|---|---|---|---|
+| 3 tracks | 17 sites | 17 to 57 sites | unsat | 765,988 | 0.25 to 0.43 s | 14.2 s |
+| 4 tracks | 17 sites | 17 to 57 sites | unsat | 765,988 | 0.25 to 0.43 s | 14.2 s |
+
+For comparison, `make` proves daxlate_lshc_1 (8 devices, two of 48 fingers) minimal at 59 sites. Its checks from 55 to 58 sites are unsat with 1.2 to 3.2 million rlimit each, and 59 sites is sat (build/place/daxlate_lshc_1.report).
+
+## What it shows
+
+The proof itself is cheap. Every check finished well inside its limit, in under half a second, so the encoding answers finding 1 for a band of nine devices.
+
+The flip-flop is not routable in this channel model, though. Every width is unsat with the same rlimit, with three tracks and with four, so the proof does not depend on width or on the number of tracks. It comes from the order of tracks. In the model a net keeps one track in a channel, and a diffusion stub blocks every track it passes, so a gate contact next to a drain must sit on the near side of the drain's track. A flip-flop's nets are drains in one device and gates in the next (clkneg drives the gate of XP3 and is the drain of XP2, and the same holds across the transmission gates), which asks for a cycle of track orders that no width breaks. Routers break such cycles with doglegs, where a net changes track, or with stubs on another layer.
+
+So daxlate_lsdfrbp_1 needs one of those before it can be built. A Metal2 stub from a diffusion column to its track, which blocks no Metal1 track, fits the frame best, since Metal2 is already used for nets that cross the VDD rail. That change and a new measurement of this study come with the flip-flop, and the pending list holds it as plan:engine:flip_flop_routing.

@@ -1,0 +1,14 @@
+# Planted faults
+
+Each patch here is a deliberate bug in the library's sources. signoff's faults check applies it with `patch -p1` to a copy of the project, runs the entry's build command there, and requires that a check which passes on the clean project now fails. A crash is no catch, so a patch has to leave the flow able to run. The first lines of every patch say that it is a deliberate test bug.
+
+A patch comes together with its [[fault]] entry in signoff/daxlate.toml and with the part that it tests.
+
+| fault | patch touches | build in the copy | must fail | status |
+|---|---|---|---|---|
+| drop_spacing: a spacing constraint dropped from the encoder | engine source | `make gds` | drc | in place |
+| merge_vddl_nwell: the VDDL NWell merged into the VDD well | the frame drawing in klayout/ | `make gds` | lvs | in place |
+| mirror_gate: the mirror gate of the current generator in daxlate_lsh_1 disconnected | the layout side of daxlate_lsh_1, never its schematic | | lvs, and the sweep shows no conversion | waits for daxlate_lsh_1 |
+| swap_d_reset: D and RESET_B swapped in the subcircuit line of daxlate_lsdfrbp_1 | its schematic | | a signoff check, found by running it | waits for daxlate_lsdfrbp_1 |
+
+The build command rebuilds from source, so the engine is compiled again in the copy for drop_spacing. The mirror-gate fault leaves a layout that fails LVS, which the spec check cannot simulate, so its sweep is judged by an own command on the faulted layout's own extraction.
