@@ -37,5 +37,5 @@ build/engine/daxlate-place --spice $out/sg13g2_dfrbp_1.spice --floor engine/stud
 end=$(date +%s.%N)
 
 cat $out/sg13g2_dfrbp_1.report
-echo "wall_seconds $(echo "$end - $start" | bc)"
+echo "wall_seconds $(awk -v a="$start" -v b="$end" 'BEGIN { printf "%.1f", b - a }')"
 echo "engine_exit $status"
