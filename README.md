@@ -2,7 +2,7 @@
 
 daxlate is a small library of level-converting cells for IHP SG13G2. Its cells carry signals from a near- or sub-threshold VDDL island into the 1.2 V core, so a design can run part of its logic from a low supply and still use the kit's standard cells everywhere else. Every cell is double height and drops into the kit's 3.78 um rows beside sg13g2_stdcell cells, with the kit's pin names, so a netlist can swap a kit buffer or flip-flop for a daxlate cell without renaming. The first cell built is daxlate_lshc_1, the conventional cross-coupled shifter that serves as the reference. The other shifters and the level-shifting flip-flops follow, and the cells still to come stand on signoff/pending.
 
-No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a floorplan that puts each device in a band. A C++17 engine places and routes the transistors of the cell as one z3 problem, searching the width upward from a lower bound. For every single-bit cell it also proves that one site less cannot be done. A KLayout script then builds the GDS from the kit's SG13_dev PCells, and a second one writes the LEF. The LEF files are committed, and sign-off holds them equal to the rebuilt ones.
+No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a floorplan that puts each device in a band. A C++17 engine places and routes the transistors of the cell as one z3 problem, searching the width upward from a lower bound, and proves that one site less cannot be done. A KLayout script then builds the GDS from the kit's SG13_dev PCells, and a second one writes the LEF. The LEF files are committed, and sign-off holds them equal to the rebuilt ones.
 
 ## Building and testing
 
@@ -11,7 +11,7 @@ No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a fl
 | `make` | builds the engine and the whole library from source, with GDS in build/gds/ and LEF in build/lef/ |
 | `make test` | runs the engine's unit tests, the project's own tests and `signoff run signoff/daxlate.toml` |
 
-`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, each with its reason.
+`signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, each with its reason. `make update-lef` copies rebuilt LEF over the committed files after a layout change.
 
 The flow also uses ngspice, KLayout, Magic, Netgen, Yosys and OpenSTA, which come with the machine, and the IHP SG13G2 kit in `$PDK_ROOT`. From Debian it uses cmake, g++, make, patch and libboost-graph-dev. The engine takes the z3 C++ API from the z3-solver wheel, pinned at 5.5.0.0 in a virtual environment .venv inside the work tree. Every package that the specification names is served, so none was replaced. `bash .ci/run` installs what is missing, runs `make test` and prints the time of each stage.
 
@@ -23,9 +23,11 @@ All cells share one frame, matched to the kit's LEF and GDS. The page *Layout mo
 |---|---|---|
 | site and height | CoreSite, 0.48 x 3.78 um, two rows, 7.56 um high, widths in whole sites | kit LEF |
 | rails | Metal1, 0.44 um wide across the full width, centred on y = 0 (VSS), 3.78 (VDD) and 7.56 (VSS) | kit LEF, RECT 0 -0.22 to 0.22 |
-| VDD NWell | y = 1.74 to 5.82 um, 0.24 um past the left and right edges | kit GDS |
+| ties | P+ Activ under both VSS rails and N+ Activ under the VDD rail (none over the VDDL column), contacts at x = 0.24 + 0.48 k um | kit GDS |
+| VDD NWell | y = 1.74 to 5.82 um, 0.24 um past the left and right edges | kit GDS (sg13g2_dfrbp_1) |
 | pSD edges | y = 1.76 to 3.60 and 3.96 to 5.80 um over the PMOS bands, -0.18 to 0.18 and 7.38 to 7.74 um over the substrate ties, 0.07 um past the left and right edges | kit GDS |
-| signal pin tracks | Metal1, three channel tracks per row at a 0.39 um pitch (y = 1.315, 1.705, 2.095 and 5.465, 5.855, 6.245 um), each pin covering two Via1 landing spots on the Metal2 grid at x = 0.48 k um | this library |
+| device bands | PMOS gates end at y = 3.30 and 4.26 um and NMOS gates at 0.48 and 7.08 um, 0.30 um from the pSD edges, as the kit's extremes do | kit GDS, rules pSD.i and pSD.j |
+| signal pin tracks | Metal1, three channel tracks per row at a 0.39 um pitch (y = 1.395, 1.785, 2.175 and 5.385, 5.775, 6.165 um), each pin covering two Via1 landing spots on the Metal2 grid at x = 0.48 k um | this library |
 | VDDL pin | Metal2, 0.30 um wide, centred at x = 2.88 um, y = 0.30 to 7.26 um, USE POWER | this library |
 | LEF symmetry | none, so a cell is only placed R0 on a row pair whose lower row is not flipped | this library |
 | tap policy | tapless, as the kit's cells are | kit |
@@ -33,3 +35,21 @@ All cells share one frame, matched to the kit's LEF and GDS. The page *Layout mo
 Each cell ties its own wells. The substrate is tied under both VSS rails, the VDD NWell under the VDD rail and the VDDL island to VDDL, so a row needs no tap cell and the sign-off configuration names none. daxlate_tapvddl_1 adds a VDDL well tie and decoupling for rows of wide crossings, and does not stand in for the ties inside each cell.
 
 The VDDL pin stops 0.30 um short of the top and bottom edges. Full-height pins of two cells in neighbouring row pairs one site apart would otherwise meet 0.18 um apart, under the 0.21 um Metal2 spacing.
+
+The channels leave NMOS fingers up to 0.63 um and PMOS fingers up to 0.84 um. Wider devices use more fingers.
+
+## Cells
+
+| cell | function | width | notes |
+|---|---|---|---|
+| daxlate_lshc_1 | X = A | 59 sites, 28.32 um | conventional shifter, specified at a nominal VDDL of 0.60 V; sizing in cells/daxlate_lshc_1/sizing.md |
+
+The width is the engine's, with 58 sites proven infeasible, from `make` (build/place/daxlate_lshc_1.report).
+
+## Documents
+
+| page | content |
+|---|---|
+| doc/layout_model.md | the geometry that the engine places and routes |
+| doc/design_review.rst | the findings of the design review and what covers each |
+| doc/proof_study.md | the engine's minimality proof on a flip-flop's transistor list |
