@@ -31,10 +31,12 @@ Findings
        column. The proof is required on the central and single-bit cells
        only, and multi-bit cells are tiled from the proven slice.
      - The engine's unit test of the strip lemma against brute force, and the
-       engine report of daxlate_lshc_1 with sat at its width and unsat one
-       site below. The proof study on the transistor list of sg13g2_dfrbp_1
-       measures the flip-flop's size. The proof report of daxlate_lsdfrbp_1
-       itself is not covered yet and comes with that cell.
+       engine report of daxlate_lshc_1 with sat at 59 sites and unsat at 58.
+       The proof study on the transistor list of sg13g2_dfrbp_1 (*Proof study
+       on a flip-flop's transistor list*) found every check done in under half
+       a second, and also found that list unroutable in the present channel
+       model, so the proof report of daxlate_lsdfrbp_1 itself is not covered
+       yet and comes with that cell and its routing change.
    * - 2
      - A Metal1 stub can cross another net's segment in the channel, which
        only LVS would see as a short. A vertical constraint graph built before
@@ -44,9 +46,12 @@ Findings
      - A stub that ends on a track forbids other nets' segments on every track
        it passes at that column. Vertical constraints are encoded in the
        problem, conditional on slot and flip, and Boost Graph checks the
-       solved model for cycles and open nets.
-     - The engine's unit case with a crossing stub, which must be refused, and
-       signoff's LVS of every cell, now daxlate_lshc_1.
+       solved model for cycles, open nets and shorts. Spacing is left to the
+       kit's DRC.
+     - The engine's unit case with a crossing stub, which the encoder and the
+       model check must both refuse, the planted fault drop_spacing, which
+       signoff's DRC must catch, and signoff's LVS of every cell, now
+       daxlate_lshc_1.
    * - 3
      - pdngen cannot reach a Metal2 VDDL pin of a core cell, with or without a
        Metal2 to Metal3 connect, and a macro grid ignores core cells.
@@ -151,6 +156,73 @@ Left open by the review
 The review did not cover the power-up order of VDD and VDDL, whether the
 dropped-spacing fault could come out DRC-clean, the reset of the
 level-converting master, the characterisation and block stage times, or the
-track capacity of each channel. None of these is covered yet. The
-dropped-spacing fault is judged by signoff's faults check once its patch is
-in place, which answers the second question for daxlate_lshc_1.
+track capacity of each channel.
+
+The dropped-spacing fault can come out clean. A dropped constraint only shows
+in the GDS when the solver uses the freedom it gives, and with the gap between
+two segments on one track cut from two columns to one, daxlate_lshc_1 still
+came out at 59 sites with no segment closer than before. The planted fault
+therefore drops the margin between a stub and the segments it passes, which
+the solver does use (58 sites), and signoff's DRC finds three M1.b errors in
+it. The model check leaves spacing to DRC, so it cannot catch the fault first.
+
+The track capacity is answered in part by the proof study. Three tracks route
+daxlate_lshc_1, and neither three nor four route the flip-flop's transistor
+list while a net keeps one track in a channel. The other three points are not
+covered yet.
+
+Cases from the second review
+----------------------------
+
+A second reading of the plan raised four cases. Each concerns a part that is
+not built yet, so none could be simulated on our cells. Each holds for the
+plan as written, and the rule below is what that part will follow. All four
+stand on the pending list until their part exists.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 36 24
+
+   * - #
+     - Case
+     - Rule for the part
+     - Status
+   * - 1
+     - The static bench takes one DC point for each input state, but with
+       CLK high, D low and RESET_B high a flip-flop holds either value of Q.
+       A generator that conducts while D disagrees with the stored node runs
+       until CLK falls, and a DC point that lands on the other state shows no
+       current. The sweep's 50% clock never lowers D while CLK is high.
+     - The static bench of a flip-flop reaches every combination of stored
+       value, CLK, D and RESET_B by a clocked sequence, lets it settle and
+       then measures held_worst and supply_na. Generators in the master are
+       off while the master is closed, as well as while RESET_B is low.
+     - not built yet (plan:case:static_clocked_states)
+   * - 2
+     - The Qcrit bracket ends at 4 times the node's own capacitance times
+       VDD, which nothing ties to the reference. A small node whose true
+       Qcrit lies above its bracket but below the reference prints "no upset"
+       and drops out, and the margin passes when it should fail.
+     - The top of every bracket is at least 1.5 times the reference Qcrit of
+       sg13g2_dfrbp_1, so a node with no upset there is known to pass the
+       limit. A node that does not upset below the reference can no longer
+       drop out.
+     - not built yet (plan:case:qcrit_bracket_reference)
+   * - 3
+     - An upset counts only when the struck node itself stays across VDD/2
+       for 5 ns. In a sense-amplifier master a strike on a precharged output
+       flips the slave and the node recovers, so Q stays wrong while the bench
+       records no upset.
+     - For flip-flops, a strike also counts as an upset when any stored value
+       or Q differs from its unstruck value 5 ns after the strike. The
+       reference sg13g2_dfrbp_1 is measured the same way.
+     - not built yet (plan:case:qcrit_output_upset)
+   * - 4
+     - The normal flow buffers input ports, and its only buffers are kit
+       cells on the 1.2 V supply. A 0.40 V port then drives a 1.2 V buffer
+       that reads every bit as 0 and draws static current, while DRC and LVS
+       of the routed block still pass.
+     - The block flow turns input buffering off for the VDDL ports, marks
+       their nets dont_touch and fails when a VDDL net connects anything but
+       its port and VDDL-side pins of daxlate cells.
+     - not built yet (plan:case:block_vddl_buffers)

@@ -1,0 +1,195 @@
+"""The sizing runner's decisions on ngspice logs written by hand.
+
+simulate() is replaced by a function that hands back a fixed log, so these cases
+check how sweep(), last_working(), static() and corner_figures() read and judge the
+figures, without running ngspice.
+"""
+
+import pytest
+
+# VDD of each corner, from the sizing note's conditions
+VDD = {"tt": 1.20, "ss": 1.32}
+HAIR = 1e-5
+
+
+@pytest.fixture
+def feed(runner, monkeypatch, tmp_path):
+    def install(logs):
+        def simulate(corner, deck, folder_name, schematic, variant, steps=None):
+            folder = tmp_path / corner / folder_name
+            folder.mkdir(parents=True, exist_ok=True)
+            log = logs[folder_name]
+            return (log(steps) if callable(log) else log), folder
+        monkeypatch.setattr(runner, "simulate", simulate)
+    return install
+
+
+def log(*lines):
+    return "\n".join(["Note: No compatibility mode selected!", "Circuit: * test", *lines, "ngspice-45 done", ""])
+
+
+def levels(vdd, works=True):
+    """X at the five read points. A failing step misses the second rise."""
+    return [0.0, vdd, 0.0, vdd if works else 0.0, 0.0]
+
+
+def step_line(nominal, xs, q1_min=-0.25, q2_min=-0.002):
+    return "step " + " ".join(f"{value:.6g}" for value in (nominal, *xs, q1_min, q2_min))
+
+
+def state_line(state, vdd, q1_held, q2_held, from_vdd, from_vddl, out=None):
+    q1 = vdd * q1_held if state else vdd * (1 - q1_held)
+    q2 = vdd * (1 - q2_held) if state else vdd * q2_held
+    out = vdd * state if out is None else out
+    values = (out, q1, vdd - q1, q2, vdd - q2, from_vdd, from_vddl)
+    return f"state {state} " + " ".join(f"{value:.6g}" for value in values)
+
+
+def sweep_log(vdd, lowest):
+    """A sweep log for whatever steps are asked, working down to lowest."""
+    def write(steps):
+        first, size, count = steps
+        nominals = [first - size * step for step in range(count)]
+        return log(*(step_line(nominal, levels(vdd, nominal > lowest - 1e-9)) for nominal in nominals))
+    return write
+
+
+# Pass or fail of one step
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("window", range(5))
+@pytest.mark.parametrize("inside", [True, False])
+def test_threshold(runner, feed, corner, window, inside):
+    vdd = VDD[corner]
+    high = window % 2 == 1
+    threshold = (0.9 if high else 0.1) * vdd
+    inward = 1 if high else -1
+    xs = levels(vdd)
+    xs[window] = threshold + (inward if inside else -inward) * HAIR
+    feed({"sweep": log(step_line(0.60, xs))})
+
+    steps = runner.sweep(corner, "sweep", "", "schematic", 0.60, 0.02, 1)
+    assert steps[0.6][0] is inside
+
+
+# Lowest working step
+
+@pytest.mark.parametrize("pattern, above, expected", [
+    ("FPP", None, None),
+    ("FPP", 0.42, 0.42),
+    ("PPF", None, 0.78),
+    ("PPFP", None, 0.78),
+    ("PPFPP", None, 0.78),
+    ("PPP", None, 0.76),
+])
+def test_last_working(runner, feed, pattern, above, expected):
+    vdd = VDD["tt"]
+    lines = [step_line(0.80 - 0.02 * step, levels(vdd, mark == "P")) for step, mark in enumerate(pattern)]
+    feed({"sweep": log(*lines)})
+
+    steps = runner.sweep("tt", "sweep", "", "schematic", 0.80, 0.02, len(pattern))
+    assert [good for good, _ in steps.values()] == [mark == "P" for mark in pattern]
+    assert runner.last_working(steps, above) == expected
+
+
+def test_fine_sweep_below_coarse_step(runner, feed):
+    vdd = VDD["ss"]
+    feed({"sweep": sweep_log(vdd, 0.45), "sweep_fine": sweep_log(vdd, 0.45),
+          "static": log(state_line(0, vdd, 1e-6, 2e-6, 1e-10, 1e-11), state_line(1, vdd, 3e-6, 4e-6, 1e-10, 1e-11))})
+
+    figures = runner.corner_figures("ss", "", "schematic")
+    assert figures["vddl_min"] == pytest.approx(0.46)
+    assert figures["vddl_min_fine"] == pytest.approx(0.45)
+    assert figures["converts_at_nominal"] == 1
+
+
+# Worst of the two states
+
+def corner_with_states(runner, feed, vdd, states):
+    feed({"sweep": sweep_log(vdd, 0.45), "sweep_fine": sweep_log(vdd, 0.45),
+          "static": log(*(state_line(state, vdd, *states[state]) for state in (0, 1)))})
+    return runner.corner_figures("tt", "", "schematic")
+
+
+@pytest.mark.parametrize("higher", [0, 1])
+def test_supply_of_worse_state(runner, feed, higher):
+    # The higher state draws less from VDD alone, so VDDL has to be counted to pick it.
+    states = {higher: (1e-6, 1e-6, 6e-10, 3e-10), 1 - higher: (1e-6, 1e-6, 7e-10, 1e-11)}
+    figures = corner_with_states(runner, feed, VDD["tt"], states)
+
+    assert figures[f"a{higher}_supply_na"] == pytest.approx(0.90, rel=1e-4)
+    assert figures[f"a{1 - higher}_supply_na"] == pytest.approx(0.71, rel=1e-4)
+    assert figures["supply_na"] == pytest.approx(0.90, rel=1e-4)
+
+
+@pytest.mark.parametrize("state, node", [(0, "q1"), (0, "q2"), (1, "q1"), (1, "q2")])
+def test_held_worst(runner, feed, state, node):
+    held = {(0, "q1"): 3e-6, (0, "q2"): 4e-9, (1, "q1"): 6e-9, (1, "q2"): 2e-6}
+    held[state, node] = 5e-5
+    states = {s: (held[s, "q1"], held[s, "q2"], 7e-10, 2e-11) for s in (0, 1)}
+    figures = corner_with_states(runner, feed, VDD["tt"], states)
+
+    for (s, n), value in held.items():
+        assert figures[f"a{s}_{n}_held"] == pytest.approx(value, rel=1e-3)
+    assert figures["held_worst"] == pytest.approx(5e-5, rel=1e-3)
+
+
+# Missing or garbled logs
+
+def test_fewer_steps_than_asked(runner, feed):
+    vdd = VDD["tt"]
+    feed({"sweep": log(step_line(0.80, levels(vdd)), step_line(0.78, levels(vdd)))})
+    with pytest.raises(runner.Failed):
+        runner.sweep("tt", "sweep", "", "schematic", 0.80, 0.02, 3)
+
+
+@pytest.mark.parametrize("garble", [
+    "1.2x",
+    pytest.param("1.2.3", marks=pytest.mark.xfail(strict=True, raises=ValueError,
+        reason="sweep() takes any run of digits, signs, points and e as a number and float() raises ValueError, not Failed")),
+    pytest.param("1.2E-", marks=pytest.mark.xfail(strict=True, raises=ValueError,
+        reason="sweep() takes a cut-off exponent as a number and float() raises ValueError, not Failed")),
+])
+def test_garbled_step(runner, feed, garble):
+    vdd = VDD["tt"]
+    fields = step_line(0.80, levels(vdd)).split()
+    fields[3] = garble
+    feed({"sweep": log(step_line(0.82, levels(vdd)), " ".join(fields))})
+    with pytest.raises(runner.Failed):
+        runner.sweep("tt", "sweep", "", "schematic", 0.82, 0.02, 2)
+
+
+@pytest.mark.parametrize("order", [(), (0,), (1,), (1, 0), (0, 0, 1)])
+def test_static_states_missing_or_out_of_order(runner, feed, order):
+    vdd = VDD["tt"]
+    feed({"static": log(*(state_line(state, vdd, 1e-6, 2e-6, 7e-10, 2e-11) for state in order))})
+    with pytest.raises(runner.Failed):
+        runner.static("tt", "", "schematic")
+
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("state", [0, 1])
+@pytest.mark.parametrize("inside", [True, False])
+def test_static_x_threshold(runner, feed, corner, state, inside):
+    vdd = VDD[corner]
+    threshold, inward = (0.9 * vdd, 1) if state else (0.1 * vdd, -1)
+    out = threshold + (inward if inside else -inward) * HAIR
+    lines = [state_line(s, vdd, 1e-6, 2e-6, 7e-10, 2e-11, out if s == state else None) for s in (0, 1)]
+    feed({"static": log(*lines)})
+
+    if inside:
+        assert runner.static(corner, "", "schematic")["a0_supply_na"] == pytest.approx(0.72, rel=1e-4)
+    else:
+        with pytest.raises(runner.Failed):
+            runner.static(corner, "", "schematic")
+
+
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason="static() takes any run of digits, signs, points and e as a number and float() raises ValueError, not Failed")
+def test_garbled_state(runner, feed):
+    vdd = VDD["tt"]
+    fields = state_line(0, vdd, 1e-6, 2e-6, 7e-10, 2e-11).split()
+    fields[-2] = "7.0.3E-10"
+    feed({"static": log(" ".join(fields), state_line(1, vdd, 1e-6, 2e-6, 7e-10, 2e-11))})
+    with pytest.raises(runner.Failed):
+        runner.static("tt", "", "schematic")
