@@ -13,7 +13,7 @@ MACRO daxlate_lshc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.76 1.705 3.215 1.865 ;
+        RECT 0.76 2.095 2.96 2.255 ;
     END
   END A
   PIN VDD
@@ -48,16 +48,18 @@ MACRO daxlate_lshc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 27.025 1.705 27.95 1.865 ;
+        RECT 27.025 2.095 27.95 2.255 ;
     END
   END X
   OBS
     LAYER Metal1 ;
-      RECT 0.2 5.305 3.245 5.465 ;
-      RECT 0.25 0.48 0.41 2.095 ;
-      RECT 0.25 2.095 3.245 2.255 ;
+      RECT 0.185 1.68 0.475 1.89 ;
+      RECT 0.185 5.28 0.475 5.49 ;
+      RECT 0.25 0.48 0.41 1.68 ;
       RECT 0.25 6.45 0.41 7.34 ;
-      RECT 0.71 1.705 0.76 1.865 ;
+      RECT 0.475 1.705 3.31 1.865 ;
+      RECT 0.475 5.305 0.92 5.465 ;
+      RECT 0.71 2.095 0.76 2.255 ;
       RECT 0.76 0.22 0.92 1.11 ;
       RECT 0.76 5.695 25.685 5.855 ;
       RECT 0.76 5.855 0.92 7.08 ;
@@ -73,11 +75,9 @@ MACRO daxlate_lshc_1
       RECT 2.8 0.22 2.96 1.11 ;
       RECT 2.8 2.46 2.96 2.86 ;
       RECT 2.8 5.855 2.96 7.08 ;
-      RECT 3.215 1.705 3.265 1.865 ;
-      RECT 3.245 2.07 3.535 2.28 ;
-      RECT 3.245 5.28 3.535 5.49 ;
+      RECT 2.96 2.095 3.01 2.255 ;
       RECT 3.31 0.48 3.47 1.315 ;
-      RECT 3.31 2.28 3.47 3.3 ;
+      RECT 3.31 1.705 3.47 3.3 ;
       RECT 3.31 6.45 3.47 7.34 ;
       RECT 3.82 0.22 3.98 1.11 ;
       RECT 3.82 5.855 3.98 7.08 ;
@@ -168,15 +168,15 @@ MACRO daxlate_lshc_1
       RECT 25.685 2.07 25.975 2.28 ;
       RECT 25.685 5.67 25.975 5.88 ;
       RECT 25.75 3 25.91 3.56 ;
-      RECT 25.975 2.095 26.93 2.255 ;
-      RECT 26.26 3 26.42 3.56 ;
-      RECT 26.77 2.255 26.93 3.3 ;
+      RECT 25.975 2.095 26.42 2.255 ;
+      RECT 26.26 2.255 26.42 3.3 ;
+      RECT 26.77 3 26.93 3.56 ;
       RECT 27.28 0.22 27.44 1.11 ;
-      RECT 27.28 2.46 27.44 3.56 ;
-      RECT 27.79 0.48 27.95 1.705 ;
-      RECT 27.79 1.865 27.95 3.3 ;
+      RECT 27.28 2.255 27.44 3.3 ;
+      RECT 27.79 0.48 27.95 2.095 ;
+      RECT 27.79 2.46 27.95 3.56 ;
     LAYER Metal2 ;
-      RECT 3.29 2.03 3.49 5.53 ;
+      RECT 0.23 1.64 0.43 5.53 ;
       RECT 25.73 2.03 25.93 5.92 ;
   END
 END daxlate_lshc_1

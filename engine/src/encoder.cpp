@@ -265,9 +265,9 @@ void Encoder::encode_routing() {
       if (nets[ch].count(port)) channels.push_back(ch);
     if (channels.empty()) throw InputError(cell_.name + ": port " + port + " reaches no device");
     z3::expr chosen = c.int_const(("pin_channel_" + port).c_str());
+    z3::expr k = c.int_const(("pin_spot_" + port).c_str());
     std::vector<z3::expr> options;
     for (int ch : channels) {
-      z3::expr k = c.int_const(("pin_spot_" + port + "_" + std::to_string(ch)).c_str());
       int site = g.site_width, half = g.m1_width / 2;
       z3::expr left_x = g.origin + g.half_pitch * lefts_[ch].at(port) - half;
       z3::expr right_x = g.origin + g.half_pitch * rights_[ch].at(port) + half;
@@ -278,7 +278,14 @@ void Encoder::encode_routing() {
     for (auto& o : options) any = any || o;
     solver_.add(any);
     pin_channel_.emplace(port, chosen);
+    pin_spot_.emplace(port, k);
   }
+
+  // pins on the floorplan's left side come before those on its right
+  for (auto& [left_port, left_side] : cell_.pin_sides)
+    for (auto& [right_port, right_side] : cell_.pin_sides)
+      if (left_side == "left" && right_side == "right" && pin_spot_.count(left_port) && pin_spot_.count(right_port))
+        solver_.add(pin_spot_.at(left_port) < pin_spot_.at(right_port));
 }
 
 Result Encoder::check() {

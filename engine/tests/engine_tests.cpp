@@ -70,14 +70,23 @@ void strip_lemma() {
 // Via1 spots at 480 k +- 95, which from column 0 needs the segment to reach
 // column 3. At 3 sites both A and X would span columns 0 to 3, and X's stubs
 // come into the channel from both sides next to A's contact, so A could sit on
-// no track: unsat. At 4 sites the devices flip to put X on column 0, A's
-// contact jogs to column 2 and spans columns 2 to 5: sat.
+// no track: unsat. Without pin sides, 4 sites route: the devices flip to put
+// X on column 0, A's contact jogs to column 2 and A spans columns 2 to 5.
+// With A on the left, A takes columns 0 to 3 and X's stubs must stay two
+// columns clear of it, on column 6 at the least, and X's spots must lie right
+// of A's: columns up to 7 are needed, which is 5 sites.
 void least_width() {
   Geometry g = geometry();
-  Cell cell = load("inverter");
-  EXPECT(lower_bound_sites(cell, g) == 3);
-  EXPECT(solve(cell, g, 3) == Result::unsat);
-  EXPECT(solve(cell, g, 4) == Result::sat);
+  Cell free = read_spice(cases + "/inverter.spice");
+  read_floorplan(cases + "/inverter_no_sides.floor", free);
+  EXPECT(lower_bound_sites(free, g) == 3);
+  EXPECT(solve(free, g, 3) == Result::unsat);
+  EXPECT(solve(free, g, 4) == Result::sat);
+
+  Cell sided = load("inverter");
+  EXPECT(lower_bound_sites(sided, g) == 3);
+  EXPECT(solve(sided, g, 4) == Result::unsat);
+  EXPECT(solve(sided, g, 5) == Result::sat);
 }
 
 // A stub from n0 at X's column may not pass a track on which A's segment
@@ -155,6 +164,19 @@ void bound_order() {
   EXPECT(last == 6);
 }
 
+// The floorplan puts A left and X right, so A's landing spots must come first.
+// Without the side lines either order routes at 6 sites.
+void pin_sides() {
+  Geometry g = geometry();
+  Cell sided = load("inverter");
+  Cell free = read_spice(cases + "/inverter.spice");
+  read_floorplan(cases + "/inverter_no_sides.floor", free);
+  auto reversed = [](Encoder& e) { e.add(e.pin_spot("A") > e.pin_spot("X")); };
+  EXPECT(solve(sided, g, 6, reversed) == Result::unsat);
+  EXPECT(solve(free, g, 6, reversed) == Result::sat);
+  EXPECT(solve(sided, g, 6) == Result::sat);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -168,7 +190,7 @@ int main(int argc, char** argv) {
   frame = argv[5];
   std::map<std::string, std::function<void()>> tests = {
       {"strip_lemma", strip_lemma},   {"least_width", least_width}, {"crossing_stub", crossing_stub},
-      {"finger_limit", finger_limit}, {"bound_order", bound_order}};
+      {"finger_limit", finger_limit}, {"bound_order", bound_order},   {"pin_sides", pin_sides}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";

@@ -145,10 +145,8 @@ def test_fewer_steps_than_asked(runner, feed):
 
 @pytest.mark.parametrize("garble", [
     "1.2x",
-    pytest.param("1.2.3", marks=pytest.mark.xfail(strict=True, raises=ValueError,
-        reason="sweep() takes any run of digits, signs, points and e as a number and float() raises ValueError, not Failed")),
-    pytest.param("1.2E-", marks=pytest.mark.xfail(strict=True, raises=ValueError,
-        reason="sweep() takes a cut-off exponent as a number and float() raises ValueError, not Failed")),
+    "1.2.3",
+    "1.2E-",
 ])
 def test_garbled_step(runner, feed, garble):
     vdd = VDD["tt"]
@@ -184,8 +182,6 @@ def test_static_x_threshold(runner, feed, corner, state, inside):
             runner.static(corner, "", "schematic")
 
 
-@pytest.mark.xfail(strict=True, raises=ValueError,
-                   reason="static() takes any run of digits, signs, points and e as a number and float() raises ValueError, not Failed")
 def test_garbled_state(runner, feed):
     vdd = VDD["tt"]
     fields = state_line(0, vdd, 1e-6, 2e-6, 7e-10, 2e-11).split()

@@ -28,7 +28,7 @@ CORNERS = {
 }
 VDDL_NOMINAL = 0.60
 LOW, HIGH = 0.1, 0.9
-NUMBER = r"[-+0-9.eE]+"
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
 class Failed(Exception):
@@ -104,6 +104,8 @@ def sweep(corner, folder_name, schematic, variant, first, size, count):
         levels = [float(level) / vdd for level in levels]
         good = all(level >= HIGH if window % 2 else level <= LOW for window, level in enumerate(levels))
         steps[round(float(nominal), 3)] = (good, min(float(q1_min), float(q2_min)))
+    if len(steps) != count:
+        raise Failed(f"{corner} {folder_name}: a nominal VDDL was printed twice, see {folder / 'ngspice.log'}")
     (folder / "steps.txt").write_text("".join(f"{nominal:.3f} {int(good)} {least:.4f}\n" for nominal, (good, least) in steps.items()))
     return steps
 
@@ -149,6 +151,8 @@ def corner_figures(corner, schematic, variant):
         fine = sweep(corner, "sweep_fine", schematic, variant, lowest - 0.002, 0.002, 9)
         figures["vddl_min_fine"] = last_working(fine, lowest)
 
+    if VDDL_NOMINAL not in coarse:
+        raise Failed(f"{corner}: the sweep has no step at the nominal {VDDL_NOMINAL} V")
     converts, least = coarse[VDDL_NOMINAL]
     figures |= {"converts_at_nominal": int(converts), "q_least_at_nominal_v": least}
 

@@ -50,6 +50,7 @@ One net takes one track in each channel that it touches, and its segment spans a
 - A segment with no diffusion stub in it spans at least two columns, which meets M1_d.
 - Metal2 columns of different nets are at least two columns apart and keep Mn_b from the VDDL pin (columns 9 to 11 are closed).
 - A signal pin's segment covers two Via1 landing spots on the Metal2 grid (x = 480 k, 95 each side).
+- The landing spots of a pin that the floorplan puts on the left come before those of a pin it puts on the right.
 
 VSS may only sit on n bands, VDD on p bands and VDDL on the island, every gate is on a signal net and every device has L equal to the PCell grid's L. The engine stops with an error otherwise.
 
@@ -58,6 +59,10 @@ The deck file has no Metal2 endcap value for Via1 (M2.c1 is only in the maximal 
 ## The VDDL column
 
 The vddl band starts at the first even column whose Activ lies NW_b1 + NW_c past the neighbour's NWell reach (240), which is column 10, under the VDDL pin. The island's VDDL terminal must sit on that column. The island NWell encloses the vddl devices by NW_c and reaches up to an N+ tie just above the VDD rail under the pin. The tie's Activ is 350 square (Act_d) and its Metal1 pad 310 square (M1_d), with a contact and a Via1 up to the pin. The VDD NWell starts NW_b1 after the island ends, and p0 and p1 devices start NW_c inside it.
+
+## Floorplan file
+
+cells/NAME/NAME.floor has one line for each device, `device XMN1 n0`, naming its band (n0, p0, p1, n1 or vddl), and may give a signal pin's side, `pin A left` or `pin X right`. Lines after a `#` are comments. A device missing from the floorplan, one named twice, an unknown band or side, or any other line stops the engine with the line's number.
 
 ## Placement file
 
