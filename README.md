@@ -53,3 +53,16 @@ The width is the engine's, with 58 sites proven infeasible, from `make` (build/p
 | doc/layout_model.md | the geometry that the engine places and routes |
 | doc/design_review.rst | the findings of the design review and what covers each |
 | doc/proof_study.md | the engine's minimality proof on a flip-flop's transistor list |
+
+## CI stage times
+
+Measured by `bash .ci/run` on a clean clone of commit 'Tiny placement named as its test expects', with an empty HOME, on the 8-core machine of 19 December 2026. The 2-core figures are not measured yet.
+
+| stage | seconds on 8 cores |
+|---|---|
+| tools | 2 |
+| python | 8 |
+| engine build | 16 |
+| solve and draw cells | 13 |
+| make test (ctest, pytest, signoff run with faults) | 84 |
+| total | 123 |
