@@ -8,7 +8,7 @@ ENGINE := build/engine/daxlate-place
 SEED := 1
 RLIMIT := 20000000
 
-KLAYOUT_SCRIPTS := klayout/build_cell.py klayout/frame.json
+KLAYOUT_SCRIPTS := klayout/build_cell.py klayout/sg13_dev.py klayout/frame.json
 ENGINE_SOURCES := $(wildcard engine/src/*.cpp engine/src/*.h) engine/CMakeLists.txt
 
 .PHONY: all engine gds lefs place test engine-test pytest signoff clean update-lef
@@ -31,7 +31,7 @@ $(ENGINE): $(ENGINE_SOURCES)
 	@touch $@
 
 # Footprints, placement, GDS and LEF of each cell
-build/footprints/%.json: cells/$$*/$$*.spice klayout/footprints.py
+build/footprints/%.json: cells/$$*/$$*.spice klayout/footprints.py klayout/sg13_dev.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd spice=$< -rd out=$@ -r klayout/footprints.py
 

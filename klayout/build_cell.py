@@ -18,6 +18,9 @@ try:
 except ImportError:  # pragma: no cover
     import klayout.db as kdb
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sg13_dev  # noqa: E402
+
 # Drawing layers that a placement's "shapes" may use.
 SHAPE_LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0),
@@ -190,20 +193,8 @@ def check_placement(pl, frame, grid):
 # ---------------------------------------------------------------- PCells
 
 def ensure_sg13_dev():
-    """Register SG13_dev from KLAYOUT_PATH unless klayout's autorun has done so."""
-    if kdb.Library.library_by_name("SG13_dev") is not None:
-        return
-    kpath = os.environ.get("KLAYOUT_PATH") or os.path.join(
-        os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-    for d in kpath.split(os.pathsep):
-        py = os.path.join(d, "python")
-        if os.path.isdir(os.path.join(py, "sg13g2_pycell_lib")):
-            for p in (py, os.path.join(py, "pycell4klayout-api", "source", "python")):
-                if p not in sys.path:
-                    sys.path.append(p)
-            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
-            break
-    if kdb.Library.library_by_name("SG13_dev") is None:
+    if not sg13_dev.ensure_library():
+        kpath = os.environ.get("KLAYOUT_PATH", "")
         raise BuildError("PCell library SG13_dev not found (KLAYOUT_PATH=%r)" % kpath)
 
 

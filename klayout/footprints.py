@@ -18,6 +18,9 @@ try:
 except ImportError:  # pragma: no cover
     import klayout.db as kdb
 
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import sg13_dev  # noqa: E402
+
 MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
 # Length rules (um in the deck, nm here) that doc/layout_model.md, the frame
@@ -145,20 +148,8 @@ def parse_devices(path):
 
 
 def ensure_sg13_dev():
-    """Register SG13_dev from KLAYOUT_PATH unless klayout's autorun has done so."""
-    if kdb.Library.library_by_name("SG13_dev") is not None:
-        return
-    kpath = os.environ.get("KLAYOUT_PATH") or os.path.join(
-        os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2", "libs.tech", "klayout")
-    for d in kpath.split(os.pathsep):
-        py = os.path.join(d, "python")
-        if os.path.isdir(os.path.join(py, "sg13g2_pycell_lib")):
-            for p in (py, os.path.join(py, "pycell4klayout-api", "source", "python")):
-                if p not in sys.path:
-                    sys.path.append(p)
-            import sg13g2_pycell_lib  # noqa: F401  (registers SG13_dev)
-            break
-    if kdb.Library.library_by_name("SG13_dev") is None:
+    if not sg13_dev.ensure_library():
+        kpath = os.environ.get("KLAYOUT_PATH", "")
         die("PCell library SG13_dev not found (KLAYOUT_PATH=%r)" % kpath)
 
 
