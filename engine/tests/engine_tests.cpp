@@ -130,6 +130,65 @@ void crossing_stub() {
   EXPECT(refused);
 }
 
+std::string refusal(const Cell& cell, const Geometry& g, const Solution& s) {
+  try {
+    check_solution(cell, g, s);
+  } catch (const std::runtime_error& e) {
+    return e.what();
+  }
+  return "";
+}
+
+// Hand-made models that the model check must refuse, each beside one that it
+// accepts: an open pin, two nets overlapping on a track, and the gate pads of
+// two nets in one column less than two tracks apart.
+void model_check() {
+  Geometry g = geometry();
+  Cell pulldown = load("pulldown");
+  Solution s;
+  s.sites = 4;
+  s.start["XMN"] = 0;
+  s.mirror["XMN"] = false;        // VSS on 0, gate on 1, X on 2
+  s.contact["XMN"] = 1;
+  s.pin_channel["A"] = 0;
+  s.pin_channel["X"] = 0;
+  s.routes[0]["A"] = {1, 0, 1};
+  s.routes[0]["X"] = {0, 2, 4};
+  EXPECT(refusal(pulldown, g, s).empty());
+
+  Solution open = s;
+  open.routes[0]["A"] = {1, 3, 4};  // A's contact on column 1 is off its segment
+  EXPECT(refusal(pulldown, g, open).find("misses a pin") != std::string::npos);
+
+  Solution overlap = s;
+  overlap.routes[0]["A"] = {0, 0, 2};  // A on X's track, reaching column 2
+  EXPECT(refusal(pulldown, g, overlap).find("overlap") != std::string::npos);
+
+  Cell two = load("two_nets");
+  Solution v;
+  v.sites = 5;
+  v.start = {{"XMN", 0}, {"XMP", 4}};
+  v.mirror = {{"XMN", false}, {"XMP", true}};  // X on 2 from below, Y on 4 from above
+  v.contact = {{"XMN", 0}, {"XMP", 6}};
+  v.pin_channel = {{"A", 0}, {"B", 0}, {"X", 0}, {"Y", 0}};
+  v.routes[0]["A"] = {2, 0, 0};
+  v.routes[0]["X"] = {0, 2, 2};
+  v.routes[0]["Y"] = {1, 4, 4};
+  v.routes[0]["B"] = {2, 6, 6};
+  EXPECT(refusal(two, g, v).empty());
+
+  // gates of A and B in one column, their pads one track apart
+  Solution pads = v;
+  pads.start = {{"XMN", 2}, {"XMP", 2}};
+  pads.mirror = {{"XMN", false}, {"XMP", false}};  // X and Y on 4, gates on 3
+  pads.contact = {{"XMN", 3}, {"XMP", 3}};
+  pads.routes[0]["X"] = {0, 4, 4};
+  pads.routes[0]["A"] = {1, 3, 3};
+  pads.routes[0]["B"] = {2, 3, 3};
+  pads.routes[0]["Y"] = {2, 4, 4};
+  EXPECT(refusal(two, g, pads).find("A and B meet at column 3") != std::string::npos);
+}
+
 // n0 fingers may be 630 nm wide, one grid step more is refused.
 void finger_limit() {
   Geometry g = geometry();
@@ -190,7 +249,8 @@ int main(int argc, char** argv) {
   frame = argv[5];
   std::map<std::string, std::function<void()>> tests = {
       {"strip_lemma", strip_lemma},   {"least_width", least_width}, {"crossing_stub", crossing_stub},
-      {"finger_limit", finger_limit}, {"bound_order", bound_order},   {"pin_sides", pin_sides}};
+      {"finger_limit", finger_limit}, {"bound_order", bound_order},   {"pin_sides", pin_sides},
+      {"model_check", model_check}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";
