@@ -13,7 +13,7 @@ MACRO daxlate_lshc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 0.76 2.095 2.96 2.255 ;
+        RECT 0.505 2.095 2.96 2.255 ;
     END
   END A
   PIN VDD
@@ -48,26 +48,27 @@ MACRO daxlate_lshc_1
     USE SIGNAL ;
     PORT
       LAYER Metal1 ;
-        RECT 27.025 2.095 27.95 2.255 ;
+        RECT 27.025 1.705 27.95 1.865 ;
     END
   END X
   OBS
     LAYER Metal1 ;
-      RECT 0.185 1.68 0.475 1.89 ;
-      RECT 0.185 5.28 0.475 5.49 ;
-      RECT 0.25 0.48 0.41 1.68 ;
+      RECT 0.2 5.305 2.225 5.465 ;
+      RECT 0.25 0.48 0.41 1.705 ;
+      RECT 0.25 1.705 3.31 1.865 ;
       RECT 0.25 6.45 0.41 7.34 ;
-      RECT 0.475 1.705 3.31 1.865 ;
-      RECT 0.475 5.305 0.92 5.465 ;
-      RECT 0.71 2.095 0.76 2.255 ;
+      RECT 0.455 2.095 0.505 2.255 ;
       RECT 0.76 0.22 0.92 1.11 ;
-      RECT 0.76 5.695 25.685 5.855 ;
+      RECT 0.76 5.695 26.705 5.855 ;
       RECT 0.76 5.855 0.92 7.08 ;
       RECT 1.27 0.48 1.43 1.315 ;
       RECT 1.27 1.315 27.49 1.475 ;
       RECT 1.27 6.45 1.43 7.34 ;
       RECT 1.78 0.22 1.94 1.11 ;
       RECT 1.78 5.855 1.94 7.08 ;
+      RECT 2.225 1.68 2.515 1.705 ;
+      RECT 2.225 1.865 2.515 1.89 ;
+      RECT 2.225 5.28 2.515 5.49 ;
       RECT 2.29 0.48 2.45 1.315 ;
       RECT 2.29 6.45 2.45 7.34 ;
       RECT 2.725 4.18 3.035 4.49 ;
@@ -165,19 +166,19 @@ MACRO daxlate_lshc_1
       RECT 24.73 6.45 24.89 7.34 ;
       RECT 25.24 0.22 25.4 1.11 ;
       RECT 25.24 1.475 25.4 3.3 ;
-      RECT 25.685 2.07 25.975 2.28 ;
-      RECT 25.685 5.67 25.975 5.88 ;
+      RECT 25.7 2.095 26.705 2.255 ;
       RECT 25.75 3 25.91 3.56 ;
-      RECT 25.975 2.095 26.42 2.255 ;
-      RECT 26.26 2.255 26.42 3.3 ;
-      RECT 26.77 3 26.93 3.56 ;
+      RECT 26.26 3 26.42 3.56 ;
+      RECT 26.705 2.07 26.995 2.28 ;
+      RECT 26.705 5.67 26.995 5.88 ;
+      RECT 26.77 2.28 26.93 3.3 ;
       RECT 27.28 0.22 27.44 1.11 ;
-      RECT 27.28 2.255 27.44 3.3 ;
-      RECT 27.79 0.48 27.95 2.095 ;
+      RECT 27.28 1.865 27.44 3.3 ;
+      RECT 27.79 0.48 27.95 1.705 ;
       RECT 27.79 2.46 27.95 3.56 ;
     LAYER Metal2 ;
-      RECT 0.23 1.64 0.43 5.53 ;
-      RECT 25.73 2.03 25.93 5.92 ;
+      RECT 2.27 1.64 2.47 5.53 ;
+      RECT 26.75 2.03 26.95 5.92 ;
   END
 END daxlate_lshc_1
 

@@ -159,6 +159,7 @@ void Encoder::encode_routing() {
     const z3::expr& s = starts_.at(d.name);
     z3::expr contact = c.int_const(("contact_" + d.name).c_str());
     solver_.add(contact >= s && contact <= s + 2 * d.fingers);
+    contacts_.emplace(d.name, contact);
     for (int i = 0; i < d.fingers; ++i) {
       z3::expr gate = s + 2 * i + 1;
       pins_.push_back({d.gate, band.channel, band.side, true, gate, i == 0 ? contact : gate, d.name, i, i == 0});
@@ -227,6 +228,15 @@ void Encoder::encode_routing() {
                                             lefts_[ch].at(other) >= p.column + 2));
       }
     }
+
+    // contacts of one net on one track coincide or keep Cnt_b
+    for (size_t a = 0; a < pins_.size(); ++a)
+      for (size_t b = a + 1; b < pins_.size(); ++b) {
+        auto &p = pins_[a], &q = pins_[b];
+        if (p.channel != ch || q.channel != ch || !p.gate || !q.gate || !p.routed || !q.routed) continue;
+        if (p.net != q.net) continue;
+        solver_.add(p.contact - q.contact != 1 && q.contact - p.contact != 1);
+      }
 
     // a jogged poly pad keeps Gat_b from the next gate's poly on its side
     for (auto& p : pins_) {

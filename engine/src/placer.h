@@ -174,6 +174,7 @@ class Encoder {
   z3::expr left(const std::string& net, int channel) const;
   z3::expr right(const std::string& net, int channel) const;
   z3::expr pin_spot(const std::string& port) const { return pin_spot_.at(port); }
+  z3::expr contact(const std::string& device) const { return contacts_.at(device); }
   void add(const z3::expr& constraint) { solver_.add(constraint); }
   bool routes(const std::string& net, int channel) const;
 
@@ -205,6 +206,7 @@ class Encoder {
   std::map<std::string, z3::expr> crossing_;
   std::map<std::string, z3::expr> pin_channel_;
   std::map<std::string, z3::expr> pin_spot_;
+  std::map<std::string, z3::expr> contacts_;
   std::vector<Pin> pins_;
   std::map<std::string, const Device*> device_by_name_;
   std::map<std::string, z3::expr> band_end_;

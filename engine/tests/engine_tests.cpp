@@ -130,6 +130,24 @@ void crossing_stub() {
   EXPECT(refused);
 }
 
+// Two contacts of A on one track: the NMOS flipped on columns 0 to 2 with its
+// contact jogged to column 2, the PMOS on columns 2 to 4. A contact of the PMOS
+// on column 2 routes, one on its gate at column 3 stands 95 nm from the other
+// and breaks Cnt_b.
+void contact_spacing() {
+  Geometry g = geometry();
+  Cell cell = read_spice(cases + "/inverter.spice");
+  read_floorplan(cases + "/inverter_no_sides.floor", cell);
+  auto placed = [](int pmos_contact) {
+    return [pmos_contact](Encoder& e) {
+      e.add(e.start("XMN") == 0 && e.flip("XMN") && e.contact("XMN") == 2);
+      e.add(e.start("XMP") == 2 && !e.flip("XMP") && e.contact("XMP") == pmos_contact);
+    };
+  };
+  EXPECT(solve(cell, g, 5, placed(2)) == Result::sat);
+  EXPECT(solve(cell, g, 5, placed(3)) == Result::unsat);
+}
+
 std::string refusal(const Cell& cell, const Geometry& g, const Solution& s) {
   try {
     check_solution(cell, g, s);
@@ -250,7 +268,7 @@ int main(int argc, char** argv) {
   std::map<std::string, std::function<void()>> tests = {
       {"strip_lemma", strip_lemma},   {"least_width", least_width}, {"crossing_stub", crossing_stub},
       {"finger_limit", finger_limit}, {"bound_order", bound_order},   {"pin_sides", pin_sides},
-      {"model_check", model_check}};
+      {"model_check", model_check}, {"contact_spacing", contact_spacing}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";

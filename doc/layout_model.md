@@ -43,6 +43,7 @@ The jogged contact is what lets an inverter route in one channel. Its drain stub
 One net takes one track in each channel that it touches, and its segment spans all its contacts there. The rules that the engine encodes are these.
 
 - Two nets on one track keep two columns between segment ends (M1_b).
+- Two gate contacts of one net on one track share a column or stand two columns apart (Cnt_b).
 - A diffusion stub at column c that ends on track t forbids, on every track that it passes, any other net's segment that reaches columns c - 1 to c + 1.
 - A stub from the lower band and one from the upper band at the same column belong to one net, or the lower one ends on a lower track.
 - Gates of different nets at one column, one from each band, end at least two tracks apart, so their pads keep Gat_b.
