@@ -56,13 +56,13 @@ The width is the engine's, with 58 sites proven infeasible, from `make` (build/p
 
 ## CI stage times
 
-Measured by `bash .ci/run` on a clean clone of commit 'Tiny placement named as its test expects', with an empty HOME, on the 8-core machine of 19 December 2026. The 2-core figures are not measured yet.
+Measured by `bash .ci/run` on a clean clone of commit 'Gate contacts of one net on one track keep Cnt_b, with its engine case', with an empty HOME, on the 8-core machine of 19 December 2026. The 2-core figures are not measured yet.
 
 | stage | seconds on 8 cores |
 |---|---|
-| tools | 2 |
-| python | 8 |
-| engine build | 16 |
-| solve and draw cells | 13 |
-| make test (ctest, pytest, signoff run with faults) | 84 |
-| total | 123 |
+| tools | 1 |
+| python | 10 |
+| engine build | 20 |
+| solve and draw cells | 14 |
+| make test (ctest, pytest, signoff run with faults) | 100 |
+| total | 146 |
