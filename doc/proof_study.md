@@ -13,10 +13,10 @@ The first run uses the committed frame (three tracks a channel, NMOS fingers up 
 
 | frame | lower bound | widths tried | result at every width | rlimit used per check | time per check | wall time |
 |---|---|---|---|---|---|---|
-| 3 tracks | 17 sites | 17 to 57 sites | unsat | 765,988 | 0.25 to 0.43 s | 14.2 s |
-| 4 tracks | 17 sites | 17 to 57 sites | unsat | 765,988 | 0.25 to 0.43 s | 14.2 s |
+| 3 tracks | 17 sites | 17 to 57 sites | unsat | 778,567 | 0.26 to 0.45 s | 16.5 s |
+| 4 tracks | 17 sites | 17 to 57 sites | unsat | 778,567 | 0.26 to 0.45 s | 14.8 s |
 
-For comparison, `make` proves daxlate_lshc_1 (8 devices, two of 48 fingers) minimal at 59 sites. Its checks from 55 to 58 sites are unsat with 1.2 to 3.2 million rlimit each, and 59 sites is sat (build/place/daxlate_lshc_1.report).
+For comparison, `make` proves daxlate_lshc_1 (8 devices, two of 48 fingers) minimal at 59 sites. Its checks from 55 to 58 sites are unsat with 0.6 to 2.8 million rlimit each, and 59 sites is sat with 3.5 million (build/place/daxlate_lshc_1.report).
 
 ## What it shows
 
