@@ -11,7 +11,8 @@ namespace {
 
 int usage() {
   std::cerr << "usage: daxlate-place --spice F --floor F --rules DECK.json --footprints F --frame F\n"
-               "                     --out PLACE.json --report REPORT [--seed N] [--rlimit N] [--sites-above N]\n";
+               "                     --out PLACE.json --report REPORT [--seed N] [--rlimit N] [--sites-above N]\n"
+               "       daxlate-place --limits yes --rules DECK.json --footprints F --frame F\n";
   return 2;
 }
 
@@ -24,6 +25,21 @@ int main(int argc, char** argv) {
     if (key.rfind("--", 0) != 0 || i + 1 >= argc) return usage();
     args[key] = argv[++i];
   }
+  // band limits alone, for scripts that size devices to the frame
+  if (args.count("--limits")) {
+    for (auto key : {"--rules", "--footprints", "--frame"})
+      if (!args.count(key)) return usage();
+    try {
+      Geometry g = derive_geometry(read_rules(args["--rules"]), read_frame(args["--frame"]),
+                                   read_footprints(args["--footprints"]));
+      std::cout << "nmos_finger_max " << g.nmos_finger_max << "\npmos_finger_max " << g.pmos_finger_max << "\n";
+    } catch (const std::exception& e) {
+      std::cerr << "daxlate-place: " << e.what() << "\n";
+      return 1;
+    }
+    return 0;
+  }
+
   for (auto key : {"--spice", "--floor", "--rules", "--footprints", "--frame", "--out", "--report"})
     if (!args.count(key)) return usage();
 

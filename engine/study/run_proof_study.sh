@@ -6,18 +6,24 @@ cd "$(dirname "$0")/../.."
 
 kit=$PDK_ROOT/ihp-sg13g2
 out=build/study
+deck=$kit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 rlimit=${RLIMIT:-400000000}
 mkdir -p $out
 
 # The frame as committed, or a variant with TRACKS tracks a channel and PMOS
-# fingers up to PMOS_MAX, whose NMOS limit follows as in the layout model.
+# fingers up to PMOS_MAX, whose NMOS limit the engine derives.
 frame=klayout/frame.json
 if [ -n "${TRACKS:-}" ]; then
   frame=$out/frame.json
   python3 -c "import json, sys; f = json.load(open('klayout/frame.json')); f['tracks_per_channel'] = int(sys.argv[1]); f['pmos_finger_max'] = int(sys.argv[2]); json.dump(f, open(sys.argv[3], 'w'))" \
     "$TRACKS" "$PMOS_MAX" $frame
 fi
-read -r nmos_max pmos_max < <(python3 -c "import json, sys; f = json.load(open(sys.argv[1])); p = f['pmos_finger_max']; print(2820 - p - 570 - 390 * (f['tracks_per_channel'] - 1), p)" $frame)
+# band limits from the engine, on the column grid of the test sizes
+KLAYOUT_PATH=$kit/libs.tech/klayout klayout -zz -rd spice=tests/cases/engine/sizes.spice \
+  -rd out=$out/grid.json -r klayout/footprints.py
+limits=$(build/engine/daxlate-place --limits yes --rules $deck --footprints $out/grid.json --frame $frame)
+nmos_max=$(awk '/^nmos_finger_max/ { print $2 }' <<<"$limits")
+pmos_max=$(awk '/^pmos_finger_max/ { print $2 }' <<<"$limits")
 echo "frame $frame nmos_finger_max $nmos_max pmos_finger_max $pmos_max"
 
 # fingers no wider than the frame's bands
@@ -30,7 +36,7 @@ KLAYOUT_PATH=$kit/libs.tech/klayout klayout -zz -rd spice=$out/sg13g2_dfrbp_1.sp
 start=$(date +%s.%N)
 status=0
 build/engine/daxlate-place --spice $out/sg13g2_dfrbp_1.spice --floor engine/study/sg13g2_dfrbp_1.floor \
-  --rules $kit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json \
+  --rules $deck \
   --footprints $out/footprints.json --frame $frame \
   --seed 1 --rlimit $rlimit --sites-above ${SITES_ABOVE:-40} \
   --out $out/sg13g2_dfrbp_1.json --report $out/sg13g2_dfrbp_1.report || status=$?

@@ -90,3 +90,34 @@ def test_lef(run_klayout, tiny_gds, tmp_path):
     again = tmp_path / "again.lef"
     assert run_klayout("write_lef.py", gds=gds, out=again).returncode == 0
     assert again.read_text() == text
+
+
+@pytest.mark.parametrize("offset, passes", [(0, True), (5, True), (1, False)])
+def test_device_grid(run_klayout, tmp_path, offset, passes):
+    pl = json.loads(TINY.read_text())
+    pl["devices"][0]["x"] += offset
+    place = tmp_path / "shifted.json"
+    place.write_text(json.dumps(pl))
+    r = run_klayout("build_cell.py", place=place, out=tmp_path / "shifted.gds")
+    assert (r.returncode == 0) == passes, r.stderr
+    if not passes:
+        assert "off the 5 nm grid" in r.stderr
+
+
+def test_lef_of_garbled_gds_fails(run_klayout, tmp_path):
+    bad = tmp_path / "garbled.gds"
+    bad.write_bytes(b"\x00\x06\x00\x02\x02\x58not a stream")
+    r = run_klayout("write_lef.py", gds=bad, out=tmp_path / "garbled.lef")
+    assert r.returncode != 0
+    assert not (tmp_path / "garbled.lef").exists()
+
+
+def test_lef_without_boundary_fails(run_klayout, tiny_gds, tmp_path):
+    layout = kdb.Layout()
+    layout.read(str(tiny_gds))
+    layout.clear_layer(layout.find_layer(189, 4))
+    bare = tmp_path / "bare.gds"
+    layout.write(str(bare))
+    r = run_klayout("write_lef.py", gds=bare, out=tmp_path / "bare.lef")
+    assert r.returncode != 0
+    assert "no prBoundary" in r.stderr
