@@ -5,13 +5,24 @@ KIT := $(PDK_ROOT)/ihp-sg13g2
 DECK := $(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 ENGINE := build/engine/daxlate-place
-SEED := 1
 RLIMIT := 20000000
+
+# Seed 1 searches the width and proves one site less unsat. Every other seed
+# solves at that width only, into a folder of its own, for the seed runs of DRC.
+SEED := 1
+SEEDS := 2 7 42 1234
+ifeq ($(SEED),1)
+OUT := build
+WIDTH =
+else
+OUT := build/seed/$(SEED)
+WIDTH = --sites $$(sed -n 's/^width_sites //p' build/place/$*.report)
+endif
 
 KLAYOUT_SCRIPTS := klayout/build_cell.py klayout/sg13_dev.py klayout/frame.json
 ENGINE_SOURCES := $(wildcard engine/src/*.cpp engine/src/*.h) engine/CMakeLists.txt
 
-.PHONY: all engine gds lefs place test engine-test pytest signoff clean update-lef
+.PHONY: all engine gds lefs place seeds print-seeds test engine-test pytest signoff clean update-lef
 .SECONDARY:
 .SECONDEXPANSION:
 
@@ -39,9 +50,15 @@ build/place/%.json: cells/$$*/$$*.spice cells/$$*/$$*.floor build/footprints/%.j
 	@mkdir -p $(@D)
 	$(ENGINE) --spice cells/$*/$*.spice --floor cells/$*/$*.floor --rules $(DECK) \
 	  --footprints build/footprints/$*.json --frame klayout/frame.json \
-	  --seed $(SEED) --rlimit $(RLIMIT) --out $@ --report build/place/$*.report
+	  --seed 1 --rlimit $(RLIMIT) --out $@ --report build/place/$*.report
 
-build/gds/%.gds: build/place/%.json $(KLAYOUT_SCRIPTS)
+build/seed/$(SEED)/place/%.json: build/place/%.json
+	@mkdir -p $(@D)
+	$(ENGINE) --spice cells/$*/$*.spice --floor cells/$*/$*.floor --rules $(DECK) \
+	  --footprints build/footprints/$*.json --frame klayout/frame.json \
+	  --seed $(SEED) --rlimit $(RLIMIT) $(WIDTH) --out $@ --report $(@D)/$*.report
+
+$(OUT)/gds/%.gds: $(OUT)/place/%.json $(KLAYOUT_SCRIPTS)
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd place=$< -rd out=$@ -r klayout/build_cell.py
 
@@ -49,9 +66,16 @@ build/lef/%.lef: build/gds/%.gds klayout/write_lef.py
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd gds=$< -rd out=$@ -r klayout/write_lef.py
 
-place: $(CELLS:%=build/place/%.json)
-gds: $(CELLS:%=build/gds/%.gds)
+place: $(CELLS:%=$(OUT)/place/%.json)
+gds: $(CELLS:%=$(OUT)/gds/%.gds)
 lefs: $(CELLS:%=build/lef/%.lef)
+
+# the central cells at the other fixed seeds, each in build/seed/N/gds
+seeds: gds
+	for seed in $(SEEDS); do $(MAKE) --no-print-directory gds SEED=$$seed || exit 1; done
+
+print-seeds:
+	@echo $(SEEDS)
 
 # The committed LEF is renewed by hand after a layout change; signoff's
 # rebuilt check holds it equal to build/lef.

@@ -135,6 +135,9 @@ def check_placement(pl, frame, grid):
     need(cols, "origin", int, "placement columns")
     need(cols, "pitch", int, "placement columns")
     devices = need(pl, "devices", list, where)
+    bare = need(pl, "bare", list, where)
+    for i, b in enumerate(bare):
+        box_of({"box": b}, "box", "bare column %d" % i, grid)
     shapes = need(pl, "shapes", list, where)
     pins = need(pl, "pins", list, where)
     regions = need(pl, "regions", dict, where)
@@ -347,6 +350,18 @@ def build(place, out, frame_path):
         info = layout.get_info(li)
         if (info.layer, info.datatype) not in PCELL_KEEP:
             top.shapes(li).clear()
+
+    # Stack columns keep their diffusion without contacts or Metal1, as the
+    # kit leaves the inner nodes of its series stacks.
+    for b in pl["bare"]:
+        box = kdb.Box(*b)
+        for ld in ((6, 0), (8, 0)):
+            shapes = top.shapes(layout.layer(*ld))
+            inside = [sh for sh in shapes.each() if box.contains(sh.bbox().p1) and box.contains(sh.bbox().p2)]
+            if ld == (6, 0) and not inside:
+                raise BuildError("bare column %s holds no PCell contact" % b)
+            for sh in inside:
+                shapes.erase(sh)
 
     # wires and pins
     dr = Drawer(layout, top)

@@ -51,13 +51,20 @@ Encoder::Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned
   if (bands.count("vddl")) encode_band("vddl", bands["vddl"]);
   for (auto& [name, devices] : bands)
     if (name != "vddl") encode_band(name, devices);
+  encode_stacks();
   encode_routing();
+  for (int ch = 0; ch < 2; ++ch) encode_poly(ch);
 }
 
-z3::expr Encoder::column_of(const Device& d, int index) const {
+z3::expr Encoder::column_of(const Device& d, int terminal) const {
   const z3::expr& s = starts_.at(d.name);
   const z3::expr& f = flips_.at(d.name);
-  return z3::ite(f, s + 2 * (d.fingers - index), s + 2 * index);
+  int pitch = geometry_.finger_columns(d);
+  return z3::ite(f, s + pitch * (d.fingers - terminal), s + pitch * terminal);
+}
+
+z3::expr Encoder::diffusion_column(const std::string& device, int terminal) const {
+  return column_of(*device_by_name_.at(device), terminal);
 }
 
 void Encoder::encode_band(const std::string& band, const std::vector<const Device*>& devices) {
@@ -91,7 +98,7 @@ void Encoder::encode_band(const std::string& band, const std::vector<const Devic
       here.push_back(in_slot[d][k]);
       std::string right = dev.fingers % 2 ? dev.drain : dev.source;
       const z3::expr& f = flips_.at(dev.name);
-      w = z3::ite(in_slot[d][k], c.int_val(2 * dev.fingers), w);
+      w = z3::ite(in_slot[d][k], c.int_val(geometry_.device_columns(dev)), w);
       fw = z3::ite(in_slot[d][k], c.int_val(dev.finger_width), fw);
       ln = z3::ite(in_slot[d][k], z3::ite(f, c.int_val(id(right)), c.int_val(id(dev.source))), ln);
       rn = z3::ite(in_slot[d][k], z3::ite(f, c.int_val(id(dev.source)), c.int_val(id(right))), rn);
@@ -142,28 +149,37 @@ void Encoder::encode_band(const std::string& band, const std::vector<const Devic
       }
 }
 
+// The two devices of a stack net share its column.
+void Encoder::encode_stacks() {
+  for (auto& stack : stack_nets(cell_)) {
+    const Device& a = *device_by_name_.at(stack.devices[0]);
+    const Device& b = *device_by_name_.at(stack.devices[1]);
+    solver_.add(column_of(a, stack.terminals[0]) == column_of(b, stack.terminals[1]));
+    stacked_.insert(a.name + "#" + std::to_string(stack.terminals[0]));
+    stacked_.insert(b.name + "#" + std::to_string(stack.terminals[1]));
+  }
+}
+
 void Encoder::encode_routing() {
   auto& c = context_;
   const auto& g = geometry_;
 
-  // pins of every signal terminal
+  // Pins: every signal diffusion terminal that is not a stack column, and one
+  // contact for each device's gate. The contact serves all fingers through a
+  // poly bar on the track, and may sit on any column of the device, which
+  // takes a poly jog at the two ends.
   for (auto& d : cell_.devices) {
     auto& band = g.bands.at(d.band);
     for (int j = 0; j <= d.fingers; ++j) {
       std::string net = j % 2 ? d.drain : d.source;
-      if (is_power(net)) continue;
-      pins_.push_back({net, band.channel, band.side, false, column_of(d, j), column_of(d, j), d.name, j, true});
+      if (is_power(net) || stacked_.count(d.name + "#" + std::to_string(j))) continue;
+      pins_.push_back({net, band.channel, band.side, false, column_of(d, j), d.name});
     }
-    // One contact serves all fingers, which a poly bar on the track joins. It
-    // may sit one column outside the fingers, with a poly jog.
     const z3::expr& s = starts_.at(d.name);
     z3::expr contact = c.int_const(("contact_" + d.name).c_str());
-    solver_.add(contact >= s && contact <= s + 2 * d.fingers);
+    solver_.add(contact >= s && contact <= s + g.device_columns(d));
     contacts_.emplace(d.name, contact);
-    for (int i = 0; i < d.fingers; ++i) {
-      z3::expr gate = s + 2 * i + 1;
-      pins_.push_back({d.gate, band.channel, band.side, true, gate, i == 0 ? contact : gate, d.name, i, i == 0});
-    }
+    pins_.push_back({d.gate, band.channel, band.side, true, contact, d.name});
   }
 
   std::set<std::string> nets[2];
@@ -172,6 +188,11 @@ void Encoder::encode_routing() {
     nets[p.channel].insert(p.net);
     if (!p.gate) diffusion_in[p.channel].insert(p.net);
   }
+
+  // Least segment length that meets M1_d without a stub
+  int area_columns = 0;
+  while ((static_cast<long long>(area_columns) * g.half_pitch + g.m1_width) * g.m1_width <= g.m1_min_area)
+    ++area_columns;
 
   for (int ch = 0; ch < 2; ++ch)
     for (auto& net : nets[ch]) {
@@ -183,24 +204,25 @@ void Encoder::encode_routing() {
       auto& l = lefts_[ch].at(net);
       auto& r = rights_[ch].at(net);
       solver_.add(t >= 0 && t < g.tracks && l >= 0 && r <= last_column_ && l <= r);
-      // a piece of Metal1 with no diffusion strip in it needs length for M1_d
-      if (!diffusion_in[ch].count(net)) solver_.add(r - l >= 2);
+      if (!diffusion_in[ch].count(net)) solver_.add(r - l >= area_columns);
     }
 
   for (auto& p : pins_) {
-    if (!p.routed) continue;
-    solver_.add(lefts_[p.channel].at(p.net) <= p.contact);
-    solver_.add(p.contact <= rights_[p.channel].at(p.net));
+    solver_.add(lefts_[p.channel].at(p.net) <= p.column);
+    solver_.add(p.column <= rights_[p.channel].at(p.net));
   }
 
-  // Metal2 columns for nets in both channels
+  // Metal2 columns for nets in both channels. A via's Metal1 pad stands past
+  // the segment, so a stub of its own net one column away would leave a notch.
   for (auto& net : nets[0]) {
     if (!nets[1].count(net)) continue;
     z3::expr m = c.int_const(("metal2_" + net).c_str());
     solver_.add(m >= 0 && m <= last_column_);
     solver_.add(m - g.pin_column > g.metal2_keepout || g.pin_column - m > g.metal2_keepout);
     for (int ch = 0; ch < 2; ++ch) solver_.add(lefts_[ch].at(net) <= m && m <= rights_[ch].at(net));
-    for (auto& [other, column] : crossing_) solver_.add(m - column >= 2 || column - m >= 2);
+    for (auto& [other, column] : crossing_) solver_.add(m - column >= g.metal2_gap || column - m >= g.metal2_gap);
+    for (auto& p : pins_)
+      if (!p.gate && p.net == net) solver_.add(m - p.column != 1 && p.column - m != 1);
     crossing_.emplace(net, m);
   }
 
@@ -213,10 +235,10 @@ void Encoder::encode_routing() {
         auto &ta = tracks_[ch].at(list[a]), &tb = tracks_[ch].at(list[b]);
         auto &la = lefts_[ch].at(list[a]), &ra = rights_[ch].at(list[a]);
         auto &lb = lefts_[ch].at(list[b]), &rb = rights_[ch].at(list[b]);
-        solver_.add(z3::implies(ta == tb, ra + 2 <= lb || rb + 2 <= la));
+        solver_.add(z3::implies(ta == tb, ra + g.segment_gap <= lb || rb + g.segment_gap <= la));
       }
 
-    // diffusion stubs cross no other net's segment
+    // diffusion stubs keep clear of other nets' segments on the tracks they pass
     for (auto& p : pins_) {
       if (p.channel != ch || p.gate) continue;
       auto& ta = tracks_[ch].at(p.net);
@@ -224,45 +246,28 @@ void Encoder::encode_routing() {
         if (other == p.net) continue;
         auto& tb = tracks_[ch].at(other);
         z3::expr passed = p.side == Side::lower ? tb < ta : tb > ta;
-        solver_.add(z3::implies(passed, rights_[ch].at(other) <= p.column - 2 ||
-                                            lefts_[ch].at(other) >= p.column + 2));
+        solver_.add(z3::implies(passed, rights_[ch].at(other) <= p.column - g.stub_gap ||
+                                            lefts_[ch].at(other) >= p.column + g.stub_gap));
       }
     }
 
-    // contacts of one net on one track coincide or keep Cnt_b
+    // gate contacts of one net coincide or keep Cnt_b
     for (size_t a = 0; a < pins_.size(); ++a)
       for (size_t b = a + 1; b < pins_.size(); ++b) {
         auto &p = pins_[a], &q = pins_[b];
-        if (p.channel != ch || q.channel != ch || !p.gate || !q.gate || !p.routed || !q.routed) continue;
-        if (p.net != q.net) continue;
-        solver_.add(p.contact - q.contact != 1 && q.contact - p.contact != 1);
+        if (p.channel != ch || q.channel != ch || !p.gate || !q.gate || p.net != q.net) continue;
+        solver_.add(p.column == q.column || p.column - q.column >= g.contact_gap ||
+                    q.column - p.column >= g.contact_gap);
       }
 
-    // a jogged poly pad keeps Gat_b from the next gate's poly on its side
-    for (auto& p : pins_) {
-      if (p.channel != ch || !p.gate || !p.routed) continue;
-      auto& tp = tracks_[ch].at(p.net);
-      const Device& d = *device_by_name_.at(p.device);
-      const z3::expr& s = starts_.at(p.device);
-      for (auto& q : pins_) {
-        if (q.channel != ch || !q.gate || q.net == p.net) continue;
-        auto& tq = tracks_[ch].at(q.net);
-        z3::expr present = q.side == Side::lower ? tp <= tq : tp >= tq;
-        solver_.add(z3::implies(p.contact == s && q.column == s - 1, !present));
-        solver_.add(z3::implies(p.contact == s + 2 * d.fingers && q.column == s + 2 * d.fingers + 1, !present));
-      }
-    }
-
-    // vertical constraints between the two bands, conditional on placement
+    // stubs of one column from facing bands
     for (auto& low : pins_) {
-      if (low.channel != ch || low.side != Side::lower) continue;
+      if (low.channel != ch || low.side != Side::lower || low.gate) continue;
       for (auto& high : pins_) {
-        if (high.channel != ch || high.side != Side::upper || high.gate != low.gate) continue;
-        if (high.net == low.net) continue;
+        if (high.channel != ch || high.side != Side::upper || high.gate || high.net == low.net) continue;
         auto& tl = tracks_[ch].at(low.net);
         auto& th = tracks_[ch].at(high.net);
-        int apart = low.gate ? 2 : 1;
-        solver_.add(z3::implies(low.column == high.column, th >= tl + apart));
+        solver_.add(z3::implies(low.column == high.column, th >= tl + g.stub_tracks));
       }
     }
   }
@@ -291,11 +296,90 @@ void Encoder::encode_routing() {
     pin_spot_.emplace(port, k);
   }
 
+  // The router lands a Via1 with a Metal2 pad on a pin's landing spot, so
+  // every spot keeps the pad, Mn_b and half a Metal2 column in x from the
+  // VDDL pin and from any crossing of another net whose Metal2 comes within
+  // the pad's half length and Mn_b of the pin's track in y.
+  int pad_short = g.via / 2 + g.via_m2_enclosure, pad_long = g.via / 2 + g.via_m2_endcap;
+  int crossing_end = g.via / 2 + g.via_m2_endcap;
+  int clear_x = pad_short + g.m2_space + g.m2_width / 2;
+  int clear_vddl = pad_short + g.m2_space + g.vddl_pin_width / 2;
+  int reach_y = pad_long + g.m2_space + crossing_end;
+  auto spot_x = [&](const z3::expr& spot) { return g.site_width * spot; };
+  auto apart = [&](const z3::expr& a, const z3::expr& b, int clear) { return a - b >= clear || b - a >= clear; };
+  for (auto& [port, k] : pin_spot_) {
+    for (auto spot : {k, k + 1}) {
+      solver_.add(apart(spot_x(spot), c.int_val(g.vddl_pin_x), clear_vddl));
+      for (auto& [net, m] : crossing_) {
+        if (net == port) continue;
+        for (int ch = 0; ch < 2; ++ch) {
+          if (!tracks_[ch].count(port)) continue;
+          const z3::expr& tp = tracks_[ch].at(port);
+          const z3::expr& tn = tracks_[ch].at(net);
+          z3::expr near = ch == 0 ? (tn - tp) * g.track_pitch < reach_y : (tp - tn) * g.track_pitch < reach_y;
+          solver_.add(z3::implies(pin_channel_.at(port) == ch && near, apart(spot_x(spot), g.x(0) + g.half_pitch * m, clear_x)));
+        }
+      }
+    }
+  }
+
   // pins on the floorplan's left side come before those on its right
   for (auto& [left_port, left_side] : cell_.pin_sides)
     for (auto& [right_port, right_side] : cell_.pin_sides)
       if (left_side == "left" && right_side == "right" && pin_spot_.count(left_port) && pin_spot_.count(right_port))
         solver_.add(pin_spot_.at(left_port) < pin_spot_.at(right_port));
+}
+
+// Poly in a channel. Each device's gate poly runs from its fingers to the
+// track of its gate net, where a bar joins the fingers and the contact. Seen
+// from the channel, a device's poly is its span of columns, from the first
+// gate to the last, or to the diffusion end column where the contact jogs.
+// Poly of one net either overlaps or keeps Gat_b, just as poly of two nets.
+void Encoder::encode_poly(int channel) {
+  const auto& g = geometry_;
+  struct Span {
+    const Device* device;
+    Side side;
+    z3::expr left, right, start, end, contact;
+  };
+  std::vector<Span> spans;
+  for (auto& d : cell_.devices) {
+    auto& band = g.bands.at(d.band);
+    if (band.channel != channel) continue;
+    const z3::expr& s = starts_.at(d.name);
+    z3::expr e = s + g.device_columns(d);
+    const z3::expr& k = contacts_.at(d.name);
+    spans.push_back({&d, band.side, z3::ite(k == s, s, s + 1), z3::ite(k == e, e, e - 1), s, e, k});
+  }
+
+  for (size_t a = 0; a < spans.size(); ++a)
+    for (size_t b = 0; b < spans.size(); ++b) {
+      if (a == b) continue;
+      auto &A = spans[a], &B = spans[b];
+      auto& ta = tracks_[channel].at(A.device->gate);
+      auto& tb = tracks_[channel].at(B.device->gate);
+      bool same_net = A.device->gate == B.device->gate;
+
+      // facing bands, lower A and upper B
+      if (A.side == Side::lower && B.side == Side::upper) {
+        z3::expr apart = B.left - A.right >= g.poly_gap || A.left - B.right >= g.poly_gap;
+        if (same_net)
+          solver_.add(apart || (B.left <= A.right && A.left <= B.right));
+        else
+          solver_.add(apart || tb >= ta + g.poly_tracks);
+      }
+
+      // One band: a contact jogged onto the column that B starts or ends on
+      // stands beside B's first or last gate. B's poly must stop poly_tracks
+      // short of A's track, unless B's contact sits on that column too.
+      if (A.side == B.side && A.device->band == B.device->band) {
+        z3::expr far = A.side == Side::lower ? ta - tb >= g.poly_tracks : tb - ta >= g.poly_tracks;
+        z3::expr right = A.contact == A.end && B.start == A.end;
+        z3::expr left = A.contact == A.start && B.end == A.start;
+        z3::expr merged = same_net ? B.contact == A.contact : context_.bool_val(false);
+        solver_.add(z3::implies(right || left, far || merged));
+      }
+    }
 }
 
 Result Encoder::check() {
@@ -336,9 +420,8 @@ Solution Encoder::solution() const {
   std::map<std::string, std::pair<int, int>> span[2];
   std::set<std::string> diffusion_in[2];
   for (auto& p : pins_) {
-    if (!p.routed) continue;
-    if (p.gate) s.contact[p.device] = value(p.contact);
-    int col = value(p.contact);
+    int col = value(p.column);
+    if (p.gate) s.contact[p.device] = col;
     auto it = span[p.channel].find(p.net);
     if (it == span[p.channel].end())
       span[p.channel][p.net] = {col, col};
@@ -355,8 +438,7 @@ Solution Encoder::solution() const {
     for (auto& [net, t] : tracks_[ch]) {
       NetRoute r{value(t), value(lefts_[ch].at(net)), value(rights_[ch].at(net))};
       auto sp = span[ch][net];
-      bool keep = (s.pin_channel.count(net) && s.pin_channel[net] == ch) ||
-                  (!diffusion_in[ch].count(net) && sp.second - sp.first < 2);
+      bool keep = (s.pin_channel.count(net) && s.pin_channel[net] == ch) || !diffusion_in[ch].count(net);
       if (!keep) {
         r.left = sp.first;
         r.right = sp.second;

@@ -30,6 +30,9 @@ std::vector<std::string> split(const std::string& line) {
   throw InputError(path + ":" + std::to_string(line) + ": " + what);
 }
 
+// Widths and lengths above 1 mm are taken for a missing unit, such as l=3.
+constexpr double max_nm = 1e6;
+
 // SPICE value with an optional scale suffix, returned in nm.
 bool spice_nm(const std::string& text, int& nm) {
   static const std::map<std::string, double> scale = {
@@ -47,7 +50,7 @@ bool spice_nm(const std::string& text, int& nm) {
   if (it == scale.end()) return false;
   double v = value * it->second;
   double r = std::round(v);
-  if (std::fabs(v - r) > 1e-6 || r <= 0) return false;
+  if (std::fabs(v - r) > 1e-6 || r <= 0 || r > max_nm) return false;
   nm = static_cast<int>(r);
   return true;
 }
@@ -66,18 +69,23 @@ pt::ptree read_json(const std::string& path) {
 
 int json_int(const pt::ptree& tree, const std::string& key, const std::string& path) {
   auto v = tree.get_optional<double>(key);
-  if (!v) throw InputError(path + ": missing or garbled number '" + key + "'");
+  if (!v || std::fabs(*v) > 1e9) throw InputError(path + ": missing or garbled number '" + key + "'");
   return static_cast<int>(std::lround(*v));
 }
 
 std::vector<int> json_ints(const pt::ptree& tree, const std::string& path, const std::string& what) {
   std::vector<int> out;
   for (auto& item : tree) {
+    double v = 0;
     try {
-      out.push_back(static_cast<int>(std::lround(std::stod(item.second.data()))));
+      size_t used = 0;
+      v = std::stod(item.second.data(), &used);
+      if (used != item.second.data().size()) throw 0;
     } catch (...) {
       throw InputError(path + ": garbled number in " + what);
     }
+    if (std::fabs(v) > 1e9) throw InputError(path + ": number out of range in " + what);
+    out.push_back(static_cast<int>(std::lround(v)));
   }
   return out;
 }
@@ -111,8 +119,15 @@ Cell read_spice(const std::string& path) {
     }
   }
 
+  // SPICE names are case-blind. Each net keeps the spelling of its port, or
+  // of its first use, and the supplies are always VDD, VSS and VDDL.
+  std::map<std::string, std::string> spelling;
+  for (auto supply : {"VDD", "VSS", "VDDL"}) spelling[lower(supply)] = supply;
+  auto net_name = [&](const std::string& name) { return spelling.emplace(lower(name), name).first->second; };
+
   Cell cell;
   bool inside = false, done = false;
+  std::map<std::string, int> device_lines;
   for (auto& [n, line] : lines) {
     auto words = split(line);
     if (words.empty() || words[0][0] == '*') continue;
@@ -121,7 +136,12 @@ Cell read_spice(const std::string& path) {
       if (done || inside) fail(path, n, "a second .subckt; one cell per file");
       if (words.size() < 2) fail(path, n, ".subckt without a name");
       cell.name = words[1];
-      cell.ports.assign(words.begin() + 2, words.end());
+      std::set<std::string> seen;
+      for (size_t i = 2; i < words.size(); ++i) {
+        if (words[i].find('=') != std::string::npos) fail(path, n, "parameters on the .subckt line are not read: " + words[i]);
+        if (!seen.insert(lower(words[i])).second) fail(path, n, "port '" + words[i] + "' named twice");
+        cell.ports.push_back(net_name(words[i]));
+      }
       inside = true;
       continue;
     }
@@ -141,41 +161,50 @@ Cell read_spice(const std::string& path) {
     Device d;
     d.name = words[0];
     d.line = n;
+    auto twice = device_lines.emplace(lower(d.name), n);
+    if (!twice.second)
+      fail(path, n, "device '" + d.name + "' is named on line " + std::to_string(twice.first->second) + " too");
     size_t model_at = 0;
     for (size_t i = 1; i < words.size(); ++i) {
       if (words[i].find('=') != std::string::npos) break;
       model_at = i;
     }
     if (model_at != 5) fail(path, n, "expected four nodes and a model");
-    d.model = words[5];
+    d.model = lower(words[5]);
     if (d.model == "sg13_lv_nmos")
       d.kind = 'n';
     else if (d.model == "sg13_lv_pmos")
       d.kind = 'p';
     else
-      fail(path, n, "unknown model '" + d.model + "'");
-    d.drain = words[1];
-    d.gate = words[2];
-    d.source = words[3];
-    d.bulk = words[4];
+      fail(path, n, "unknown model '" + words[5] + "'");
+    d.drain = net_name(words[1]);
+    d.gate = net_name(words[2]);
+    d.source = net_name(words[3]);
+    d.bulk = net_name(words[4]);
 
     std::map<std::string, std::string> params;
     for (size_t i = 6; i < words.size(); ++i) {
       auto eq = words[i].find('=');
       if (eq == std::string::npos || eq == 0 || eq + 1 == words[i].size())
         fail(path, n, "garbled parameter '" + words[i] + "'");
-      params[lower(words[i].substr(0, eq))] = words[i].substr(eq + 1);
+      std::string key = lower(words[i].substr(0, eq));
+      if (key != "w" && key != "l" && key != "ng" && key != "m")
+        fail(path, n, "parameter '" + key + "' is not drawn; a device gives w, l, ng and m only, with ng for fingers");
+      if (params.count(key)) fail(path, n, "parameter '" + key + "' given twice");
+      params[key] = words[i].substr(eq + 1);
     }
     if (!params.count("w") || !params.count("l")) fail(path, n, "w and l are required");
-    if (!spice_nm(params["w"], d.total_width)) fail(path, n, "garbled w '" + params["w"] + "'");
-    if (!spice_nm(params["l"], d.length)) fail(path, n, "garbled l '" + params["l"] + "'");
+    if (!spice_nm(params["w"], d.total_width))
+      fail(path, n, "garbled w '" + params["w"] + "' (a positive size up to 1 mm in whole nm)");
+    if (!spice_nm(params["l"], d.length))
+      fail(path, n, "garbled l '" + params["l"] + "' (a positive size up to 1 mm in whole nm)");
     if (params.count("ng")) {
       try {
         size_t used = 0;
         d.fingers = std::stoi(params["ng"], &used);
-        if (used != params["ng"].size() || d.fingers < 1) throw 0;
+        if (used != params["ng"].size() || d.fingers < 1 || d.fingers > 1000) throw 0;
       } catch (...) {
-        fail(path, n, "garbled ng '" + params["ng"] + "'");
+        fail(path, n, "garbled ng '" + params["ng"] + "' (a whole number from 1 to 1000)");
       }
     }
     if (params.count("m") && params["m"] != "1") fail(path, n, "m other than 1 is not drawn");
@@ -194,7 +223,9 @@ void read_floorplan(const std::string& path, Cell& cell) {
   std::ifstream in(path);
   if (!in) throw InputError(path + ": cannot open");
   std::map<std::string, Device*> by_name;
-  for (auto& d : cell.devices) by_name[d.name] = &d;
+  for (auto& d : cell.devices) by_name[lower(d.name)] = &d;
+  std::map<std::string, std::string> ports;
+  for (auto& p : cell.ports) ports[lower(p)] = p;
 
   std::string text;
   int n = 0;
@@ -205,17 +236,17 @@ void read_floorplan(const std::string& path, Cell& cell) {
     auto words = split(text);
     if (words.empty()) continue;
     if (words[0] == "device" && words.size() == 3) {
-      auto it = by_name.find(words[1]);
+      auto it = by_name.find(lower(words[1]));
       if (it == by_name.end()) fail(path, n, "no device '" + words[1] + "' in the schematic");
       if (!bands.count(words[2])) fail(path, n, "unknown band '" + words[2] + "'");
       if (!it->second->band.empty()) fail(path, n, "device '" + words[1] + "' given twice");
       it->second->band = words[2];
     } else if (words[0] == "pin" && words.size() == 3) {
       if (words[2] != "left" && words[2] != "right") fail(path, n, "pin side must be left or right");
-      bool known = false;
-      for (auto& p : cell.ports) known |= p == words[1];
-      if (!known) fail(path, n, "no port '" + words[1] + "' on the cell");
-      cell.pin_sides[words[1]] = words[2];
+      auto port = ports.find(lower(words[1]));
+      if (port == ports.end()) fail(path, n, "no port '" + words[1] + "' on the cell");
+      if (is_power(port->second)) fail(path, n, port->second + " is a supply; only signal pins have a side");
+      if (!cell.pin_sides.emplace(port->second, words[2]).second) fail(path, n, "pin '" + words[1] + "' given twice");
     } else {
       fail(path, n, "expected 'device NAME BAND' or 'pin NAME SIDE'");
     }
@@ -228,6 +259,12 @@ int Rules::nm(const std::string& name) const {
   auto it = microns.find(name);
   if (it == microns.end()) throw InputError(source + ": rule '" + name + "' is missing");
   return static_cast<int>(std::lround(it->second * 1000.0));
+}
+
+long long Rules::square_nm(const std::string& name) const {
+  auto it = microns.find(name);
+  if (it == microns.end()) throw InputError(source + ": rule '" + name + "' is missing");
+  return std::llround(it->second * 1e6);
 }
 
 Rules read_rules(const std::string& path) {
@@ -280,11 +317,30 @@ std::vector<Footprint> read_footprints(const std::string& path) {
       if (v.size() != 2) throw InputError(path + ": a diffusion column needs two numbers");
       f.diffusion_columns.emplace_back(v[0], v[1]);
     }
+    json_pair(t, "metal1_y", path, f.metal1_y);
+    auto metal = t.get_child_optional("metal1_columns");
+    auto rows = t.get_child_optional("contacts_y");
+    if (!metal || !rows) throw InputError(path + ": a footprint has no metal1_columns or contacts_y");
+    for (auto& g : *metal) {
+      auto v = json_ints(g.second, path, "metal1_columns");
+      if (v.size() != 2) throw InputError(path + ": a Metal1 column needs two numbers");
+      f.metal1_columns.emplace_back(v[0], v[1]);
+    }
+    for (auto& g : *rows) {
+      auto v = json_ints(g.second, path, "contacts_y");
+      if (v.size() != 2) throw InputError(path + ": a contact row needs two numbers");
+      f.contact_rows.emplace_back(v[0], v[1]);
+    }
+    if (f.fingers < 1 || f.total_width < 1 || f.length < 1)
+      throw InputError(path + ": a footprint of " + f.pcell + " has no fingers, width or length");
+    if (static_cast<int>(f.metal1_columns.size()) != f.fingers + 1 || f.contact_rows.empty())
+      throw InputError(path + ": footprint of " + f.pcell + " has the wrong number of Metal1 columns or no contact");
     if (static_cast<int>(f.gates.size()) != f.fingers ||
         static_cast<int>(f.diffusion_columns.size()) != f.fingers + 1)
       throw InputError(path + ": footprint of " + f.pcell + " has the wrong number of columns");
     std::sort(f.gates.begin(), f.gates.end());
     std::sort(f.diffusion_columns.begin(), f.diffusion_columns.end());
+    std::sort(f.metal1_columns.begin(), f.metal1_columns.end());
     out.push_back(f);
   }
   if (out.empty()) throw InputError(path + ": no footprints");
@@ -313,6 +369,10 @@ Frame read_frame(const std::string& path) {
   pairs("psd_tie_y", f.psd_tie_y0, f.psd_tie_y1);
   f.vddl_pin_x = json_int(t, "vddl_pin_x", path);
   f.vddl_pin_width = json_int(t, "vddl_pin_width", path);
+  json_pair(t, "vddl_pin_y", path, f.vddl_pin_y);
+  auto rails = t.get_child_optional("vss_rails_y");
+  if (!rails) throw InputError(path + ": missing 'vss_rails_y'");
+  f.vss_rails_y = json_ints(*rails, path, "vss_rails_y");
   f.tracks_per_channel = json_int(t, "tracks_per_channel", path);
   f.pmos_finger_max = json_int(t, "pmos_finger_max", path);
   if (f.site_width <= 0 || f.cell_height <= 0 || f.tracks_per_channel < 1)

@@ -77,10 +77,10 @@ int least_strips_brute_force(const std::vector<const Device*>& band) {
   return best;
 }
 
-int band_columns(const std::vector<const Device*>& band) {
+int band_columns(const std::vector<const Device*>& band, const Geometry& g) {
   if (band.empty()) return 0;
   int columns = 1;
-  for (auto* d : band) columns += 2 * d->fingers;
+  for (auto* d : band) columns += g.device_columns(*d);
   return columns + 2 * (least_strips(band) - 1);
 }
 
@@ -91,18 +91,49 @@ int lower_bound_sites(const Cell& cell, const Geometry& g) {
   int p_start = 0;
   int last = 0;
   if (bands.count("vddl")) {
-    int island_end = g.island_start + band_columns(bands["vddl"]) - 1;
+    int island_end = g.island_start + band_columns(bands["vddl"], g) - 1;
     p_start = island_end + g.island_gap;
     last = std::max(last, island_end);
   }
   for (auto& [name, devices] : bands) {
     if (name == "vddl") continue;
     int start = name[0] == 'p' ? p_start : 0;
-    last = std::max(last, start + band_columns(devices) - 1);
+    last = std::max(last, start + band_columns(devices, g) - 1);
   }
   int sites = 1;
   while (g.last_column(sites) < last) ++sites;
   return sites;
+}
+
+}  // namespace daxlate
+
+namespace daxlate {
+
+std::vector<StackNet> stack_nets(const Cell& cell) {
+  struct Use {
+    const Device* device;
+    int terminal;
+  };
+  std::map<std::string, std::vector<Use>> diffusion;
+  std::set<std::string> gates(cell.ports.begin(), cell.ports.end());
+  for (auto& d : cell.devices) {
+    gates.insert(d.gate);
+    for (int j = 0; j <= d.fingers; ++j) diffusion[j % 2 ? d.drain : d.source].push_back({&d, j});
+  }
+
+  std::vector<StackNet> out;
+  for (auto& [net, uses] : diffusion) {
+    if (is_power(net) || gates.count(net) || uses.size() != 2) continue;
+    auto& a = uses[0];
+    auto& b = uses[1];
+    bool ends = (a.terminal == 0 || a.terminal == a.device->fingers) &&
+                (b.terminal == 0 || b.terminal == b.device->fingers);
+    if (a.device == b.device || !ends || a.device->band != b.device->band ||
+        a.device->finger_width != b.device->finger_width)
+      continue;
+    out.push_back({net, {a.device->name, b.device->name}, {a.terminal, b.terminal}});
+  }
+  return out;
 }
 
 }  // namespace daxlate

@@ -9,26 +9,45 @@ using namespace daxlate;
 
 namespace {
 
-int usage() {
-  std::cerr << "usage: daxlate-place --spice F --floor F --rules DECK.json --footprints F --frame F\n"
-               "                     --out PLACE.json --report REPORT [--seed N] [--rlimit N] [--sites-above N]\n"
+int usage(const std::string& why) {
+  std::cerr << "daxlate-place: " << why << "\n"
+            << "usage: daxlate-place --spice F --floor F --rules DECK.json --footprints F --frame F\n"
+               "                     --out PLACE.json --report REPORT [--seed N] [--rlimit N]\n"
+               "                     [--sites-above N | --sites N]\n"
                "       daxlate-place --limits yes --rules DECK.json --footprints F --frame F\n";
   return 2;
+}
+
+// A whole number in [least, most], or nothing.
+std::optional<long long> whole(const std::string& text, long long least, long long most) {
+  try {
+    size_t used = 0;
+    long long v = std::stoll(text, &used);
+    if (used != text.size() || v < least || v > most) return std::nullopt;
+    return v;
+  } catch (...) {
+    return std::nullopt;
+  }
 }
 
 }  // namespace
 
 int main(int argc, char** argv) {
-  std::map<std::string, std::string> args = {{"--seed", "1"}, {"--rlimit", "20000000"}, {"--sites-above", "40"}};
+  const std::set<std::string> known = {"--spice", "--floor", "--rules", "--footprints", "--frame", "--out",
+                                       "--report", "--seed", "--rlimit", "--sites-above", "--sites", "--limits"};
+  std::map<std::string, std::string> args;
   for (int i = 1; i < argc; ++i) {
     std::string key = argv[i];
-    if (key.rfind("--", 0) != 0 || i + 1 >= argc) return usage();
+    if (!known.count(key)) return usage("unknown option '" + key + "'");
+    if (i + 1 >= argc) return usage(key + " needs a value");
+    if (args.count(key)) return usage(key + " given twice");
     args[key] = argv[++i];
   }
+
   // band limits alone, for scripts that size devices to the frame
   if (args.count("--limits")) {
     for (auto key : {"--rules", "--footprints", "--frame"})
-      if (!args.count(key)) return usage();
+      if (!args.count(key)) return usage(std::string("--limits needs ") + key);
     try {
       Geometry g = derive_geometry(read_rules(args["--rules"]), read_frame(args["--frame"]),
                                    read_footprints(args["--footprints"]));
@@ -41,19 +60,36 @@ int main(int argc, char** argv) {
   }
 
   for (auto key : {"--spice", "--floor", "--rules", "--footprints", "--frame", "--out", "--report"})
-    if (!args.count(key)) return usage();
+    if (!args.count(key)) return usage(std::string("missing ") + key);
+  if (args.count("--sites") && args.count("--sites-above")) return usage("--sites and --sites-above exclude each other");
 
-  unsigned seed, rlimit;
-  int sites_above;
-  try {
-    seed = static_cast<unsigned>(std::stoul(args["--seed"]));
-    rlimit = static_cast<unsigned>(std::stoul(args["--rlimit"]));
-    sites_above = std::stoi(args["--sites-above"]);
-  } catch (...) {
-    return usage();
+  auto seed = whole(args.count("--seed") ? args["--seed"] : "1", 0, 4294967295LL);
+  auto rlimit = whole(args.count("--rlimit") ? args["--rlimit"] : "20000000", 1, 4294967295LL);
+  auto sites_above = whole(args.count("--sites-above") ? args["--sites-above"] : "40", 0, 1000);
+  auto fixed_sites = whole(args.count("--sites") ? args["--sites"] : "1", 1, 1000);
+  if (!seed) return usage("--seed must be a whole number from 0 to 4294967295");
+  if (!rlimit) return usage("--rlimit must be a whole number from 1 to 4294967295");
+  if (!sites_above) return usage("--sites-above must be a whole number from 0 to 1000");
+  if (!fixed_sites) return usage("--sites must be a whole number from 1 to 1000");
+
+  // The report is opened first, so that a run that cannot write it does no work.
+  std::ofstream report_file(args["--report"]);
+  if (!report_file) {
+    std::cerr << "daxlate-place: " << args["--report"] << ": cannot write\n";
+    return 1;
   }
-
   std::ostringstream report;
+  auto finish = [&](int status) {
+    report_file << report.str();
+    report_file.close();
+    if (!report_file) {
+      std::cerr << "daxlate-place: " << args["--report"] << ": cannot write\n";
+      return 1;
+    }
+    if (status == 0) std::cout << report.str();
+    return status;
+  };
+
   try {
     Cell cell = read_spice(args["--spice"]);
     read_floorplan(args["--floor"], cell);
@@ -64,12 +100,12 @@ int main(int argc, char** argv) {
 
     int bound = lower_bound_sites(cell, geometry);
     report << "cell " << cell.name << "\n"
-           << "seed " << seed << "\nrlimit " << rlimit << "\n"
+           << "seed " << *seed << "\nrlimit " << *rlimit << "\n"
            << "lower_bound_sites " << bound << "\n";
 
     auto attempt = [&](int sites, Result& result, std::optional<Solution>& solution) {
       auto begin = std::chrono::steady_clock::now();
-      Encoder encoder(cell, geometry, sites, seed, rlimit);
+      Encoder encoder(cell, geometry, sites, static_cast<unsigned>(*seed), static_cast<unsigned>(*rlimit));
       result = encoder.check();
       double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
       report << "sites " << sites << " width_um " << sites * geometry.site_width / 1000.0 << " result "
@@ -80,36 +116,45 @@ int main(int argc, char** argv) {
     std::optional<Solution> solution;
     Result result = Result::unknown;
     int sites = bound;
-    for (; sites <= bound + sites_above; ++sites) {
+    if (args.count("--sites")) {
+      // One width only, as the extra seeds solve the width that seed 1 proved.
+      sites = static_cast<int>(*fixed_sites);
+      if (sites < bound) throw std::runtime_error("--sites " + std::to_string(sites) + " is below the lower bound");
       attempt(sites, result, solution);
-      if (result != Result::unsat) break;
-    }
-    if (result == Result::unknown) throw std::runtime_error("z3 gave unknown; the build stops");
-    if (!solution) throw std::runtime_error("no width up to " + std::to_string(bound + sites_above) + " sites");
+      if (result == Result::unknown) throw std::runtime_error("z3 gave unknown; the build stops");
+      if (!solution) throw std::runtime_error("unsat at " + std::to_string(sites) + " sites");
+      report << "width_sites " << sites << "\nproof_below not run, the width is given\n";
+    } else {
+      for (; sites <= bound + *sites_above; ++sites) {
+        attempt(sites, result, solution);
+        if (result != Result::unsat) break;
+      }
+      if (result == Result::unknown) throw std::runtime_error("z3 gave unknown; the build stops");
+      if (!solution) throw std::runtime_error("no width up to " + std::to_string(bound + *sites_above) + " sites");
 
-    // the width below must be proven infeasible too
-    if (sites == bound && sites > 1) {
-      Result below;
-      std::optional<Solution> unused;
-      attempt(sites - 1, below, unused);
-      if (below == Result::unknown) throw std::runtime_error("z3 gave unknown one site below; the build stops");
-      if (below == Result::sat) throw std::runtime_error("sat below the lower bound: the bound is wrong");
+      // the width below must be proven infeasible too
+      if (sites == bound && sites > 1) {
+        Result below;
+        std::optional<Solution> unused;
+        attempt(sites - 1, below, unused);
+        if (below == Result::unknown) throw std::runtime_error("z3 gave unknown one site below; the build stops");
+        if (below == Result::sat) throw std::runtime_error("sat below the lower bound: the bound is wrong");
+      }
+      report << "width_sites " << sites << "\nproof_below unsat\n";
     }
-    report << "width_sites " << sites << "\nproof_below unsat\n";
 
     check_solution(cell, geometry, *solution);
     report << "model_check pass\n";
 
     std::ofstream out(args["--out"]);
     out << placement_json(cell, geometry, *solution);
+    out.close();
     if (!out) throw std::runtime_error(args["--out"] + ": cannot write");
   } catch (const std::exception& e) {
     std::cerr << "daxlate-place: " << e.what() << "\n";
     report << "error " << e.what() << "\n";
-    std::ofstream(args["--report"]) << report.str();
+    finish(1);
     return 1;
   }
-  std::ofstream(args["--report"]) << report.str();
-  std::cout << report.str();
-  return 0;
+  return finish(0);
 }

@@ -43,6 +43,7 @@ struct Rules {
   std::map<std::string, double> microns;
   std::string source;
   int nm(const std::string& name) const;
+  long long square_nm(const std::string& name) const;
 };
 
 struct Footprint {
@@ -52,11 +53,15 @@ struct Footprint {
   std::vector<std::pair<int, int>> gates;
   std::vector<std::pair<int, int>> diffusion_columns;
   int poly_y[2] = {0, 0};
+  std::vector<std::pair<int, int>> metal1_columns;
+  int metal1_y[2] = {0, 0};
+  std::vector<std::pair<int, int>> contact_rows;
 };
 
 struct Frame {
   int site_width = 0, cell_height = 0, rail_width = 0;
   int vdd_rail_y = 0;
+  std::vector<int> vss_rails_y;
   int neighbour_nwell_reach = 0;
   int vdd_nwell_y[2] = {0, 0};
   int psd_device_y0[2] = {0, 0};
@@ -64,6 +69,7 @@ struct Frame {
   int psd_tie_y0[2] = {0, 0};
   int psd_tie_y1[2] = {0, 0};
   int vddl_pin_x = 0, vddl_pin_width = 0;
+  int vddl_pin_y[2] = {0, 0};
   int tracks_per_channel = 0;
   int pmos_finger_max = 0;
 };
@@ -95,8 +101,8 @@ struct Geometry {
   int edge_margin = 0;      // half of Act_b, kept at both cell edges
   int origin = 0;           // X0, centre of column 0
   int diffusion_half = 0;   // column centre to Activ edge
-  int poly_extension = 0;
-  int gate_length = 0;
+  int gate_edge = 0;        // column centre to the next gate's edge
+  int gate_length = 0;      // the least L, Gat_a
   int track_pitch = 0;
   int track_margin = 0;
   int tracks = 0;
@@ -108,11 +114,27 @@ struct Geometry {
   int island_gap = 0;       // columns from island end to the first VDD PMOS column
   int metal2_keepout = 0;   // columns either side of the pin column closed to Metal2
   int site_width = 0, cell_height = 0;
+
+  // Least column and track distances, each worked out from the rules below so
+  // that the encoder never types a spacing.
+  int segment_gap = 0;    // between two nets' segment ends on one track
+  int stub_gap = 0;       // from a stub to another net's segment end on a track it passes
+  int contact_gap = 0;    // between two gate contacts of one net on one track, unless equal
+  int poly_gap = 0;       // between two gate spans of different nets, or of one net that do not meet
+  int poly_tracks = 0;    // between the tracks of two gate spans that come closer than poly_gap
+  int stub_tracks = 0;    // between the tracks of two stubs of one column from facing bands
+  int metal2_gap = 0;     // between two Metal2 columns
+
   // shapes
-  int m1_width = 0, m1_space = 0, m1_min_area = 0;  // area in nm^2 / 1000
-  int cont = 0, cont_poly_enclosure = 0, cont_m1_endcap = 0;
-  int via = 0, via_m1_enclosure = 0, via_m1_endcap = 0, via_m2_enclosure = 0, via_m2_endcap = 0;
-  int m2_width = 0;
+  int m1_width = 0, m1_space = 0;
+  long long m1_min_area = 0;  // nm^2
+  int cont = 0, cont_space = 0, cont_poly_enclosure = 0, cont_m1_endcap = 0, cont_poly_to_activ = 0;
+  int poly_width = 0, poly_space = 0, poly_to_activ = 0;
+  int activ_space = 0;
+  long long activ_min_area = 0;
+  int via = 0, via_space = 0, via_m1_enclosure = 0, via_m1_endcap = 0, via_m2_enclosure = 0, via_m2_endcap = 0;
+  int m2_width = 0, m2_space = 0;
+  long long m2_min_area = 0;
   int tie_y[2] = {0, 0};
   int tie_pad = 0;          // side of the island tie's Metal1 pad
   int tie_activ = 0;        // side of its Activ
@@ -121,17 +143,28 @@ struct Geometry {
   int vddl_pad_height = 0;
   int vdd_nwell_y0 = 0, psd_device_y[2] = {0, 0};
   int pin_spot = 0;  // half width of a Via1 landing spot
-  const Footprint* footprint(const Device& d) const;
+  int rail_width = 0, vdd_rail_y = 0;
+  std::vector<int> vss_rails_y;
+  int vddl_pin_x = 0, vddl_pin_width = 0, vddl_pin_y[2] = {0, 0};
   std::vector<Footprint> footprints;
 
+  const Footprint* footprint(const Device& d) const;
+  // Grid steps k of a device, L = Gat_a + 2 H k, or -1 off the grid.
+  int steps(const Device& d) const;
+  // Columns from one diffusion column of a device to the next.
+  int finger_columns(const Device& d) const { return 2 * (steps(d) + 1); }
+  int device_columns(const Device& d) const { return d.fingers * finger_columns(d); }
   int x(int column) const { return origin + column * half_pitch; }
   int last_column(int sites) const;
+  int pad_half() const { return cont / 2 + cont_poly_enclosure; }
 };
 
 Geometry derive_geometry(const Rules& rules, const Frame& frame,
                          const std::vector<Footprint>& footprints);
 
-// Checks that every device fits its band and the grid; throws InputError.
+// Checks that every device fits its band, the grid and the measured
+// footprints, and that every net can be drawn; throws InputError naming the
+// device and its line.
 void check_devices(const Cell& cell, const Geometry& geometry);
 
 // Strip-count lemma: least number of diffusion strips in a band.
@@ -139,8 +172,18 @@ int least_strips(const std::vector<const Device*>& band);
 int least_strips_brute_force(const std::vector<const Device*>& band);
 
 // Columns a band needs at least, from its start column.
-int band_columns(const std::vector<const Device*>& band);
+int band_columns(const std::vector<const Device*>& band, const Geometry& geometry);
 int lower_bound_sites(const Cell& cell, const Geometry& geometry);
+
+// A net whose only terminals are two diffusion ends of neighbouring devices
+// in one band. The devices must share that column, and the net gets no stub,
+// no contact and no track.
+struct StackNet {
+  std::string net;
+  std::string devices[2];
+  int terminals[2];  // diffusion index 0 .. fingers of each device
+};
+std::vector<StackNet> stack_nets(const Cell& cell);
 
 struct NetRoute {
   int track = 0, left = 0, right = 0;
@@ -175,6 +218,8 @@ class Encoder {
   z3::expr right(const std::string& net, int channel) const;
   z3::expr pin_spot(const std::string& port) const { return pin_spot_.at(port); }
   z3::expr contact(const std::string& device) const { return contacts_.at(device); }
+  z3::expr diffusion_column(const std::string& device, int terminal) const;
+  z3::expr crossing(const std::string& net) const { return crossing_.at(net); }
   void add(const z3::expr& constraint) { solver_.add(constraint); }
   bool routes(const std::string& net, int channel) const;
 
@@ -183,17 +228,16 @@ class Encoder {
     int channel;
     Side side;
     bool gate;
-    z3::expr column;   // the terminal's own column
-    z3::expr contact;  // where it meets its track
+    z3::expr column;   // a diffusion column, or the gate's contact
     std::string device;
-    int finger;
-    bool routed;       // false for the fingers that a poly bar joins to the contact
   };
 
  private:
   void encode_band(const std::string& band, const std::vector<const Device*>& devices);
+  void encode_stacks();
   void encode_routing();
-  z3::expr column_of(const Device& d, int offset) const;
+  void encode_poly(int channel);
+  z3::expr column_of(const Device& d, int terminal) const;
 
   const Cell& cell_;
   const Geometry& geometry_;
@@ -208,15 +252,33 @@ class Encoder {
   std::map<std::string, z3::expr> pin_spot_;
   std::map<std::string, z3::expr> contacts_;
   std::vector<Pin> pins_;
+  std::set<std::string> stacked_;  // (device, terminal) keys of stack columns
   std::map<std::string, const Device*> device_by_name_;
   std::map<std::string, z3::expr> band_end_;
   unsigned long long rlimit_used_ = 0;
   std::optional<z3::model> model_;
 };
 
-// Model checks after solving, with Boost Graph: vertical constraints acyclic,
-// every net in one piece and no two nets touching. Spacing is left to the
-// kit's DRC. Throws std::runtime_error on failure.
+// A rectangle that the engine draws or that a PCell brings, with its net and
+// the device it belongs to ("" for wires).
+struct Shape {
+  std::string layer, net, device;
+  int box[4];
+  bool wire = true;  // drawn by the engine, so written to the placement file
+};
+
+// Every shape of the placed cell: the engine's wires and the PCells' Activ,
+// GatPoly, Cont and Metal1, with the contacts and Metal1 of stack columns
+// left out, and the rails and VDDL pin of the frame.
+std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& geometry, const Solution& s);
+
+// Width, spacing, enclosure-free separation and area rules on drawn shapes.
+// Returns one line for each violation, empty when clean.
+std::vector<std::string> check_shapes(const std::vector<Shape>& shapes, const Geometry& geometry);
+
+// Model checks after solving: devices on the grid, vertical constraints
+// acyclic and every net in one piece (Boost Graph), then the drawn shapes
+// through check_shapes. Throws std::runtime_error on failure.
 void check_solution(const Cell& cell, const Geometry& geometry, const Solution& s);
 
 std::string placement_json(const Cell& cell, const Geometry& geometry, const Solution& s);

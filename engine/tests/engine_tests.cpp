@@ -159,7 +159,7 @@ std::string refusal(const Cell& cell, const Geometry& g, const Solution& s) {
 
 // Hand-made models that the model check must refuse, each beside one that it
 // accepts: an open pin, two nets overlapping on a track, and the gate pads of
-// two nets in one column less than two tracks apart.
+// two nets in one column one track apart.
 void model_check() {
   Geometry g = geometry();
   Cell pulldown = load("pulldown");
@@ -170,41 +170,253 @@ void model_check() {
   s.contact["XMN"] = 1;
   s.pin_channel["A"] = 0;
   s.pin_channel["X"] = 0;
-  s.routes[0]["A"] = {1, 0, 1};
-  s.routes[0]["X"] = {0, 2, 4};
-  EXPECT(refusal(pulldown, g, s).empty());
+  s.routes[0]["A"] = {1, 0, 3};   // landing spots at 480 and 960
+  s.routes[0]["X"] = {0, 2, 5};   // at 960 and 1440
+  std::string clean = refusal(pulldown, g, s);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
 
   Solution open = s;
-  open.routes[0]["A"] = {1, 3, 4};  // A's contact on column 1 is off its segment
+  open.routes[0]["A"] = {1, 3, 5};  // A's contact on column 1 is off its segment
   EXPECT(refusal(pulldown, g, open).find("misses a pin") != std::string::npos);
 
   Solution overlap = s;
   overlap.routes[0]["A"] = {0, 0, 2};  // A on X's track, reaching column 2
   EXPECT(refusal(pulldown, g, overlap).find("overlap") != std::string::npos);
 
+  Solution short_pin = s;
+  short_pin.routes[0]["A"] = {1, 0, 2};  // reaches 1035, short of the spot at 960 + 95
+  EXPECT(refusal(pulldown, g, short_pin).find("pin A has no two open landing spots") != std::string::npos);
+
+  // Both devices start on column 4 with their contacts jogged onto it, X and
+  // Y come in on column 6 from below and above. A's pad on track 0 and B's on
+  // track 2 are 480 nm apart, on tracks 1 and 2 only 90 nm.
   Cell two = load("two_nets");
   Solution v;
-  v.sites = 5;
-  v.start = {{"XMN", 0}, {"XMP", 4}};
-  v.mirror = {{"XMN", false}, {"XMP", true}};  // X on 2 from below, Y on 4 from above
-  v.contact = {{"XMN", 0}, {"XMP", 6}};
+  v.sites = 7;
+  v.start = {{"XMN", 4}, {"XMP", 4}};
+  v.mirror = {{"XMN", false}, {"XMP", false}};
+  v.contact = {{"XMN", 4}, {"XMP", 4}};
   v.pin_channel = {{"A", 0}, {"B", 0}, {"X", 0}, {"Y", 0}};
-  v.routes[0]["A"] = {2, 0, 0};
-  v.routes[0]["X"] = {0, 2, 2};
-  v.routes[0]["Y"] = {1, 4, 4};
-  v.routes[0]["B"] = {2, 6, 6};
-  EXPECT(refusal(two, g, v).empty());
+  v.routes[0]["A"] = {0, 0, 4};
+  v.routes[0]["X"] = {1, 6, 9};
+  v.routes[0]["B"] = {2, 0, 4};
+  v.routes[0]["Y"] = {2, 6, 9};
+  clean = refusal(two, g, v);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
 
-  // gates of A and B in one column, their pads one track apart
   Solution pads = v;
-  pads.start = {{"XMN", 2}, {"XMP", 2}};
-  pads.mirror = {{"XMN", false}, {"XMP", false}};  // X and Y on 4, gates on 3
-  pads.contact = {{"XMN", 3}, {"XMP", 3}};
-  pads.routes[0]["X"] = {0, 4, 4};
-  pads.routes[0]["A"] = {1, 3, 3};
-  pads.routes[0]["B"] = {2, 3, 3};
-  pads.routes[0]["Y"] = {2, 4, 4};
-  EXPECT(refusal(two, g, pads).find("A and B meet at column 3") != std::string::npos);
+  pads.routes[0]["A"] = {1, 0, 4};
+  EXPECT(refusal(two, g, pads).find("GatPoly space under 180 nm") != std::string::npos);
+}
+
+// The first daxlate_lshc_1 at seed 2: XMNI flipped on columns 0 to 2 with
+// its contact jogged onto column 2, where XMN1 starts, XMN1's contact on its
+// second gate at column 5, and both gates on one track. The pad ends 40 nm
+// from XMN1's first gate, which is neither a merge nor Gat_b. The encoder
+// refuses it, and lets it stand where XMN1's contact sits on column 2 as well. The model check refuses the same layout
+// made by hand.
+void jog_same_net() {
+  Geometry g = geometry();
+  Cell cell = load("jog_same_net");
+  auto placed = [](int xmn1_contact) {
+    return [xmn1_contact](Encoder& e) {
+      e.add(e.start("XMNI") == 0 && e.flip("XMNI") && e.contact("XMNI") == 2);
+      e.add(e.start("XMN1") == 2 && e.contact("XMN1") == xmn1_contact);
+    };
+  };
+  EXPECT(solve(cell, g, 8, placed(5)) == Result::unsat);
+  EXPECT(solve(cell, g, 8, placed(2)) == Result::sat);
+
+  // X from column 0 on track 2, A on track 1, Y from column 4 on track 0
+  Solution s;
+  s.sites = 8;
+  s.start = {{"XMNI", 0}, {"XMN1", 2}};
+  s.mirror = {{"XMNI", true}, {"XMN1", false}};
+  s.contact = {{"XMNI", 2}, {"XMN1", 2}};
+  s.pin_channel = {{"A", 0}, {"X", 0}, {"Y", 0}};
+  s.routes[0]["X"] = {2, 0, 3};
+  s.routes[0]["A"] = {1, 2, 5};
+  s.routes[0]["Y"] = {0, 4, 7};
+  std::string clean = refusal(cell, g, s);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
+
+  Solution jog = s;
+  jog.contact["XMN1"] = 5;
+  std::string message = refusal(cell, g, jog);
+  EXPECT(message.find("GatPoly space under 180 nm: GatPoly A (0.52, 1.635) - (0.99, 1.935)") != std::string::npos);
+}
+
+// Long devices. XPL (L = 0.64 um, k = 1) takes four columns a finger, and
+// shares a diffusion column with XPS (L = 0.13 um, two columns), so p0 needs
+// 4 + 2 + 1 = 7 columns, 0 to 6, when they share and 9 when they do not.
+// Column 6 needs 480 n - 585 >= 6 x 255, so the bound is n = 5 sites; at 4
+// sites the last column is 5 and the check is unsat. At 5 sites the solver
+// puts XPL on columns 0 to 4 and XPS mirrored on 4 to 6, sharing X on column
+// 4, with both contacts jogged onto that column and merged.
+void long_mixed() {
+  Geometry g = geometry();
+  Cell cell = load("long_mixed");
+  check_devices(cell, g);
+  EXPECT(g.steps(cell.devices[0]) == 1);
+  EXPECT(g.finger_columns(cell.devices[0]) == 4);
+  EXPECT(g.finger_columns(cell.devices[1]) == 2);
+  EXPECT(lower_bound_sites(cell, g) == 5);
+  EXPECT(g.last_column(4) == 5 && g.last_column(5) == 7);
+  EXPECT(solve(cell, g, 4) == Result::unsat);
+
+  Encoder encoder(cell, g, 5, 1, 20000000);
+  EXPECT(encoder.check() == Result::sat);
+  if (!failures) {
+    Solution s = encoder.solution();
+    check_solution(cell, g, s);
+    int long_start = s.start.at("XPL"), short_start = s.start.at("XPS");
+    EXPECT(long_start + 4 == short_start || short_start + 2 == long_start);
+  }
+}
+
+// One PMOS of L = 4.21 um (k = 8) takes 2 x 9 = 18 columns from its first
+// diffusion column to its last, columns 0 to 18. Column 18 needs
+// 480 n - 585 >= 18 x 255 = 4590, so n = 11 sites, with the device ending on
+// the last usable column; 10 sites is unsat.
+void long_end() {
+  Geometry g = geometry();
+  Cell cell = load("long_end");
+  check_devices(cell, g);
+  EXPECT(g.device_columns(cell.devices[0]) == 18);
+  EXPECT(lower_bound_sites(cell, g) == 11);
+  EXPECT(g.last_column(11) == 18);
+  EXPECT(solve(cell, g, 10) == Result::unsat);
+  bool ends_last = false;
+  EXPECT(solve(cell, g, 11, [&](Encoder& e) { e.add(e.start("XPL") == 0); }) == Result::sat);
+  Encoder encoder(cell, g, 11, 1, 20000000);
+  if (encoder.check() == Result::sat) ends_last = encoder.solution().start.at("XPL") + 18 == 18;
+  EXPECT(ends_last);
+}
+
+// A stack of four PMOS in p0: Y, n1, n2, n3 and VDD on columns 0, 2, 4, 6
+// and 8 in one strip, or the mirror. n1 to n3 are stack nets, so they take
+// neither stub nor track. Columns 0 to 8 need 480 n - 585 >= 8 x 255, so
+// n = 6 sites, and 5 sites is unsat. At 6 sites Y takes the top track over
+// columns 0 to 3, and A's four contacts lie on the gate columns 1, 3, 5 and
+// 7 of a lower track, spanning the landing spots of columns 2 to 5.
+void stack_width() {
+  Geometry g = geometry();
+  Cell cell = load("stack4");
+  auto stacks = stack_nets(cell);
+  EXPECT(stacks.size() == 3);
+  EXPECT(lower_bound_sites(cell, g) == 6);
+  EXPECT(solve(cell, g, 5) == Result::unsat);
+  Encoder encoder(cell, g, 6, 1, 20000000);
+  EXPECT(encoder.check() == Result::sat);
+  if (!failures) {
+    Solution s = encoder.solution();
+    check_solution(cell, g, s);
+    EXPECT(!s.routes[0].count("n1") && !s.routes[0].count("n2") && !s.routes[0].count("n3"));
+    EXPECT(s.routes[0].count("A") && s.routes[0].count("Y"));
+  }
+}
+
+// Supplies spelt vdd, Vdd and vss are VDD and VSS, and the cell routes as
+// the inverter does: unsat at 3 sites and sat at 4.
+void supply_case() {
+  Geometry g = geometry();
+  Cell cell = read_spice(cases + "/lower_supply.spice");
+  read_floorplan(cases + "/lower_supply.floor", cell);
+  EXPECT((cell.ports == std::vector<std::string>{"A", "X", "VDD", "VSS"}));
+  for (auto& d : cell.devices) {
+    EXPECT(d.bulk == "VDD" || d.bulk == "VSS");
+    EXPECT(d.source == d.bulk);
+  }
+  check_devices(cell, g);
+  EXPECT(solve(cell, g, 3) == Result::unsat);
+  EXPECT(solve(cell, g, 4) == Result::sat);
+}
+
+std::vector<std::string> faults_of(std::vector<Shape> shapes) { return check_shapes(shapes, geometry()); }
+
+bool has(const std::vector<std::string>& faults, const std::string& text) {
+  for (auto& f : faults)
+    if (f.find(text) != std::string::npos) return true;
+  return false;
+}
+
+// The shape rules at and just past each limit, in both orders where two
+// shapes meet. Metal1: 160 wide, 180 apart, 0.09 um2. GatPoly: 180 apart.
+void shape_rules() {
+  auto m1 = [](const std::string& net, int x1, int y1, int x2, int y2) {
+    return Shape{"Metal1", net, "", {x1, y1, x2, y2}, true};
+  };
+  // space: 180 passes, 175 fails, in both orders
+  EXPECT(faults_of({m1("a", 0, 0, 160, 600), m1("b", 340, 0, 500, 600)}).empty());
+  EXPECT(has(faults_of({m1("a", 0, 0, 160, 600), m1("b", 335, 0, 495, 600)}), "Metal1 space under 180"));
+  EXPECT(has(faults_of({m1("b", 335, 0, 495, 600), m1("a", 0, 0, 160, 600)}), "Metal1 space under 180"));
+  // corners: 130 and 130 apart is 184 nm and passes, 125 and 125 is 177 nm
+  EXPECT(faults_of({m1("a", 0, 0, 160, 600), m1("b", 290, 730, 450, 1330)}).empty());
+  EXPECT(has(faults_of({m1("a", 0, 0, 160, 600), m1("b", 285, 725, 445, 1325)}), "space"));
+  // width: 160 passes, 155 fails
+  EXPECT(has(faults_of({m1("a", 0, 0, 155, 600)}), "Metal1 narrower than 160"));
+  // area: 150 x 600 = 90000 passes, 160 x 560 = 89600 fails
+  EXPECT(faults_of({m1("a", 0, 0, 160, 570)}).empty());
+  EXPECT(has(faults_of({m1("a", 0, 0, 160, 560)}), "Metal1 area 89600"));
+  // short: two nets that touch, in both orders
+  EXPECT(has(faults_of({m1("a", 0, 0, 160, 600), m1("b", 160, 0, 320, 600)}), "short"));
+  EXPECT(has(faults_of({m1("b", 160, 0, 320, 600), m1("a", 0, 0, 160, 600)}), "short"));
+  // a notch of one net: a U with a 100 nm slot fails, filled it passes
+  std::vector<Shape> u = {m1("a", 0, 0, 160, 600), m1("a", 260, 0, 420, 600), m1("a", 0, 600, 420, 760)};
+  EXPECT(has(faults_of(u), "Metal1 notch under 180"));
+  u.push_back(m1("a", 100, 0, 320, 600));
+  EXPECT(faults_of(u).empty());
+  // an inner corner is no notch
+  EXPECT(faults_of({m1("a", 0, 0, 160, 760), m1("a", 0, 600, 600, 760)}).empty());
+  // poly of one net 40 nm apart, as the jogged pad beside a gate
+  auto poly = [](int x1, int y1, int x2, int y2) { return Shape{"GatPoly", "A", "", {x1, y1, x2, y2}, true}; };
+  EXPECT(has(faults_of({poly(0, 0, 300, 300), poly(340, 0, 470, 600)}), "GatPoly notch under 180") ||
+         has(faults_of({poly(0, 0, 300, 300), poly(340, 0, 470, 600)}), "GatPoly space under 180"));
+  EXPECT(faults_of({poly(0, 0, 300, 300), poly(480, 0, 610, 600)}).empty());
+  // a layer without rules, and an empty box
+  EXPECT(has(faults_of({Shape{"Metal9", "a", "", {0, 0, 500, 500}, true}}), "no rules for layer Metal9"));
+  EXPECT(has(faults_of({m1("a", 0, 0, 0, 600)}), "empty box"));
+}
+
+// A router lands a Via1 and a 200 nm Metal2 pad on a landing spot, which
+// keeps Mn_b = 210 from a 200 nm Metal2 crossing, 410 nm centre to centre.
+// Q's Metal2 ends 145 below its track in channel 0, 245 above the track
+// under it, so a pad there (145 high) is 100 from it. With A's spots at 960
+// and 1440 and A on the track under Q, Q's crossing on column 3 (x = 1095)
+// or 5 (1605) blocks a spot, and on column 6 (1860, 420 from 1440) it does
+// not. The model check refuses the blocked layout made from
+// the open one.
+void crossing_pin() {
+  Geometry g = geometry();
+  Cell cell = load("crossing_pin");
+  auto placed = [](int column) {
+    return [column](Encoder& e) {
+      e.add(e.pin_spot("A") == 2 && e.crossing("Q") == column && e.track("A", 0) + 1 == e.track("Q", 0));
+    };
+  };
+  EXPECT(solve(cell, g, 8, placed(3)) == Result::unsat);
+  EXPECT(solve(cell, g, 8, placed(5)) == Result::unsat);
+
+  Encoder encoder(cell, g, 8, 1, 20000000);
+  placed(6)(encoder);
+  encoder.add(encoder.left("A", 0) >= 2 && encoder.right("A", 0) <= 5);
+  EXPECT(encoder.check() == Result::sat);
+  if (failures) return;
+  Solution s = encoder.solution();
+  EXPECT(refusal(cell, g, s).empty());
+  Solution blocked = s;
+  blocked.crossings["Q"] = 5;
+  for (int ch = 0; ch < 2; ++ch) {
+    auto& r = blocked.routes[ch]["Q"];
+    r.left = std::min(r.left, 5);
+    r.right = std::max(r.right, 5);
+  }
+  std::string message = refusal(cell, g, blocked);
+  if (message.find("landing spots") == std::string::npos) std::cerr << message << "\n";
+  EXPECT(message.find("pin A has no two open landing spots") != std::string::npos);
 }
 
 // n0 fingers may be 630 nm wide, one grid step more is refused.
@@ -268,7 +480,9 @@ int main(int argc, char** argv) {
   std::map<std::string, std::function<void()>> tests = {
       {"strip_lemma", strip_lemma},   {"least_width", least_width}, {"crossing_stub", crossing_stub},
       {"finger_limit", finger_limit}, {"bound_order", bound_order},   {"pin_sides", pin_sides},
-      {"model_check", model_check}, {"contact_spacing", contact_spacing}};
+      {"model_check", model_check}, {"contact_spacing", contact_spacing}, {"jog_same_net", jog_same_net},
+      {"long_mixed", long_mixed},   {"long_end", long_end},       {"stack_width", stack_width},
+      {"supply_case", supply_case}, {"shape_rules", shape_rules}, {"crossing_pin", crossing_pin}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";

@@ -1,0 +1,5 @@
+* l=3 is 3 m, a unit left out
+.subckt no_unit A X VDD VSS
+XMP X A VDD VDD sg13_lv_pmos w=0.5u l=3 ng=1 m=1
+XMN X A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+.ends

@@ -4,9 +4,11 @@ This page fixes the geometry that the engine (engine/) places and routes and tha
 
 ## Columns
 
-Every device sits on one column grid. Column c has its centre at x(c) = X0 + c H, where H is half the gate pitch of the SG13_dev PCells (255 nm for L = 0.13 um). Diffusion columns are even and gate columns odd. X0 is the smallest value at least Act_b/2 plus half the PCell's diffusion column (150 nm) that puts an even column under the centre of the VDDL pin. That gives X0 = 330 and the pin over column 10.
+Every device sits on one column grid. Column c has its centre at x(c) = X0 + c H. The SG13_dev PCells put a finger's contact columns L + 2e apart, where e = 190 runs from a contact column's centre to the gate edge, so the least gate length Gat_a sets the half pitch H = Gat_a/2 + e = 255. Diffusion columns are even. X0 is the smallest value at least Act_b/2 plus half the PCell's diffusion column (150 nm) that puts an even column under the centre of the VDDL pin. That gives X0 = 330 and the pin over column 10.
 
-A device of ng fingers starting at column s has diffusion columns s, s+2, ..., s+2ng and gates on the odd columns between. Two neighbouring devices of a band either share a diffusion column (the next starts at s+2ng) or are broken by one empty gate column (the next starts at s+2ng+2 or later, which keeps Act_b). Sharing needs the facing terminals on one net and equal finger widths. With unequal widths the narrower device's poly end would run 40 nm beside the wider device's diffusion, which breaks Gat_d, and the PCells' contacts would overlap. The engine refuses a size whose PCell leaves this grid, such as a finger under 300 nm, which the PCell draws at another gate pitch.
+A gate length L = Gat_a + 2 H k = 0.13 + 0.51 k um keeps every contact column of a device on the grid, with k + 1 column pairs from one to the next. A device of ng fingers starting at column s then has diffusion columns s, s + 2(k+1), ..., s + 2(k+1) ng, and each finger's gate covers every column between its two diffusion columns, from 65 nm before the first to 65 nm past the last. For L = 0.13 um that is the one odd column between. The engine refuses any other length, naming the device, its line and its L.
+
+Two neighbouring devices of a band either share a diffusion column (the next starts where the last ends) or are broken by one empty column (the next starts two columns later or more, which keeps Act_b). Sharing needs the facing terminals on one net and equal finger widths, whatever the two lengths. With unequal widths the narrower device's poly end would run 40 nm beside the wider device's diffusion, which breaks Gat_d, and the PCells' contacts would overlap. The engine refuses a size whose PCell leaves this grid, such as a finger under 300 nm, which the PCell draws at another gate pitch.
 
 A cell of n sites is W = 480 n wide. Column c is usable when x(c) + 150 + Act_b/2 <= W.
 
@@ -33,29 +35,38 @@ Channel 0 lies between n0 and p0 (track centres 1395, 1785, 2175) and channel 1 
 | VSS diffusion column in n0 or n1 | Metal1, 160 wide, from the Activ edge to the rail centre |
 | VDD diffusion column in p0 or p1 | the same, to the VDD rail |
 | signal diffusion column | Metal1 stub, 160 wide, from the Activ edge to its net's track |
-| gate | GatPoly (L wide) from each finger to the track, a 300 high GatPoly bar over all fingers, and one contact (Cont 160, Metal1 260 x 160) on a gate column or on the diffusion column just outside the fingers, reached by a poly jog |
+| gate | GatPoly (L wide) from each finger to the track, a 300 high GatPoly bar over all fingers, and one contact (Cont 160, Metal1 260 x 160, GatPoly pad 300 x 300) on any column of the device, on one of its end diffusion columns with a poly jog |
+| stack column | no wire, since the diffusion joins the two devices, and the PCells' contacts and Metal1 there are removed |
 | net on a track | Metal1 segment, 160 high, from x(l) - 80 to x(r) + 80 |
 | net in both channels | Metal2 column, 200 wide, with a Via1 (190) on a Metal1 pad of 290 x 210 on the net's track in each channel, Metal2 ending 50 past each Via1 |
 | VDDL diffusion column in the island | Metal1 pad 210 x 440 at the top of the column, Via1 up to the VDDL pin |
 
 The jogged contact is what lets an inverter route in one channel. Its drain stubs come from both bands next to the gate, so a contact on the gate itself would always sit beside a stub that passes its track. The kit's sg13g2_inv_1 places its gate contact beside the gate in the same way.
 
-One net takes one track in each channel that it touches, and its segment spans all its contacts there. The rules that the engine encodes are these.
+One net takes one track in each channel that it touches, and its segment spans all its contacts there. A net whose only terminals are the facing diffusion ends of two devices in one band, with equal finger widths, is a stack net, such as the node inside a series stack. The engine puts the two devices on one shared column for it and gives it no stub and no track. Without the PCell's contacts and Metal1 such a column needs no M1_d, which the PCell's strip of 160 by W alone would miss for fingers under 560 nm.
 
-- Two nets on one track keep two columns between segment ends (M1_b).
-- Two gate contacts of one net on one track share a column or stand two columns apart (Cnt_b).
-- A diffusion stub at column c that ends on track t forbids, on every track that it passes, any other net's segment that reaches columns c - 1 to c + 1.
-- A stub from the lower band and one from the upper band at the same column belong to one net, or the lower one ends on a lower track.
-- Gates of different nets at one column, one from each band, end at least two tracks apart, so their pads keep Gat_b.
-- A contact jogged outside its fingers keeps Gat_b from the next gate's poly on that side, which may not reach the contact's track.
-- A segment with no diffusion stub in it spans at least two columns, which meets M1_d.
-- Metal2 columns of different nets are at least two columns apart and keep Mn_b from the VDDL pin (columns 9 to 11 are closed).
-- A signal pin's segment covers two Via1 landing spots on the Metal2 grid (x = 480 k, 95 each side).
-- The landing spots of a pin that the floorplan puts on the left come before those of a pin it puts on the right.
+The engine works out each least distance below in columns or tracks from the rule values, so that it types no spacing itself. With this kit every one comes out as two columns, or two tracks for poly and one for stubs.
 
-VSS may only sit on n bands, VDD on p bands and VDDL on the island, every gate is on a signal net and every device has L equal to the PCell grid's L. The engine stops with an error otherwise.
+- Two nets on one track keep `segment_gap` columns between segment ends, M1_b plus the widest Metal1 pad on each side (the via pad, 145 past its column).
+- A diffusion stub at column c that ends on track t forbids, on every track that it passes, any other net's segment that comes within `stub_gap` columns of c.
+- Two stubs of different nets at one column, one from each band, end `stub_tracks` tracks apart, with the lower one from the lower band.
+- Two gate contacts of one net share a column or stand `contact_gap` columns apart (Cnt_b, and Gat_b between their poly pads).
+- A Metal2 crossing keeps `metal2_gap` columns from every other crossing and Mn_b from the VDDL pin (columns 9 to 11 are closed), and never stands one column from a stub of its own net, where the via's Metal1 pad would leave a notch beside the stub.
+- A segment with no diffusion stub in it spans at least the columns that meet M1_d.
+- A signal pin's segment covers two Via1 landing spots on the Metal2 grid (x = 480 k, 95 each side), and the landing spots of a pin that the floorplan puts on the left come before those of a pin it puts on the right.
+
+Poly is encoded by device. Seen from the channel, a device's poly is its span, from its first gate to its last, or to the end diffusion column where its contact jogs, with the bar at its net's track and the fingers running from the band to that track.
+
+- Two devices in facing bands whose spans come within `poly_gap` columns of each other have gate tracks `poly_tracks` apart, with the lower band's track lower. If their gates are one net, on one track, their spans must overlap or keep `poly_gap`.
+- A contact jogged onto the column where the next device of its band starts or ends stands 40 nm from that device's first gate. That device's poly must then stop `poly_tracks` short of the contact's track, whatever its net, unless it has its own contact on the same column, where the two pads merge. This is the case of the first daxlate_lshc_1 at seed 2, whose Gat_b errors were one net's pad and bar 40 nm apart.
+
+VSS may only sit on n bands, VDD on p bands and VDDL on the island, every gate is on a signal net that some diffusion or port drives, and every device has L on the grid. The engine stops with an error otherwise.
 
 The deck file has no Metal2 endcap value for Via1 (M2.c1 is only in the maximal deck), so the Metal2 ends take V1_c1, which has the same value of 50 nm in the kit's rule table.
+
+## Model check
+
+After solving, the engine checks the model it is about to write. Boost Graph checks that the stubs' vertical constraints have no cycle and that every net is in one piece. Then every shape of the cell is drawn in memory, the engine's wires together with the PCells' Activ, GatPoly, Cont and Metal1 (less the stack columns), the rails and the VDDL pin, and the engine checks width, space and notch (Euclidean, between outline edges that face each other), area, shorts between nets, Gat_d from engine poly to Activ and Cnt_e from gate contacts to Activ. Any fault stops the build with the first fault's layer, nets and place. This check does not stand in for the kit's DRC, which signoff runs, but it catches a gap that the encoding missed before a GDS is written.
 
 ## The VDDL column
 
@@ -74,6 +85,7 @@ build/place/NAME.json holds:
 | cell, sites, width, height | name, width in sites and in nm, 7560 |
 | columns | {"origin": X0, "pitch": H} |
 | devices | name, pcell (nmos or pmos), model, w, l, ng (w per finger in nm), band, x and y of the lower left corner of the device's Activ box, mirror (the PCell mirrored left to right inside that box) |
+| bare | boxes of the stack columns, inside which build_cell.py removes the PCells' contacts and Metal1 |
 | shapes | layer (Activ, GatPoly, Cont, Metal1, Via1, Metal2), net, box [x1, y1, x2, y2] |
 | pins | name, layer, box, one entry for each signal pin |
 | regions | vddl_island_nwell and vddl_island_psd boxes (absent without a vddl band), vdd_nwell_x1 |
@@ -82,4 +94,6 @@ build_cell.py draws the frame around this: rails, substrate and NWell ties, the 
 
 ## Limits of the model
 
-Only Metal1 routes inside a channel, and a diffusion stub blocks every track that it passes. The proof study (doc/proof_study.md) shows what that costs on the transistor list of a flip-flop.
+Only Metal1 routes inside a channel, and a diffusion stub blocks every track that it passes. The proof study (*Proof study on a flip-flop's transistor list*) shows what that costs on the transistor list of a flip-flop.
+
+The width proof holds within this model. A layout that routes a stack net on a track, or that bridges two pieces of one net's poly with extra poly, is outside it.

@@ -6,9 +6,9 @@ A patch comes together with its [[fault]] entry in signoff/daxlate.toml and with
 
 | fault | patch touches | build in the copy | must fail | status |
 |---|---|---|---|---|
-| drop_spacing: a spacing constraint dropped from the encoder | engine source | `make gds` | drc | in place |
+| drop_spacing: NW.b1 left out of the engine's gap between the VDDL island and the VDD PMOS | engine source | `make gds`, and at the seeds 2, 7, 42 and 1234 `make gds SEED=N` with that layout copied into build/gds | drc | in place |
 | merge_vddl_nwell: the VDDL NWell merged into the VDD well | the frame drawing in klayout/ | `make gds` | lvs | in place |
 | mirror_gate: the mirror gate of the current generator in daxlate_lsh_1 disconnected | the layout side of daxlate_lsh_1, never its schematic | | lvs, and the sweep shows no conversion | waits for daxlate_lsh_1 |
 | swap_d_reset: D and RESET_B swapped in the subcircuit line of daxlate_lsdfrbp_1 | its schematic | | a signoff check, found by running it | waits for daxlate_lsdfrbp_1 |
 
-The build command rebuilds from source, so the engine is compiled again in the copy for drop_spacing. The mirror-gate fault leaves a layout that fails LVS, which the spec check cannot simulate, so its sweep is judged by an own command on the faulted layout's own extraction.
+The build command rebuilds from source, so the engine is compiled again in the copy for drop_spacing. The gap it shortens sets the width of every central cell, so the faulted engine proves a narrower cell, and every layout of that width puts VDD PMOS devices in the edge of the VDD NWell, whatever the seed. Its five entries show this at each fixed seed. The mirror-gate fault leaves a layout that fails LVS, which the spec check cannot simulate, so its sweep is judged by an own command on the faulted layout's own extraction.
