@@ -2,7 +2,8 @@ Design review
 =============
 
 This table follows the findings of the *Design review of the daxlate plan*,
-one row for each of its eleven findings. For each we state the case that
+one row for each of its eleven findings, and a second table follows the nine
+findings of its second round. For each we state the case that
 fails, how severe it is, what the design does about it and which test or
 run shows that the fix holds. Where nothing covers a finding yet, the row
 says so and names the part of the library that will.
@@ -31,7 +32,7 @@ Findings
        column. The proof is required on the central and single-bit cells
        only, and multi-bit cells are tiled from the proven slice.
      - The engine's unit test of the strip lemma against brute force, and the
-       engine report of daxlate_lshc_1 with sat at 59 sites and unsat at 58.
+       engine report of daxlate_lshc_1 with sat at 20 sites and unsat at 19.
        The proof study on the transistor list of sg13g2_dfrbp_1 (*Proof study
        on a flip-flop's transistor list*) found every check done in under half
        a second, and also found that list unroutable in the present channel
@@ -46,11 +47,10 @@ Findings
      - A stub that ends on a track forbids other nets' segments on every track
        it passes at that column. Vertical constraints are encoded in the
        problem, conditional on slot and flip, and Boost Graph checks the
-       solved model for cycles, open nets and shorts. Spacing is left to the
-       kit's DRC.
+       solved model for cycles, open nets and shorts. The model check then
+       checks the drawn shapes for shorts and spacing (row 12).
      - The engine's unit case with a crossing stub, which the encoder and the
-       model check must both refuse, the planted fault drop_spacing, which
-       signoff's DRC must catch, and signoff's LVS of every cell, now
+       model check must both refuse, and signoff's LVS of every cell, now
        daxlate_lshc_1.
    * - 3
      - pdngen cannot reach a Metal2 VDDL pin of a core cell, with or without a
@@ -158,18 +158,131 @@ dropped-spacing fault could come out DRC-clean, the reset of the
 level-converting master, the characterisation and block stage times, or the
 track capacity of each channel.
 
-The dropped-spacing fault can come out clean. A dropped constraint only shows
-in the GDS when the solver uses the freedom it gives, and with the gap between
-two segments on one track cut from two columns to one, daxlate_lshc_1 still
-came out at 59 sites with no segment closer than before. The planted fault
-therefore drops the margin between a stub and the segments it passes, which
-the solver does use (58 sites), and signoff's DRC finds three M1.b errors in
-it. The model check leaves spacing to DRC, so it cannot catch the fault first.
+The dropped-spacing fault could come out clean while the dropped constraint
+only allowed a freedom that the solver might leave unused. Finding 18 of the
+second round settles it, and the planted fault now narrows the cell at every
+seed.
 
 The track capacity is answered in part by the proof study. Three tracks route
 daxlate_lshc_1, and neither three nor four route the flip-flop's transistor
 list while a net keeps one track in a channel. The other three points are not
 covered yet.
+
+Second round
+------------
+
+The second round of the review measured the first daxlate_lshc_1 and the
+engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
+20 from a reviewer who read the changed plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 12
+     - The encoding missed same-net poly spacing. daxlate_lshc_1 solved at
+       seeds 2, 42 and 1234 had Gat.b errors at (1.01, 1.785), where the
+       jogged gate pad of XMNI ended 40 nm from the poly bar of XMN1, both on
+       net A and on one track.
+     - high
+     - Every spacing rule between shapes that the engine draws is encoded
+       whatever their nets. A jogged pad beside the next device's gate needs
+       that device's poly to stop two tracks short, or its own pad on the same
+       column. The model check draws every shape of the cell and checks
+       width, space, notch, area, shorts, Gat_d and Cnt_e before a placement
+       is written. CI builds each central cell at the seeds 2, 7, 42 and 1234
+       and runs signoff's drc on each layout.
+     - The engine test jog_same_net, which pins the seed-2 placement on two
+       devices and sees the encoder refuse it and the model check report
+       Gat_b at the same x of 0.99 to 1.03 um. The engine test shape_rules,
+       at and past each limit. The seed stage of CI.
+   * - 13
+     - daxlate_lshc_1 was 59 sites, 214 um2, 4.1 times sg13g2_dfrbp_1,
+       because every gate was 0.13 um long and weak pull-ups needed
+       48-finger pull-downs.
+     - high
+     - Gate lengths on the column grid, L = 0.13 + 0.51 k um, with any other
+       length refused by device and line. daxlate_lshc_1 re-sized with
+       L = 1.66 um pull-ups.
+     - The engine tests long_mixed (a long device sharing a diffusion with a
+       short one, sat at the hand-worked 5 sites and unsat at 4), long_end
+       (a device of L = 4.21 um ending on the last usable column) and the
+       failure cases off_grid (0.65 um) and off_grid_wide (1.0 um beside a
+       healthy device). The engine report of daxlate_lshc_1, sat at 20 sites
+       and unsat at 19.
+   * - 14
+     - A four-device series stack took 11 sites against a bound of 6,
+       because every inner node got a stub and a track.
+     - medium
+     - A stack net, whose only terminals are two facing diffusion ends in
+       one band, shares its column and gets no stub and no track.
+     - The engine test stack_width (sat at the bound of 6 sites, unsat at 5)
+       and the test of the same stack through build_cell.py, whose GDS has
+       contacts on the two outer columns only.
+   * - 15
+     - The kit's sg13g2_dfrbp_1 transistor list is unsat at every width in
+       the channel model, and the proof did not scale past about 24 devices.
+     - high
+     - The flip-flop engine with Metal2 stubs and Metal1 doglegs, measured on
+       chains, the kit's list and the lsdfrbp_1 schematic.
+     - Not covered yet. The proof study was run again on the present engine
+       and the list is still unsat at every width. The pending row
+       plan:engine:flip_flop_routing holds it.
+   * - 16
+     - Some sizings of the contention-free shifter fail at a higher VDDL and
+       still work at the target, so a sweep that starts near the target
+       misses the failure.
+     - medium
+     - Every VDDL sweep starts at VDD, and vddl_min is the bottom of the range
+       in which every step converts.
+     - The sizing runner of daxlate_lshc_1, which sweeps from VDD. The sweep
+       benches on the extracted netlists are not written yet.
+   * - 17
+     - A stack node without a stub keeps only the PCell's Metal1 strip,
+       160 nm by W, which breaks M1.d for fingers under 560 nm.
+     - high
+     - The placement lists each stack column, and build_cell.py removes the
+       PCells' contacts and Metal1 there. Area rules are checked on every
+       drawn Metal1 polygon by the model check.
+     - The stack test through build_cell.py and the model check's area rule
+       in shape_rules. The DRC of daxlate_lsh_1, whose generators hold
+       stacks, comes with that cell.
+   * - 18
+     - The planted spacing fault was caught only where the seed used the
+       dropped freedom, and an own DRC run of other seeds would stand in for
+       what signoff checks.
+     - high
+     - The planted fault leaves NW.b1 out of the gap between the VDDL island
+       and the first VDD PMOS column. That gap sets the width of every
+       central cell, so the faulted engine proves a narrower cell whose PMOS
+       devices stand in the VDD NWell's edge at every seed. The seeds go
+       through signoff itself.
+     - The fault entry drop_spacing at seed 1 and its four entries at the
+       seeds 2, 7, 42 and 1234, each of which signoff's drc must fail.
+   * - 19
+     - A Metal2 stub ending just beside a pin's track leaves no legal Via1
+       pad at either landing spot, and the block's detailed routing fails.
+     - high
+     - Every landing spot of a pin keeps the router's Via1 pad, Mn_b and half
+       a column from the VDDL pin and from the Metal2 of every crossing that
+       comes within reach of the pin's track. The model check looks for two
+       open spots on each pin.
+     - The engine test crossing_pin, whose blocked crossings the encoder and
+       the model check both refuse. Metal2 stubs come with the flip-flop
+       engine, and the routed block is not built yet.
+   * - 20
+     - Five seeds with an unsat proof each, and a proof of the least stub
+       count, would overrun the solve stage on a flip-flop.
+     - medium
+     - Only seed 1 proves unsat at W - 1. The other seeds solve at W only.
+     - The engine's --sites option and the Makefile's seed rule, which reads
+       the width from seed 1's report. The stub count and the flip-flop's
+       stage budget come with the flip-flop engine.
 
 Cases from the second review
 ----------------------------

@@ -121,3 +121,23 @@ def test_lef_without_boundary_fails(run_klayout, tiny_gds, tmp_path):
     r = run_klayout("write_lef.py", gds=bare, out=tmp_path / "bare.lef")
     assert r.returncode != 0
     assert "no prBoundary" in r.stderr
+
+
+def test_bare_column_without_contact_fails(run_klayout, tmp_path):
+    pl = json.loads(TINY.read_text())
+    pl["bare"] = [[100, 4000, 400, 4500]]
+    bad = tmp_path / "bare_empty.json"
+    bad.write_text(json.dumps(pl))
+    r = run_klayout("build_cell.py", place=bad, out=tmp_path / "bare_empty.gds")
+    assert r.returncode != 0
+    assert "holds no PCell contact" in r.stderr
+
+
+def test_missing_bare_list_fails(run_klayout, tmp_path):
+    pl = json.loads(TINY.read_text())
+    del pl["bare"]
+    bad = tmp_path / "no_bare.json"
+    bad.write_text(json.dumps(pl))
+    r = run_klayout("build_cell.py", place=bad, out=tmp_path / "no_bare.gds")
+    assert r.returncode != 0
+    assert "'bare'" in r.stderr

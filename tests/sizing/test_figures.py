@@ -1,9 +1,13 @@
 """The sizing runner's decisions on ngspice logs written by hand.
 
 simulate() is replaced by a function that hands back a fixed log, so these cases
-check how sweep(), last_working(), static() and corner_figures() read and judge the
-figures, without running ngspice.
+check how sweep(), last_working(), static(), corner_figures() and delays() read and
+judge the figures, without running ngspice. The cases of device_size() check which
+sizes the command line lets through.
 """
+
+import argparse
+import re
 
 import pytest
 
@@ -189,3 +193,151 @@ def test_garbled_state(runner, feed):
     feed({"static": log(" ".join(fields), state_line(1, vdd, 1e-6, 2e-6, 7e-10, 2e-11))})
     with pytest.raises(runner.Failed):
         runner.static("tt", "", "schematic")
+
+
+# Device sizes on the command line
+
+@pytest.mark.parametrize("text, expected", [
+    ("XMN1=5x0.63", ("XMN1", (5, 0.63, None))),
+    ("XMP1=1x0.30x0.13", ("XMP1", (1, 0.30, 0.13))),
+    ("XMP1=1x0.30x0.64", ("XMP1", (1, 0.30, 0.64))),
+    ("XMP2=1x0.30x1.66", ("XMP2", (1, 0.30, 1.66))),
+    ("XMP2=1x0.30x4.21", ("XMP2", (1, 0.30, 4.21))),
+])
+def test_size_accepted(runner, text, expected):
+    assert runner.device_size(text) == expected
+
+
+@pytest.mark.parametrize("text", [
+    "XMP1=1x0.30x0.65",
+    "XMP1=1x0.30x0.63",
+    "XMP1=1x0.30x0.12",
+    "XMP1=1x0.30x4.72",
+])
+def test_length_off_grid_refused(runner, text):
+    with pytest.raises(argparse.ArgumentTypeError, match="column grid"):
+        runner.device_size(text)
+
+
+@pytest.mark.parametrize("text", [
+    "XMP1=1x0.30x0.6.4",
+    "XMP1=1x0.30x",
+    "XMP1=1x0.30x0.64u",
+    "XMP1=1x0.30x-0.64",
+    "XMP1=1x0.30x0.64x0.64",
+])
+def test_garbled_length_refused(runner, text):
+    with pytest.raises(argparse.ArgumentTypeError, match="expected NAME=FINGERSxWIDTH"):
+        runner.device_size(text)
+
+
+def test_length_written_to_schematic(runner):
+    text = runner.resized({"XMP1": (1, 0.30, 2.17), "XMN1": (3, 0.63, None)})
+    assert re.search(r"^XMP1 .* w=0\.30u l=2\.17u ng=1 ", text, re.M)
+    assert re.search(r"^XMN1 .* w=1\.89u l=0\.13u ng=3 ", text, re.M)
+
+
+# Sweep start
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+def test_sweep_starts_at_vdd(runner, feed, corner):
+    vdd = VDD[corner]
+    asked = []
+
+    def sweep_from_vdd(steps):
+        asked.append(steps)
+        return sweep_log(vdd, 0.45)(steps)
+
+    feed({"sweep": sweep_from_vdd, "sweep_fine": sweep_log(vdd, 0.45),
+          "static": log(state_line(0, vdd, 1e-6, 2e-6, 1e-10, 1e-11), state_line(1, vdd, 3e-6, 4e-6, 1e-10, 1e-11))})
+    runner.corner_figures(corner, "", "schematic")
+
+    first, size, count = asked[0]
+    assert first == pytest.approx(vdd)
+    assert first - size * (count - 1) == pytest.approx(0.10)
+
+
+def test_failure_above_working_steps_counted(runner, feed):
+    vdd = VDD["tt"]
+
+    def fails_at_one_volt(steps):
+        first, size, count = steps
+        nominals = [first - size * step for step in range(count)]
+        return log(*(step_line(nominal, levels(vdd, abs(nominal - 1.0) > 1e-6 and nominal > 0.45 - 1e-9))
+                     for nominal in nominals))
+
+    feed({"sweep": fails_at_one_volt, "sweep_fine": sweep_log(vdd, 0.45),
+          "static": log(state_line(0, vdd, 1e-6, 2e-6, 1e-10, 1e-11), state_line(1, vdd, 3e-6, 4e-6, 1e-10, 1e-11))})
+    figures = runner.corner_figures("tt", "", "schematic")
+
+    assert figures["vddl_min"] == pytest.approx(1.02)
+    assert figures["vddl_first_failure"] == pytest.approx(1.00)
+    assert figures["steps_working_below_failure"] == round((0.98 - 0.46) / 0.02) + 1
+    assert figures["converts_at_nominal"] == 1
+
+
+# Delay lines
+
+def delay_line(rise, fall):
+    return f"delay {rise:.6g} {fall:.6g}"
+
+
+def test_delays_read(runner, feed):
+    feed({"delay": log("rise_delay = 2.1e-09 targ= 1.5e-06 trig= 1.5e-06", delay_line(2.1e-9, 1.45e-8))})
+    figures = runner.delays("ss", "", "schematic")
+    assert figures["rise_delay_ns"] == pytest.approx(2.1)
+    assert figures["fall_delay_ns"] == pytest.approx(14.5)
+
+
+@pytest.mark.parametrize("lines", [
+    (),
+    ("rise_delay = 2.1e-09 targ= 1.5e-06 trig= 1.5e-06",),
+    ("delay 2.1e-09",),
+    ("delay 2.1e-09 $&fall_delay",),
+    ("delay 2.1e-09 1.4.5e-08",),
+    (delay_line(2.1e-9, 1.45e-8), delay_line(2.1e-9, 1.45e-8)),
+    (delay_line(2.1e-9, -1.45e-8),),
+])
+def test_delay_line_missing_or_garbled(runner, feed, lines):
+    feed({"delay": log(*lines)})
+    with pytest.raises(runner.Failed):
+        runner.delays("tt", "", "schematic")
+
+
+def test_sweep_printed_when_delay_fails(runner, feed, monkeypatch, capsys):
+    vdd = VDD["tt"]
+    feed({"sweep": sweep_log(vdd, 0.45), "sweep_fine": sweep_log(vdd, 0.45),
+          "static": log(state_line(0, vdd, 1e-6, 2e-6, 1e-10, 1e-11), state_line(1, vdd, 3e-6, 4e-6, 1e-10, 1e-11)),
+          "delay": log("Error: measure rise_delay failed!")})
+    monkeypatch.setattr("sys.argv", ["run.py", "--corner", "tt"])
+
+    assert runner.main() == 1
+    printed = capsys.readouterr().out
+    assert "tt.vddl_min = 0.46" in printed
+    assert "tt.error = tt delay: 0 delay lines printed" in printed
+    assert "rise_delay_ns" not in printed
+
+
+# Another netlist of the cell
+
+def test_other_netlist_read(runner, tmp_path):
+    netlist = tmp_path / "extracted.spice"
+    netlist.write_text("* extracted\n.subckt daxlate_lshc_1 A X VDD VDDL VSS\nX0 X a VSS VSS sg13_lv_nmos w=0.63u l=0.13u\n.ends\n")
+    assert "X0 X a VSS" in runner.other_netlist(netlist)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    ".subckt daxlate_lshc_1 A X VDD VSS VDDL\n.ends\n",
+    ".subckt daxlate_lsh_1 A X VDD VDDL VSS\n.ends\n",
+])
+def test_other_netlist_without_the_cell_fails(runner, tmp_path, text):
+    netlist = tmp_path / "other.spice"
+    netlist.write_text(text)
+    with pytest.raises(runner.Failed, match="has no .subckt daxlate_lshc_1"):
+        runner.other_netlist(netlist)
+
+
+def test_missing_netlist_fails(runner, tmp_path):
+    with pytest.raises(runner.Failed, match="cannot read"):
+        runner.other_netlist(tmp_path / "missing.spice")

@@ -1,10 +1,12 @@
 #!/usr/bin/env python3
 """Schematic-level sizing runs of daxlate_lshc_1 at the tt and ss corners.
 
-It sweeps VDDL, finds the DC points of both input states and prints the figures of
-the sizing note as "name = value" lines. It exits non-zero when a deck errors, a line
-is missing or the cell does not convert at its nominal VDDL. --device runs a copy of
-the schematic with other sizes, which is how the note's comparisons were made.
+It sweeps VDDL down from VDD, finds the DC points of both input states, measures the
+A-to-X delays at the nominal VDDL and prints the figures of the sizing note as
+"name = value" lines. It exits non-zero when a deck errors, a line is missing or the
+cell does not convert at its nominal VDDL. --device runs a copy of the schematic with
+other sizes, which is how the note's comparisons were made, and --netlist runs another
+netlist of the cell, such as the one that signoff extract writes.
 """
 
 import argparse
@@ -27,7 +29,14 @@ CORNERS = {
     "ss": {"lib": "mos_ss", "vdd": 1.32, "temp": 0, "vddl_scale": 0.9},
 }
 VDDL_NOMINAL = 0.60
+VDDL_FLOOR = 0.10
 LOW, HIGH = 0.1, 0.9
+
+# The layout engine draws only gate lengths whose contacts land on its diffusion columns.
+LENGTH_FIRST, LENGTH_PITCH, LENGTH_STEPS = 0.13, 0.51, 8
+
+# Each ngspice run has one thread, and other work shares the cores.
+PROCESSES = 4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
@@ -36,11 +45,13 @@ class Failed(Exception):
 
 
 def resized(changes):
-    """The schematic with each named device set to fingers x finger width (um)."""
+    """The schematic with each named device set to fingers x finger width (um), and to
+    a new gate length (um) where one is given."""
     text = (HERE.parent / f"{CELL}.spice").read_text()
-    for name, (fingers, width) in changes.items():
+    for name, (fingers, width, length) in changes.items():
         pattern = rf"^({re.escape(name)} .*? )w=\S+ (l=\S+) ng=\d+"
-        text, found = re.subn(pattern, rf"\g<1>w={fingers * width:.2f}u \2 ng={fingers}", text, flags=re.M)
+        gate = r"\2" if length is None else f"l={length:.2f}u"
+        text, found = re.subn(pattern, rf"\g<1>w={fingers * width:.2f}u {gate} ng={fingers}", text, flags=re.M)
         if found != 1:
             raise Failed(f"no device {name} with w, l and ng in the schematic")
     return text
@@ -142,9 +153,14 @@ def static(corner, schematic, variant):
 
 
 def corner_figures(corner, schematic, variant):
-    coarse = sweep(corner, "sweep", schematic, variant, 0.80, 0.02, 36)
+    # Some sizings fail at a higher VDDL and work again lower down, so the sweep starts at VDD.
+    vdd = CORNERS[corner]["vdd"]
+    coarse = sweep(corner, "sweep", schematic, variant, vdd, 0.02, round((vdd - VDDL_FLOOR) / 0.02) + 1)
     lowest = last_working(coarse)
-    figures = {"vddl_min": lowest}
+    failing = [nominal for nominal, (good, _) in coarse.items() if not good]
+    recovered = [nominal for nominal, (good, _) in coarse.items() if good and failing and nominal < failing[0]]
+    figures = {"vddl_min": lowest, "vddl_first_failure": failing[0] if failing else None,
+               "steps_working_below_failure": len(recovered)}
 
     # 2 mV steps below the last working 20 mV step
     if lowest is not None:
@@ -162,49 +178,100 @@ def corner_figures(corner, schematic, variant):
     return figures
 
 
+def delays(corner, schematic, variant):
+    log, folder = simulate(corner, "delay", "delay", schematic, variant)
+    rows = re.findall(rf"^delay ({NUMBER}) ({NUMBER})\s*$", log, re.M)
+    if len(rows) != 1:
+        raise Failed(f"{corner} delay: {len(rows)} delay lines printed, see {folder / 'ngspice.log'}")
+    rise, fall = (float(value) for value in rows[0])
+    if rise <= 0 or fall <= 0:
+        raise Failed(f"{corner} delay: X crossed before A, see {folder / 'ngspice.log'}")
+    return {"rise_delay_ns": rise * 1e9, "fall_delay_ns": fall * 1e9}
+
+
+def other_netlist(path):
+    """The text of another netlist of the cell, which must define its subcircuit with its ports."""
+    try:
+        text = pathlib.Path(path).read_text()
+    except OSError as error:
+        raise Failed(f"cannot read {path}: {error.strerror}")
+    ports = re.search(rf"^\.subckt\s+{CELL}\s+(.*)$", text, re.M | re.I)
+    if not ports or ports[1].split() != ["A", "X", "VDD", "VDDL", "VSS"]:
+        raise Failed(f"{path} has no .subckt {CELL} A X VDD VDDL VSS")
+    return text
+
+
+def on_grid(length):
+    steps = (length - LENGTH_FIRST) / LENGTH_PITCH
+    return abs(steps - round(steps)) < 1e-6 and 0 <= round(steps) <= LENGTH_STEPS
+
+
 def device_size(text):
-    match = re.fullmatch(r"(\w+)=(\d+)x([0-9.]+)", text)
+    number = r"(\d+(?:\.\d*)?|\.\d+)"
+    match = re.fullmatch(rf"(\w+)=(\d+)x{number}(?:x{number})?", text)
     if not match:
-        raise argparse.ArgumentTypeError(f"expected NAME=FINGERSxWIDTH, such as XMN1=32x0.63, not {text}")
+        raise argparse.ArgumentTypeError(
+            f"expected NAME=FINGERSxWIDTH or NAME=FINGERSxWIDTHxLENGTH, such as XMN1=32x0.63 or XMP1=1x0.30x1.66, not {text}")
     fingers, width = int(match[2]), float(match[3])
     if fingers < 1 or abs(width * 100 - round(width * 100)) > 1e-6:
         raise argparse.ArgumentTypeError(f"{text}: at least one finger, each a multiple of 10 nm wide")
-    return match[1], (fingers, width)
+    length = None if match[4] is None else float(match[4])
+    if length is not None and not on_grid(length):
+        lengths = ", ".join(f"{LENGTH_FIRST + LENGTH_PITCH * k:.2f}" for k in range(LENGTH_STEPS + 1))
+        raise argparse.ArgumentTypeError(
+            f"{text}: a gate length of {length:g} um is off the layout's column grid, "
+            f"which allows L = 0.13 + 0.51 k um only ({lengths} um)")
+    return match[1], (fingers, width, length)
 
 
 def main():
     parser = argparse.ArgumentParser(description="Sizing runs of daxlate_lshc_1 on its schematic.")
     parser.add_argument("--corner", action="append", choices=sorted(CORNERS), help="one corner (default: both)")
-    parser.add_argument("--device", action="append", type=device_size, default=[], metavar="NAME=FINGERSxWIDTH",
-                        help="run a copy of the schematic with this device resized, finger width in um")
+    parser.add_argument("--device", action="append", type=device_size, default=[], metavar="NAME=FINGERSxWIDTH[xLENGTH]",
+                        help="run a copy of the schematic with this device resized, finger width and length in um")
+    parser.add_argument("--netlist", metavar="PATH", help="run this netlist of the cell in place of the schematic")
     options = parser.parse_args()
+    if options.netlist and options.device:
+        parser.error("--netlist and --device exclude each other")
     changes = dict(options.device)
-    variant = "_".join(f"{name}-{fingers}x{width:g}" for name, (fingers, width) in changes.items()) or "schematic"
+    variant = "_".join(f"{name}-{fingers}x{width:g}" + ("" if length is None else f"x{length:g}")
+                       for name, (fingers, width, length) in changes.items()) or "schematic"
     try:
-        schematic = resized(changes)
+        if options.netlist:
+            schematic = other_netlist(options.netlist)
+            variant = "netlist-" + pathlib.Path(options.netlist).stem
+        else:
+            schematic = resized(changes)
     except Failed as error:
         print(f"error = {error}")
         return 1
 
+    # Every job runs one ngspice process at a time.
     failed = False
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        jobs = {corner: pool.submit(corner_figures, corner, schematic, variant) for corner in options.corner or CORNERS}
-    for corner, job in jobs.items():
-        try:
-            figures = job.result()
-        except Failed as error:
-            print(f"{corner}.error = {error}")
-            failed = True
-            continue
-        for name, value in figures.items():
-            if value is None:
-                print(f"{corner}.{name} = none")
-            elif isinstance(value, float):
-                print(f"{corner}.{name} = {value:.4g}")
-            else:
-                print(f"{corner}.{name} = {value}")
-        if figures["vddl_min"] is None or not figures["converts_at_nominal"]:
-            failed = True
+    corners = options.corner or CORNERS
+    with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+        jobs = {corner: [pool.submit(work, corner, schematic, variant) for work in (corner_figures, delays)]
+                for corner in corners}
+
+    # The sweep figures are printed even when the delay deck fails, as it does for a
+    # sizing that does not convert at the nominal VDDL.
+    for corner, (sweeps, timing) in jobs.items():
+        for job in (sweeps, timing):
+            try:
+                figures = job.result()
+            except Failed as error:
+                print(f"{corner}.error = {error}")
+                failed = True
+                continue
+            for name, value in figures.items():
+                if value is None:
+                    print(f"{corner}.{name} = none")
+                elif isinstance(value, float):
+                    print(f"{corner}.{name} = {value:.4g}")
+                else:
+                    print(f"{corner}.{name} = {value}")
+            if job is sweeps and (figures["vddl_min"] is None or not figures["converts_at_nominal"]):
+                failed = True
     return 1 if failed else 0
 
 

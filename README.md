@@ -10,6 +10,9 @@ No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a fl
 |---|---|
 | `make` | builds the engine and the whole library from source, with GDS in build/gds/ and LEF in build/lef/ |
 | `make test` | runs the engine's unit tests, the project's own tests and `signoff run signoff/daxlate.toml` |
+| `make seeds` | solves each central cell again at the seeds 2, 7, 42 and 1234, at the width that seed 1 proved, into build/seed/N/gds |
+
+CI also runs `signoff run signoff/daxlate.toml --only drc -D gds=build/seed/N/gds` on the layouts of each extra seed, so that no layout is clean only by the luck of seed 1.
 
 `signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, each with its reason. `make update-lef` copies rebuilt LEF over the committed files after a layout change.
 
@@ -42,9 +45,9 @@ The channels leave NMOS fingers up to 0.63 um and PMOS fingers up to 0.84 um. Wi
 
 | cell | function | width | notes |
 |---|---|---|---|
-| daxlate_lshc_1 | X = A | 59 sites, 28.32 um | conventional shifter, specified at a nominal VDDL of 0.60 V; sizing in cells/daxlate_lshc_1/sizing.md |
+| daxlate_lshc_1 | X = A | 20 sites, 9.60 um, 72.6 um2 | conventional shifter, specified at a nominal VDDL of 0.60 V, with 0.30/1.66 um pull-ups against five-finger pull-downs (sizing in cells/daxlate_lshc_1/sizing.md) |
 
-The width is the engine's, with 58 sites proven infeasible, from `make` (build/place/daxlate_lshc_1.report).
+The width is the engine's, with 19 sites proven infeasible, from `make` (build/place/daxlate_lshc_1.report). For comparison the kit's sg13g2_dfrbp_1 takes 52.6 um2.
 
 ## Documents
 

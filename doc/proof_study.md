@@ -13,10 +13,10 @@ The first run uses the committed frame (three tracks a channel, NMOS fingers up 
 
 | frame | lower bound | widths tried | result at every width | rlimit used per check | time per check | wall time |
 |---|---|---|---|---|---|---|
-| 3 tracks | 17 sites | 17 to 57 sites | unsat | 778,567 | 0.30 to 0.45 s | 14.9 s |
-| 4 tracks | 17 sites | 17 to 57 sites | unsat | 778,567 | 0.22 to 0.40 s | 14.1 s |
+| 3 tracks | 17 sites | 17 to 57 sites | unsat | 648,412 | 0.21 to 0.44 s | 14.7 s |
+| 4 tracks | 17 sites | 17 to 57 sites | unsat | 648,412 | 0.19 to 0.44 s | 12.9 s |
 
-For comparison, `make` proves daxlate_lshc_1 (8 devices, two of 48 fingers) minimal at 59 sites. Its checks from 55 to 58 sites are unsat with 0.6 to 2.8 million rlimit each, and 59 sites is sat with 3.5 million (build/place/daxlate_lshc_1.report).
+These figures come from the engine with long gates, stack columns and the poly rules of the layout model. For comparison, `make` proves daxlate_lshc_1 (8 devices, two of 5 fingers and two of L = 1.66 um) minimal at 20 sites. Its check at 20 sites is sat with about one million rlimit and at 19 sites unsat with about 0.1 million (build/place/daxlate_lshc_1.report).
 
 ## What it shows
 
