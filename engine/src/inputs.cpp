@@ -99,6 +99,18 @@ void json_pair(const pt::ptree& tree, const std::string& key, const std::string&
   out[1] = v[1];
 }
 
+std::vector<std::pair<int, int>> json_pairs(const pt::ptree& tree, const std::string& key, const std::string& path) {
+  auto list = tree.get_child_optional(key);
+  if (!list) throw InputError(path + ": a footprint has no " + key);
+  std::vector<std::pair<int, int>> out;
+  for (auto& item : *list) {
+    auto v = json_ints(item.second, path, key);
+    if (v.size() != 2) throw InputError(path + ": each entry of " + key + " needs two numbers");
+    out.emplace_back(v[0], v[1]);
+  }
+  return out;
+}
+
 }  // namespace
 
 Cell read_spice(const std::string& path) {
@@ -304,33 +316,11 @@ std::vector<Footprint> read_footprints(const std::string& path) {
     if (activ.size() != 4) throw InputError(path + ": activ needs four numbers");
     std::copy(activ.begin(), activ.end(), f.activ);
     json_pair(t, "poly_y", path, f.poly_y);
-    auto gates = t.get_child_optional("gates");
-    auto columns = t.get_child_optional("diffusion_columns");
-    if (!gates || !columns) throw InputError(path + ": a footprint has no gates or diffusion_columns");
-    for (auto& g : *gates) {
-      auto v = json_ints(g.second, path, "gates");
-      if (v.size() != 2) throw InputError(path + ": a gate needs two numbers");
-      f.gates.emplace_back(v[0], v[1]);
-    }
-    for (auto& g : *columns) {
-      auto v = json_ints(g.second, path, "diffusion_columns");
-      if (v.size() != 2) throw InputError(path + ": a diffusion column needs two numbers");
-      f.diffusion_columns.emplace_back(v[0], v[1]);
-    }
+    f.gates = json_pairs(t, "gates", path);
+    f.diffusion_columns = json_pairs(t, "diffusion_columns", path);
     json_pair(t, "metal1_y", path, f.metal1_y);
-    auto metal = t.get_child_optional("metal1_columns");
-    auto rows = t.get_child_optional("contacts_y");
-    if (!metal || !rows) throw InputError(path + ": a footprint has no metal1_columns or contacts_y");
-    for (auto& g : *metal) {
-      auto v = json_ints(g.second, path, "metal1_columns");
-      if (v.size() != 2) throw InputError(path + ": a Metal1 column needs two numbers");
-      f.metal1_columns.emplace_back(v[0], v[1]);
-    }
-    for (auto& g : *rows) {
-      auto v = json_ints(g.second, path, "contacts_y");
-      if (v.size() != 2) throw InputError(path + ": a contact row needs two numbers");
-      f.contact_rows.emplace_back(v[0], v[1]);
-    }
+    f.metal1_columns = json_pairs(t, "metal1_columns", path);
+    f.contact_rows = json_pairs(t, "contacts_y", path);
     if (f.fingers < 1 || f.total_width < 1 || f.length < 1)
       throw InputError(path + ": a footprint of " + f.pcell + " has no fingers, width or length");
     if (static_cast<int>(f.metal1_columns.size()) != f.fingers + 1 || f.contact_rows.empty())

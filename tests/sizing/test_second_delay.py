@@ -6,15 +6,8 @@ points. It is written from the sizing note's conditions, not from the runner's d
 """
 
 import concurrent.futures
-import os
-import pathlib
-import re
-import shutil
-import subprocess
 
 import pytest
-
-SCHEMATIC = pathlib.Path(__file__).resolve().parents[2] / "cells" / "daxlate_lshc_1" / "daxlate_lshc_1.spice"
 
 # The rising and falling delays differ about eightfold at tt, and 5% is a few ps.
 # Points 20 ps apart put the crossings within about 1 ps.
@@ -54,19 +47,8 @@ def crossing(times, values, level, rising, after):
     raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
 
 
-def second_delays(folder):
-    assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
-    assert shutil.which("ngspice"), "ngspice is not on PATH"
-    kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
-    with open(kit) as source:
-        (folder / ".spiceinit").write_text(source.read() + "\nset num_threads=1\n")
-    shutil.copy(SCHEMATIC, folder)
-    (folder / "waves.cir").write_text(DECK)
-    result = subprocess.run(["ngspice", "-b", "waves.cir"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    log = result.stdout + result.stderr
-    assert result.returncode == 0, log
-    assert not re.search(r"\berror\b", log, re.I), log
+def second_delays(own_deck, folder):
+    own_deck(folder, "waves.cir", DECK)
 
     # wrdata writes time and value in pairs of columns
     times, a, x = [], [], []
@@ -86,14 +68,14 @@ def second_delays(folder):
     return (x_rise - a_rise) * 1e9, (x_fall - a_fall) * 1e9
 
 
-def test_delays_against_waveforms(runner, monkeypatch, tmp_path):
+def test_delays_against_waveforms(runner, own_deck, monkeypatch, tmp_path):
     monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
     second = tmp_path / "second"
     second.mkdir()
 
     # the two ngspice runs side by side, one thread each
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        ours = pool.submit(second_delays, second)
+        ours = pool.submit(second_delays, own_deck, second)
         figures = runner.delays("tt", runner.resized({}), "schematic")
         rise, fall = ours.result()
 

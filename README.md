@@ -59,13 +59,14 @@ The width is the engine's, with 19 sites proven infeasible, from `make` (build/p
 
 ## CI stage times
 
-Measured by `bash .ci/run` on a clean clone of commit 'Gate contacts of one net on one track keep Cnt_b, with its engine case', with an empty HOME, on the 8-core machine of 19 December 2026. The 2-core figures are not measured yet.
+Measured by `bash .ci/run` on a clean clone of commit 'daxlate_lshc_1 re-sized with 1.66 um pull-ups and five-finger pull-downs, 20 sites; extracted conversion run, delay cross-check, design review second round', with an empty HOME, on the 8-core machine of 20 December 2026. The 2-core figures are not measured yet.
 
 | stage | seconds on 8 cores |
 |---|---|
-| tools | 1 |
-| python | 10 |
-| engine build | 20 |
-| solve and draw cells | 14 |
-| make test (ctest, pytest, signoff run with faults) | 100 |
-| total | 146 |
+| tools | 3 |
+| python | 12 |
+| engine build | 28 |
+| solve and draw cells | 13 |
+| make test (ctest, pytest, signoff run with faults) | 228 |
+| seed layouts and drc | 67 |
+| total | 352 |
