@@ -189,11 +189,6 @@ void Encoder::encode_routing() {
     if (!p.gate) diffusion_in[p.channel].insert(p.net);
   }
 
-  // Least segment length that meets M1_d without a stub
-  int area_columns = 0;
-  while ((static_cast<long long>(area_columns) * g.half_pitch + g.m1_width) * g.m1_width <= g.m1_min_area)
-    ++area_columns;
-
   for (int ch = 0; ch < 2; ++ch)
     for (auto& net : nets[ch]) {
       std::string tag = net + "_" + std::to_string(ch);
@@ -204,7 +199,7 @@ void Encoder::encode_routing() {
       auto& l = lefts_[ch].at(net);
       auto& r = rights_[ch].at(net);
       solver_.add(t >= 0 && t < g.tracks && l >= 0 && r <= last_column_ && l <= r);
-      if (!diffusion_in[ch].count(net)) solver_.add(r - l >= area_columns);
+      if (!diffusion_in[ch].count(net)) solver_.add(r - l >= g.area_columns);
     }
 
   for (auto& p : pins_) {
@@ -300,11 +295,10 @@ void Encoder::encode_routing() {
   // every spot keeps the pad, Mn_b and half a Metal2 column in x from the
   // VDDL pin and from any crossing of another net whose Metal2 comes within
   // the pad's half length and Mn_b of the pin's track in y.
-  int pad_short = g.via / 2 + g.via_m2_enclosure, pad_long = g.via / 2 + g.via_m2_endcap;
-  int crossing_end = g.via / 2 + g.via_m2_endcap;
-  int clear_x = pad_short + g.m2_space + g.m2_width / 2;
-  int clear_vddl = pad_short + g.m2_space + g.vddl_pin_width / 2;
-  int reach_y = pad_long + g.m2_space + crossing_end;
+  // A crossing's Metal2 ends V1_c1 past its via, as the pad does.
+  int clear_x = g.landing_pad[0] + g.m2_space + g.m2_width / 2;
+  int clear_vddl = g.landing_pad[0] + g.m2_space + g.vddl_pin_width / 2;
+  int reach_y = g.landing_pad[1] + g.m2_space + g.via / 2 + g.via_m2_endcap;
   auto spot_x = [&](const z3::expr& spot) { return g.site_width * spot; };
   auto apart = [&](const z3::expr& a, const z3::expr& b, int clear) { return a - b >= clear || b - a >= clear; };
   for (auto& [port, k] : pin_spot_) {

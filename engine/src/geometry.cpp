@@ -90,7 +90,6 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   g.m2_width = rules.nm("Mn_a");
   g.m2_space = rules.nm("Mn_b");
   g.m2_min_area = rules.square_nm("Mn_d");
-  int m2_space = g.m2_space;
   g.nwell_gap = rules.nm("NW_b1");
   g.nwell_enclose_p = rules.nm("NW_c");
   g.nwell_enclose_tie = rules.nm("NW_e");
@@ -146,7 +145,13 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   g.poly_gap = ceil_div(g.poly_space + 2 * g.pad_half(), H);
   g.poly_tracks = ceil_div(g.poly_space + 2 * g.pad_half(), P);
   g.stub_tracks = ceil_div(g.m1_space + g.m1_width, P);
-  g.metal2_gap = std::max({ceil_div(m2_space + g.m2_width, H), ceil_div(g.via_space + g.via, H)});
+  g.metal2_gap = std::max({ceil_div(g.m2_space + g.m2_width, H), ceil_div(g.via_space + g.via, H)});
+  while ((static_cast<long long>(g.area_columns) * H + g.m1_width) * g.m1_width <= g.m1_min_area) ++g.area_columns;
+
+  // The router lands a Via1 on a pin with a Metal2 pad, Mn_c past the via
+  // across the pin and V1_c1 along it.
+  g.landing_pad[0] = g.via / 2 + g.via_m2_enclosure;
+  g.landing_pad[1] = g.via / 2 + g.via_m2_endcap;
 
   // What the encoding takes for granted about neighbouring columns
   if (2 * H - g.m1_width < g.m1_space || 2 * H - 2 * g.diffusion_half < g.activ_space ||
@@ -172,7 +177,7 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   g.island_gap = ceil_div(2 * g.diffusion_half + 2 * g.nwell_enclose_p + g.nwell_gap, g.half_pitch);
   g.island_gap += g.island_gap % 2;
 
-  int keep = frame.vddl_pin_width / 2 + m2_space + g.m2_width / 2;
+  int keep = frame.vddl_pin_width / 2 + g.m2_space + g.m2_width / 2;
   g.metal2_keepout = ceil_div(keep, g.half_pitch) - 1;
 
   // Island tie pad, square, big enough for Via1 and the Metal1 area. Its

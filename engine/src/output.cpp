@@ -560,7 +560,6 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
   // Each signal pin has two neighbouring landing spots on its segment, where a
   // router's Via1 and Metal2 pad keep Mn_b from all Metal2 of other nets.
   auto shapes = cell_shapes(cell, g, s);
-  int pad_short = g.via / 2 + g.via_m2_enclosure, pad_long = g.via / 2 + g.via_m2_endcap;
   for (auto& port : cell.ports) {
     if (is_power(port)) continue;
     auto channel = s.pin_channel.find(port);
@@ -571,7 +570,7 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
     auto open = [&](int k) {
       int x = k * g.site_width;
       if (x - g.pin_spot < left || x + g.pin_spot > right) return false;
-      int pad[4] = {x - pad_short, y - pad_long, x + pad_short, y + pad_long};
+      int pad[4] = {x - g.landing_pad[0], y - g.landing_pad[1], x + g.landing_pad[0], y + g.landing_pad[1]};
       for (auto& shape : shapes) {
         if (shape.layer != "Metal2" || shape.net == port) continue;
         Gap d = gap(pad, shape.box);

@@ -124,6 +124,8 @@ struct Geometry {
   int poly_tracks = 0;    // between the tracks of two gate spans that come closer than poly_gap
   int stub_tracks = 0;    // between the tracks of two stubs of one column from facing bands
   int metal2_gap = 0;     // between two Metal2 columns
+  int area_columns = 0;   // least span of a segment with no stub, for M1_d
+  int landing_pad[2] = {0, 0};  // half size in x and y of the router's Metal2 pad on a landing spot
 
   // shapes
   int m1_width = 0, m1_space = 0;

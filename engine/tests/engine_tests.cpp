@@ -376,6 +376,25 @@ void shape_rules() {
   EXPECT(has(faults_of({poly(0, 0, 300, 300), poly(340, 0, 470, 600)}), "GatPoly notch under 180") ||
          has(faults_of({poly(0, 0, 300, 300), poly(340, 0, 470, 600)}), "GatPoly space under 180"));
   EXPECT(faults_of({poly(0, 0, 300, 300), poly(480, 0, 610, 600)}).empty());
+  // Metal2 keeps Mn_b = 210, in both orders
+  auto m2 = [](const std::string& net, int x1, int x2) { return Shape{"Metal2", net, "", {x1, 0, x2, 1000}, true}; };
+  EXPECT(faults_of({m2("a", 0, 200), m2("b", 410, 610)}).empty());
+  EXPECT(has(faults_of({m2("b", 405, 605), m2("a", 0, 200)}), "Metal2 space under 210"));
+  // Engine poly keeps Gat_d = 70 from another device's Activ, a gate
+  // contact Cnt_e = 140 from any Activ, and poly may touch only its own
+  auto activ = [](const std::string& device, int x1, int x2) {
+    return Shape{"Activ", "", device, {x1, 0, x2, 500}, false};
+  };
+  auto gate = [](const std::string& device, int x1, int y1, int x2, int y2) {
+    return Shape{"GatPoly", "A", device, {x1, y1, x2, y2}, true};
+  };
+  EXPECT(faults_of({activ("D1", 0, 1000), gate("D2", 1070, 0, 1370, 600)}).empty());
+  EXPECT(has(faults_of({gate("D2", 1065, 0, 1365, 600), activ("D1", 0, 1000)}), "GatPoly to Activ under 70"));
+  EXPECT(faults_of({activ("D1", 0, 1000), gate("D1", 400, 500, 530, 900)}).empty());
+  EXPECT(has(faults_of({activ("D1", 0, 1000), gate("D2", 400, 500, 530, 900)}), "meets another device's Activ"));
+  auto contact = [](int y) { return Shape{"Cont", "A", "D1", {400, y, 560, y + 160}, true}; };
+  EXPECT(faults_of({activ("D1", 0, 1000), contact(640)}).empty());
+  EXPECT(has(faults_of({contact(635), activ("D1", 0, 1000)}), "gate Cont to Activ under 140"));
   // a layer without rules, and an empty box
   EXPECT(has(faults_of({Shape{"Metal9", "a", "", {0, 0, 500, 500}, true}}), "no rules for layer Metal9"));
   EXPECT(has(faults_of({m1("a", 0, 0, 0, 600)}), "empty box"));
