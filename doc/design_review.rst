@@ -97,8 +97,12 @@ Findings
      - A keeper sized at the slow corner, static benches at DC in every
        stable state and with RESET_B low against each D, and flip-flop master
        generators gated by RESET_B.
-     - Not covered yet. The static benches and their held and static current
-       rows will cover it, with daxlate_lsh_1 and its keeper.
+     - The sizing runs of daxlate_lsh_1 at DC in both input states, which hold
+       Q1 and Q2 within 2.4% of VDD at ss with no keeper. A high mirror ratio
+       and a small output NMOS set that level, since the thin oxide's gate
+       current loads the held node at 0 C (*daxlate_lsh_1 sizing*). The static
+       benches on the extracted netlist are not written yet, and the cell has
+       no layout yet.
    * - 7
      - Critical charge has no single meaning. Judged at one node the shifter
        upsets at a fraction of a femtocoulomb, judged at the output nothing
@@ -240,8 +244,11 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
      - medium
      - Every VDDL sweep starts at VDD, and vddl_min is the bottom of the range
        in which every step converts.
-     - The sizing runner of daxlate_lshc_1, which sweeps from VDD. The sweep
-       benches on the extracted netlists are not written yet.
+     - The sizing runner that both shifters share, which sweeps from VDD and
+       counts the working steps below the first failure (none for either
+       shifter). Its sweep also fails a step whose X crosses VDD/2 more than
+       once an edge, as the first sizing of daxlate_lsh_1 did at its nominal
+       VDDL. The sweep benches on the extracted netlists are not written yet.
    * - 17
      - A stack node without a stub keeps only the PCell's Metal1 strip,
        160 nm by W, which breaks M1.d for fingers under 560 nm.
@@ -250,8 +257,9 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
        PCells' contacts and Metal1 there. Area rules are checked on every
        drawn Metal1 polygon by the model check.
      - The stack test through build_cell.py and the model check's area rule
-       in shape_rules. The DRC of daxlate_lsh_1, whose generators hold
-       stacks, comes with that cell.
+       in shape_rules. The DRC of daxlate_lsh_1 comes with its layout. Its
+       sized generators and mirrors have more than one finger, so their
+       internal nodes are routed nets rather than stack columns.
    * - 18
      - The planted spacing fault was caught only where the seed used the
        dropped freedom, and an own DRC run of other seeds would stand in for

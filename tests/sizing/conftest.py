@@ -8,7 +8,7 @@ import subprocess
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
-RUNNER = ROOT / "cells" / "daxlate_lshc_1" / "sizing" / "run.py"
+SHIFTERS = ["daxlate_lshc_1", "daxlate_lsh_1"]
 SCHEMATIC = ROOT / "cells" / "daxlate_lshc_1" / "daxlate_lshc_1.spice"
 
 
@@ -36,10 +36,21 @@ def own_deck():
     return run_deck
 
 
-@pytest.fixture(scope="session")
-def runner():
+def load_runner(cell):
     # Loaded under its own name, since plain "run" could clash with another module.
-    spec = importlib.util.spec_from_file_location("daxlate_lshc_1_sizing", RUNNER)
+    spec = importlib.util.spec_from_file_location(f"{cell}_sizing", ROOT / "cells" / cell / "sizing" / "run.py")
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
-    return module
+    return module.RUNNER
+
+
+@pytest.fixture(params=SHIFTERS)
+def runner(request):
+    """The sizing runner of each shifter, which share their decision logic."""
+    return load_runner(request.param)
+
+
+@pytest.fixture
+def conventional_runner():
+    """The runner of daxlate_lshc_1, whose figures the second simulations repeat."""
+    return load_runner("daxlate_lshc_1")

@@ -37,8 +37,8 @@ def levels(vdd, works=True):
     return [0.0, vdd, 0.0, vdd if works else 0.0, 0.0]
 
 
-def step_line(nominal, xs, q1_min=-0.25, q2_min=-0.002):
-    return "step " + " ".join(f"{value:.6g}" for value in (nominal, *xs, q1_min, q2_min))
+def step_line(nominal, xs, q1_min=-0.25, q2_min=-0.002, crossings=4):
+    return "step " + " ".join(f"{value:.6g}" for value in (nominal, *xs, q1_min, q2_min, crossings))
 
 
 def state_line(state, vdd, q1_held, q2_held, from_vdd, from_vddl, out=None):
@@ -76,6 +76,23 @@ def test_threshold(runner, feed, corner, window, inside):
     assert steps[0.6][0] is inside
 
 
+def test_step_without_crossing_count(runner, feed):
+    vdd = VDD["tt"]
+    line = step_line(0.80, levels(vdd)).rsplit(" ", 1)[0]
+    feed({"sweep": log(line)})
+    with pytest.raises(runner.Failed):
+        runner.sweep("tt", "sweep", "", "schematic", 0.80, 0.02, 1)
+
+
+# A glitch on X fails the step even when every level is met in time.
+
+@pytest.mark.parametrize("crossings, works", [(4, True), (6, False), (5, False), (3, False), (8, False)])
+def test_glitch_fails_step(runner, feed, crossings, works):
+    feed({"sweep": log(step_line(0.60, levels(VDD["tt"]), crossings=crossings))})
+    steps = runner.sweep("tt", "sweep", "", "schematic", 0.60, 0.02, 1)
+    assert steps[0.6][0] is works
+
+
 # Lowest working step
 
 @pytest.mark.parametrize("pattern, above, expected", [
@@ -98,19 +115,19 @@ def test_last_working(runner, feed, pattern, above, expected):
 
 def test_fine_sweep_below_coarse_step(runner, feed):
     vdd = VDD["ss"]
-    feed({"sweep": sweep_log(vdd, 0.45), "sweep_fine": sweep_log(vdd, 0.45),
+    feed({"sweep": sweep_log(vdd, 0.25), "sweep_fine": sweep_log(vdd, 0.25),
           "static": log(state_line(0, vdd, 1e-6, 2e-6, 1e-10, 1e-11), state_line(1, vdd, 3e-6, 4e-6, 1e-10, 1e-11))})
 
     figures = runner.corner_figures("ss", "", "schematic")
-    assert figures["vddl_min"] == pytest.approx(0.46)
-    assert figures["vddl_min_fine"] == pytest.approx(0.45)
+    assert figures["vddl_min"] == pytest.approx(0.26)
+    assert figures["vddl_min_fine"] == pytest.approx(0.25)
     assert figures["converts_at_nominal"] == 1
 
 
 # Worst of the two states
 
 def corner_with_states(runner, feed, vdd, states):
-    feed({"sweep": sweep_log(vdd, 0.45), "sweep_fine": sweep_log(vdd, 0.45),
+    feed({"sweep": sweep_log(vdd, 0.25), "sweep_fine": sweep_log(vdd, 0.25),
           "static": log(*(state_line(state, vdd, *states[state]) for state in (0, 1)))})
     return runner.corner_figures("tt", "", "schematic")
 
@@ -147,15 +164,17 @@ def test_fewer_steps_than_asked(runner, feed):
         runner.sweep("tt", "sweep", "", "schematic", 0.80, 0.02, 3)
 
 
+@pytest.mark.parametrize("field", [3, 9])
 @pytest.mark.parametrize("garble", [
     "1.2x",
     "1.2.3",
     "1.2E-",
+    "$&crossings",
 ])
-def test_garbled_step(runner, feed, garble):
+def test_garbled_step(runner, feed, field, garble):
     vdd = VDD["tt"]
     fields = step_line(0.80, levels(vdd)).split()
-    fields[3] = garble
+    fields[field] = garble
     feed({"sweep": log(step_line(0.82, levels(vdd)), " ".join(fields))})
     with pytest.raises(runner.Failed):
         runner.sweep("tt", "sweep", "", "schematic", 0.82, 0.02, 2)
@@ -246,9 +265,9 @@ def test_sweep_starts_at_vdd(runner, feed, corner):
 
     def sweep_from_vdd(steps):
         asked.append(steps)
-        return sweep_log(vdd, 0.45)(steps)
+        return sweep_log(vdd, 0.25)(steps)
 
-    feed({"sweep": sweep_from_vdd, "sweep_fine": sweep_log(vdd, 0.45),
+    feed({"sweep": sweep_from_vdd, "sweep_fine": sweep_log(vdd, 0.25),
           "static": log(state_line(0, vdd, 1e-6, 2e-6, 1e-10, 1e-11), state_line(1, vdd, 3e-6, 4e-6, 1e-10, 1e-11))})
     runner.corner_figures(corner, "", "schematic")
 
@@ -263,16 +282,16 @@ def test_failure_above_working_steps_counted(runner, feed):
     def fails_at_one_volt(steps):
         first, size, count = steps
         nominals = [first - size * step for step in range(count)]
-        return log(*(step_line(nominal, levels(vdd, abs(nominal - 1.0) > 1e-6 and nominal > 0.45 - 1e-9))
+        return log(*(step_line(nominal, levels(vdd, abs(nominal - 1.0) > 1e-6 and nominal > 0.25 - 1e-9))
                      for nominal in nominals))
 
-    feed({"sweep": fails_at_one_volt, "sweep_fine": sweep_log(vdd, 0.45),
+    feed({"sweep": fails_at_one_volt, "sweep_fine": sweep_log(vdd, 0.25),
           "static": log(state_line(0, vdd, 1e-6, 2e-6, 1e-10, 1e-11), state_line(1, vdd, 3e-6, 4e-6, 1e-10, 1e-11))})
     figures = runner.corner_figures("tt", "", "schematic")
 
     assert figures["vddl_min"] == pytest.approx(1.02)
     assert figures["vddl_first_failure"] == pytest.approx(1.00)
-    assert figures["steps_working_below_failure"] == round((0.98 - 0.46) / 0.02) + 1
+    assert figures["steps_working_below_failure"] == round((0.98 - 0.26) / 0.02) + 1
     assert figures["converts_at_nominal"] == 1
 
 
@@ -306,14 +325,14 @@ def test_delay_line_missing_or_garbled(runner, feed, lines):
 
 def test_sweep_printed_when_delay_fails(runner, feed, monkeypatch, capsys):
     vdd = VDD["tt"]
-    feed({"sweep": sweep_log(vdd, 0.45), "sweep_fine": sweep_log(vdd, 0.45),
+    feed({"sweep": sweep_log(vdd, 0.25), "sweep_fine": sweep_log(vdd, 0.25),
           "static": log(state_line(0, vdd, 1e-6, 2e-6, 1e-10, 1e-11), state_line(1, vdd, 3e-6, 4e-6, 1e-10, 1e-11)),
           "delay": log("Error: measure rise_delay failed!")})
     monkeypatch.setattr("sys.argv", ["run.py", "--corner", "tt"])
 
     assert runner.main() == 1
     printed = capsys.readouterr().out
-    assert "tt.vddl_min = 0.46" in printed
+    assert "tt.vddl_min = 0.26" in printed
     assert "tt.error = tt delay: 0 delay lines printed" in printed
     assert "rise_delay_ns" not in printed
 
@@ -322,22 +341,55 @@ def test_sweep_printed_when_delay_fails(runner, feed, monkeypatch, capsys):
 
 def test_other_netlist_read(runner, tmp_path):
     netlist = tmp_path / "extracted.spice"
-    netlist.write_text("* extracted\n.subckt daxlate_lshc_1 A X VDD VDDL VSS\nX0 X a VSS VSS sg13_lv_nmos w=0.63u l=0.13u\n.ends\n")
+    netlist.write_text(f"* extracted\n.subckt {runner.cell} A X VDD VDDL VSS\nX0 X a VSS VSS sg13_lv_nmos w=0.63u l=0.13u\n.ends\n")
     assert "X0 X a VSS" in runner.other_netlist(netlist)
 
 
 @pytest.mark.parametrize("text", [
     "",
-    ".subckt daxlate_lshc_1 A X VDD VSS VDDL\n.ends\n",
-    ".subckt daxlate_lsh_1 A X VDD VDDL VSS\n.ends\n",
+    ".subckt CELL A X VDD VSS VDDL\n.ends\n",
+    ".subckt OTHER A X VDD VDDL VSS\n.ends\n",
 ])
 def test_other_netlist_without_the_cell_fails(runner, tmp_path, text):
+    other = "daxlate_lsh_1" if runner.cell == "daxlate_lshc_1" else "daxlate_lshc_1"
     netlist = tmp_path / "other.spice"
-    netlist.write_text(text)
-    with pytest.raises(runner.Failed, match="has no .subckt daxlate_lshc_1"):
+    netlist.write_text(text.replace("OTHER", other).replace("CELL", runner.cell))
+    with pytest.raises(runner.Failed, match=f"has no .subckt {runner.cell} "):
         runner.other_netlist(netlist)
 
 
 def test_missing_netlist_fails(runner, tmp_path):
     with pytest.raises(runner.Failed, match="cannot read"):
         runner.other_netlist(tmp_path / "missing.spice")
+
+
+# Each corner's own nominal VDDL
+
+@pytest.mark.parametrize("corner", ["tt", "ss"])
+@pytest.mark.parametrize("above", [0, 1])
+def test_conversion_read_at_the_corner_nominal(runner, feed, corner, above):
+    vdd = VDD[corner]
+    lowest = runner.nominal[corner] + 0.02 * above
+    feed({"sweep": sweep_log(vdd, lowest), "sweep_fine": sweep_log(vdd, lowest),
+          "static": log(state_line(0, vdd, 1e-6, 2e-6, 1e-10, 1e-11), state_line(1, vdd, 3e-6, 4e-6, 1e-10, 1e-11))})
+
+    figures = runner.corner_figures(corner, "", "schematic")
+    assert figures["vddl_min"] == pytest.approx(lowest)
+    assert figures["converts_at_nominal"] == 1 - above
+
+
+def test_corner_values_written_for_ngspice(runner, monkeypatch, tmp_path):
+    """The deck's corner file carries the corner's own nominal VDDL and the cell's name."""
+    monkeypatch.setattr(runner, "build", tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "kit"))
+    init = tmp_path / "kit" / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    init.parent.mkdir(parents=True)
+    init.write_text("* start-up\n")
+    monkeypatch.setattr("subprocess.run", lambda *args, **kwargs: argparse.Namespace(returncode=0, stdout="", stderr=""))
+
+    for corner in ("tt", "ss"):
+        _, folder = runner.simulate(corner, "static", "static", "* cell\n", "schematic")
+        assert f".param vddl_nominal = {runner.nominal[corner]:.3f}" in (folder / "corner.inc").read_text()
+        deck = (folder / "static.cir").read_text()
+        assert f"xcell a x vdd vddl vss {runner.cell}\n" in deck
+        assert not re.search(r"\bCELL\b", deck)

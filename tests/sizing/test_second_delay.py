@@ -1,8 +1,8 @@
-"""The runner's A-to-X delays at tt against a deck of our own.
+"""The conventional_runner's A-to-X delays at tt against a deck of our own.
 
 The second deck writes the waveforms of A and X with wrdata, and the crossings of
 50% of VDDL and of VDD are found here by linear interpolation between printed
-points. It is written from the sizing note's conditions, not from the runner's decks.
+points. It is written from the sizing note's conditions, not from the conventional_runner's decks.
 """
 
 import concurrent.futures
@@ -68,15 +68,15 @@ def second_delays(own_deck, folder):
     return (x_rise - a_rise) * 1e9, (x_fall - a_fall) * 1e9
 
 
-def test_delays_against_waveforms(runner, own_deck, monkeypatch, tmp_path):
-    monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
+def test_delays_against_waveforms(conventional_runner, own_deck, monkeypatch, tmp_path):
+    monkeypatch.setattr(conventional_runner, "build", tmp_path / "build")
     second = tmp_path / "second"
     second.mkdir()
 
     # the two ngspice runs side by side, one thread each
     with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
         ours = pool.submit(second_delays, own_deck, second)
-        figures = runner.delays("tt", runner.resized({}), "schematic")
+        figures = conventional_runner.delays("tt", conventional_runner.resized({}), "schematic")
         rise, fall = ours.result()
 
     assert 0 < rise < fall

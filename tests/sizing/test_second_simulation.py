@@ -1,8 +1,8 @@
-"""The runner's static supply current at tt against a deck of our own.
+"""The conventional_runner's static supply current at tt against a deck of our own.
 
 The second deck ties A to VSS inside the same net and reads the current where it
 returns to ground, through a 0 V source, instead of at the supplies. It is written
-from the sizing note's conditions, not from the runner's corner table.
+from the sizing note's conditions, not from the conventional_runner's corner table.
 """
 
 import re
@@ -41,9 +41,9 @@ def returned_current(own_deck, folder):
     return float(match[1]) * 1e9
 
 
-def test_a0_supply_against_returned_current(runner, own_deck, monkeypatch, tmp_path):
-    monkeypatch.setattr(runner, "BUILD", tmp_path / "build")
-    figures = runner.static("tt", runner.resized({}), "schematic")
+def test_a0_supply_against_returned_current(conventional_runner, own_deck, monkeypatch, tmp_path):
+    monkeypatch.setattr(conventional_runner, "build", tmp_path / "build")
+    figures = conventional_runner.static("tt", conventional_runner.resized({}), "schematic")
     second = tmp_path / "second"
     second.mkdir()
     returned = returned_current(own_deck, second)

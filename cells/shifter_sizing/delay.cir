@@ -1,16 +1,16 @@
-* A-to-X delay of daxlate_lshc_1 at the nominal VDDL
+* A-to-X delay of CELL at the nominal VDDL
 
+* The sizing runner writes corner.inc and cell.spice and puts the cell's name for CELL.
 .include corner.inc
-.include daxlate_lshc_1.spice
+.include cell.spice
 
-.param vddl_nominal = 0.60
 .param vddl = {vddl_nominal * vddl_scale}
 
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vvss vss 0 0
 va a 0 pulse(0 {vddl} 0.5u 100p 100p 499.9n 1u)
-xcell a x vdd vddl vss daxlate_lshc_1
+xcell a x vdd vddl vss CELL
 cload x 0 5f
 
 * Delays of the second period, from 50% of VDDL on A to 50% of VDD on X. The

@@ -1,9 +1,9 @@
-* DC points of daxlate_lshc_1 in both input states
+* DC points of CELL in both input states
 
+* The sizing runner writes corner.inc and cell.spice and puts the cell's name for CELL.
 .include corner.inc
-.include daxlate_lshc_1.spice
+.include cell.spice
 
-.param vddl_nominal = 0.60
 .param vddl = {vddl_nominal * vddl_scale}
 .param a_high = 0
 
@@ -11,7 +11,7 @@ vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vvss vss 0 0
 va a 0 {a_high * vddl}
-xcell a x vdd vddl vss daxlate_lshc_1
+xcell a x vdd vddl vss CELL
 cload x 0 5f
 
 .control

@@ -1,0 +1,36 @@
+* Contention-free level shifter of Fig. 2(a) in "A Low-Power Subthreshold to
+* Above-Threshold Voltage Level Shifter". X follows A, converted from VDDL to VDD.
+* The devices keep the reference's names. The sizes and the runs that chose them
+* are in "daxlate_lsh_1 sizing".
+
+.subckt daxlate_lsh_1 A X VDD VDDL VSS
+
+* input inverter on VDDL
+XMPI AN A VDDL VDDL sg13_lv_pmos w=2.52u l=0.13u ng=3 m=1
+XMNI AN A VSS VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
+
+* pull-downs
+XMN1 Q1 A VSS VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
+XMN2 Q2 AN VSS VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
+
+* cross-coupled pull-ups, fed through the mirrors
+XMP1 Q1 Q2 S1 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+XMP2 Q2 Q1 S2 VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+XMP3 S1 G1 VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=3 m=1
+XMP4 S2 G2 VDD VDD sg13_lv_pmos w=1.80u l=0.13u ng=3 m=1
+
+* generator charging Q1, on while A is low and Q2 still high
+XMP5 G1 G1 VDD VDD sg13_lv_pmos w=0.30u l=1.15u ng=1 m=1
+XMN3 G1 Q2 M1 VSS sg13_lv_nmos w=1.89u l=0.13u ng=3 m=1
+XMN5 M1 AN VSS VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
+
+* generator charging Q2, on while A is high and Q1 still high
+XMP6 G2 G2 VDD VDD sg13_lv_pmos w=0.30u l=1.15u ng=1 m=1
+XMN4 G2 Q1 M2 VSS sg13_lv_nmos w=1.89u l=0.13u ng=3 m=1
+XMN6 M2 A VSS VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
+
+* output inverter on VDD
+XMPO X Q1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
+XMNO X Q1 VSS VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+
+.ends

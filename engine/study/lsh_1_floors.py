@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Floorplans of daxlate_lsh_1 drawn at random, each solved by the engine at one width.
+
+It prints how many floorplans were sat, unsat or unknown at that width, how many
+need a wider cell for their band columns alone, and the least such lower bound.
+
+This is the routing probe of the daxlate_lsh_1 sizing note and the proof study. Each
+floorplan keeps the input PMOS on the VDDL island and the two devices of each mirror
+and generator stack in one band, and puts every other device in either band of its
+kind. The draws come from a fixed seed, and the probe gates nothing.
+"""
+
+import argparse
+import collections
+import concurrent.futures
+import os
+import pathlib
+import random
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+CELL = "daxlate_lsh_1"
+STACKS = [("XMN3", "XMN5"), ("XMN4", "XMN6"), ("XMP1", "XMP3"), ("XMP2", "XMP4")]
+ALONE = ["XMNI", "XMN1", "XMN2", "XMNO", "XMP5", "XMP6", "XMPO"]
+
+
+def draw(generator):
+    bands = {"XMPI": "vddl"}
+    for stack in STACKS:
+        row = generator.randint(0, 1)
+        for device in stack:
+            bands[device] = f"{device[2].lower()}{row}"
+    for device in ALONE:
+        bands[device] = f"{device[2].lower()}{generator.randint(0, 1)}"
+    return bands
+
+
+def solve(folder, number, bands, sites, rlimit):
+    floor = folder / f"floor_{number}.floor"
+    floor.write_text("".join(f"device {name} {band}\n" for name, band in bands.items()) + "pin A left\npin X right\n")
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
+    report = folder / f"floor_{number}.report"
+    subprocess.run([str(ROOT / "build" / "engine" / "daxlate-place"),
+                    "--spice", str(ROOT / "cells" / CELL / f"{CELL}.spice"), "--floor", str(floor),
+                    "--rules", str(kit / "sg13g2_tech_default.json"),
+                    "--footprints", str(ROOT / "build" / "footprints" / f"{CELL}.json"),
+                    "--frame", str(ROOT / "klayout" / "frame.json"), "--seed", "1", "--rlimit", str(rlimit),
+                    "--sites", str(sites), "--out", str(folder / f"floor_{number}.json"), "--report", str(report)],
+                   capture_output=True, text=True)
+
+    # The engine exits non-zero on unsat and unknown, so its report decides. A
+    # floorplan whose bands need more columns than the width has is not solved.
+    text = report.read_text() if report.exists() else ""
+    bound = re.search(r"^lower_bound_sites (\d+)$", text, re.M)
+    if not bound:
+        raise RuntimeError(f"floorplan {number}: no lower bound in {report}")
+    if re.search(rf"^error --sites {sites} is below the lower bound$", text, re.M):
+        return "wider", int(bound[1])
+    found = re.search(rf"^sites {sites} .* result (\w+) rlimit_used (\d+)", text, re.M)
+    if not found:
+        raise RuntimeError(f"floorplan {number}: no result line in {report}")
+    return found[1], int(bound[1])
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    parser.add_argument("--floors", type=int, default=128)
+    parser.add_argument("--sites", type=int, default=30)
+    parser.add_argument("--seed", type=int, default=7)
+    parser.add_argument("--rlimit", type=int, default=20000000)
+    parser.add_argument("--workers", type=int, default=4)
+    options = parser.parse_args()
+
+    generator = random.Random(options.seed)
+    plans = [draw(generator) for _ in range(options.floors)]
+    folder = ROOT / "build" / "study" / "lsh_1_floors"
+    folder.mkdir(parents=True, exist_ok=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
+        results = list(pool.map(lambda item: solve(folder, *item, options.sites, options.rlimit), enumerate(plans)))
+
+    counts = collections.Counter(result for result, _ in results)
+    for result in ("sat", "unsat", "unknown", "wider"):
+        print(f"{result} {counts[result]}")
+    print(f"least lower bound {min(bound for _, bound in results)} sites")
+    for number, (result, _) in enumerate(results):
+        if result == "sat":
+            print(f"sat floor {number}: " + " ".join(f"{name}={band}" for name, band in plans[number].items()))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

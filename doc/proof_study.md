@@ -25,3 +25,16 @@ The proof itself is cheap. Every check finished well inside its limit, in under 
 The flip-flop is not routable in this channel model, though. Every width is unsat with the same rlimit, with three tracks and with four, so the proof does not depend on width or on the number of tracks. It comes from the order of tracks. In the model a net keeps one track in a channel, and a diffusion stub blocks every track it passes, so a gate contact next to a drain must sit on the near side of the drain's track. A flip-flop's nets are drains in one device and gates in the next (clkneg drives the gate of XP3 and is the drain of XP2, and the same holds across the transmission gates), which asks for a cycle of track orders that no width breaks. Routers break such cycles with doglegs, where a net changes track, or with stubs on another layer.
 
 So daxlate_lsdfrbp_1 needs one of those before it can be built. A Metal2 stub from a diffusion column to its track, which blocks no Metal1 track, fits the frame best, since Metal2 is already used for nets that cross the VDD rail. That change and a new measurement of this study come with the flip-flop, and the pending list holds it as plan:engine:flip_flop_routing.
+
+## daxlate_lsh_1
+
+The sized daxlate_lsh_1 (cells/daxlate_lsh_1/sizing.md) meets the same limit. Its mirrors XMP3 and XMP4 have three fingers and its generators XMN3 to XMN6 three or four, so S1, S2, M1 and M2 are routed nets beside A, AN, Q1, Q2, G1, G2 and X. We drew 128 floorplans at random with `engine/study/lsh_1_floors.py` (seed 7, the input PMOS on the island, each stack's two devices in one band, rlimit 20,000,000) and solved each at one width.
+
+| width | sat | unsat | unknown | band columns need more sites |
+|---|---|---|---|---|
+| 30 sites | 0 | 63 | 0 | 65 |
+| 36 sites | 0 | 123 | 0 | 5 |
+
+The least lower bound from band columns over the 128 floorplans is 27 sites, above the 24 sites that the cell may take.
+
+A sizing with one-finger stacks, whose nodes share a diffusion column, needs fewer tracks but does not convert at the slow corner (sizing note). So daxlate_lsh_1 also waits for the Metal2 stubs or doglegs of plan:engine:flip_flop_routing.

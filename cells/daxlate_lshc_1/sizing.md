@@ -29,7 +29,7 @@ We sized the schematic with the kit's models (cornerMOSlv.lib, sections mos_tt a
 | tt | typical | 1.20 V | 0.60 V | 25 C |
 | ss | slow | 1.32 V | 0.54 V (0.9 of 0.60 V) | 0 C |
 
-A is a 1 MHz square wave between 0 and VDDL with 100 ps edges, and X drives 5 fF. Over two periods, X must be below 10% of VDD 1 ns before each rising edge of A and above 90% of VDD 1 ns before each falling edge. A step that passes has therefore crossed both thresholds in both directions, each time before the next input edge.
+A is a 1 MHz square wave between 0 and VDDL with 100 ps edges, and X drives 5 fF. Over two periods, X must be below 10% of VDD 1 ns before each rising edge of A and above 90% of VDD 1 ns before each falling edge. A step that passes has therefore crossed both thresholds in both directions, each time before the next input edge. X must also cross VDD/2 exactly four times, once for each input edge, so a glitch fails the step. The crossing count was added for daxlate_lsh_1. We ran this cell's runner again with it and every figure below came out the same.
 
 The sweep starts with a nominal VDDL equal to the corner's VDD and steps down by 20 mV to 0.10 V. It starts at VDD because some sizings of the contention-free shifter fail at a higher VDDL and still work lower down, and a sweep that starts near the target would miss that failure. The lowest working step is the last one before the first failure, so every step from VDD down to it converts. A second pass in 2 mV steps below it refines the figure. All VDDL figures are nominal, so at ss the applied supply is 0.9 of the value shown. The runner also prints the first failing step and the number of working steps below it. That number was 0 in every run of this note.
 
@@ -37,7 +37,7 @@ The static figures come from the DC point of each input state at the nominal VDD
 
 The delays are measured at the nominal VDDL in the second period of the same input, from 50% of VDDL on A to 50% of VDD on X, for the rising and the falling edge of A apart. The transient there is limited to 10 ps steps.
 
-The runner `python3 cells/daxlate_lshc_1/sizing/run.py` runs the decks beside it at both corners, at most four ngspice processes at a time with one thread each, and works in build/sizing/daxlate_lshc_1/. Its option `--device NAME=FINGERSxWIDTH` runs a copy of the schematic with one device resized, and `--device NAME=FINGERSxWIDTHxLENGTH` also sets its gate length, which must lie on the layout's column grid of L = 0.13 + 0.51 k um, up to 4.21 um. `--corner` limits the run to one corner. The runner exits non-zero when a deck errors, a figure is missing or the cell does not convert at 0.60 V. A sizing that does not convert at 0.60 V also has no delay there, and the runner then prints its sweep figures with a delay error.
+The runner `python3 cells/daxlate_lshc_1/sizing/run.py` runs the decks in cells/shifter_sizing/, which both shifters share, at both corners, at most four ngspice processes at a time with one thread each, and works in build/sizing/daxlate_lshc_1/. Its option `--device NAME=FINGERSxWIDTH` runs a copy of the schematic with one device resized, and `--device NAME=FINGERSxWIDTHxLENGTH` also sets its gate length, which must lie on the layout's column grid of L = 0.13 + 0.51 k um, up to 4.21 um. `--corner` limits the run to one corner. The runner exits non-zero when a deck errors, a figure is missing or the cell does not convert at 0.60 V. A sizing that does not convert at 0.60 V also has no delay there, and the runner then prints its sweep figures with a delay error.
 
 ## Sizes
 
