@@ -1,11 +1,15 @@
-CELLS := daxlate_lshc_1
+CELLS := daxlate_lshc_1 daxlate_lsh_1
 
 PYTHON := .venv/bin/python
 KIT := $(PDK_ROOT)/ihp-sg13g2
 DECK := $(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 ENGINE := build/engine/daxlate-place
+
+# Each cell's z3 resource limit per check, a count and not a time. The
+# contention-free shifter needs up to about 55 million at the fixed seeds.
 RLIMIT := 20000000
+RLIMIT_daxlate_lsh_1 := 200000000
 
 # Seed 1 searches the width and proves one site less unsat. Every other seed
 # solves at that width only, into a folder of its own, for the seed runs of DRC.
@@ -50,13 +54,13 @@ build/place/%.json: cells/$$*/$$*.spice cells/$$*/$$*.floor build/footprints/%.j
 	@mkdir -p $(@D)
 	$(ENGINE) --spice cells/$*/$*.spice --floor cells/$*/$*.floor --rules $(DECK) \
 	  --footprints build/footprints/$*.json --frame klayout/frame.json \
-	  --seed 1 --rlimit $(RLIMIT) --out $@ --report build/place/$*.report
+	  --seed 1 --rlimit $(or $(RLIMIT_$*),$(RLIMIT)) --out $@ --report build/place/$*.report
 
 build/seed/$(SEED)/place/%.json: build/place/%.json
 	@mkdir -p $(@D)
 	$(ENGINE) --spice cells/$*/$*.spice --floor cells/$*/$*.floor --rules $(DECK) \
 	  --footprints build/footprints/$*.json --frame klayout/frame.json \
-	  --seed $(SEED) --rlimit $(RLIMIT) $(WIDTH) --out $@ --report $(@D)/$*.report
+	  --seed $(SEED) --rlimit $(or $(RLIMIT_$*),$(RLIMIT)) $(WIDTH) --out $@ --report $(@D)/$*.report
 
 $(OUT)/gds/%.gds: $(OUT)/place/%.json $(KLAYOUT_SCRIPTS)
 	@mkdir -p $(@D)

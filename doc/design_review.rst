@@ -98,11 +98,10 @@ Findings
        stable state and with RESET_B low against each D, and flip-flop master
        generators gated by RESET_B.
      - The sizing runs of daxlate_lsh_1 at DC in both input states, which hold
-       Q1 and Q2 within 2.4% of VDD at ss with no keeper. A high mirror ratio
-       and a small output NMOS set that level, since the thin oxide's gate
-       current loads the held node at 0 C (*daxlate_lsh_1 sizing*). The static
-       benches on the extracted netlist are not written yet, and the cell has
-       no layout yet.
+       Q1 and Q2 within 2.2% of VDD at ss with no keeper, and within 2.4% on
+       the extracted netlist. A high mirror ratio and a small output NMOS set
+       that level, since the thin oxide's gate current loads the held node at
+       0 C (*daxlate_lsh_1 sizing*). The static benches are not written yet.
    * - 7
      - Critical charge has no single meaning. Judged at one node the shifter
        upsets at a fraction of a femtocoulomb, judged at the output nothing
@@ -257,9 +256,9 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
        PCells' contacts and Metal1 there. Area rules are checked on every
        drawn Metal1 polygon by the model check.
      - The stack test through build_cell.py and the model check's area rule
-       in shape_rules. The DRC of daxlate_lsh_1 comes with its layout. Its
-       sized generators and mirrors have more than one finger, so their
-       internal nodes are routed nets rather than stack columns.
+       in shape_rules. daxlate_lsh_1 has no stack column: its generators and
+       mirrors have more than one finger, so their internal nodes take Metal2
+       straps, and signoff's drc passes it at the five fixed seeds.
    * - 18
      - The planted spacing fault was caught only where the seed used the
        dropped freedom, and an own DRC run of other seeds would stand in for
@@ -281,8 +280,9 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
        comes within reach of the pin's track. The model check looks for two
        open spots on each pin.
      - The engine test crossing_pin, whose blocked crossings the encoder and
-       the model check both refuse. Metal2 stubs come with the flip-flop
-       engine, and the routed block is not built yet.
+       the model check both refuse. The model check's search for open spots
+       also sees the Metal2 straps inside the bands. Metal2 stubs come with
+       the flip-flop engine, and the routed block is not built yet.
    * - 20
      - Five seeds with an unsat proof each, and a proof of the least stub
        count, would overrun the solve stage on a flip-flop.

@@ -48,10 +48,13 @@ Encoder::Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned
     bands[d.band].push_back(&d);
     device_by_name_[d.name] = &d;
   }
+  vddl_strap_end_ = context_.int_const("vddl_strap_end");
+  solver_.add(vddl_strap_end_ >= geometry.pin_column);
   if (bands.count("vddl")) encode_band("vddl", bands["vddl"]);
   for (auto& [name, devices] : bands)
     if (name != "vddl") encode_band(name, devices);
   encode_stacks();
+  encode_straps();
   encode_routing();
   for (int ch = 0; ch < 2; ++ch) encode_poly(ch);
 }
@@ -140,13 +143,20 @@ void Encoder::encode_band(const std::string& band, const std::vector<const Devic
       if (identical(*devices[a], *devices[b]))
         solver_.add(starts_.at(devices[a]->name) < starts_.at(devices[b]->name));
 
-  // VDDL terminals sit under the VDDL pin
-  if (band == "vddl")
+  // One VDDL terminal sits under the VDDL pin, and a Metal2 strap from the
+  // pin reaches every other one.
+  if (band == "vddl") {
+    z3::expr on_pin = c.bool_val(false);
     for (auto* dev : devices)
       for (int j = 0; j <= dev->fingers; ++j) {
         std::string net = j % 2 ? dev->drain : dev->source;
-        if (net == "VDDL") solver_.add(column_of(*dev, j) == geometry_.pin_column);
+        if (net != "VDDL") continue;
+        z3::expr column = column_of(*dev, j);
+        on_pin = on_pin || column == geometry_.pin_column;
+        solver_.add(column >= geometry_.pin_column && column <= vddl_strap_end_);
       }
+    solver_.add(on_pin);
+  }
 }
 
 // The two devices of a stack net share its column.
@@ -157,6 +167,28 @@ void Encoder::encode_stacks() {
     solver_.add(column_of(a, stack.terminals[0]) == column_of(b, stack.terminals[1]));
     stacked_.insert(a.name + "#" + std::to_string(stack.terminals[0]));
     stacked_.insert(b.name + "#" + std::to_string(stack.terminals[1]));
+  }
+}
+
+// A strap net's columns lie between its two end columns, and straps in one
+// band keep strap_gap between their ends. Straps keep clear of the VDDL pin
+// here, and of Metal2 crossings where those are encoded.
+void Encoder::encode_straps() {
+  auto& c = context_;
+  const auto& g = geometry_;
+  for (auto& strap : strap_nets(cell_)) {
+    z3::expr left = c.int_const(("strap_left_" + strap.net).c_str());
+    z3::expr right = c.int_const(("strap_right_" + strap.net).c_str());
+    for (auto& [device, j] : strap.terminals) {
+      z3::expr column = column_of(*device_by_name_.at(device), j);
+      solver_.add(left <= column && column <= right);
+      strapped_.insert(device + "#" + std::to_string(j));
+    }
+    solver_.add(right < g.pin_column - g.strap_keepout || left > g.pin_column + g.strap_keepout);
+    for (auto& other : straps_)
+      if (other.band == strap.band)
+        solver_.add(right + g.strap_gap <= other.left || other.right + g.strap_gap <= left);
+    straps_.push_back({strap.net, strap.band, left, right});
   }
 }
 
@@ -172,7 +204,8 @@ void Encoder::encode_routing() {
     auto& band = g.bands.at(d.band);
     for (int j = 0; j <= d.fingers; ++j) {
       std::string net = j % 2 ? d.drain : d.source;
-      if (is_power(net) || stacked_.count(d.name + "#" + std::to_string(j))) continue;
+      std::string key = d.name + "#" + std::to_string(j);
+      if (is_power(net) || stacked_.count(key) || strapped_.count(key)) continue;
       pins_.push_back({net, band.channel, band.side, false, column_of(d, j), d.name});
     }
     const z3::expr& s = starts_.at(d.name);
@@ -216,6 +249,10 @@ void Encoder::encode_routing() {
     solver_.add(m - g.pin_column > g.metal2_keepout || g.pin_column - m > g.metal2_keepout);
     for (int ch = 0; ch < 2; ++ch) solver_.add(lefts_[ch].at(net) <= m && m <= rights_[ch].at(net));
     for (auto& [other, column] : crossing_) solver_.add(m - column >= g.metal2_gap || column - m >= g.metal2_gap);
+    solver_.add(m < g.pin_column || m >= vddl_strap_end_ + g.strap_crossing || vddl_strap_end_ == g.pin_column);
+    for (auto& strap : straps_)
+      if (g.bands.at(strap.band).kind == 'p')
+        solver_.add(m <= strap.left - g.strap_crossing || m >= strap.right + g.strap_crossing);
     for (auto& p : pins_)
       if (!p.gate && p.net == net) solver_.add(m - p.column != 1 && p.column - m != 1);
     crossing_.emplace(net, m);

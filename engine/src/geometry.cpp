@@ -146,6 +146,9 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   g.poly_tracks = ceil_div(g.poly_space + 2 * g.pad_half(), P);
   g.stub_tracks = ceil_div(g.m1_space + g.m1_width, P);
   g.metal2_gap = std::max({ceil_div(g.m2_space + g.m2_width, H), ceil_div(g.via_space + g.via, H)});
+  g.strap_gap = std::max({ceil_div(g.m2_space + 2 * (g.via / 2 + g.via_m2_endcap), H), ceil_div(g.via_space + g.via, H)});
+  g.strap_crossing = std::max({ceil_div(g.m2_space + g.via / 2 + g.via_m2_endcap + g.m2_width / 2, H),
+                               ceil_div(g.via_space + g.via, H)});
   while ((static_cast<long long>(g.area_columns) * H + g.m1_width) * g.m1_width <= g.m1_min_area) ++g.area_columns;
 
   // The router lands a Via1 on a pin with a Metal2 pad, Mn_c past the via
@@ -179,6 +182,7 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
 
   int keep = frame.vddl_pin_width / 2 + g.m2_space + g.m2_width / 2;
   g.metal2_keepout = ceil_div(keep, g.half_pitch) - 1;
+  g.strap_keepout = ceil_div(frame.vddl_pin_width / 2 + g.m2_space + g.strap_reach(), g.half_pitch) - 1;
 
   // Island tie pad, square, big enough for Via1 and the Metal1 area. Its
   // Activ is square too and meets Act_d. Both sit just above the VDD rail.

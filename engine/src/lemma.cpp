@@ -136,4 +136,26 @@ std::vector<StackNet> stack_nets(const Cell& cell) {
   return out;
 }
 
+std::vector<StrapNet> strap_nets(const Cell& cell) {
+  std::set<std::string> excluded(cell.ports.begin(), cell.ports.end());
+  for (auto& d : cell.devices) excluded.insert(d.gate);
+  for (auto& stack : stack_nets(cell)) excluded.insert(stack.net);
+
+  std::map<std::string, StrapNet> found;
+  std::set<std::string> spread;
+  for (auto& d : cell.devices)
+    for (int j = 0; j <= d.fingers; ++j) {
+      std::string net = j % 2 ? d.drain : d.source;
+      if (is_power(net) || excluded.count(net)) continue;
+      auto [it, fresh] = found.emplace(net, StrapNet{net, d.band, {}});
+      if (!fresh && it->second.band != d.band) spread.insert(net);
+      it->second.terminals.push_back({d.name, j});
+    }
+
+  std::vector<StrapNet> out;
+  for (auto& [net, strap] : found)
+    if (!spread.count(net) && strap.terminals.size() >= 2 && strap.band != "vddl") out.push_back(strap);
+  return out;
+}
+
 }  // namespace daxlate

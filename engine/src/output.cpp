@@ -71,6 +71,14 @@ std::set<std::pair<std::string, int>> stacked_terminals(const Cell& cell, const 
   return out;
 }
 
+// Terminals of strap nets, which reach their net through a Via1 and the strap.
+std::set<std::pair<std::string, int>> strapped_terminals(const Cell& cell) {
+  std::set<std::pair<std::string, int>> out;
+  for (auto& strap : strap_nets(cell))
+    for (auto& terminal : strap.terminals) out.insert(terminal);
+  return out;
+}
+
 long long square(long long v) { return v * v; }
 
 struct Gap {
@@ -188,6 +196,11 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
     return g.track_y[ch][it->second.track];
   };
   auto bare = stacked_terminals(cell, g, s);
+  auto strapped = strapped_terminals(cell);
+  struct Reach {
+    int centre = 0, left = 1 << 30, right = -(1 << 30);
+  };
+  std::map<std::string, Reach> strap_reach;
 
   int island_left = 1 << 30, island_right = -(1 << 30);
   for (auto& d : cell.devices) {
@@ -235,11 +248,17 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
       int column = terminal_column(g, d, s, j);
       std::string net = j % 2 ? d.drain : d.source;
       int x = g.x(column);
-      if (net == "VDDL") {
+      if (net == "VDDL" || strapped.count({d.name, j})) {
+        // a pad and Via1 at the rail-side end of the column, under the strap
         int half = (g.via + 2 * g.via_m1_enclosure) / 2;
-        add("Metal1", net, "", x - half, rail_edge - g.vddl_pad_height, x + half, rail_edge);
-        int centre = rail_edge - g.vddl_pad_height / 2;
+        int inner = band.top_aligned ? rail_edge - g.vddl_pad_height : rail_edge + g.vddl_pad_height;
+        add("Metal1", net, "", x - half, inner, x + half, rail_edge);
+        int centre = (inner + rail_edge) / 2;
         add("Via1", net, "", x - via, centre - via, x + via, centre + via);
+        auto& reach = strap_reach[net];
+        reach.centre = centre;
+        reach.left = std::min(reach.left, x);
+        reach.right = std::max(reach.right, x);
       } else if (is_power(net)) {
         add("Metal1", net, "", x - m1, band.rail_y, x + m1, rail_edge);
       } else {
@@ -280,6 +299,18 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
     }
     add("Metal2", net, "", x - g.m2_width / 2, ys[0] - via - g.via_m2_endcap, x + g.m2_width / 2,
         ys[1] + via + g.via_m2_endcap);
+  }
+
+  // Metal2 straps, the VDDL one from the pin
+  int strap_half = std::max(g.m2_width, g.via + 2 * g.via_m2_enclosure) / 2;
+  for (auto& [net, reach] : strap_reach) {
+    int left = reach.left, right = reach.right;
+    if (net == "VDDL") {
+      if (right <= g.vddl_pin_x) continue;
+      left = g.vddl_pin_x;
+    }
+    add("Metal2", net, "", left - g.strap_reach(), reach.centre - strap_half, right + g.strap_reach(),
+        reach.centre + strap_half);
   }
 
   // island tie under the VDDL pin
@@ -422,6 +453,7 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
   auto all = terminals(cell, g, s);
   int last = g.last_column(s.sites);
   auto bare = stacked_terminals(cell, g, s);
+  auto strapped = strapped_terminals(cell);
 
   // devices apart, or sharing a column of one net and width
   std::map<std::string, std::vector<const Device*>> bands;
@@ -451,7 +483,8 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
   // pins per channel
   std::vector<PlacedPin> pins;
   for (auto& t : all) {
-    if (is_power(t.net) || (!t.gate && bare.count({t.device->name, t.index}))) continue;
+    if (is_power(t.net) || (!t.gate && (bare.count({t.device->name, t.index}) || strapped.count({t.device->name, t.index}))))
+      continue;
     auto& band = g.bands.at(t.device->band);
     pins.push_back({t.net, band.channel, band.side, t.gate, t.column});
   }
@@ -512,7 +545,7 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
   Graph graph;
   auto vertex = [&](void) { return static_cast<int>(boost::add_vertex(graph)); };
   std::map<std::string, int> segment[2], anchor;
-  std::map<std::string, int> column_vertex;
+  std::map<std::string, int> column_vertex, strap_vertex;
   for (int ch = 0; ch < 2; ++ch)
     for (auto& [net, r] : s.routes[ch]) {
       segment[ch][net] = vertex();
@@ -534,8 +567,16 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
     int v = vertex();
     members[t.net].push_back(v);
     if (t.net == "VDDL") {
-      if (t.column != g.pin_column) broken(t.device->name + " VDDL terminal is off the pin column");
+      // joined by the pin or by the strap from the pin
+      if (t.column != g.pin_column && (t.device->band != "vddl" || t.column < g.pin_column))
+        broken(t.device->name + " VDDL terminal is neither on the pin column nor on its strap");
       boost::add_edge(v, anchor["VDDL"], graph);
+    } else if (!t.gate && strapped.count({t.device->name, t.index})) {
+      auto it = strap_vertex.find(t.net);
+      if (it == strap_vertex.end())
+        strap_vertex[t.net] = v;
+      else
+        boost::add_edge(v, it->second, graph);
     } else if (is_power(t.net)) {
       boost::add_edge(v, anchor[t.net], graph);
     } else if (!t.gate && bare.count({t.device->name, t.index})) {

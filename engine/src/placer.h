@@ -126,6 +126,9 @@ struct Geometry {
   int metal2_gap = 0;     // between two Metal2 columns
   int area_columns = 0;   // least span of a segment with no stub, for M1_d
   int landing_pad[2] = {0, 0};  // half size in x and y of the router's Metal2 pad on a landing spot
+  int strap_gap = 0;      // between the facing ends of two straps in one band
+  int strap_crossing = 0; // from a strap's end column to a Metal2 crossing
+  int strap_keepout = 0;  // columns either side of the pin column closed to a strap's end
 
   // shapes
   int m1_width = 0, m1_space = 0;
@@ -159,6 +162,8 @@ struct Geometry {
   int x(int column) const { return origin + column * half_pitch; }
   int last_column(int sites) const;
   int pad_half() const { return cont / 2 + cont_poly_enclosure; }
+  // Metal2 of a strap reaches this far past its end vias.
+  int strap_reach() const { return via / 2 + via_m2_endcap; }
 };
 
 Geometry derive_geometry(const Rules& rules, const Frame& frame,
@@ -186,6 +191,17 @@ struct StackNet {
   int terminals[2];  // diffusion index 0 .. fingers of each device
 };
 std::vector<StackNet> stack_nets(const Cell& cell);
+
+// A net with no gate and no port whose diffusion terminals all lie in one band
+// and that is not a stack net, such as the node between a multi-finger mirror
+// and its pull-up. Its columns are joined by a Metal2 strap over the band, on
+// a Via1 at the rail-side end of each column, and it takes no track.
+struct StrapNet {
+  std::string net;
+  std::string band;
+  std::vector<std::pair<std::string, int>> terminals;  // device and diffusion index
+};
+std::vector<StrapNet> strap_nets(const Cell& cell);
 
 struct NetRoute {
   int track = 0, left = 0, right = 0;
@@ -237,6 +253,7 @@ class Encoder {
  private:
   void encode_band(const std::string& band, const std::vector<const Device*>& devices);
   void encode_stacks();
+  void encode_straps();
   void encode_routing();
   void encode_poly(int channel);
   z3::expr column_of(const Device& d, int terminal) const;
@@ -255,6 +272,13 @@ class Encoder {
   std::map<std::string, z3::expr> contacts_;
   std::vector<Pin> pins_;
   std::set<std::string> stacked_;  // (device, terminal) keys of stack columns
+  std::set<std::string> strapped_;  // (device, terminal) keys of strap columns
+  struct Strap {
+    std::string net, band;
+    z3::expr left, right;
+  };
+  std::vector<Strap> straps_;
+  z3::expr vddl_strap_end_{context_};
   std::map<std::string, const Device*> device_by_name_;
   std::map<std::string, z3::expr> band_end_;
   unsigned long long rlimit_used_ = 0;

@@ -3,6 +3,8 @@
 
 It prints how many floorplans were sat, unsat or unknown at that width, how many
 need a wider cell for their band columns alone, and the least such lower bound.
+--device solves a copy of the schematic with a device resized, as the sizing
+runner's option of that name does.
 
 This is the routing probe of the daxlate_lsh_1 sizing note and the proof study. Each
 floorplan keeps the input PMOS on the VDDL island and the two devices of each mirror
@@ -22,6 +24,8 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[2]
 CELL = "daxlate_lsh_1"
+sys.path.insert(0, str(ROOT / "cells" / "shifter_sizing"))
+from shifter_sizing import Runner, device_size  # noqa: E402
 STACKS = [("XMN3", "XMN5"), ("XMN4", "XMN6"), ("XMP1", "XMP3"), ("XMP2", "XMP4")]
 ALONE = ["XMNI", "XMN1", "XMN2", "XMNO", "XMP5", "XMP6", "XMPO"]
 
@@ -37,15 +41,15 @@ def draw(generator):
     return bands
 
 
-def solve(folder, number, bands, sites, rlimit):
+def solve(folder, schematic, footprints, number, bands, sites, rlimit):
     floor = folder / f"floor_{number}.floor"
     floor.write_text("".join(f"device {name} {band}\n" for name, band in bands.items()) + "pin A left\npin X right\n")
     kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout" / "tech" / "drc" / "rule_decks"
     report = folder / f"floor_{number}.report"
     subprocess.run([str(ROOT / "build" / "engine" / "daxlate-place"),
-                    "--spice", str(ROOT / "cells" / CELL / f"{CELL}.spice"), "--floor", str(floor),
+                    "--spice", str(schematic), "--floor", str(floor),
                     "--rules", str(kit / "sg13g2_tech_default.json"),
-                    "--footprints", str(ROOT / "build" / "footprints" / f"{CELL}.json"),
+                    "--footprints", str(footprints),
                     "--frame", str(ROOT / "klayout" / "frame.json"), "--seed", "1", "--rlimit", str(rlimit),
                     "--sites", str(sites), "--out", str(folder / f"floor_{number}.json"), "--report", str(report)],
                    capture_output=True, text=True)
@@ -71,14 +75,25 @@ def main():
     parser.add_argument("--seed", type=int, default=7)
     parser.add_argument("--rlimit", type=int, default=20000000)
     parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--device", action="append", type=device_size, default=[], metavar="NAME=FINGERSxWIDTH[xLENGTH]")
     options = parser.parse_args()
 
     generator = random.Random(options.seed)
     plans = [draw(generator) for _ in range(options.floors)]
     folder = ROOT / "build" / "study" / "lsh_1_floors"
     folder.mkdir(parents=True, exist_ok=True)
+
+    # schematic and its measured footprints
+    schematic = folder / f"{CELL}.spice"
+    schematic.write_text(Runner(CELL, {}).resized(dict(options.device)))
+    footprints = folder / "footprints.json"
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
+    subprocess.run(["klayout", "-zz", "-rd", f"spice={schematic}", "-rd", f"out={footprints}",
+                    "-r", str(ROOT / "klayout" / "footprints.py")], env=dict(os.environ, KLAYOUT_PATH=str(kit)), check=True)
+
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
-        results = list(pool.map(lambda item: solve(folder, *item, options.sites, options.rlimit), enumerate(plans)))
+        results = list(pool.map(lambda item: solve(folder, schematic, footprints, *item, options.sites, options.rlimit),
+                                enumerate(plans)))
 
     counts = collections.Counter(result for result, _ in results)
     for result in ("sat", "unsat", "unknown", "wider"):

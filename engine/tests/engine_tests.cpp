@@ -485,6 +485,83 @@ void pin_sides() {
   EXPECT(solve(sided, g, 6) == Result::sat);
 }
 
+
+bool drawn(const Cell& cell, const Geometry& g, const Solution& s, const std::string& layer, const std::string& net) {
+  for (auto& shape : cell_shapes(cell, g, s))
+    if (shape.layer == layer && shape.net == net) return true;
+  return false;
+}
+
+// m reaches XN1's middle column and XN2's end, so it is a strap net with no
+// track. A strap's Metal2 reaches 95 + 50 = 145 past its end vias, and the
+// VDDL pin's edge lies 150 from its centre at column 10 (x = 2880). An end
+// on column 8 (x = 2370) leaves 2880 - 150 - 2370 - 145 = 215 >= Mn_b = 210,
+// and one on column 12 the same on the other side. An end on column 10 lies
+// under the pin.
+void strap_keepout() {
+  Geometry g = geometry();
+  Cell cell = load("strap_n");
+  auto straps = strap_nets(cell);
+  EXPECT(straps.size() == 1 && straps[0].net == "m" && straps[0].band == "n0");
+  EXPECT(g.pin_column == 10);
+  EXPECT(g.strap_keepout == 1);
+  auto end_at = [](int column, bool right) {
+    return [column, right](Encoder& e) {
+      z3::expr other = e.diffusion_column("XN1", 1);
+      e.add(e.diffusion_column("XN2", 0) == column && (right ? other < column : other > column));
+    };
+  };
+  EXPECT(solve(cell, g, 12, end_at(10, true)) == Result::unsat);
+  EXPECT(solve(cell, g, 12, end_at(10, false)) == Result::unsat);
+  EXPECT(solve(cell, g, 12, end_at(12, false)) == Result::sat);
+
+  Encoder encoder(cell, g, 10, 1, 20000000);
+  end_at(8, true)(encoder);
+  EXPECT(encoder.check() == Result::sat);
+  if (failures) return;
+  Solution s = encoder.solution();
+  check_solution(cell, g, s);
+  EXPECT(!s.routes[0].count("m") && !s.routes[1].count("m"));
+  EXPECT(drawn(cell, g, s, "Metal2", "m") && drawn(cell, g, s, "Via1", "m"));
+}
+
+// A crossing keeps strap_crossing columns from a strap in its band: Q's
+// Metal2 is 200 wide, so a crossing two columns past the strap's end via
+// leaves 510 - 145 - 100 = 265 >= 210, and one column past leaves 10.
+void strap_crossing() {
+  Geometry g = geometry();
+  Cell cell = load("strap_p");
+  EXPECT(g.strap_crossing == 2);
+  auto crossing_past = [](int columns) {
+    return [columns](Encoder& e) {
+      z3::expr end = e.diffusion_column("XP2", 0);
+      e.add(e.diffusion_column("XP1", 1) < end && e.crossing("Q") == end + columns);
+    };
+  };
+  EXPECT(solve(cell, g, 12, crossing_past(1)) == Result::unsat);
+  EXPECT(solve(cell, g, 12, crossing_past(2)) == Result::sat);
+}
+
+// A two-finger PMOS on the island has VDDL on columns 10 and 14. The first
+// sits under the pin and a Metal2 strap from the pin reaches the second, so
+// AN's crossing must stand two columns past column 14.
+void island_strap() {
+  Geometry g = geometry();
+  Cell cell = load("island_strap");
+  auto crossing_at = [](int column) {
+    return [column](Encoder& e) { e.add(e.crossing("AN") == column); };
+  };
+  EXPECT(solve(cell, g, 12, crossing_at(15)) == Result::unsat);
+  Encoder encoder(cell, g, 12, 1, 20000000);
+  crossing_at(16)(encoder);
+  EXPECT(encoder.check() == Result::sat);
+  if (failures) return;
+  Solution s = encoder.solution();
+  check_solution(cell, g, s);
+  EXPECT(s.start.at("XPI") == 10);
+  EXPECT(drawn(cell, g, s, "Metal2", "VDDL"));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -501,7 +578,8 @@ int main(int argc, char** argv) {
       {"finger_limit", finger_limit}, {"bound_order", bound_order},   {"pin_sides", pin_sides},
       {"model_check", model_check}, {"contact_spacing", contact_spacing}, {"jog_same_net", jog_same_net},
       {"long_mixed", long_mixed},   {"long_end", long_end},       {"stack_width", stack_width},
-      {"supply_case", supply_case}, {"shape_rules", shape_rules}, {"crossing_pin", crossing_pin}};
+      {"supply_case", supply_case}, {"shape_rules", shape_rules}, {"crossing_pin", crossing_pin},
+      {"strap_keepout", strap_keepout}, {"strap_crossing", strap_crossing}, {"island_strap", island_strap}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";

@@ -45,6 +45,8 @@ The jogged contact is what lets an inverter route in one channel. Its drain stub
 
 One net takes one track in each channel that it touches, and its segment spans all its contacts there. A net whose only terminals are the facing diffusion ends of two devices in one band, with equal finger widths, is a stack net, such as the node inside a series stack. The engine puts the two devices on one shared column for it and gives it no stub and no track. Without the PCell's contacts and Metal1 such a column needs no M1_d, which the PCell's strip of 160 by W alone would miss for fingers under 560 nm.
 
+A net with no gate and no port whose diffusion terminals all lie in one band, and that is not a stack net, is a strap net. An example is the node between a three-finger mirror and the pull-up it feeds. Each of its columns takes a Metal1 pad of 210 by 440 at the rail-side end of the Activ, the pad that the VDDL terminal uses, with a Via1 at its centre. A Metal2 strap as wide as the via and its Mn_c enclosure joins the vias over the band, reaching V1_c1 past the end vias. The net takes no stub and no track. Strap ends in one band keep `strap_gap` columns apart (Mn_b between the two Metal2 ends), every strap keeps `strap_keepout` columns from the VDDL pin column, and a Metal2 crossing keeps `strap_crossing` columns from the end of any strap in a PMOS band or on the island, since crossings pass through both PMOS bands and no NMOS band. With this kit these are two, one and two columns.
+
 The engine works out each least distance below in columns or tracks from the rule values, so that it types no spacing itself. With this kit every one comes out as two columns, or two tracks for poly and one for stubs.
 
 - Two nets on one track keep `segment_gap` columns between segment ends, M1_b plus the widest Metal1 pad on each side (the via pad, 145 past its column).
@@ -70,7 +72,7 @@ After solving, the engine checks the model it is about to write. Boost Graph che
 
 ## The VDDL column
 
-The vddl band starts at the first even column whose Activ lies NW_b1 + NW_c past the neighbour's NWell reach (240), which is column 10, under the VDDL pin. The island's VDDL terminal must sit on that column. The island NWell encloses the vddl devices by NW_c and reaches up to an N+ tie just above the VDD rail under the pin. The tie's Activ is 350 square (Act_d) and its Metal1 pad 310 square (M1_d), with a contact and a Via1 up to the pin. The VDD NWell starts NW_b1 after the island ends, and p0 and p1 devices start NW_c inside it.
+The vddl band starts at the first even column whose Activ lies NW_b1 + NW_c past the neighbour's NWell reach (240), which is column 10, under the VDDL pin. One VDDL terminal of the island must sit on that column. A device with more fingers has further VDDL columns to the right, and a Metal2 strap at the height of the VDDL via runs from the pin to the last of them. Crossings keep `strap_crossing` columns past that strap. The island NWell encloses the vddl devices by NW_c and reaches up to an N+ tie just above the VDD rail under the pin. The tie's Activ is 350 square (Act_d) and its Metal1 pad 310 square (M1_d), with a contact and a Via1 up to the pin. The VDD NWell starts NW_b1 after the island ends, and p0 and p1 devices start NW_c inside it.
 
 ## Floorplan file
 
@@ -96,4 +98,4 @@ build_cell.py draws the frame around this: rails, substrate and NWell ties, the 
 
 Only Metal1 routes inside a channel, and a diffusion stub blocks every track that it passes. The proof study (*Proof study on a flip-flop's transistor list*) shows what that costs on the transistor list of a flip-flop.
 
-The width proof holds within this model. A layout that routes a stack net on a track, or that bridges two pieces of one net's poly with extra poly, is outside it.
+The width proof holds within this model. A layout that routes a stack net or a strap net on a track, or that bridges two pieces of one net's poly with extra poly, is outside it.

@@ -28,13 +28,22 @@ So daxlate_lsdfrbp_1 needs one of those before it can be built. A Metal2 stub fr
 
 ## daxlate_lsh_1
 
-The sized daxlate_lsh_1 (cells/daxlate_lsh_1/sizing.md) meets the same limit. Its mirrors XMP3 and XMP4 have three fingers and its generators XMN3 to XMN6 three or four, so S1, S2, M1 and M2 are routed nets beside A, AN, Q1, Q2, G1, G2 and X. We drew 128 floorplans at random with `engine/study/lsh_1_floors.py` (seed 7, the input PMOS on the island, each stack's two devices in one band, rlimit 20,000,000) and solved each at one width.
+The contention-free shifter met the same limit first. Its multi-finger mirrors and generators make S1, S2, M1 and M2 nets whose terminals all lie in one band, and with a channel track for each of them, beside A, AN, Q1, Q2, G1, G2 and X, no floorplan routed. At commit 7552391, on the sizing of that commit, `engine/study/lsh_1_floors.py` drew 128 floorplans at random (seed 7, the input PMOS on the island, each stack's two devices in one band, rlimit 20,000,000) and solved each at one width.
 
-| width | sat | unsat | unknown | band columns need more sites |
-|---|---|---|---|---|
-| 30 sites | 0 | 63 | 0 | 65 |
-| 36 sites | 0 | 123 | 0 | 5 |
+| schematic at 7552391 | width | sat | unsat | unknown | band columns need more sites | least lower bound |
+|---|---|---|---|---|---|---|
+| as committed there | 30 sites | 0 | 63 | 0 | 65 | 27 sites |
+| as committed there | 36 sites | 0 | 123 | 0 | 5 | 27 sites |
+| XMPI at one finger | 30 sites | 0 | 99 | 12 | 17 | 25 sites |
+| XMPI at one finger | 36 sites | 0 | 117 | 11 | 0 | 25 sites |
 
-The least lower bound from band columns over the 128 floorplans is 27 sites, above the 24 sites that the cell may take.
+The first two rows also met a second limit, since the engine then put every VDDL terminal of the island on the pin column and a three-finger XMPI has two.
 
-A sizing with one-finger stacks, whose nodes share a diffusion column, needs fewer tracks but does not convert at the slow corner (sizing note). So daxlate_lsh_1 also waits for the Metal2 stubs or doglegs of plan:engine:flip_flop_routing.
+The engine now joins such nets with a Metal2 strap over their band, and the island's further VDDL columns with a strap from the pin (*Layout model*). On the committed schematic the same study, with rlimit 200,000,000, gives this.
+
+| width | sat | unsat | unknown | band columns need more sites | least lower bound |
+|---|---|---|---|---|---|
+| 25 sites | 0 | 8 | 0 | 120 | 25 sites |
+| 26 sites | 6 | 31 | 0 | 91 | 25 sites |
+
+With the committed floorplan, `make` proves 25 sites unsat with 33.8 million rlimit and finds 26 sites sat with 17.6 million (build/place/daxlate_lsh_1.report). The other fixed seeds solve at 26 sites with 18 to 35 million. Nets that cross between the channels still take one Metal1 track in each, so the flip-flop still waits for plan:engine:flip_flop_routing.

@@ -18,7 +18,7 @@ The internal nodes are AN, Q1 and Q2, the mirror gates G1 and G2, the mirror out
 
 Each pull-up draws current only while its generator runs. The generator XMP6, XMN4 and XMN6 conducts while A is high and Q1 is still high, and XMP4 mirrors its current into XMP2, which charges Q2. The generator XMP5, XMN3 and XMN5 does the same for Q1 while A is low and Q2 is still high. When A rises, XMN1 pulls Q1 down against XMP1, whose mirror XMP3 carries almost nothing because its generator is off, so the pull-down never fights a full pull-up. Once Q1 is low, XMN4 turns its generator off and the cell draws only leakage.
 
-The held high node is kept up only by the mirror's idle current. At DC that is the leakage of the generator's Q-gated device (XMN3 or XMN4), scaled by the mirror ratio, against the leakage of the pull-down and the gate current of every device on the node. At the slow corner at 0 C the subthreshold leakage is so small that the thin-oxide gate current of the output inverter's NMOS matters. So the mirror has a high ratio, the output inverter's NMOS is drawn at the least finger width, and XMN3 and XMN4 have three fingers each for a larger idle current.
+The held high node is kept up only by the mirror's idle current. At DC that is the leakage of the generator's Q-gated device (XMN3 or XMN4), scaled by the mirror ratio, against the leakage of the pull-down and the gate current of every device on the node. At the slow corner at 0 C the subthreshold leakage is so small that the thin-oxide gate current of the output inverter's NMOS matters. So the mirror has a high ratio, the output inverter's NMOS is drawn at the least finger width, and XMN3 and XMN4 have four fingers each for a larger idle current.
 
 ## Conditions and method
 
@@ -40,66 +40,85 @@ m = 1 throughout, and every gate length lies on the layout's column grid of L = 
 | device | role | W (um) | L (um) | fingers | finger width (um) |
 |---|---|---|---|---|---|
 | XMPI | input inverter pull-up, on VDDL | 2.52 | 0.13 | 3 | 0.84 |
-| XMNI | input inverter pull-down | 2.52 | 0.13 | 4 | 0.63 |
-| XMN1 | pull-down of Q1, gate A | 2.52 | 0.13 | 4 | 0.63 |
-| XMN2 | pull-down of Q2, gate AN | 2.52 | 0.13 | 4 | 0.63 |
-| XMP1 | pull-up of Q1, gate Q2 | 0.30 | 0.13 | 1 | 0.30 |
-| XMP2 | pull-up of Q2, gate Q1 | 0.30 | 0.13 | 1 | 0.30 |
-| XMP3 | mirror feeding XMP1, gate G1 | 1.80 | 0.13 | 3 | 0.60 |
-| XMP4 | mirror feeding XMP2, gate G2 | 1.80 | 0.13 | 3 | 0.60 |
+| XMNI | input inverter pull-down | 1.26 | 0.13 | 2 | 0.63 |
+| XMN1 | pull-down of Q1, gate A | 1.89 | 0.13 | 3 | 0.63 |
+| XMN2 | pull-down of Q2, gate AN | 1.89 | 0.13 | 3 | 0.63 |
+| XMP1 | pull-up of Q1, gate Q2 | 0.84 | 0.13 | 1 | 0.84 |
+| XMP2 | pull-up of Q2, gate Q1 | 0.84 | 0.13 | 1 | 0.84 |
+| XMP3 | mirror feeding XMP1, gate G1 | 2.52 | 0.13 | 3 | 0.84 |
+| XMP4 | mirror feeding XMP2, gate G2 | 2.52 | 0.13 | 3 | 0.84 |
 | XMP5 | diode of the Q1 generator | 0.30 | 1.15 | 1 | 0.30 |
 | XMP6 | diode of the Q2 generator | 0.30 | 1.15 | 1 | 0.30 |
-| XMN3 | Q1 generator, gate Q2 | 1.89 | 0.13 | 3 | 0.63 |
-| XMN4 | Q2 generator, gate Q1 | 1.89 | 0.13 | 3 | 0.63 |
-| XMN5 | Q1 generator, gate AN | 2.52 | 0.13 | 4 | 0.63 |
-| XMN6 | Q2 generator, gate A | 2.52 | 0.13 | 4 | 0.63 |
+| XMN3 | Q1 generator, gate Q2 | 2.52 | 0.13 | 4 | 0.63 |
+| XMN4 | Q2 generator, gate Q1 | 2.52 | 0.13 | 4 | 0.63 |
+| XMN5 | Q1 generator, gate AN | 1.89 | 0.13 | 3 | 0.63 |
+| XMN6 | Q2 generator, gate A | 1.89 | 0.13 | 3 | 0.63 |
 | XMPO | output pull-up | 0.30 | 0.13 | 1 | 0.30 |
 | XMNO | output pull-down | 0.30 | 0.13 | 1 | 0.30 |
 
-That is 31 NMOS fingers and 10 PMOS fingers besides the island's three.
+The mirror ratio comes from a long, narrow diode against a short, wide mirror, (2.52/0.13) / (0.30/1.15), about 74 in strong inversion. That ratio sets both the idle current that holds a high node at DC and the current that charges it during a transition. XMN3 and XMN4 have four fingers for a larger idle current, and the output NMOS has the least finger width, because its gate current loads Q1 at 0 C.
 
-The mirror ratio comes from a long, narrow diode against a short, wide mirror, (1.80/0.13) / (0.30/1.15), about 53 in strong inversion. A longer diode raises the ratio further, but its gate slows the mirror. The input inverter is strong because AN drives eight pull-down and generator fingers. With a one-finger inverter, AN still sits high for some tens of nanoseconds after A rises at the nominal VDDL. By then Q2 has risen, so the Q1 generator turns on again and X glitches. The crossing count catches that glitch.
+Each pull-up shares its source column with its mirror at the pull-up's width of 0.84 um, and the two mirrors share their VDD column, so the four fill one PMOS band of 17 columns. The two diodes and the output pull-up fill the other.
+
+The input inverter drives the gates of six pull-down and generator fingers from VDDL. Its NMOS must pull AN down soon after A rises. If AN stays high while Q2 rises, the Q1 generator turns on again and X glitches, which the crossing count catches. Its PMOS must pull AN up within the half period at 0.36 V, which sets the falling edge at ss, so XMPI has three fingers.
 
 ## Results
 
-All figures are from one run of `python3 cells/daxlate_lsh_1/sizing/run.py` on the committed schematic.
+These figures are from one run of `python3 cells/daxlate_lsh_1/sizing/run.py` on the committed schematic.
 
 | figure | tt | ss |
 |---|---|---|
-| lowest nominal VDDL, 20 mV steps | 0.24 V | 0.40 V |
-| lowest nominal VDDL, 2 mV refinement | 0.24 V | 0.392 V |
-| first failing step | 0.22 V | 0.38 V |
+| lowest nominal VDDL, 20 mV steps | 0.28 V | 0.40 V |
+| lowest nominal VDDL, 2 mV refinement | 0.262 V | 0.384 V |
+| first failing step | 0.26 V | 0.38 V |
 | working steps below the first failure | 0 | 0 |
 | converts at the nominal VDDL | yes | yes |
-| worst held level, fraction of VDD | 0.0022 | 0.024 |
-| static current, VDD and VDDL, worse state | 0.21 nA | 0.0071 nA |
-| A rising to X rising at the nominal VDDL | 28.6 ns | 83.9 ns |
-| A falling to X falling at the nominal VDDL | 69.9 ns | 385.5 ns |
+| worst held level, fraction of VDD | 0.0012 | 0.022 |
+| static current, VDD and VDDL, worse state | 0.23 nA | 0.011 nA |
+| A rising to X rising at the nominal VDDL | 59.8 ns | 289 ns |
+| A falling to X falling at the nominal VDDL | 77.2 ns | 357 ns |
 
-Every step from VDD down to the lowest working step converts at both corners. The runner's crossing count found no glitch there. The slow corner meets its 0.40 V with 8 mV to spare, and X falls 385 ns after A there, which uses most of the 500 ns half period. The tt corner meets its 0.30 V with 60 mV to spare but misses the stretch figure of 0.20 V by 40 mV. The ss corner misses its stretch figure of 0.30 V by 100 mV.
+Every step from VDD down to the lowest working step converts at both corners, with no glitch. The slow corner meets its 0.40 V with 16 mV to spare on the 2 mV grid, and the tt corner its 0.30 V with 38 mV. Neither meets its stretch figure (0.20 V at tt, 0.30 V at ss).
 
-In the worse state Q1 sits 2.4% of VDD below its rail at ss with A low, well inside the specification's 10%. So the cell has no keeper. The static current is at most 0.21 nA against the 2 nA limit.
+In the worse state Q1 sits 2.2% of VDD below its rail at ss with A low, well inside the specification's 10%. So the cell has no keeper. The static current is at most 0.23 nA against the 2 nA limit.
+
+## On the extracted netlist
+
+The layout (below) passes LVS, and `signoff extract signoff/daxlate.toml daxlate_lsh_1` writes its netlist with wiring capacitance. The same runner on that netlist (`--netlist build/extracted/daxlate_lsh_1.spice`) gives these figures.
+
+| figure | tt | ss |
+|---|---|---|
+| steps that convert | 1.20 V down to 0.28 V | 0.88 V down to 0.42 V only |
+| converts at the nominal VDDL | yes | no |
+| worst held level, fraction of VDD | 0.0012 | 0.024 |
+| static current, worse state | 0.22 nA | 0.0097 nA |
+| A rising to X rising at the nominal VDDL | 108.7 ns | 466.7 ns |
+| A falling to X falling at the nominal VDDL | 118.9 ns | 394.5 ns |
+
+The extracted cell misses the specification at ss in two places. From 1.32 V down to 0.90 V the falling edge of A does not bring X down. The wiring adds about 5.6 fF to Q1 and 4.3 fF to Q2, and at a high VDDL XMN2 pulls Q2 low before the Q1 generator, which turns off with Q2, has charged Q1. At 0.40 V the rising edge of X comes about 467 ns after A, and in the sweep it misses the read point 1 ns before the next edge. signoff/pending holds both as plan:check:lsh_1_extracted_conversion, and the sweep bench sweep_lsh_1 will measure them on the same netlist. At tt the extracted cell converts at every step down to 0.28 V.
 
 ## What decided the sizing
 
-The mirrors and generators need more than one finger. We ran the schematic at ss with every stack device at one finger, XMP1 to XMP4 at 0.84 um and XMN3 to XMN6 at 0.63 um (`--corner ss --device XMP3=1x0.84 --device XMP4=1x0.84 --device XMP1=1x0.84 --device XMP2=1x0.84 --device XMN3=1x0.63 --device XMN4=1x0.63 --device XMN5=1x0.63 --device XMN6=1x0.63`). No step converts from 1.32 V down. With A low, Q1 sits 31% of VDD below its rail at DC and the cell draws 17.6 nA, because a one-finger mirror cannot hold Q1 against the pull-down's leakage and the loads' gate current.
+The mirrors and generators need more than one finger. With the stack devices at one finger each (`--corner ss --device XMP3=1x0.84 --device XMP4=1x0.84 --device XMN3=1x0.63 --device XMN4=1x0.63 --device XMN5=1x0.63 --device XMN6=1x0.63`), no step converts at ss from 1.32 V down. With A low Q1 then sits 30% of VDD below its rail at DC and the cell draws 12.4 nA, because a one-finger mirror cannot hold Q1 against the pull-down's leakage and the loads' gate current.
 
-With the one-finger input inverter of the conventional shifter (`--device XMPI=1x0.84 --device XMNI=1x0.63`), X glitches at low VDDL. At tt the steps fail from 0.38 V down, two steps below work again, and the lowest step of the unbroken range is 0.40 V. At ss it is 0.42 V. Neither corner converts at its nominal VDDL.
+With a two-finger XMPI (`--device XMPI=2x0.84`) the schematic still converts at 0.40 V at ss, but with 6 mV to spare on the 2 mV grid against 16 mV, and X falls 430 ns after A against 357 ns. We kept three fingers for the wiring capacitance that the layout adds to AN and Q1, at a cost of two sites (below).
 
 ## Layout
 
-The layout is not built. With more than one finger, S1, S2, M1 and M2 are no longer stack nets. Each then needs a stub and a track in a channel, besides A, AN, Q1, Q2, G1, G2 and X. The engine's channel model gives each net one track in a channel of three, with no dogleg and no Metal2 stub. Of 128 floorplans drawn at random, with each stack's two devices in one band, the engine routed none at 30 sites or at 36 sites (*Proof study on a flip-flop's transistor list*, section daxlate_lsh_1). A sizing with one-finger stacks would need fewer tracks, but it does not convert at ss, as above. The band columns alone need at least 27 sites in every one of those floorplans, past the 24 sites that the cell may take, because the two long diodes and the three-finger mirrors fill the PMOS bands. The layout waits for the routing that the flip-flop engine brings, and signoff/pending holds it.
+The engine proves the layout minimal at 26 sites, 12.48 by 7.56 um or 94.3 um2, with 25 sites unsat (build/place/daxlate_lsh_1.report from `make`). That is 1.8 times the 52.6 um2 of sg13g2_dfrbp_1, and two sites over the 24 that the cell may take (signoff/pending). The three-finger XMPI ends the island at column 16, so both PMOS bands start at column 28 and hold 17 columns from 26 sites on.
+
+The multi-finger mirrors and generators make S1, S2, M1 and M2 strap nets, each joined by a Metal2 strap over its band (*Layout model*, section Connections). With a channel track for each, the engine routed none of the floorplans it was given (*Proof study on a flip-flop's transistor list*, section daxlate_lsh_1). The three VDDL columns of XMPI take the island's VDDL strap from the pin.
 
 ## Against the reference
 
-The reference's figures are post-layout in a 0.18 um process with VDDH = 1.8 V (Section IV, Table I). Ours are schematic-level in SG13G2 with VDD = 1.2 V.
+The reference's figures are post-layout in a 0.18 um process with VDDH = 1.8 V (Section IV, Table I). Ours are from the runs above in SG13G2 with VDD = 1.2 V, on the schematic and on the extracted netlist.
 
-| figure | reference | daxlate_lsh_1 |
-|---|---|---|
-| lowest VDDL, typical corner, 1 MHz | 0.36 V | 0.24 V nominal |
-| worst corner | converts at 0.40 V (slow devices, VDDL -10%, VDDH +10%, 0 C) | converts at 0.40 V nominal (the same construction) |
-| delay | 12 ns at VDDL = 0.45 V, typical | 28.6 and 69.9 ns at 0.30 V, tt |
-| static power | 130 pW at 0.4 V and 1.8 V | 0.21 nA at 1.2 V, about 0.25 nW, tt |
-| area | 120.9 um2 active area | no layout yet |
+| figure | reference | daxlate_lsh_1, schematic | daxlate_lsh_1, extracted |
+|---|---|---|---|
+| lowest VDDL, typical corner, 1 MHz | 0.36 V | 0.28 V nominal | 0.28 V nominal |
+| worst corner (slow devices, VDDL -10%, VDDH or VDD +10%, 0 C) | converts at 0.40 V | converts at 0.40 V nominal, every step from VDD down | converts from 0.88 V down to 0.42 V only |
+| delay, typical corner | 12 ns at VDDL = 0.45 V | 59.8 and 77.2 ns at 0.30 V | 108.7 and 118.9 ns at 0.30 V |
+| static power, typical corner | 130 pW at VDDL = 0.4 V | 0.23 nA, about 0.28 nW | 0.22 nA, about 0.27 nW |
+| area | 120.9 um2 active area | | 94.3 um2 cell area, 26 sites |
 
-The low VDD is the main difference in the process. The pull-ups' gate drive and the window in which a generator and its pull-up are both on shrink with VDD, and the generators must finish their work within that window. The thin gate oxide of SG13G2 also leaks enough at 0 C to pull a held node, which a 0.18 um process with thicker oxide would not see, so our mirror ratio is higher than the held level alone at tt would need.
+The low VDD is the main difference in the process. The pull-ups' gate drive and the window in which a generator and its pull-up are both on shrink with VDD, and the generators must finish their work within that window. That window is what the extracted cell loses at a high VDDL at ss. The thin gate oxide of SG13G2 also leaks enough at 0 C to pull a held node, which a 0.18 um process with thicker oxide would not see, so our mirror ratio is higher than the held level alone at tt would need.

@@ -158,14 +158,14 @@ It took 48 fingers to keep the step below nominal working at ss, and a margin of
 
 ## On the extracted netlist
 
-The runner also takes another netlist of the cell in place of the schematic. We ran it once on the netlist that `signoff extract signoff/daxlate.toml daxlate_lshc_1` writes, with `python3 cells/daxlate_lshc_1/sizing/run.py --netlist build/extracted/daxlate_lshc_1.spice`, which exits with 0.
+The runner also takes another netlist of the cell in place of the schematic. We ran it on the netlist that `signoff extract signoff/daxlate.toml daxlate_lshc_1` writes, with `python3 cells/daxlate_lshc_1/sizing/run.py --netlist build/extracted/daxlate_lshc_1.spice`, which exits with 0. The layout is the one that the engine draws since it learned Metal2 straps (see *daxlate_lsh_1 sizing*), which places the same devices in another order at the same 20 sites.
 
 | corner | lowest nominal VDDL, 20 mV steps | lowest nominal VDDL, 2 mV steps | static current, worse state | held, worst | delay A to X, rising | delay A to X, falling |
 |---|---|---|---|---|---|---|
-| tt | 0.42 V | 0.420 V | 0.140 nA | 4.9e-6 | 0.333 ns | 2.93 ns |
-| ss | 0.58 V | 0.578 V (0.520 V applied) | 0.025 nA | 6.5e-7 | 8.10 ns | 27.0 ns |
+| tt | 0.42 V | 0.420 V | 0.140 nA | 4.9e-6 | 0.368 ns | 3.20 ns |
+| ss | 0.58 V | 0.576 V (0.518 V applied) | 0.025 nA | 6.5e-7 | 9.55 ns | 26.5 ns |
 
-The extracted cell converts at the nominal 0.60 V at ss with 22 mV to spare on the 2 mV grid, 2 mV less than the schematic. The wiring slows the ss edges by about a quarter. This is a run of our own on that netlist, not the sweep bench of the specification, which is not written yet.
+The extracted cell converts at the nominal 0.60 V at ss with 24 mV to spare on the 2 mV grid, as the schematic does. The wiring slows the ss rising edge by about half and the falling edge by about a quarter. This is a run of our own on that netlist, not the sweep bench of the specification, which is not written yet.
 
 ## Not covered
 
