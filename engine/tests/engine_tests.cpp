@@ -525,7 +525,9 @@ void strap_keepout() {
   EXPECT(drawn(cell, g, s, "Metal2", "m") && drawn(cell, g, s, "Via1", "m"));
 }
 
-// A crossing keeps strap_crossing columns from a strap in its band: Q's
+// s is on both ends of XP1 and the first column of XP2, and XP2's column is
+// forced to be the strap's right end. A crossing keeps strap_crossing columns
+// from a strap in a PMOS band: Q's
 // Metal2 is 200 wide, so a crossing two columns past the strap's end via
 // leaves 510 - 145 - 100 = 265 >= 210, and one column past leaves 10.
 void strap_crossing() {
@@ -535,11 +537,21 @@ void strap_crossing() {
   auto crossing_past = [](int columns) {
     return [columns](Encoder& e) {
       z3::expr end = e.diffusion_column("XP2", 0);
-      e.add(e.diffusion_column("XP1", 1) < end && e.crossing("Q") == end + columns);
+      e.add(e.diffusion_column("XP1", 0) < end && e.diffusion_column("XP1", 2) < end && e.crossing("Q") == end + columns);
     };
   };
   EXPECT(solve(cell, g, 12, crossing_past(1)) == Result::unsat);
   EXPECT(solve(cell, g, 12, crossing_past(2)) == Result::sat);
+
+  // the same on the strap's left end
+  auto crossing_before = [](int columns) {
+    return [columns](Encoder& e) {
+      z3::expr end = e.diffusion_column("XP2", 0);
+      e.add(e.diffusion_column("XP1", 0) > end && e.diffusion_column("XP1", 2) > end && e.crossing("Q") == end - columns);
+    };
+  };
+  EXPECT(solve(cell, g, 12, crossing_before(1)) == Result::unsat);
+  EXPECT(solve(cell, g, 12, crossing_before(2)) == Result::sat);
 }
 
 // A two-finger PMOS on the island has VDDL on columns 10 and 14. The first
