@@ -1,6 +1,6 @@
 # daxlate
 
-daxlate is a small library of level-converting cells for IHP SG13G2. Its cells carry signals from a near- or sub-threshold VDDL island into the 1.2 V core, so a design can run part of its logic from a low supply and still use the kit's standard cells everywhere else. Every cell is double height and drops into the kit's 3.78 um rows beside sg13g2_stdcell cells, with the kit's pin names, so a netlist can swap a kit buffer or flip-flop for a daxlate cell without renaming. The first cell built is daxlate_lshc_1, the conventional cross-coupled shifter that serves as the reference. The other shifters and the level-shifting flip-flops follow, and the cells still to come stand on signoff/pending.
+daxlate is a small library of level-converting cells for IHP SG13G2. Its cells carry signals from a near- or sub-threshold VDDL island into the 1.2 V core, so a design can run part of its logic from a low supply and still use the kit's standard cells everywhere else. Every cell is double height and drops into the kit's 3.78 um rows beside sg13g2_stdcell cells, with the kit's pin names, so a netlist can swap a kit buffer or flip-flop for a daxlate cell without renaming. The cells built so far are daxlate_lshc_1, the conventional cross-coupled shifter that serves as the reference, and daxlate_lsh_1, the contention-free shifter that the library exists for. The other shifters and the level-shifting flip-flops follow, and the cells still to come stand on signoff/pending.
 
 No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a floorplan that puts each device in a band. A C++17 engine places and routes the transistors of the cell as one z3 problem, searching the width upward from a lower bound, and proves that one site less cannot be done. A KLayout script then builds the GDS from the kit's SG13_dev PCells, and a second one writes the LEF. The LEF files are committed, and sign-off holds them equal to the rebuilt ones.
 
@@ -60,14 +60,14 @@ Each width is the engine's, with one site less proven infeasible, from `make` (b
 
 ## CI stage times
 
-Measured by `bash .ci/run` on a clean clone of commit 'daxlate_lshc_1 re-sized with 1.66 um pull-ups and five-finger pull-downs, 20 sites; extracted conversion run, delay cross-check, design review second round', with an empty HOME, on the 8-core machine of 20 December 2026. The 2-core figures are not measured yet.
+Measured by `bash .ci/run` on a clean clone of commit d30b603 ('daxlate_lsh_1 laid out at 26 sites with Metal2 straps ...'), with an empty HOME, on the 8-core machine of 20 December 2026. The 2-core figures are not measured yet.
 
 | stage | seconds on 8 cores |
 |---|---|
-| tools | 3 |
-| python | 12 |
-| engine build | 28 |
-| solve and draw cells | 13 |
-| make test (ctest, pytest, signoff run with faults) | 228 |
-| seed layouts and drc | 67 |
-| total | 352 |
+| tools | 2 |
+| python | 15 |
+| engine build | 37 |
+| solve and draw cells | 36 |
+| make test (ctest, pytest, signoff run with faults) | 293 |
+| seed layouts and drc | 123 |
+| total | 507 |
