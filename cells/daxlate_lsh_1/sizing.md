@@ -105,9 +105,9 @@ With a two-finger XMPI (`--device XMPI=2x0.84`) the schematic still converts at 
 
 ## Layout
 
-The engine proves the layout minimal at 26 sites, 12.48 by 7.56 um or 94.3 um2, with 25 sites unsat (build/place/daxlate_lsh_1.report from `make`). That is 1.8 times the 52.6 um2 of sg13g2_dfrbp_1, and two sites over the 24 that the cell may take (signoff/pending). The three-finger XMPI ends the island at column 16, so both PMOS bands start at column 28 and hold 17 columns from 26 sites on.
+The engine proves the layout minimal at 26 sites, 12.48 by 7.56 um or 94.3 um2, with 25 sites unsat (build/place/daxlate_lsh_1.report from `make`). That is 1.8 times the 52.6 um2 of sg13g2_dfrbp_1, and two sites over the 24 that the cell may take (signoff/pending). The three-finger XMPI ends the island at column 16, so both PMOS bands start at column 28. Their 17 columns fit from 25 sites on, and at 25 sites the engine finds no routing.
 
-The multi-finger mirrors and generators make S1, S2, M1 and M2 strap nets, each joined by a Metal2 strap over its band (*Layout model*, section Connections). With a channel track for each, the engine routed none of the floorplans it was given (*Proof study on a flip-flop's transistor list*, section daxlate_lsh_1). The three VDDL columns of XMPI take the island's VDDL strap from the pin.
+The multi-finger mirrors and generators make S1, S2, M1 and M2 strap nets, each joined by a Metal2 strap over its band (*Layout model*, section Connections). Before the engine had straps, with a channel track for each such net, it routed none of the floorplans drawn for an earlier sizing (*Proof study on a flip-flop's transistor list*, section daxlate_lsh_1). The second VDDL column of XMPI takes the island's VDDL strap from the pin.
 
 ## Against the reference
 
