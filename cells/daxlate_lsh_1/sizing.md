@@ -118,7 +118,7 @@ The reference's figures are post-layout in a 0.18 um process with VDDH = 1.8 V (
 | lowest VDDL, typical corner, 1 MHz | 0.36 V | 0.28 V nominal | 0.28 V nominal |
 | worst corner (slow devices, VDDL -10%, VDDH or VDD +10%, 0 C) | converts at 0.40 V | converts at 0.40 V nominal, every step from VDD down | converts from 0.88 V down to 0.42 V only |
 | delay, typical corner | 12 ns at VDDL = 0.45 V | 59.8 and 77.2 ns at 0.30 V | 108.7 and 118.9 ns at 0.30 V |
-| static power, typical corner | 130 pW at VDDL = 0.4 V | 0.23 nA, about 0.28 nW | 0.22 nA, about 0.27 nW |
+| static power, typical corner | 130 pW at VDDL = 0.4 V | 0.23 nA, about 0.27 nW | 0.22 nA, about 0.27 nW |
 | area | 120.9 um2 active area | | 94.3 um2 cell area, 26 sites |
 
 The low VDD is the main difference in the process. The pull-ups' gate drive and the window in which a generator and its pull-up are both on shrink with VDD, and the generators must finish their work within that window. That window is what the extracted cell loses at a high VDDL at ss. The thin gate oxide of SG13G2 also leaks enough at 0 C to pull a held node, which a 0.18 um process with thicker oxide would not see, so our mirror ratio is higher than the held level alone at tt would need.
