@@ -98,7 +98,7 @@ Findings
        stable state and with RESET_B low against each D, and flip-flop master
        generators gated by RESET_B.
      - The sizing runs of daxlate_lsh_1 at DC in both input states, which hold
-       Q1 and Q2 within 2.2% of VDD at ss with no keeper, and within 2.4% on
+       Q1 and Q2 within 2.2% of VDD at ss with no keeper, and within 2.3% on
        the extracted netlist. A high mirror ratio and a small output NMOS set
        that level, since the thin oxide's gate current loads the held node at
        0 C (*daxlate_lsh_1 sizing*). The static benches are not written yet.

@@ -23,12 +23,12 @@ XMP4 VDD G2 S2 VDD sg13_lv_pmos w=2.52u l=0.13u ng=3 m=1
 * generator charging Q1, on while A is low and Q2 still high
 XMP5 G1 G1 VDD VDD sg13_lv_pmos w=0.30u l=1.15u ng=1 m=1
 XMN3 G1 Q2 M1 VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
-XMN5 M1 AN VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=3 m=1
+XMN5 M1 AN VSS VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
 
 * generator charging Q2, on while A is high and Q1 still high
 XMP6 G2 G2 VDD VDD sg13_lv_pmos w=0.30u l=1.15u ng=1 m=1
 XMN4 G2 Q1 M2 VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
-XMN6 M2 A VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=3 m=1
+XMN6 M2 A VSS VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
 
 * output inverter on VDD
 XMPO X Q1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1

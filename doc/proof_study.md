@@ -43,7 +43,7 @@ The engine now joins such nets with a Metal2 strap over their band, and the isla
 
 | width | sat | unsat | unknown | band columns need more sites | least lower bound |
 |---|---|---|---|---|---|
-| 25 sites | 0 | 8 | 0 | 120 | 25 sites |
-| 26 sites | 6 | 31 | 0 | 91 | 25 sites |
+| 25 sites | 0 | 6 | 0 | 122 | 25 sites |
+| 26 sites | 4 | 27 | 0 | 97 | 25 sites |
 
-With the committed floorplan, `make` proves 25 sites unsat with 33.8 million rlimit and finds 26 sites sat with 17.6 million (build/place/daxlate_lsh_1.report). The other fixed seeds solve at 26 sites with 18 to 35 million. Nets that cross between the channels still take one Metal1 track in each, so the flip-flop still waits for plan:engine:flip_flop_routing.
+With the committed floorplan, `make` proves 25 sites unsat with 25.9 million rlimit and finds 26 sites sat with 33.5 million (build/place/daxlate_lsh_1.report). The other fixed seeds solve at 26 sites with 15 to 36 million. Nets that cross between the channels still take one Metal1 track in each, so the flip-flop still waits for plan:engine:flip_flop_routing.

@@ -51,8 +51,8 @@ m = 1 throughout, and every gate length lies on the layout's column grid of L = 
 | XMP6 | diode of the Q2 generator | 0.30 | 1.15 | 1 | 0.30 |
 | XMN3 | Q1 generator, gate Q2 | 2.52 | 0.13 | 4 | 0.63 |
 | XMN4 | Q2 generator, gate Q1 | 2.52 | 0.13 | 4 | 0.63 |
-| XMN5 | Q1 generator, gate AN | 1.89 | 0.13 | 3 | 0.63 |
-| XMN6 | Q2 generator, gate A | 1.89 | 0.13 | 3 | 0.63 |
+| XMN5 | Q1 generator, gate AN | 2.52 | 0.13 | 4 | 0.63 |
+| XMN6 | Q2 generator, gate A | 2.52 | 0.13 | 4 | 0.63 |
 | XMPO | output pull-up | 0.30 | 0.13 | 1 | 0.30 |
 | XMNO | output pull-down | 0.30 | 0.13 | 1 | 0.30 |
 
@@ -60,7 +60,7 @@ The mirror ratio comes from a long, narrow diode against a short, wide mirror, (
 
 Each pull-up shares its source column with its mirror at the pull-up's width of 0.84 um, and the two mirrors share their VDD column, so the four fill one PMOS band of 17 columns. The two diodes and the output pull-up fill the other.
 
-The input inverter drives the gates of six pull-down and generator fingers from VDDL. Its NMOS must pull AN down soon after A rises. If AN stays high while Q2 rises, the Q1 generator turns on again and X glitches, which the crossing count catches. Its PMOS must pull AN up within the half period at 0.36 V, which sets the falling edge at ss, so XMPI has three fingers.
+The input inverter drives the gates of seven pull-down and generator fingers from VDDL. Its NMOS must pull AN down soon after A rises. If AN stays high while Q2 rises, the Q1 generator turns on again and X glitches, which the crossing count catches. Its PMOS must pull AN up within the half period at 0.36 V, which sets the falling edge at ss, so XMPI has three fingers.
 
 ## Results
 
@@ -69,18 +69,18 @@ These figures are from one run of `python3 cells/daxlate_lsh_1/sizing/run.py` on
 | figure | tt | ss |
 |---|---|---|
 | lowest nominal VDDL, 20 mV steps | 0.28 V | 0.40 V |
-| lowest nominal VDDL, 2 mV refinement | 0.262 V | 0.384 V |
+| lowest nominal VDDL, 2 mV refinement | 0.264 V | 0.386 V |
 | first failing step | 0.26 V | 0.38 V |
 | working steps below the first failure | 0 | 0 |
 | converts at the nominal VDDL | yes | yes |
 | worst held level, fraction of VDD | 0.0012 | 0.022 |
-| static current, VDD and VDDL, worse state | 0.23 nA | 0.011 nA |
-| A rising to X rising at the nominal VDDL | 59.8 ns | 289 ns |
-| A falling to X falling at the nominal VDDL | 77.2 ns | 357 ns |
+| static current, VDD and VDDL, worse state | 0.24 nA | 0.011 nA |
+| A rising to X rising at the nominal VDDL | 59.7 ns | 289 ns |
+| A falling to X falling at the nominal VDDL | 80.1 ns | 358 ns |
 
-Every step from VDD down to the lowest working step converts at both corners, with no glitch. The slow corner meets its 0.40 V with 16 mV to spare on the 2 mV grid, and the tt corner its 0.30 V with 38 mV. Neither meets its stretch figure (0.20 V at tt, 0.30 V at ss).
+Every step from VDD down to the lowest working step converts at both corners, with no glitch. The slow corner meets its 0.40 V with 14 mV to spare on the 2 mV grid, and the tt corner its 0.30 V with 36 mV. Neither meets its stretch figure (0.20 V at tt, 0.30 V at ss).
 
-In the worse state Q1 sits 2.2% of VDD below its rail at ss with A low, well inside the specification's 10%. So the cell has no keeper. The static current is at most 0.23 nA against the 2 nA limit.
+In the worse state Q1 sits 2.2% of VDD below its rail at ss with A low, well inside the specification's 10%. So the cell has no keeper. The static current is at most 0.24 nA against the 2 nA limit.
 
 ## On the extracted netlist
 
@@ -88,20 +88,21 @@ The layout (below) passes LVS, and `signoff extract signoff/daxlate.toml daxlate
 
 | figure | tt | ss |
 |---|---|---|
-| steps that convert | 1.20 V down to 0.28 V | 0.88 V down to 0.42 V only |
-| converts at the nominal VDDL | yes | no |
-| worst held level, fraction of VDD | 0.0012 | 0.024 |
-| static current, worse state | 0.22 nA | 0.0097 nA |
-| A rising to X rising at the nominal VDDL | 108.7 ns | 466.7 ns |
-| A falling to X falling at the nominal VDDL | 118.9 ns | 394.5 ns |
+| lowest nominal VDDL, 20 mV steps | 0.28 V | 0.40 V |
+| lowest nominal VDDL, 2 mV refinement | 0.278 V | 0.400 V |
+| working steps below the first failure | 0 | 0 |
+| worst held level, fraction of VDD | 0.0012 | 0.023 |
+| static current, worse state | 0.23 nA | 0.0099 nA |
+| A rising to X rising at the nominal VDDL | 103.3 ns | 449.1 ns |
+| A falling to X falling at the nominal VDDL | 119.9 ns | 420.0 ns |
 
-The extracted cell misses the specification at ss in two places. From 1.32 V down to 0.90 V the falling edge of A does not bring X down. The wiring adds about 5.6 fF to Q1 and 4.3 fF to Q2, and at a high VDDL XMN2 pulls Q2 low before the Q1 generator, which turns off with Q2, has charged Q1. At 0.40 V the rising edge of X comes about 467 ns after A, and in the sweep it misses the read point 1 ns before the next edge. signoff/pending holds both as plan:check:lsh_1_extracted_conversion, and the sweep bench sweep_lsh_1 will measure them on the same netlist. At tt the extracted cell converts at every step down to 0.28 V.
+The extracted cell converts at every step from VDD down at both corners, but at ss it meets 0.40 V with nothing to spare: 0.398 V fails. The wiring adds about 5 fF each to Q1 and Q2, which slows both edges at ss to about 450 ns of the 500 ns half period. The layout matters here. An earlier layout (commit d30b603), of a sizing with three-finger XMN5 and XMN6, put more wiring on Q1 and Q2, and its extracted netlist failed at ss from 1.32 V down to 0.90 V, where XMN2 clears Q2 before the Q1 generator has charged Q1. This is a run of our own on that netlist, not the sweep bench of the specification, which is not written yet.
 
 ## What decided the sizing
 
 The mirrors and generators need more than one finger. With the stack devices at one finger each (`--corner ss --device XMP3=1x0.84 --device XMP4=1x0.84 --device XMN3=1x0.63 --device XMN4=1x0.63 --device XMN5=1x0.63 --device XMN6=1x0.63`), no step converts at ss from 1.32 V down. With A low Q1 then sits 30% of VDD below its rail at DC and the cell draws 12.4 nA, because a one-finger mirror cannot hold Q1 against the pull-down's leakage and the loads' gate current.
 
-With a two-finger XMPI (`--device XMPI=2x0.84`) the schematic still converts at 0.40 V at ss, but with 6 mV to spare on the 2 mV grid against 16 mV, and X falls 430 ns after A against 357 ns. We kept three fingers for the wiring capacitance that the layout adds to AN and Q1, at a cost of two sites (below).
+With a two-finger XMPI (`--device XMPI=2x0.84`) the schematic still converts at 0.40 V at ss, but with 6 mV to spare on the 2 mV grid against 14 mV, and X falls 438 ns after A against 358 ns. The extracted three-finger cell already has no millivolt to spare at ss, so we kept three fingers, at a cost of two sites (below). We did not lay out the two-finger sizing.
 
 ## Layout
 
@@ -116,9 +117,9 @@ The reference's figures are post-layout in a 0.18 um process with VDDH = 1.8 V (
 | figure | reference | daxlate_lsh_1, schematic | daxlate_lsh_1, extracted |
 |---|---|---|---|
 | lowest VDDL, typical corner, 1 MHz | 0.36 V | 0.28 V nominal | 0.28 V nominal |
-| worst corner (slow devices, VDDL -10%, VDDH or VDD +10%, 0 C) | converts at 0.40 V | converts at 0.40 V nominal, every step from VDD down | converts from 0.88 V down to 0.42 V only |
-| delay, typical corner | 12 ns at VDDL = 0.45 V | 59.8 and 77.2 ns at 0.30 V | 108.7 and 118.9 ns at 0.30 V |
-| static power, typical corner | 130 pW at VDDL = 0.4 V | 0.23 nA, about 0.27 nW | 0.22 nA, about 0.27 nW |
+| worst corner (slow devices, VDDL -10%, VDDH or VDD +10%, 0 C) | converts at 0.40 V | converts at 0.40 V nominal, every step from VDD down | the same, with no spare on the 2 mV grid |
+| delay, typical corner | 12 ns at VDDL = 0.45 V | 59.7 and 80.1 ns at 0.30 V | 103.3 and 119.9 ns at 0.30 V |
+| static power, typical corner | 130 pW at VDDL = 0.4 V | 0.24 nA, about 0.29 nW | 0.23 nA, about 0.28 nW |
 | area | 120.9 um2 active area | | 94.3 um2 cell area, 26 sites |
 
-The low VDD is the main difference in the process. The pull-ups' gate drive and the window in which a generator and its pull-up are both on shrink with VDD, and the generators must finish their work within that window. That window is what the extracted cell loses at a high VDDL at ss. The thin gate oxide of SG13G2 also leaks enough at 0 C to pull a held node, which a 0.18 um process with thicker oxide would not see, so our mirror ratio is higher than the held level alone at tt would need.
+The low VDD is the main difference in the process. The pull-ups' gate drive and the window in which a generator and its pull-up are both on shrink with VDD, and the generators must finish their work within that window. That window is what the wiring of an earlier layout closed at a high VDDL at ss. The thin gate oxide of SG13G2 also leaks enough at 0 C to pull a held node, which a 0.18 um process with thicker oxide would not see, so our mirror ratio is higher than the held level alone at tt would need.
