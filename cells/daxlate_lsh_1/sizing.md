@@ -102,7 +102,7 @@ The extracted cell converts at every step from VDD down at both corners, but at 
 
 The mirrors and generators need more than one finger. With the stack devices at one finger each (`--corner ss --device XMP3=1x0.84 --device XMP4=1x0.84 --device XMN3=1x0.63 --device XMN4=1x0.63 --device XMN5=1x0.63 --device XMN6=1x0.63`), no step converts at ss from 1.32 V down. With A low Q1 then sits 30% of VDD below its rail at DC and the cell draws 12.4 nA, because a one-finger mirror cannot hold Q1 against the pull-down's leakage and the loads' gate current.
 
-With a two-finger XMPI (`--device XMPI=2x0.84`) the schematic still converts at 0.40 V at ss, but with 6 mV to spare on the 2 mV grid against 14 mV, and X falls 438 ns after A against 358 ns. The extracted three-finger cell already has no millivolt to spare at ss, so we kept three fingers, at a cost of two sites (below). We did not lay out the two-finger sizing.
+With a two-finger XMPI (`--device XMPI=2x0.84`) the schematic still converts at 0.40 V at ss, but with 6 mV to spare on the 2 mV grid against 14 mV, and X falls 438 ns after A against 358 ns. We also laid that sizing out once, with XMN2 moved to n0, where the engine proves 25 sites minimal, and ran the runner at ss on its `signoff extract` netlist (`--corner ss --netlist`). It converts from 1.32 V down to 0.42 V only (0.412 V on the 2 mV grid) and misses 0.40 V. So we kept three fingers, at a cost of one site against that layout and two against the 24 the cell may take (below).
 
 ## Layout
 
