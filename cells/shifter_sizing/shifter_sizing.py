@@ -11,6 +11,7 @@ signoff extract writes.
 
 import argparse
 import concurrent.futures
+import hashlib
 import os
 import pathlib
 import re
@@ -159,7 +160,10 @@ class Runner:
         for nominal, *levels, q1_min, q2_min, crossings in rows:
             levels = [float(level) / vdd for level in levels]
             good = all(level >= HIGH if window % 2 else level <= LOW for window, level in enumerate(levels))
-            good = good and float(crossings) == EDGES
+            crossed = float(crossings)
+            if abs(crossed - round(crossed)) > 1e-3:
+                raise Failed(f"{corner} {folder_name}: {crossings} crossings is not a count, see {folder / 'ngspice.log'}")
+            good = good and round(crossed) == EDGES
             steps[round(float(nominal), 3)] = (good, min(float(q1_min), float(q2_min)))
         if len(steps) != count:
             raise Failed(f"{corner} {folder_name}: a nominal VDDL was printed twice, see {folder / 'ngspice.log'}")
@@ -229,9 +233,15 @@ class Runner:
         except OSError as error:
             raise Failed(f"cannot read {path}: {error.strerror}")
         ports = re.search(rf"^\.subckt\s+{self.cell}\s+(.*)$", text, re.M | re.I)
-        if not ports or ports[1].split() != ["A", "X", "VDD", "VDDL", "VSS"]:
-            raise Failed(f"{path} has no .subckt {self.cell} A X VDD VDDL VSS")
+        if not ports or ports[1].split() != PORTS:
+            raise Failed(f"{path} has no .subckt {self.cell} {' '.join(PORTS)}")
         return text
+
+    @staticmethod
+    def netlist_variant(path, text):
+        """The run folder of another netlist. Two netlists of one file name, such as two
+        extractions of the cell, run side by side, so the folder also names the text."""
+        return f"netlist-{pathlib.Path(path).stem}-{hashlib.sha1(text.encode()).hexdigest()[:8]}"
 
     def main(self):
         parser = argparse.ArgumentParser(description=f"Sizing runs of {self.cell} on its schematic.")
@@ -248,7 +258,7 @@ class Runner:
         try:
             if options.netlist:
                 schematic = self.other_netlist(options.netlist)
-                variant = "netlist-" + pathlib.Path(options.netlist).stem
+                variant = self.netlist_variant(options.netlist, schematic)
             else:
                 schematic = self.resized(changes)
         except Failed as error:

@@ -574,6 +574,28 @@ void island_strap() {
   EXPECT(drawn(cell, g, s, "Metal2", "VDDL"));
 }
 
+// Two straps in one band keep strap_gap between their ends, two columns, where
+// their Metal2 ends stand 510 - 2 x 145 = 220 >= 210 apart. A strap inside
+// another's span is refused, and ends two columns apart pass the model check.
+// Both straps lie right of the VDDL pin's keep-out, from column 12 on.
+void strap_overlap() {
+  Geometry g = geometry();
+  Cell cell = load("strap_two");
+  EXPECT(strap_nets(cell).size() == 2);
+  EXPECT(g.strap_gap == 2);
+  auto nested = [](Encoder& e) {
+    e.add(e.start("XN1") < e.start("XN3") && e.start("XN3") < e.start("XN2") && e.start("XN4") < e.start("XN2"));
+  };
+  EXPECT(solve(cell, g, 20, nested) == Result::unsat);
+  auto apart = [](Encoder& e) {
+    z3::expr a_end = e.diffusion_column("XN2", 0);
+    z3::expr b_end = e.diffusion_column("XN4", 0);
+    e.add(e.diffusion_column("XN1", 1) >= 12 && e.diffusion_column("XN1", 1) < a_end && b_end == a_end + 2 &&
+          e.diffusion_column("XN3", 1) > b_end);
+  };
+  EXPECT(solve(cell, g, 20, apart) == Result::sat);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -591,7 +613,8 @@ int main(int argc, char** argv) {
       {"model_check", model_check}, {"contact_spacing", contact_spacing}, {"jog_same_net", jog_same_net},
       {"long_mixed", long_mixed},   {"long_end", long_end},       {"stack_width", stack_width},
       {"supply_case", supply_case}, {"shape_rules", shape_rules}, {"crossing_pin", crossing_pin},
-      {"strap_keepout", strap_keepout}, {"strap_crossing", strap_crossing}, {"island_strap", island_strap}};
+      {"strap_keepout", strap_keepout}, {"strap_crossing", strap_crossing}, {"island_strap", island_strap},
+      {"strap_overlap", strap_overlap}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";

@@ -12,13 +12,17 @@ SHIFTERS = ["daxlate_lshc_1", "daxlate_lsh_1"]
 SCHEMATIC = ROOT / "cells" / "daxlate_lshc_1" / "daxlate_lshc_1.spice"
 
 
-def run_deck(folder, name, deck):
+def run_deck(folder, name, deck, cell_text=None):
     assert "PDK_ROOT" in os.environ, "PDK_ROOT is not set"
     assert shutil.which("ngspice"), "ngspice is not on PATH"
     kit = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2", "libs.tech", "ngspice", ".spiceinit")
     with open(kit) as source:
         (folder / ".spiceinit").write_text(source.read() + "\nset num_threads=1\n")
-    shutil.copy(SCHEMATIC, folder)
+    # daxlate_lshc_1 as committed, or the given text as cell.spice
+    if cell_text is None:
+        shutil.copy(SCHEMATIC, folder)
+    else:
+        (folder / "cell.spice").write_text(cell_text)
     (folder / name).write_text(deck)
 
     # The kit's start-up file names $PDK in its OSDI paths, and PDK names another kit here.
@@ -32,7 +36,7 @@ def run_deck(folder, name, deck):
 
 @pytest.fixture(scope="session")
 def own_deck():
-    """Runs a deck of our own on the schematic in a folder, one thread, and returns its log."""
+    """Runs a deck of our own on a schematic in a folder, one thread, and returns its log."""
     return run_deck
 
 

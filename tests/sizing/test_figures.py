@@ -76,6 +76,23 @@ def test_threshold(runner, feed, corner, window, inside):
     assert steps[0.6][0] is inside
 
 
+@pytest.mark.parametrize("count", ["4.5", "3.9"])
+def test_crossing_count_not_whole(runner, feed, count):
+    vdd = VDD["tt"]
+    fields = step_line(0.80, levels(vdd)).split()
+    fields[9] = count
+    feed({"sweep": log(" ".join(fields))})
+    with pytest.raises(runner.Failed, match="is not a count"):
+        runner.sweep("tt", "sweep", "", "schematic", 0.80, 0.02, 1)
+
+
+def test_netlists_of_one_name_run_apart(runner):
+    first = runner.netlist_variant("a/daxlate.spice", ".subckt x\n")
+    second = runner.netlist_variant("b/daxlate.spice", ".subckt y\n")
+    assert first != second
+    assert first == runner.netlist_variant("c/daxlate.spice", ".subckt x\n")
+
+
 def test_step_without_crossing_count(runner, feed):
     vdd = VDD["tt"]
     line = step_line(0.80, levels(vdd)).rsplit(" ", 1)[0]

@@ -29,7 +29,7 @@ We sized the schematic with the kit's models (cornerMOSlv.lib, sections mos_tt a
 | tt | typical | 1.20 V | 0.30 V | 25 C |
 | ss | slow | 1.32 V | 0.36 V (0.9 of 0.40 V) | 0 C |
 
-The runner and its decks are the ones of daxlate_lshc_1, described in its sizing note, with the nominal VDDL taken per corner. A is a 1 MHz square wave between 0 and VDDL, X drives 5 fF, and a step converts when X is past 10% or 90% of VDD 1 ns before each input edge and crosses VDD/2 exactly once for each of the four input edges. The crossing count fails a step whose X glitches, which the levels alone would pass. The sweep starts at VDD in 20 mV steps and the lowest working step is refined in 2 mV steps. Held levels and static current come from the DC point of each input state at the nominal VDDL, and the delays from the second period at the nominal VDDL.
+The runner and its decks are the ones of daxlate_lshc_1, described in its sizing note, with the nominal VDDL taken per corner. A is a 1 MHz square wave between 0 and VDDL, X drives 5 fF, and a step converts when X is past 10% or 90% of VDD 1 ns before each input edge and crosses VDD/2 exactly once for each of the four input edges. The crossing count fails a step whose X glitches, which the levels alone would pass. tests/sizing/test_second_crossings.py compares it at ss with a count of our own from the written waveform, on this schematic and on one with a one-finger input inverter. The sweep starts at VDD in 20 mV steps and the lowest working step is refined in 2 mV steps. Held levels and static current come from the DC point of each input state at the nominal VDDL, and the delays from the second period at the nominal VDDL.
 
 The runner is `python3 cells/daxlate_lsh_1/sizing/run.py`, with the options `--corner`, `--device NAME=FINGERSxWIDTH[xLENGTH]` and `--netlist PATH` of the conventional shifter's runner.
 
