@@ -146,9 +146,8 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   g.poly_tracks = ceil_div(g.poly_space + 2 * g.pad_half(), P);
   g.stub_tracks = ceil_div(g.m1_space + g.m1_width, P);
   g.metal2_gap = std::max({ceil_div(g.m2_space + g.m2_width, H), ceil_div(g.via_space + g.via, H)});
-  g.strap_gap = std::max({ceil_div(g.m2_space + 2 * (g.via / 2 + g.via_m2_endcap), H), ceil_div(g.via_space + g.via, H)});
-  g.strap_crossing = std::max({ceil_div(g.m2_space + g.via / 2 + g.via_m2_endcap + g.m2_width / 2, H),
-                               ceil_div(g.via_space + g.via, H)});
+  g.strap_gap = std::max({ceil_div(g.m2_space + 2 * g.strap_reach(), H), ceil_div(g.via_space + g.via, H)});
+  g.strap_crossing = std::max({ceil_div(g.m2_space + g.strap_reach() + g.m2_width / 2, H), ceil_div(g.via_space + g.via, H)});
   while ((static_cast<long long>(g.area_columns) * H + g.m1_width) * g.m1_width <= g.m1_min_area) ++g.area_columns;
 
   // The router lands a Via1 on a pin with a Metal2 pad, Mn_c past the via
