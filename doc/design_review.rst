@@ -98,10 +98,11 @@ Findings
        stable state and with RESET_B low against each D, and flip-flop master
        generators gated by RESET_B.
      - The sizing runs of daxlate_lsh_1 at DC in both input states, which hold
-       Q1 and Q2 within 2.2% of VDD at ss with no keeper, and within 2.3% on
-       the extracted netlist. A high mirror ratio and a small output NMOS set
-       that level, since the thin oxide's gate current loads the held node at
-       0 C (*daxlate_lsh_1 sizing*). The static benches are not written yet.
+       Q1 and Q2 within 3.2% of VDD at ss with no keeper, and within 3.4% on
+       the extracted netlist. The mirror ratio, five-finger generator devices
+       and a small output NMOS set that level, since the thin oxide's gate
+       current loads the held node at 0 C (*daxlate_lsh_1 sizing*). The static
+       benches are not written yet.
    * - 7
      - Critical charge has no single meaning. Judged at one node the shifter
        upsets at a fraction of a femtocoulomb, judged at the output nothing
@@ -247,7 +248,10 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
        counts the working steps below the first failure (none for either
        shifter). Its sweep also fails a step whose X crosses VDD/2 more than
        once an edge, as the first sizing of daxlate_lsh_1 did at its nominal
-       VDDL. The sweep benches on the extracted netlists are not written yet.
+       VDDL. On the extracted netlists of some layouts of two earlier sizings
+       of daxlate_lsh_1 the runner found this failure at 1.32 V at ss, and
+       that chose the committed sizing. The sweep benches on the extracted
+       netlists are not written yet.
    * - 17
      - A stack node without a stub keeps only the PCell's Metal1 strip,
        160 nm by W, which breaks M1.d for fingers under 560 nm.

@@ -14,21 +14,23 @@ XMN1 Q1 A VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=3 m=1
 XMN2 Q2 AN VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=3 m=1
 
 * cross-coupled pull-ups, fed through the mirrors. The mirrors name VDD as their
-* drain so that S1 and S2 come first, on the column each shares with its pull-up.
+* drain so that S1 and S2 lie on their end columns, one of which each shares
+* with its pull-up.
 XMP1 Q1 Q2 S1 VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 XMP2 Q2 Q1 S2 VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
-XMP3 VDD G1 S1 VDD sg13_lv_pmos w=2.52u l=0.13u ng=3 m=1
-XMP4 VDD G2 S2 VDD sg13_lv_pmos w=2.52u l=0.13u ng=3 m=1
+XMP3 VDD G1 S1 VDD sg13_lv_pmos w=1.68u l=0.13u ng=2 m=1
+XMP4 VDD G2 S2 VDD sg13_lv_pmos w=1.68u l=0.13u ng=2 m=1
 
-* generator charging Q1, on while A is low and Q2 still high
+* generator charging Q1, on while A is low and Q2 still high. XMN5 and XMN6 name
+* VSS as their drain so that M1 and M2 lie on their end columns.
 XMP5 G1 G1 VDD VDD sg13_lv_pmos w=0.30u l=1.15u ng=1 m=1
-XMN3 G1 Q2 M1 VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
-XMN5 M1 AN VSS VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
+XMN3 G1 Q2 M1 VSS sg13_lv_nmos w=3.15u l=0.13u ng=5 m=1
+XMN5 VSS AN M1 VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
 
 * generator charging Q2, on while A is high and Q1 still high
 XMP6 G2 G2 VDD VDD sg13_lv_pmos w=0.30u l=1.15u ng=1 m=1
-XMN4 G2 Q1 M2 VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
-XMN6 M2 A VSS VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
+XMN4 G2 Q1 M2 VSS sg13_lv_nmos w=3.15u l=0.13u ng=5 m=1
+XMN6 VSS A M2 VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
 
 * output inverter on VDD
 XMPO X Q1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1

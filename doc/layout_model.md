@@ -45,7 +45,7 @@ The jogged contact is what lets an inverter route in one channel. Its drain stub
 
 One net takes one track in each channel that it touches, and its segment spans all its contacts there. A net whose only terminals are the facing diffusion ends of two devices in one band, with equal finger widths, is a stack net, such as the node inside a series stack. The engine puts the two devices on one shared column for it and gives it no stub and no track. Without the PCell's contacts and Metal1 such a column needs no M1_d, which the PCell's strip of 160 by W alone would miss for fingers under 560 nm.
 
-A net with no gate and no port whose diffusion terminals all lie in one band, and that is not a stack net, is a strap net. An example is the node between a three-finger mirror and the pull-up it feeds. Each of its columns takes a Metal1 pad of 210 by 440 at the rail-side end of the Activ, the pad that the VDDL terminal uses, with a Via1 at its centre. A Metal2 strap as wide as the via and its Mn_c enclosure joins the vias over the band, reaching V1_c1 past the end vias. The net takes no stub and no track. Strap ends in one band keep `strap_gap` columns apart (Mn_b between the two Metal2 ends), every strap keeps `strap_keepout` columns from the VDDL pin column, and a Metal2 crossing keeps `strap_crossing` columns from the end of any strap in a PMOS band or on the island, since crossings pass through both PMOS bands and no NMOS band. With this kit these are two, one and two columns.
+A net with no gate and no port whose diffusion terminals all lie in one band, and that is not a stack net, is a strap net. An example is the node between a two-finger mirror and the pull-up it feeds. Each of its columns takes a Metal1 pad of 210 by 440 at the rail-side end of the Activ, the pad that the VDDL terminal uses, with a Via1 at its centre. A Metal2 strap as wide as the via and its Mn_c enclosure joins the vias over the band, reaching V1_c1 past the end vias. The net takes no stub and no track. Strap ends in one band keep `strap_gap` columns apart (Mn_b between the two Metal2 ends), every strap keeps `strap_keepout` columns from the VDDL pin column, and a Metal2 crossing keeps `strap_crossing` columns from the end of any strap in a PMOS band or on the island, since crossings pass through both PMOS bands and no NMOS band. With this kit these are two, one and two columns.
 
 The engine works out each least distance below in columns or tracks from the rule values, so that it types no spacing itself. With this kit every one comes out as two columns, or two tracks for poly and one for stubs.
 

@@ -43,7 +43,7 @@ The engine now joins such nets with a Metal2 strap over their band, and the isla
 
 | width | sat | unsat | unknown | band columns need more sites | least lower bound |
 |---|---|---|---|---|---|
-| 25 sites | 0 | 6 | 0 | 122 | 25 sites |
-| 26 sites | 4 | 27 | 0 | 97 | 25 sites |
+| 24 sites | 0 | 0 | 0 | 128 | 25 sites |
+| 25 sites | 1 | 19 | 0 | 108 | 25 sites |
 
-With the committed floorplan, `make` proves 25 sites unsat with 25.9 million rlimit and finds 26 sites sat with 33.5 million (build/place/daxlate_lsh_1.report). The other fixed seeds solve at 26 sites with 15 to 36 million. Nets that cross between the channels still take one Metal1 track in each, so the flip-flop still waits for plan:engine:flip_flop_routing.
+With the committed floorplan, `make` proves 24 sites unsat with 1.3 million rlimit and finds 25 sites sat with 27.0 million (build/place/daxlate_lsh_1.report). The other fixed seeds solve at 25 sites with 23 to 36 million. Nets that cross between the channels still take one Metal1 track in each, so the flip-flop still waits for plan:engine:flip_flop_routing.
