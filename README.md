@@ -60,14 +60,14 @@ Each width is the engine's, with one site less proven infeasible, from `make` (b
 
 ## CI stage times
 
-Measured by `bash .ci/run` on a clean clone of commit d30b603 ('daxlate_lsh_1 laid out at 26 sites with Metal2 straps ...'), with an empty HOME, on the 8-core machine of 20 December 2026. The 2-core figures are not measured yet.
+Measured by `bash .ci/run` on a clean clone of commit dbd6241 ('daxlate_lsh_1 at 25 sites ...'), with an empty HOME, on the 8-core machine of 20 December 2026, while sizing runs shared the cores. The 2-core figures are not measured yet.
 
 | stage | seconds on 8 cores |
 |---|---|
 | tools | 2 |
-| python | 15 |
-| engine build | 37 |
-| solve and draw cells | 36 |
-| make test (ctest, pytest, signoff run with faults) | 293 |
-| seed layouts and drc | 123 |
-| total | 507 |
+| python | 11 |
+| engine build | 30 |
+| solve and draw cells | 33 |
+| make test (ctest, pytest, signoff run with faults) | 320 |
+| seed layouts and drc | 90 |
+| total | 487 |

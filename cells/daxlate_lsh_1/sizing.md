@@ -119,7 +119,7 @@ With a two-finger XMPI (`--device XMPI=2x0.84` beside the options of the first r
 
 ## Layout
 
-The engine proves the layout minimal at 25 sites, 12.00 by 7.56 um or 90.7 um2, with 24 sites unsat (build/place/daxlate_lsh_1.report from `make`). That is 1.7 times the 52.6 um2 of sg13g2_dfrbp_1, and one site over the 24 that the cell may take (signoff/pending). The three-finger XMPI ends the island at column 16, so both PMOS bands start at column 28. At 24 sites the last usable column is 42, which leaves 15 columns in each PMOS band. The two pull-ups with their mirrors take 15 columns, since S1 and S2 cannot share a column. The two diodes of 6 columns share their VDD column, and the output pull-up then needs a break of its own, which makes 17 columns. Over both bands that makes 32 columns against 30, however the devices are split between them. So 24 sites needs shorter diodes, one-finger mirrors or a two-finger XMPI, and the runs above rule each of them out. Shorter diodes with five-finger XMN3 and XMN4 might hold at a high VDDL, but none of the 200 floorplans that the study drew for that sizing was sat at 24 sites (`engine/study/lsh_1_floors.py --sites 24 --floors 200 --rlimit 100000000 --device XMP5=1x0.30x0.64 --device XMP6=1x0.30x0.64`). With one-finger mirrors (`--corner ss --device XMP3=1x0.84 --device XMP4=1x0.84 --device XMN3=4x0.63 --device XMN4=4x0.63`) the schematic converts at no step from 1.32 V down, and Q1 sits 13% of VDD below its rail at DC.
+The engine proves the layout minimal at 25 sites, 12.00 by 7.56 um or 90.7 um2, with 24 sites unsat (build/place/daxlate_lsh_1.report from `make`). That is 1.7 times the 52.6 um2 of sg13g2_dfrbp_1, and one site over the 24 that the cell may take (signoff/pending). The three-finger XMPI ends the island at column 16, so both PMOS bands start at column 28. At 24 sites the last usable column is 42, which leaves 15 columns in each PMOS band. The two pull-ups with their mirrors take 15 columns, since S1 and S2 cannot share a column. The two diodes of 6 columns share their VDD column, and the output pull-up then needs a break of its own, which makes 17 columns. Over both bands that makes 32 columns against 30, however the devices are split between them. So 24 sites needs shorter diodes, one-finger mirrors or a two-finger XMPI, and the runs above rule each of them out. A two-finger XMPI would also not be enough on its own. It gives the PMOS bands 34 columns, but of 300 floorplans that the study drew at 24 sites on that sizing, none routes (`engine/study/lsh_1_floors.py --sites 24 --floors 300 --rlimit 100000000 --device XMPI=2x0.84` gives 56 unsat and 244 that need more columns). Shorter diodes with five-finger XMN3 and XMN4 might hold at a high VDDL, but none of the 200 floorplans that the study drew for that sizing was sat at 24 sites (`engine/study/lsh_1_floors.py --sites 24 --floors 200 --rlimit 100000000 --device XMP5=1x0.30x0.64 --device XMP6=1x0.30x0.64`). With one-finger mirrors (`--corner ss --device XMP3=1x0.84 --device XMP4=1x0.84 --device XMN3=4x0.63 --device XMN4=4x0.63`) the schematic converts at no step from 1.32 V down, and Q1 sits 13% of VDD below its rail at DC.
 
 The multi-finger mirrors and generators make S1, S2, M1 and M2 strap nets, each joined by a Metal2 strap over its band (*Layout model*, section Connections). Before the engine had straps, with a channel track for each such net, it routed none of the floorplans drawn for an earlier sizing (*Proof study on a flip-flop's transistor list*, section daxlate_lsh_1). The second VDDL column of XMPI takes the island's VDDL strap from the pin.
 
