@@ -102,7 +102,9 @@ Findings
        the extracted netlist. The mirror ratio, five-finger generator devices
        and a small output NMOS set that level, since the thin oxide's gate
        current loads the held node at 0 C (*daxlate_lsh_1 sizing*). The static
-       benches are not written yet.
+       benches static_lsh_1 and static_lshc_1 hold both shifters to it on
+       their extracted netlists (*Shifter benches*). The flip-flop's states
+       and RESET_B come with the flip-flop.
    * - 7
      - Critical charge has no single meaning. Judged at one node the shifter
        upsets at a fraction of a femtocoulomb, judged at the output nothing
@@ -142,8 +144,10 @@ Findings
      - medium
      - Per-step measures are listed in may_fail. With no working step the
        bench prints vddl_min one step above the start and no_conversion = 1.
-     - Not covered yet. The mirror-gate fault of daxlate_lsh_1 and a unit case
-       of the sweep bench with no working step will cover it.
+     - The shifter bench is a command that decides each step itself, so no
+       measure voids its run. Its unit cases with no working step and with a
+       failing step above working ones (tests/benches), and the fault entry
+       mirror_gate_sweep, whose faulted extraction the sweep reads by X alone.
    * - 11
      - signoff drives inputs from VDD unless told otherwise, so A would swing
        to 1.2 V in its re-simulation and the arcs would miss by far.
@@ -250,8 +254,8 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
        once an edge, as the first sizing of daxlate_lsh_1 did at its nominal
        VDDL. On the extracted netlists of some layouts of two earlier sizings
        of daxlate_lsh_1 the runner found this failure at 1.32 V at ss, and
-       that chose the committed sizing. The sweep benches on the extracted
-       netlists are not written yet.
+       that chose the committed sizing. The sweep benches sweep_lshc_1 and
+       sweep_lsh_1 do the same on the extracted netlists.
    * - 17
      - A stack node without a stub keeps only the PCell's Metal1 strip,
        160 nm by W, which breaks M1.d for fingers under 560 nm.

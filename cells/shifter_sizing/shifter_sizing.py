@@ -83,11 +83,21 @@ class Runner:
     last_working = staticmethod(last_working)
     device_size = staticmethod(device_size)
 
-    def __init__(self, cell, nominal):
+    def __init__(self, cell, nominal, conditions=None, build=None):
+        """conditions maps a corner to its VDD, VDDL scale and the deck lines that set its
+        models, parameters and temperature. The benches pass signoff's in place of ours."""
         self.cell = cell
         self.nominal = nominal
         self.folder = ROOT / "cells" / cell
-        self.build = ROOT / "build" / "sizing" / cell
+        self.build = build or ROOT / "build" / "sizing" / cell
+        # whether the decks may probe Q1 and Q2 by name
+        self.inner = True
+        self.conditions = conditions or {
+            corner: {"vdd": values["vdd"], "vddl_scale": values["vddl_scale"],
+                     "header": f".lib cornerMOSlv.lib {values['lib']}\n"
+                               f".param vdd = {values['vdd']} vddl_scale = {values['vddl_scale']}\n"
+                               f".option temp = {values['temp']}\n"}
+            for corner, values in CORNERS.items()}
 
     def resized(self, changes):
         """The schematic with each named device set to fingers x finger width (um), and to
@@ -118,12 +128,9 @@ class Runner:
         (folder / "cell.spice").write_text(schematic)
         text = (DECKS / f"{deck}.cir").read_text()
         (folder / f"{deck}.cir").write_text(re.sub(r"\bCELL\b", self.cell, text))
-        values = CORNERS[corner]
         (folder / "corner.inc").write_text(
-            f".lib cornerMOSlv.lib {values['lib']}\n"
-            f".param vdd = {values['vdd']} vddl_scale = {values['vddl_scale']}\n"
-            f".param vddl_nominal = {self.nominal[corner]:.3f}\n"
-            f".option temp = {values['temp']}\n")
+            self.conditions[corner]["header"] + f".param vddl_nominal = {self.nominal[corner]:.3f}\n"
+            f".csparam inner = {int(self.inner)}\n")
         if steps:
             first, size, count = steps
             (folder / "steps.inc").write_text(f".csparam first = {first:.3f}\n.csparam step_size = {size:.3f}\n.csparam steps = {count}\n")
@@ -149,7 +156,7 @@ class Runner:
     def sweep(self, corner, folder_name, schematic, variant, first, size, count):
         """{nominal VDDL: (whether the step converts, least level of Q1 and Q2)}, highest first."""
         log, folder = self.simulate(corner, "sweep", folder_name, schematic, variant, (first, size, count))
-        vdd = CORNERS[corner]["vdd"]
+        vdd = self.conditions[corner]["vdd"]
         rows = re.findall(rf"^step" + rf" ({NUMBER})" * 9 + r"\s*$", log, re.M)
         if len(rows) != count:
             raise Failed(f"{corner} {folder_name}: {len(rows)} of {count} steps printed, see {folder / 'ngspice.log'}")
@@ -164,15 +171,17 @@ class Runner:
             if abs(crossed - round(crossed)) > 1e-3:
                 raise Failed(f"{corner} {folder_name}: {crossings} crossings is not a count, see {folder / 'ngspice.log'}")
             good = good and round(crossed) == EDGES
-            steps[round(float(nominal), 3)] = (good, min(float(q1_min), float(q2_min)))
+            least = min(float(q1_min), float(q2_min)) if self.inner else None
+            steps[round(float(nominal), 3)] = (good, least)
         if len(steps) != count:
             raise Failed(f"{corner} {folder_name}: a nominal VDDL was printed twice, see {folder / 'ngspice.log'}")
-        (folder / "steps.txt").write_text("".join(f"{nominal:.3f} {int(good)} {least:.4f}\n" for nominal, (good, least) in steps.items()))
+        (folder / "steps.txt").write_text("".join(f"{nominal:.3f} {int(good)} {'none' if least is None else f'{least:.4f}'}\n"
+                                                  for nominal, (good, least) in steps.items()))
         return steps
 
     def static(self, corner, schematic, variant):
         log, folder = self.simulate(corner, "static", "static", schematic, variant)
-        vdd = CORNERS[corner]["vdd"]
+        vdd = self.conditions[corner]["vdd"]
         rows = re.findall(rf"^state ([01])" + rf" ({NUMBER})" * 7 + r"\s*$", log, re.M)
         if [row[0] for row in rows] != ["0", "1"]:
             raise Failed(f"{corner} static: the two states were not printed, see {folder / 'ngspice.log'}")
@@ -190,9 +199,31 @@ class Runner:
             figures[f"a{state}_q2_held"] = abs(float(q2)) / vdd
         return figures
 
+    def supplies(self, corner, schematic, variant):
+        """X and the current from both supplies, A low, with one supply at 0 V."""
+        log, folder = self.simulate(corner, "supplies", "supplies", schematic, variant)
+        rows = re.findall(rf"^supply (vddl_off|vdd_off)" + rf" ({NUMBER})" * 3 + r"\s*$", log, re.M)
+        if [row[0] for row in rows] != ["vddl_off", "vdd_off"]:
+            raise Failed(f"{corner} supplies: the two cases were not printed, see {folder / 'ngspice.log'}")
+        figures = {}
+        for case, out, from_vdd, from_vddl in rows:
+            figures[f"{case}_x_v"] = float(out)
+            figures[f"{case}_supply_na"] = (float(from_vdd) + float(from_vddl)) * 1e9
+        return figures
+
+    def static_figures(self, corner, schematic, variant):
+        """Both states' figures, the worse state's current and the worst held node."""
+        figures = self.static(corner, schematic, variant)
+        figures["supply_na"] = max(figures["a0_supply_na"], figures["a1_supply_na"])
+        figures["held_worst"] = max(value for name, value in figures.items() if name.endswith("_held"))
+        return figures
+
     def corner_figures(self, corner, schematic, variant):
+        return self.sweep_figures(corner, schematic, variant) | self.static_figures(corner, schematic, variant)
+
+    def sweep_figures(self, corner, schematic, variant):
         # Some sizings fail at a higher VDDL and work again lower down, so the sweep starts at VDD.
-        vdd = CORNERS[corner]["vdd"]
+        vdd = self.conditions[corner]["vdd"]
         coarse = self.sweep(corner, "sweep", schematic, variant, vdd, 0.02, round((vdd - VDDL_FLOOR) / 0.02) + 1)
         lowest = last_working(coarse)
         failing = [nominal for nominal, (good, _) in coarse.items() if not good]
@@ -210,10 +241,6 @@ class Runner:
             raise Failed(f"{corner}: the sweep has no step at the nominal {nominal} V")
         converts, least = coarse[nominal]
         figures |= {"converts_at_nominal": int(converts), "q_least_at_nominal_v": least}
-
-        figures |= self.static(corner, schematic, variant)
-        figures["supply_na"] = max(figures["a0_supply_na"], figures["a1_supply_na"])
-        figures["held_worst"] = max(value for name, value in figures.items() if name.endswith("_held"))
         return figures
 
     def delays(self, corner, schematic, variant):

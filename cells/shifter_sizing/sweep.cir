@@ -16,7 +16,9 @@ cload x 0 5f
 
 * One line per step of nominal VDDL. X is read 1 ns before each input edge, so a
 * level past its threshold there was reached in time. The least levels of Q1 and Q2
-* show how far the turning-off pull-down drives its node below VSS. The count of
+* show how far the turning-off pull-down drives its node below VSS. A netlist
+* without those node names, such as the extraction of a faulted layout, sets inner
+* to 0, and the line then holds zeros in their place. The count of
 * X's crossings of VDD/2 is one for each input edge when X does not glitch.
 .control
 let step = 0
@@ -30,8 +32,13 @@ while step < steps
   meas tran x2 find v(x) at=1.499u
   meas tran x3 find v(x) at=1.999u
   meas tran x4 find v(x) at=2.499u
-  meas tran q1_min min v(xcell.q1)
-  meas tran q2_min min v(xcell.q2)
+  if inner
+    meas tran q1_min min v(xcell.q1)
+    meas tran q2_min min v(xcell.q2)
+  else
+    let q1_min = 0
+    let q2_min = 0
+  end
   let half_x = 0.5 * v(vdd)[0]
   let above = v(x) gt half_x
   let points = length(above)

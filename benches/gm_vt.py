@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+"""Gm and Vt of MN1 and MP1 of daxlate_lshc_1, fitted as Section III of "A Low-Power
+Subthreshold to Above-Threshold Voltage Level Shifter" defines them.
+
+Each device is swept at DC with its drain at the far rail, so |VDS| = VDD. Gm is the
+slope of a least-squares line through the drain current over the upper half of the
+gate swing, and Vt is where that line meets the voltage axis. From them we compute
+the VDDL at which G_mN1 (VDDL - V_tN1) = G_mP1 VDDH. The study is a comparison for
+doc/condition_study.md and gates nothing.
+"""
+
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "cells" / "shifter_sizing"))
+from shifter_sizing import CORNERS, NUMBER, Failed  # noqa: E402
+
+SCHEMATIC = ROOT / "cells" / "daxlate_lshc_1" / "daxlate_lshc_1.spice"
+STEP = 0.01
+
+
+def device(text, name):
+    """Model, w, l and ng of a device line of the schematic."""
+    match = re.search(rf"^{name}\s+\S+\s+\S+\s+\S+\s+\S+\s+(sg13_lv_[np]mos)\s+w=(\S+)\s+l=(\S+)\s+ng=(\d+)", text, re.M)
+    if not match:
+        raise Failed(f"{name} is not in the schematic")
+    return {"model": match[1], "w": match[2], "l": match[3], "ng": match[4]}
+
+
+def deck(corner, nmos, pmos):
+    values = CORNERS[corner]
+    vdd = values["vdd"]
+    return f"""\
+* Gm and Vt sweeps of MN1 and MP1 of daxlate_lshc_1 at {corner}
+.lib cornerMOSlv.lib {values['lib']}
+.option temp = {values['temp']}
+
+vdn dn 0 {vdd}
+vgn gn 0 0
+xmn1 dn gn 0 0 {nmos['model']} w={nmos['w']} l={nmos['l']} ng={nmos['ng']} m=1
+
+vsp sp 0 {vdd}
+vgp gp 0 {vdd}
+xmp1 0 gp sp sp {pmos['model']} w={pmos['w']} l={pmos['l']} ng={pmos['ng']} m=1
+
+.control
+dc vgn 0 {vdd} {STEP}
+let id = -i(vdn)
+wrdata nmos.txt id
+dc vgp {vdd} 0 -{STEP}
+let id = -i(vsp)
+let vsg = {vdd} - v(gp)
+wrdata pmos.txt id vsg
+quit
+.endc
+
+.end
+"""
+
+
+def read_curve(path, pmos=False):
+    """[(gate drive, drain current)] from a wrdata file."""
+    try:
+        lines = pathlib.Path(path).read_text().splitlines()
+    except OSError as error:
+        raise Failed(f"cannot read {path}: {error.strerror}")
+    curve = []
+    for line in lines:
+        fields = line.split()
+        if not all(re.fullmatch(NUMBER, field) for field in fields) or len(fields) != (4 if pmos else 2):
+            raise Failed(f"{path}: cannot read the line {line!r}")
+        values = [float(field) for field in fields]
+        curve.append((values[3], values[1]) if pmos else (values[0], values[1]))
+    if not curve:
+        raise Failed(f"{path} holds no points")
+    return curve
+
+
+def fit(curve, vdd):
+    """Gm and Vt of the least-squares line through the points with a gate drive of VDD/2 or more."""
+    upper = [(v, i) for v, i in curve if v >= vdd / 2 - 1e-9]
+    if len(upper) < 2:
+        raise Failed(f"{len(upper)} points in the upper half of the gate swing, at least 2 needed")
+    n = len(upper)
+    mean_v = sum(v for v, _ in upper) / n
+    mean_i = sum(i for _, i in upper) / n
+    spread = sum((v - mean_v) ** 2 for v, _ in upper)
+    if spread == 0:
+        raise Failed("the points of the upper half share one gate drive")
+    gm = sum((v - mean_v) * (i - mean_i) for v, i in upper) / spread
+    if gm <= 0:
+        raise Failed(f"the fitted slope {gm:.3g} S is not positive")
+    vt = mean_v - mean_i / gm
+    return gm, vt
+
+
+def condition_vddl(gm_n, vt_n, gm_p, vdd):
+    """The VDDL at which G_mN1 (VDDL - V_tN1) = G_mP1 VDDH."""
+    return vt_n + gm_p * vdd / gm_n
+
+
+def run(corner, folder):
+    text = SCHEMATIC.read_text()
+    folder.mkdir(parents=True, exist_ok=True)
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+    (folder / "gm_vt.cir").write_text(deck(corner, device(text, "XMN1"), device(text, "XMP1")))
+    result = subprocess.run(["ngspice", "-b", "gm_vt.cir"], cwd=folder, capture_output=True, text=True,
+                            env=dict(os.environ, PDK="ihp-sg13g2"))
+    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):
+        raise Failed(f"{corner}: ngspice failed, see {folder / 'ngspice.log'}")
+
+    vdd = CORNERS[corner]["vdd"]
+    gm_n, vt_n = fit(read_curve(folder / "nmos.txt"), vdd)
+    gm_p, vt_p = fit(read_curve(folder / "pmos.txt", pmos=True), vdd)
+    applied = condition_vddl(gm_n, vt_n, gm_p, vdd)
+    return {"gm_n1_us": gm_n * 1e6, "vt_n1_v": vt_n, "gm_p1_us": gm_p * 1e6, "vt_p1_v": vt_p,
+            "condition_vddl_applied_v": applied, "condition_vddl_nominal_v": applied / CORNERS[corner]["vddl_scale"]}
+
+
+def main():
+    if "PDK_ROOT" not in os.environ:
+        print("error: PDK_ROOT is not set", file=sys.stderr)
+        return 1
+    try:
+        for corner in CORNERS:
+            for name, value in run(corner, ROOT / "build" / "study" / "gm_vt" / corner).items():
+                print(f"{corner}.{name} = {value:.4g}")
+    except Failed as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

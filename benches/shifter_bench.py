@@ -1,0 +1,129 @@
+#!/usr/bin/env python3
+"""The sweep and static benches of the level shifters, run by signoff on the netlist it extracts.
+
+signoff runs this once for each corner, with its model lines, parameters and the
+cell's netlist in files that it names in the environment. The decks and their
+decisions are those of the sizing runner in cells/shifter_sizing/, and the figures
+are printed as "name = value" lines for the specification's rows.
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import re
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "cells" / "shifter_sizing"))
+from shifter_sizing import Failed, Runner  # noqa: E402
+
+# The corner parameter that feeds each cell's VDDL pin, as in the signoff configuration.
+SUPPLY = {"daxlate_lsh_1": "VDDL", "daxlate_lshc_1": "VDDL_REF"}
+STEP = 0.02
+
+
+def conditions(environ, cell):
+    """The corner's name, its conditions for the runner, and the cell's nominal VDDL."""
+    def value(key):
+        if key not in environ:
+            raise Failed(f"{key} is not set; signoff sets it for each corner")
+        return environ[key]
+
+    def number(key):
+        text = value(key)
+        try:
+            return float(text)
+        except ValueError:
+            raise Failed(f"{key} = {text!r} is not a number")
+
+    corner = value("SIGNOFF_CORNER")
+    vdd, scale = number("SIGNOFF_VDD"), number("SIGNOFF_VDDL_SCALE")
+    applied = number(f"SIGNOFF_{SUPPLY[cell]}")
+    if vdd <= 0 or scale <= 0 or applied <= 0:
+        raise Failed(f"VDD {vdd}, VDDL scale {scale} and VDDL {applied} must all be positive")
+    try:
+        header = pathlib.Path(value("SIGNOFF_HEADER")).read_text()
+    except OSError as error:
+        raise Failed(f"cannot read the corner's header: {error.strerror}")
+
+    # The decks set vddl from the nominal VDDL, so the header's own vddl lines go.
+    lines = [line for line in header.splitlines() if not re.match(r"\s*\.param\s+vddl(_ref)?\s*=", line, re.I)]
+    for name in ("vdd", "vddl_scale"):
+        if not any(re.match(rf"\s*\.param\s+{name}\s*=", line, re.I) for line in lines):
+            raise Failed(f"the corner's header sets no {name}")
+    nominal = round(applied / scale, 3)
+    return corner, {"vdd": vdd, "vddl_scale": scale, "header": "\n".join(lines) + "\n"}, nominal
+
+
+def sweep_lines(figures, delays, vdd):
+    """The sweep bench's lines. With no working step from VDD down, vddl_min stands one step
+    above the start, so that the row fails on its figure. no_conversion is 1 only when
+    no step of the sweep converts at all."""
+    lowest = figures.get("vddl_min_fine", figures["vddl_min"])
+    lines = []
+    if lowest is None:
+        lines.append(f"vddl_min = {vdd + STEP:.3f}")
+    else:
+        lines.append(f"vddl_min = {lowest:.3f}")
+    converts_anywhere = figures["vddl_min"] is not None or figures["steps_working_below_failure"] > 0
+    lines.append(f"no_conversion = {0 if converts_anywhere else 1}")
+    lines.append(f"steps_working_below_failure = {figures['steps_working_below_failure']}")
+    lines.append(f"converts_at_nominal = {figures['converts_at_nominal']}")
+    for name, value in delays.items():
+        lines.append(f"{name} = {value:.4g}")
+    return lines
+
+
+def static_lines(figures, supplies):
+    lines = [f"held_worst = {figures['held_worst']:.4g}", f"supply_na = {figures['supply_na']:.4g}"]
+    for name, value in figures.items():
+        if name.startswith(("a0_", "a1_")):
+            lines.append(f"{name} = {value:.4g}")
+    for name, value in supplies.items():
+        lines.append(f"{name} = {value:.4g}")
+    return lines
+
+
+def main(argv, environ):
+    if len(argv) != 2 or argv[0] not in ("sweep", "static") or argv[1] not in SUPPLY:
+        print(f"usage: shifter_bench.py sweep|static {'|'.join(SUPPLY)}", file=sys.stderr)
+        return 2
+    bench, cell = argv
+    try:
+        corner, condition, nominal = conditions(environ, cell)
+        folder = pathlib.Path(environ.get("SIGNOFF_DIR", ""))
+        if not environ.get("SIGNOFF_DIR") or not folder.is_dir():
+            raise Failed("SIGNOFF_DIR does not name a folder")
+        runner = Runner(cell, {corner: nominal}, {corner: condition}, folder / "runs")
+        # The sweep reads X alone, so that it also runs on a faulted layout's extraction,
+        # whose inner nets have other names.
+        runner.inner = False
+        netlist = runner.other_netlist(environ.get("SIGNOFF_NETLIST", "no SIGNOFF_NETLIST"))
+        if bench == "sweep":
+            # The delay deck runs beside the sweep. A cell that does not convert at its
+            # nominal VDDL has no delay there, and a failed delay run then counts for nothing.
+            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+                timing = pool.submit(runner.delays, corner, netlist, "extracted")
+                figures = runner.sweep_figures(corner, netlist, "extracted")
+                try:
+                    delays = timing.result()
+                except Failed:
+                    if figures["converts_at_nominal"]:
+                        raise
+                    delays = {}
+            if not figures["converts_at_nominal"]:
+                delays = {}
+            lines = sweep_lines(figures, delays, condition["vdd"])
+        else:
+            figures = runner.static_figures(corner, netlist, "extracted")
+            lines = static_lines(figures, runner.supplies(corner, netlist, "extracted"))
+    except Failed as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print(f"nominal_vddl = {nominal:.3f}")
+    print("\n".join(lines))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:], os.environ))

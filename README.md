@@ -46,9 +46,13 @@ The channels leave NMOS fingers up to 0.63 um and PMOS fingers up to 0.84 um. Wi
 | cell | function | width | notes |
 |---|---|---|---|
 | daxlate_lshc_1 | X = A | 20 sites, 9.60 um, 72.6 um2 | conventional shifter, specified at a nominal VDDL of 0.60 V, with 0.30/1.66 um pull-ups against five-finger pull-downs (sizing in cells/daxlate_lshc_1/sizing.md) |
-| daxlate_lsh_1 | X = A | 25 sites, 12.00 um, 90.7 um2 | contention-free shifter, with no keeper, converting down to 0.28 V at tt and 0.40 V at ss on its extracted netlist (sizing in cells/daxlate_lsh_1/sizing.md) |
+| daxlate_lsh_1 | X = A | 25 sites, 12.00 um, 90.7 um2 | contention-free shifter, with no keeper, converting down to 0.262 V at tt and 0.392 V at ss on its extracted netlist (sizing in cells/daxlate_lsh_1/sizing.md) |
 
-Each width is the engine's, with one site less proven infeasible, from `make` (build/place/CELL.report). For comparison the kit's sg13g2_dfrbp_1 takes 52.6 um2.
+Each width is the engine's, with one site less proven infeasible, from `make` (build/place/CELL.report). For comparison the kit's sg13g2_dfrbp_1 takes 52.6 um2. The VDDL figures are from the sweep benches on the extracted netlists (*Shifter benches*).
+
+## Benches
+
+signoff runs the benches of benches/ at both corners on the netlists that it extracts. `benches/shifter_bench.py` is the sweep and static bench of both shifters, and `python3 benches/gm_vt.py` the Gm and Vt study, which gates nothing.
 
 ## Documents
 
@@ -57,6 +61,8 @@ Each width is the engine's, with one site less proven infeasible, from `make` (b
 | doc/layout_model.md | the geometry that the engine places and routes |
 | doc/design_review.rst | the findings of the design review and what covers each |
 | doc/proof_study.md | the engine's minimality proof on a flip-flop's transistor list |
+| doc/shifter_benches.md | the sweep and static benches of the shifters and their figures |
+| doc/condition_study.md | the reference's conversion condition against the simulated failure point of daxlate_lshc_1 |
 
 ## CI stage times
 

@@ -98,7 +98,7 @@ The layout (below) passes LVS, and `signoff extract signoff/daxlate.toml daxlate
 | A rising to X rising at the nominal VDDL | 90.4 ns | 356 ns |
 | A falling to X falling at the nominal VDDL | 102.6 ns | 439 ns |
 
-The extracted cell converts at every step from VDD down at both corners, and at ss it meets 0.40 V with 8 mV to spare on the 2 mV grid. The wiring and the drawn diffusions slow both edges, most at ss, where X falls 439 ns after A in the 500 ns half period. This is a run of our own on that netlist, not the sweep bench of the specification, which is not written yet.
+The extracted cell converts at every step from VDD down at both corners, and at ss it meets 0.40 V with 8 mV to spare on the 2 mV grid. The wiring and the drawn diffusions slow both edges, most at ss, where X falls 439 ns after A in the 500 ns half period. The sweep and static benches give the same figures at ss, where the specification's nominal VDDL is ours (*Shifter benches*).
 
 ## What decided the sizing
 

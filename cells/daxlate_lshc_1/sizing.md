@@ -165,8 +165,8 @@ The runner also takes another netlist of the cell in place of the schematic. We 
 | tt | 0.42 V | 0.420 V | 0.140 nA | 4.9e-6 | 0.368 ns | 3.20 ns |
 | ss | 0.58 V | 0.576 V (0.518 V applied) | 0.025 nA | 6.5e-7 | 9.55 ns | 26.5 ns |
 
-The extracted cell converts at the nominal 0.60 V at ss with 24 mV to spare on the 2 mV grid, as the schematic does. The wiring slows the ss rising edge by about half and the falling edge by about a quarter. This is a run of our own on that netlist, not the sweep bench of the specification, which is not written yet.
+The extracted cell converts at the nominal 0.60 V at ss with 24 mV to spare on the 2 mV grid, as the schematic does. The wiring slows the ss rising edge by about half and the falling edge by about a quarter. The sweep bench sweep_lshc_1 gives the same figures (*Shifter benches*).
 
 ## Not covered
 
-Apart from the one run above, these are schematic figures. The sweep and static benches of the specification, the fast corner, mismatch and Qcrit are not run for this cell, and we have not checked whether the long pull-ups shift its Qcrit. A comes from an ideal source with 100 ps edges, and its fast falling edge sets the dip of Q1 that limits conversion at ss. The Verilog model has no specify block yet, since there is no Liberty to take its delays from.
+Apart from the one run above and the benches, these are schematic figures. The fast corner, mismatch and Qcrit are not run for this cell, and we have not checked whether the long pull-ups shift its Qcrit. A comes from an ideal source with 100 ps edges, and its fast falling edge sets the dip of Q1 that limits conversion at ss. The Verilog model has no specify block yet, since there is no Liberty to take its delays from.
