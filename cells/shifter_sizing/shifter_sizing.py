@@ -6,7 +6,8 @@ the A-to-X delays at the nominal VDDL and prints the figures of the sizing note 
 "name = value" lines. It exits non-zero when a deck errors, a line is missing or the
 cell does not convert at its nominal VDDL. --device runs a copy of the schematic with
 other sizes, and --netlist runs another netlist of the cell, such as the one that
-signoff extract writes.
+signoff extract writes. The shifters' sweep and static benches in benches/ run the
+same decks and decisions with signoff's corner and netlist.
 """
 
 import argparse

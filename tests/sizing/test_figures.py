@@ -410,3 +410,13 @@ def test_corner_values_written_for_ngspice(runner, monkeypatch, tmp_path):
         deck = (folder / "static.cir").read_text()
         assert f"xcell a x vdd vddl vss {runner.cell}\n" in deck
         assert not re.search(r"\bCELL\b", deck)
+
+    # The benches' runners probe no inner node and use signoff's header.
+    assert ".csparam inner = 1" in (folder / "corner.inc").read_text()
+    runner.inner = False
+    runner.conditions = {"ss": {"vdd": 1.32, "vddl_scale": 0.9, "header": ".param vdd=1.32\n.param vddl_scale=0.9\n"}}
+    _, folder = runner.simulate("ss", "sweep", "sweep", "* cell\n", "extracted")
+    written = (folder / "corner.inc").read_text()
+    assert written.startswith(".param vdd=1.32\n.param vddl_scale=0.9\n")
+    assert ".csparam inner = 0" in written
+    assert "cornerMOSlv" not in written
