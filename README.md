@@ -66,14 +66,14 @@ signoff runs the benches of benches/ at both corners on the netlists that it ext
 
 ## CI stage times
 
-Measured by `bash .ci/run` on a clean clone of commit dbd6241 ('daxlate_lsh_1 at 25 sites ...'), with an empty HOME, on the 8-core machine of 20 December 2026, while sizing runs shared the cores. The 2-core figures are not measured yet.
+Measured by `bash .ci/run` on a clean clone of commit f5cac27 ('Sweep and static benches of both shifters ...'), with an empty HOME, on the 8-core machine of 20 December 2026. The 2-core figures are not measured yet.
 
 | stage | seconds on 8 cores |
 |---|---|
 | tools | 2 |
-| python | 11 |
-| engine build | 30 |
+| python | 13 |
+| engine build | 34 |
 | solve and draw cells | 33 |
-| make test (ctest, pytest, signoff run with faults) | 320 |
-| seed layouts and drc | 90 |
-| total | 487 |
+| make test (ctest, pytest, signoff run with benches and faults) | 941 |
+| seed layouts and drc | 132 |
+| total | 1156 |
