@@ -53,3 +53,24 @@ def test_a0_supply_against_returned_current(conventional_runner, own_deck, monke
 
     # The check must be able to tell the states apart.
     assert figures["a1_supply_na"] != pytest.approx(returned, rel=TOLERANCE)
+
+
+SUPPLY_DOWN = DECK.replace("* daxlate_lshc_1 with A low, current read where it returns to ground",
+                           "* daxlate_lshc_1 with A low and VDDL at 0 V, current read where it returns to ground")
+SUPPLY_DOWN = SUPPLY_DOWN.replace("vvddl vddl 0 0.60", "vvddl vddl 0 0")
+
+
+def test_vddl_off_supply_against_returned_current(conventional_runner, own_deck, monkeypatch, tmp_path):
+    monkeypatch.setattr(conventional_runner, "build", tmp_path / "build")
+    figures = conventional_runner.supplies("tt", conventional_runner.resized({}), "schematic")
+    second = tmp_path / "second"
+    second.mkdir()
+    log = own_deck(second, "returned.cir", SUPPLY_DOWN)
+    match = re.search(r"^returned ([-+0-9.eE]+)\s*$", log, re.M)
+    assert match, log
+    returned = float(match[1]) * 1e9
+
+    assert returned > 0
+    assert figures["vddl_off_supply_na"] == pytest.approx(returned, rel=TOLERANCE)
+    # With VDD down instead the current is far smaller, so a swapped case would show.
+    assert figures["vdd_off_supply_na"] != pytest.approx(returned, rel=TOLERANCE)
