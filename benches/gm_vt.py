@@ -9,15 +9,13 @@ the VDDL at which G_mN1 (VDDL - V_tN1) = G_mP1 VDDH. The study is a comparison f
 doc/condition_study.md and gates nothing.
 """
 
-import os
 import pathlib
 import re
-import subprocess
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells" / "shifter_sizing"))
-from shifter_sizing import CORNERS, NUMBER, Failed  # noqa: E402
+from shifter_sizing import CORNERS, NUMBER, Failed, ngspice  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "daxlate_lshc_1" / "daxlate_lshc_1.spice"
 STEP = 0.01
@@ -106,14 +104,8 @@ def condition_vddl(gm_n, vt_n, gm_p, vdd):
 def run(corner, folder):
     text = SCHEMATIC.read_text()
     folder.mkdir(parents=True, exist_ok=True)
-    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
     (folder / "gm_vt.cir").write_text(deck(corner, device(text, "XMN1"), device(text, "XMP1")))
-    result = subprocess.run(["ngspice", "-b", "gm_vt.cir"], cwd=folder, capture_output=True, text=True,
-                            env=dict(os.environ, PDK="ihp-sg13g2"))
-    (folder / "ngspice.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"\berror\b", result.stdout + result.stderr, re.I):
-        raise Failed(f"{corner}: ngspice failed, see {folder / 'ngspice.log'}")
+    ngspice(folder, "gm_vt.cir", f"{corner} gm_vt")
 
     vdd = CORNERS[corner]["vdd"]
     gm_n, vt_n = fit(read_curve(folder / "nmos.txt"), vdd)
@@ -124,9 +116,6 @@ def run(corner, folder):
 
 
 def main():
-    if "PDK_ROOT" not in os.environ:
-        print("error: PDK_ROOT is not set", file=sys.stderr)
-        return 1
     try:
         for corner in CORNERS:
             for name, value in run(corner, ROOT / "build" / "study" / "gm_vt" / corner).items():

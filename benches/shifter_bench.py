@@ -101,18 +101,11 @@ def main(argv, environ):
         netlist = runner.other_netlist(environ.get("SIGNOFF_NETLIST", "no SIGNOFF_NETLIST"))
         if bench == "sweep":
             # The delay deck runs beside the sweep. A cell that does not convert at its
-            # nominal VDDL has no delay there, and a failed delay run then counts for nothing.
+            # nominal VDDL has no delay there, so that run's result is then not read.
             with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
                 timing = pool.submit(runner.delays, corner, netlist, "extracted")
                 figures = runner.sweep_figures(corner, netlist, "extracted")
-                try:
-                    delays = timing.result()
-                except Failed:
-                    if figures["converts_at_nominal"]:
-                        raise
-                    delays = {}
-            if not figures["converts_at_nominal"]:
-                delays = {}
+                delays = timing.result() if figures["converts_at_nominal"] else {}
             lines = sweep_lines(figures, delays, condition["vdd"])
         else:
             figures = runner.static_figures(corner, netlist, "extracted")

@@ -77,6 +77,33 @@ def device_size(text):
     return match[1], (fingers, width, length)
 
 
+def ngspice(folder, deck, label):
+    """Runs deck in folder with the kit's start-up file and one thread, and returns the log."""
+    if "PDK_ROOT" not in os.environ:
+        raise Failed("PDK_ROOT is not set")
+    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
+    if not kit.is_file():
+        raise Failed(f"no {kit}")
+    (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
+
+    # The kit's start-up file names $PDK in its OSDI paths, and PDK may name another kit here.
+    environment = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, env=environment, capture_output=True, text=True)
+    except FileNotFoundError:
+        raise Failed("ngspice is not on PATH")
+    log = result.stdout + result.stderr
+    (folder / "ngspice.log").write_text(log)
+
+    # Gmin stepping reports a failed stage as a warning and goes on, so warnings do not count.
+    errors = [line for line in log.splitlines()
+              if re.search(r"\berror\b|failed|aborted|too small", line, re.I) and not line.startswith(("Warning:", "Note:"))]
+    if result.returncode != 0 or errors:
+        raise Failed(f"{label}: ngspice exit {result.returncode}, "
+                     f"{errors[0].strip() if errors else 'no error line'}, see {folder / 'ngspice.log'}")
+    return log
+
+
 class Runner:
     """The runs of one shifter, named cell, whose nominal VDDL may differ by corner."""
 
@@ -117,14 +144,6 @@ class Runner:
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
 
-        # Kit start-up file, one thread per run
-        if "PDK_ROOT" not in os.environ:
-            raise Failed("PDK_ROOT is not set")
-        kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "ngspice" / ".spiceinit"
-        if not kit.is_file():
-            raise Failed(f"no {kit}")
-        (folder / ".spiceinit").write_text(kit.read_text() + "\nset num_threads=1\n")
-
         # Deck, schematic and the corner's values
         (folder / "cell.spice").write_text(schematic)
         text = (DECKS / f"{deck}.cir").read_text()
@@ -135,24 +154,7 @@ class Runner:
         if steps:
             first, size, count = steps
             (folder / "steps.inc").write_text(f".csparam first = {first:.3f}\n.csparam step_size = {size:.3f}\n.csparam steps = {count}\n")
-
-        # The kit's start-up file names $PDK in its OSDI paths, and PDK may name another kit here.
-        environment = dict(os.environ, PDK="ihp-sg13g2")
-        try:
-            result = subprocess.run(["ngspice", "-b", f"{deck}.cir"], cwd=folder, env=environment,
-                                    capture_output=True, text=True)
-        except FileNotFoundError:
-            raise Failed("ngspice is not on PATH")
-        log = result.stdout + result.stderr
-        (folder / "ngspice.log").write_text(log)
-
-        # Gmin stepping reports a failed stage as a warning and goes on, so warnings do not count.
-        errors = [line for line in log.splitlines()
-                  if re.search(r"\berror\b|failed|aborted|too small", line, re.I) and not line.startswith(("Warning:", "Note:"))]
-        if result.returncode != 0 or errors:
-            raise Failed(f"{corner} {folder_name}: ngspice exit {result.returncode}, "
-                         f"{errors[0].strip() if errors else 'no error line'}, see {folder / 'ngspice.log'}")
-        return log, folder
+        return ngspice(folder, f"{deck}.cir", f"{corner} {folder_name}"), folder
 
     def sweep(self, corner, folder_name, schematic, variant, first, size, count):
         """{nominal VDDL: (whether the step converts, least level of Q1 and Q2)}, highest first."""

@@ -177,3 +177,43 @@ def test_sweep_without_inner_nodes(runner, monkeypatch, tmp_path):
     feed(runner, monkeypatch, tmp_path, "step 0.4 0 1.32 0 1.32 0 0 0 4\nstep 0.38 0 1.32 0 0 0 0 0 2\n")
     steps = runner.sweep("ss", "sweep", "", "extracted", 0.40, 0.02, 2)
     assert steps == {0.4: (True, None), 0.38: (False, None)}
+
+
+# The delay run beside the sweep
+
+@pytest.fixture
+def sweep_run(environ, tmp_path, monkeypatch):
+    """main() on a sweep whose figures and delay run are given, returning its exit and output."""
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt daxlate_lsh_1 A X VDD VDDL VSS\n.ends\n")
+    environ["SIGNOFF_NETLIST"] = str(netlist)
+
+    def run(converts, delay_fails, capsys):
+        def delays(self, corner, schematic, variant):
+            if delay_fails:
+                raise bench.Failed("ss delay: X crossed before A")
+            return {"rise_delay_ns": 300.0, "fall_delay_ns": 400.0}
+        monkeypatch.setattr(bench.Runner, "delays", delays)
+        monkeypatch.setattr(bench.Runner, "sweep_figures",
+                            lambda self, corner, schematic, variant: figures(0.40 if converts else None, converts=int(converts)))
+        code = bench.main(["sweep", "daxlate_lsh_1"], environ)
+        return code, parsed(line for line in capsys.readouterr().out.splitlines())
+    return run
+
+
+def test_delays_printed_when_the_cell_converts(sweep_run, capsys):
+    code, lines = sweep_run(True, False, capsys)
+    assert code == 0
+    assert lines["rise_delay_ns"] == "300" and lines["fall_delay_ns"] == "400"
+
+
+def test_failed_delay_ignored_when_the_cell_does_not_convert(sweep_run, capsys):
+    code, lines = sweep_run(False, True, capsys)
+    assert code == 0
+    assert lines["no_conversion"] == "1"
+    assert "rise_delay_ns" not in lines
+
+
+def test_failed_delay_fails_the_run_when_the_cell_converts(sweep_run, capsys):
+    code, _ = sweep_run(True, True, capsys)
+    assert code == 1

@@ -34,8 +34,8 @@ quit
 """
 
 
-def returned_current(own_deck, folder):
-    log = own_deck(folder, "returned.cir", DECK)
+def returned_current(own_deck, folder, deck=DECK):
+    log = own_deck(folder, "returned.cir", deck)
     match = re.search(r"^returned ([-+0-9.eE]+)\s*$", log, re.M)
     assert match, log
     return float(match[1]) * 1e9
@@ -55,9 +55,7 @@ def test_a0_supply_against_returned_current(conventional_runner, own_deck, monke
     assert figures["a1_supply_na"] != pytest.approx(returned, rel=TOLERANCE)
 
 
-SUPPLY_DOWN = DECK.replace("* daxlate_lshc_1 with A low, current read where it returns to ground",
-                           "* daxlate_lshc_1 with A low and VDDL at 0 V, current read where it returns to ground")
-SUPPLY_DOWN = SUPPLY_DOWN.replace("vvddl vddl 0 0.60", "vvddl vddl 0 0")
+SUPPLY_DOWN = DECK.replace("with A low,", "with A low and VDDL at 0 V,").replace("vvddl vddl 0 0.60", "vvddl vddl 0 0")
 
 
 def test_vddl_off_supply_against_returned_current(conventional_runner, own_deck, monkeypatch, tmp_path):
@@ -65,10 +63,8 @@ def test_vddl_off_supply_against_returned_current(conventional_runner, own_deck,
     figures = conventional_runner.supplies("tt", conventional_runner.resized({}), "schematic")
     second = tmp_path / "second"
     second.mkdir()
-    log = own_deck(second, "returned.cir", SUPPLY_DOWN)
-    match = re.search(r"^returned ([-+0-9.eE]+)\s*$", log, re.M)
-    assert match, log
-    returned = float(match[1]) * 1e9
+    assert "vvddl vddl 0 0\n" in SUPPLY_DOWN
+    returned = returned_current(own_deck, second, SUPPLY_DOWN)
 
     assert returned > 0
     assert figures["vddl_off_supply_na"] == pytest.approx(returned, rel=TOLERANCE)

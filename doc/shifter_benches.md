@@ -42,6 +42,6 @@ These figures are from `signoff sim signoff/daxlate.toml BENCH` for each of the 
 | current with VDDL at 0 V | 0.754 nA | 0.015 nA | 0.155 nA | 0.0052 nA |
 | current with VDD at 0 V | 0.0097 nA | 0.00026 nA | 0.013 nA | 0.00022 nA |
 
-Every row of the specification on these benches is met at both corners, and neither cell meets the stretch figures of daxlate_lsh_1 (0.20 V at tt and 0.30 V at ss). The schematic delays of daxlate_lsh_1 in its sizing note are at 0.30 V at tt, so they are not comparable with the 0.40 V here.
+Every row of the specification on these benches is met at both corners. daxlate_lsh_1 misses its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. The schematic delays of daxlate_lsh_1 in its sizing note are at 0.30 V at tt, so they are not comparable with the 0.40 V here.
 
 The reference's shifter converts down to 0.36 V with a delay of 12 ns (Table I), works at 0.40 V at its worst corner (Section IV) and draws 130 pW of static power at 0.4 V (abstract), in a 0.18 um process at VDDH = 1.8 V. daxlate_lsh_1 reaches a lower VDDL at tt and meets the same worst-corner figure, and it is slower, because its VDD of 1.2 V gives the pull-ups and generators less drive.
