@@ -5,10 +5,13 @@ Subthreshold to Above-Threshold Voltage Level Shifter" defines them.
 Each device is swept at DC with its drain at the far rail, so |VDS| = VDD. Gm is the
 slope of a least-squares line through the drain current over the upper half of the
 gate swing, and Vt is where that line meets the voltage axis. From them we compute
-the VDDL at which G_mN1 (VDDL - V_tN1) = G_mP1 VDDH. The study is a comparison for
-doc/condition_study.md and gates nothing.
+the VDDL at which G_mN1 (VDDL - V_tN1) = G_mP1 VDDH. Since the curve bends over that
+half, we also give the line through its two ends, at VDD/2 and VDD, to show how far
+Vt moves with the fit points. The study is a comparison for doc/condition_study.md
+and gates nothing.
 """
 
+import math
 import pathlib
 import re
 import sys
@@ -19,6 +22,9 @@ from shifter_sizing import CORNERS, NUMBER, Failed, ngspice  # noqa: E402
 
 SCHEMATIC = ROOT / "cells" / "daxlate_lshc_1" / "daxlate_lshc_1.spice"
 STEP = 0.01
+
+# Gate drives closer than this are the same point of the sweep.
+TOLERANCE = 1e-9
 
 
 def device(text, name):
@@ -80,7 +86,7 @@ def read_curve(path, pmos=False):
 
 def fit(curve, vdd):
     """Gm and Vt of the least-squares line through the points with a gate drive of VDD/2 or more."""
-    upper = [(v, i) for v, i in curve if v >= vdd / 2 - 1e-9]
+    upper = [(v, i) for v, i in curve if v >= vdd / 2 - TOLERANCE]
     if len(upper) < 2:
         raise Failed(f"{len(upper)} points in the upper half of the gate swing, at least 2 needed")
     n = len(upper)
@@ -96,6 +102,29 @@ def fit(curve, vdd):
     return gm, vt
 
 
+def current_at(curve, drive):
+    """The drain current of the one point of the curve at the given gate drive."""
+    found = [i for v, i in curve if abs(v - drive) <= TOLERANCE]
+    if not found:
+        raise Failed(f"the curve has no point at a gate drive of {drive:.4g} V")
+    if len(found) > 1:
+        raise Failed(f"the curve has {len(found)} points at a gate drive of {drive:.4g} V")
+    if not math.isfinite(found[0]):
+        raise Failed(f"the current at a gate drive of {drive:.4g} V is {found[0]}")
+    return found[0]
+
+
+def two_point(curve, vdd):
+    """Gm and Vt of the line through the points at a gate drive of VDD/2 and VDD."""
+    half = current_at(curve, vdd / 2)
+    full = current_at(curve, vdd)
+    gm = (full - half) / (vdd / 2)
+    if gm <= 0:
+        raise Failed(f"the two-point slope {gm:.3g} S is not positive")
+    vt = vdd - full / gm
+    return gm, vt
+
+
 def condition_vddl(gm_n, vt_n, gm_p, vdd):
     """The VDDL at which G_mN1 (VDDL - V_tN1) = G_mP1 VDDH."""
     return vt_n + gm_p * vdd / gm_n
@@ -108,11 +137,26 @@ def run(corner, folder):
     ngspice(folder, "gm_vt.cir", f"{corner} gm_vt")
 
     vdd = CORNERS[corner]["vdd"]
-    gm_n, vt_n = fit(read_curve(folder / "nmos.txt"), vdd)
-    gm_p, vt_p = fit(read_curve(folder / "pmos.txt", pmos=True), vdd)
+    scale = CORNERS[corner]["vddl_scale"]
+    nmos = read_curve(folder / "nmos.txt")
+    pmos = read_curve(folder / "pmos.txt", pmos=True)
+
+    # Least squares over the upper half
+    gm_n, vt_n = fit(nmos, vdd)
+    gm_p, vt_p = fit(pmos, vdd)
     applied = condition_vddl(gm_n, vt_n, gm_p, vdd)
-    return {"gm_n1_us": gm_n * 1e6, "vt_n1_v": vt_n, "gm_p1_us": gm_p * 1e6, "vt_p1_v": vt_p,
-            "condition_vddl_applied_v": applied, "condition_vddl_nominal_v": applied / CORNERS[corner]["vddl_scale"]}
+    figures = {"gm_n1_us": gm_n * 1e6, "vt_n1_v": vt_n, "gm_p1_us": gm_p * 1e6, "vt_p1_v": vt_p,
+               "condition_vddl_applied_v": applied, "condition_vddl_nominal_v": applied / scale}
+
+    # Line through VDD/2 and VDD
+    gm_n, vt_n = two_point(nmos, vdd)
+    gm_p, vt_p = two_point(pmos, vdd)
+    applied = condition_vddl(gm_n, vt_n, gm_p, vdd)
+    figures.update({"gm_n1_two_point_us": gm_n * 1e6, "vt_n1_two_point_v": vt_n,
+                    "gm_p1_two_point_us": gm_p * 1e6, "vt_p1_two_point_v": vt_p,
+                    "condition_vddl_two_point_applied_v": applied,
+                    "condition_vddl_two_point_nominal_v": applied / scale})
+    return figures
 
 
 def main():
