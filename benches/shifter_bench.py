@@ -7,7 +7,6 @@ decisions are those of the sizing runner in cells/shifter_sizing/, and the figur
 are printed as "name = value" lines for the specification's rows.
 """
 
-import concurrent.futures
 import os
 import pathlib
 import re
@@ -15,7 +14,7 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "cells" / "shifter_sizing"))
-from shifter_sizing import Failed, Runner  # noqa: E402
+from shifter_sizing import Failed, Runner, figure_lines  # noqa: E402
 
 # The corner parameter that feeds each cell's VDDL pin, as in the signoff configuration.
 SUPPLY = {"daxlate_lsh_1": "VDDL", "daxlate_lshc_1": "VDDL_REF"}
@@ -55,22 +54,19 @@ def conditions(environ, cell):
     return corner, {"vdd": vdd, "vddl_scale": scale, "header": "\n".join(lines) + "\n"}, nominal
 
 
-def sweep_lines(figures, delays, vdd):
+def sweep_lines(figures, vdd):
     """The sweep bench's lines. With no working step from VDD down, vddl_min stands one step
     above the start, so that the row fails on its figure. no_conversion is 1 only when
     no step of the sweep converts at all."""
-    lowest = figures.get("vddl_min_fine", figures["vddl_min"])
-    lines = []
-    if lowest is None:
-        lines.append(f"vddl_min = {vdd + STEP:.3f}")
-    else:
-        lines.append(f"vddl_min = {lowest:.3f}")
-    converts_anywhere = figures["vddl_min"] is not None or figures["steps_working_below_failure"] > 0
+    lowest = figures["vddl_min"]
+    lines = [f"vddl_min = {vdd + STEP if lowest is None else lowest:.3f}"]
+    converts_anywhere = figures["vddl_min_first_edges"] is not None or figures["steps_working_below_failure"] > 0
     lines.append(f"no_conversion = {0 if converts_anywhere else 1}")
-    lines.append(f"steps_working_below_failure = {figures['steps_working_below_failure']}")
-    lines.append(f"converts_at_nominal = {figures['converts_at_nominal']}")
-    for name, value in delays.items():
-        lines.append(f"{name} = {value:.4g}")
+    shown = ("vddl_min_first_edges", "vddl_min_coarse", "steps_working_below_failure", "converts_at_nominal",
+             "rise_delay_ns", "fall_delay_ns", "first_rise_delay_ns", "first_fall_delay_ns", "steady")
+    for name, value in figure_lines({name: figures[name] for name in shown if name in figures}):
+        if value != "none":
+            lines.append(f"{name} = {value}")
     return lines
 
 
@@ -100,13 +96,7 @@ def main(argv, environ):
         runner.inner = False
         netlist = runner.other_netlist(environ.get("SIGNOFF_NETLIST", "no SIGNOFF_NETLIST"))
         if bench == "sweep":
-            # The delay deck runs beside the sweep. A cell that does not convert at its
-            # nominal VDDL has no delay there, so that run's result is then not read.
-            with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-                timing = pool.submit(runner.delays, corner, netlist, "extracted")
-                figures = runner.sweep_figures(corner, netlist, "extracted")
-                delays = timing.result() if figures["converts_at_nominal"] else {}
-            lines = sweep_lines(figures, delays, condition["vdd"])
+            lines = sweep_lines(runner.sweep_figures(corner, netlist, "extracted"), condition["vdd"])
         else:
             figures = runner.static_figures(corner, netlist, "extracted")
             lines = static_lines(figures, runner.supplies(corner, netlist, "extracted"))

@@ -1,13 +1,14 @@
 """Schematic-level sizing runs of a level shifter at the tt and ss corners.
 
 Each shifter's sizing/run.py makes a Runner with its name and nominal VDDL. The
-runner sweeps VDDL down from VDD, finds the DC points of both input states, measures
-the A-to-X delays at the nominal VDDL and prints the figures of the sizing note as
-"name = value" lines. It exits non-zero when a deck errors, a line is missing or the
-cell does not convert at its nominal VDDL. --device runs a copy of the schematic with
-other sizes, and --netlist runs another netlist of the cell, such as the one that
-signoff extract writes. The shifters' sweep and static benches in benches/ run the
-same decks and decisions with signoff's corner and netlist.
+runner sweeps VDDL down from VDD, judging the first edges from both DC points at
+every step and the settled steady state near the bottom, finds the DC points of both
+input states and prints the figures of the sizing note as "name = value" lines. It
+exits non-zero when a deck errors, a line is missing or the cell does not convert at
+its nominal VDDL. --device runs a copy of the schematic with other sizes, and
+--netlist runs another netlist of the cell, such as the one that signoff extract
+writes. The shifters' sweep and static benches in benches/ run the same decks and
+decisions with signoff's corner and netlist.
 """
 
 import argparse
@@ -19,6 +20,8 @@ import re
 import shutil
 import subprocess
 
+import edges
+
 DECKS = pathlib.Path(__file__).resolve().parent
 ROOT = DECKS.parents[1]
 
@@ -28,9 +31,20 @@ CORNERS = {
     "ss": {"lib": "mos_ss", "vdd": 1.32, "temp": 0, "vddl_scale": 0.9},
 }
 VDDL_FLOOR = 0.10
-LOW, HIGH = 0.1, 0.9
-EDGES = 4
+LOW, HIGH = edges.LOW, edges.HIGH
 PORTS = ["A", "X", "VDD", "VDDL", "VSS"]
+
+# Sweep steps of nominal VDDL, in V
+COARSE, FINE, FINE_STEPS = 0.02, 0.002, 9
+
+# Each step runs two edges from each DC point with a 0.5 ns time step. Where the
+# steady state is judged, a run of 14 periods from the DC point with A low follows,
+# with a 2 ns step, which moved the settled delay of daxlate_lsh_1 at ss by 0.5 ns
+# in 473 ns against a 0.5 ns step and took 6 s in place of 15 s. The delays at the
+# nominal VDDL come from runs with tighter tolerances, because ngspice's defaults
+# left the 6.4 ns rising delay of daxlate_lshc_1 at ss 11% short with a 2 ns step.
+FIRST_EDGES, FIRST_STEP = 2, 0.5e-9
+STEADY_EDGES, STEADY_STEP = 28, 2e-9
 
 # The layout engine draws only gate lengths whose contacts land on its diffusion columns.
 LENGTH_FIRST, LENGTH_PITCH, LENGTH_STEPS = 0.13, 0.51, 8
@@ -40,14 +54,13 @@ PROCESSES = 4
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-class Failed(Exception):
-    pass
+Failed = edges.Failed
 
 
 def last_working(works, above=None):
-    """The lowest step before the first failure."""
+    """The lowest step before the first failure, of {nominal: converts} from the highest down."""
     lowest = above
-    for nominal, (good, _) in works.items():
+    for nominal, good in works.items():
         if not good:
             break
         lowest = nominal
@@ -104,6 +117,28 @@ def ngspice(folder, deck, label):
     return log
 
 
+def figure_lines(figures):
+    """[(name, printed value)] of a corner's figures. Each step whose steady state was
+    judged gets numbered lines with its nominal VDDL, its verdict and the growth of
+    each sense's delay over the last two periods."""
+    lines = []
+    for name, value in figures.items():
+        if name == "steady":
+            for index, (step, (good, run)) in enumerate(value.items(), 1):
+                lines += [(f"steady_{index}_vddl", f"{step:.3f}"), (f"steady_{index}_converts", str(int(good)))]
+                for sense, rising in (("rise", True), ("fall", False)):
+                    growth = run.growth_ns(rising)
+                    if growth is not None:
+                        lines.append((f"steady_{index}_{sense}_growth_ns", f"{growth + 0.0:.3f}".replace("-0.000", "0.000")))
+        elif value is None:
+            lines.append((name, "none"))
+        elif isinstance(value, float):
+            lines.append((name, f"{value:.4g}"))
+        else:
+            lines.append((name, str(value)))
+    return lines
+
+
 class Runner:
     """The runs of one shifter, named cell, whose nominal VDDL may differ by corner."""
 
@@ -140,6 +175,8 @@ class Runner:
         return text
 
     def simulate(self, corner, deck, folder_name, schematic, variant, steps=None):
+        """Runs a deck in a folder of its own. steps maps the sweep deck's control
+        parameters (first, step_size, steps, edges, starts, largest) to their values."""
         folder = self.build / variant / corner / folder_name
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
@@ -152,35 +189,52 @@ class Runner:
             self.conditions[corner]["header"] + f".param vddl_nominal = {self.nominal[corner]:.3f}\n"
             f".csparam inner = {int(self.inner)}\n")
         if steps:
-            first, size, count = steps
-            (folder / "steps.inc").write_text(f".csparam first = {first:.3f}\n.csparam step_size = {size:.3f}\n.csparam steps = {count}\n")
+            (folder / "steps.inc").write_text("".join(f".csparam {name} = {value:.6g}\n" for name, value in steps.items()))
         return ngspice(folder, f"{deck}.cir", f"{corner} {folder_name}"), folder
 
-    def sweep(self, corner, folder_name, schematic, variant, first, size, count):
-        """{nominal VDDL: (whether the step converts, least level of Q1 and Q2)}, highest first."""
-        log, folder = self.simulate(corner, "sweep", folder_name, schematic, variant, (first, size, count))
+    def runs(self, corner, folder_name, schematic, variant, first, size, count, edge_count, starts, largest, precise=False):
+        """{nominal VDDL: [Run from A low, Run from A high]} of the sweep deck, highest first.
+        With starts = 1 only the run from A low is made, and precise tightens ngspice's
+        tolerances for delays."""
+        steps = {"first": first, "step_size": size, "steps": count, "edges": edge_count, "starts": starts,
+                 "largest": largest, "precise": int(precise)}
+        log, folder = self.simulate(corner, "sweep", folder_name, schematic, variant, steps)
         vdd = self.conditions[corner]["vdd"]
-        rows = re.findall(rf"^step" + rf" ({NUMBER})" * 9 + r"\s*$", log, re.M)
-        if len(rows) != count:
-            raise Failed(f"{corner} {folder_name}: {len(rows)} of {count} steps printed, see {folder / 'ngspice.log'}")
+        rows = re.findall(rf"^run (\d+) ({NUMBER}) ([01])\s*$", log, re.M)
+        expected = [(str(step), str(start)) for step in range(count) for start in range(starts)]
+        if [(row[0], row[2]) for row in rows] != expected:
+            raise Failed(f"{corner} {folder_name}: {len(rows)} of {len(expected)} runs printed in order, see {folder / 'ngspice.log'}")
 
-        # X low, high, low, high, low at the ends of the five windows, crossing VDD/2
-        # once for each of the four input edges
-        steps = {}
-        for nominal, *levels, q1_min, q2_min, crossings in rows:
-            levels = [float(level) / vdd for level in levels]
-            good = all(level >= HIGH if window % 2 else level <= LOW for window, level in enumerate(levels))
-            crossed = float(crossings)
-            if abs(crossed - round(crossed)) > 1e-3:
-                raise Failed(f"{corner} {folder_name}: {crossings} crossings is not a count, see {folder / 'ngspice.log'}")
-            good = good and round(crossed) == EDGES
-            least = min(float(q1_min), float(q2_min)) if self.inner else None
-            steps[round(float(nominal), 3)] = (good, least)
-        if len(steps) != count:
-            raise Failed(f"{corner} {folder_name}: a nominal VDDL was printed twice, see {folder / 'ngspice.log'}")
-        (folder / "steps.txt").write_text("".join(f"{nominal:.3f} {int(good)} {'none' if least is None else f'{least:.4f}'}\n"
-                                                  for nominal, (good, least) in steps.items()))
-        return steps
+        found = {}
+        for step, nominal, start in rows:
+            nominal = round(float(nominal), 3)
+            if abs(nominal - round(first - size * int(step), 3)) > 1e-6:
+                raise Failed(f"{corner} {folder_name}: step {step} ran at {nominal} V, see {folder / 'ngspice.log'}")
+            times, values = edges.read_waves(folder / f"step_{step}_{start}.txt", 3 if self.inner else 1)
+            run = edges.judge(times, values[0], vdd, start == "1", edge_count)
+            if self.inner:
+                run.least_inner = min(min(values[1]), min(values[2]))
+            found.setdefault(nominal, []).append(run)
+
+        # The verdict of each run, for reading beside the waveforms
+        (folder / "judged.txt").write_text("".join(
+            f"{nominal:.3f} from A {'high' if run.start_high else 'low'}: "
+            f"{run.first_failure() or 'converts'}, delays {' '.join('none' if edge.delay_ns is None else f'{edge.delay_ns:.2f}' for edge in run.edges)} ns\n"
+            for nominal, pair in found.items() for run in pair))
+        return found
+
+    def first_edges(self, corner, folder_name, schematic, variant, first, size, count):
+        """{nominal VDDL: [Run from A low, Run from A high]}, two edges from each DC point."""
+        return self.runs(corner, folder_name, schematic, variant, first, size, count, FIRST_EDGES, 2, FIRST_STEP)
+
+    def delay_runs(self, corner, schematic, variant, nominal):
+        """[Run from A low, Run from A high] of 14 periods each, with tighter tolerances."""
+        return self.runs(corner, "delays", schematic, variant, nominal, FINE, 1, STEADY_EDGES, 2, STEADY_STEP, precise=True)[round(nominal, 3)]
+
+    def steady(self, corner, schematic, variant, nominal):
+        """The Run of 14 periods from the DC point with A low at one nominal VDDL."""
+        name = f"steady_{nominal:.3f}"
+        return self.runs(corner, name, schematic, variant, nominal, FINE, 1, STEADY_EDGES, 1, STEADY_STEP)[round(nominal, 3)][0]
 
     def static(self, corner, schematic, variant):
         log, folder = self.simulate(corner, "static", "static", schematic, variant)
@@ -225,36 +279,62 @@ class Runner:
         return self.sweep_figures(corner, schematic, variant) | self.static_figures(corner, schematic, variant)
 
     def sweep_figures(self, corner, schematic, variant):
-        # Some sizings fail at a higher VDDL and work again lower down, so the sweep starts at VDD.
+        """The lowest working VDDL and the delays at the nominal VDDL.
+
+        A step converts when every edge from both DC points converts and, where it is
+        judged, every edge of the steady-state run converts and its delay has settled.
+        Short runs judge every 20 mV step from VDD down. The steady state is judged from
+        the bottom of that range upward until a step converts in it, and at each 2 mV
+        step below, until the first step that fails."""
         vdd = self.conditions[corner]["vdd"]
-        coarse = self.sweep(corner, "sweep", schematic, variant, vdd, 0.02, round((vdd - VDDL_FLOOR) / 0.02) + 1)
-        lowest = last_working(coarse)
-        failing = [nominal for nominal, (good, _) in coarse.items() if not good]
-        recovered = [nominal for nominal, (good, _) in coarse.items() if good and failing and nominal < failing[0]]
-        figures = {"vddl_min": lowest, "vddl_first_failure": failing[0] if failing else None,
-                   "steps_working_below_failure": len(recovered)}
-
-        # 2 mV steps below the last working 20 mV step
-        if lowest is not None:
-            fine = self.sweep(corner, "sweep_fine", schematic, variant, lowest - 0.002, 0.002, 9)
-            figures["vddl_min_fine"] = last_working(fine, lowest)
-
         nominal = self.nominal[corner]
+
+        # Some sizings fail at a higher VDDL and work again lower down, so the sweep starts at VDD.
+        coarse = self.first_edges(corner, "sweep", schematic, variant, vdd, COARSE, round((vdd - VDDL_FLOOR) / COARSE) + 1)
         if nominal not in coarse:
             raise Failed(f"{corner}: the sweep has no step at the nominal {nominal} V")
-        converts, least = coarse[nominal]
-        figures |= {"converts_at_nominal": int(converts), "q_least_at_nominal_v": least}
+        works = {step: all(run.converts for run in runs) for step, runs in coarse.items()}
+        bottom = last_working(works)
+        failing = [step for step, good in works.items() if not good]
+        figures = {"vddl_min_first_edges": bottom, "vddl_first_failure": failing[0] if failing else None,
+                   "steps_working_below_failure": sum(1 for step, good in works.items() if good and failing and step < failing[0])}
+
+        # Steady state from the bottom upward
+        steady = {}
+        lowest = None
+        for step in [step for step in works if bottom is not None and step >= bottom - 1e-9][::-1]:
+            steady[step] = self.steady(corner, schematic, variant, step)
+            if steady[step].converts and steady[step].settled:
+                lowest = step
+                break
+        figures["vddl_min_coarse"] = lowest
+        figures["vddl_min"] = lowest if lowest is None else self.refine(corner, schematic, variant, lowest, steady)
+
+        # Delays at the nominal VDDL, from both DC points
+        low, high = self.delay_runs(corner, schematic, variant, nominal)
+        converts = works[nominal] and all(run.converts and run.settled for run in (low, high))
+        least = [run.least_inner for run in (low, high) if run.least_inner is not None]
+        figures |= {"converts_at_nominal": int(converts), "q_least_at_nominal_v": min(least) if least else None}
+        if converts:
+            figures |= {"rise_delay_ns": low.delays(True)[-1], "fall_delay_ns": low.delays(False)[-1],
+                        "first_rise_delay_ns": low.edges[0].delay_ns, "first_fall_delay_ns": high.edges[0].delay_ns}
+        figures["steady"] = {step: (run.converts and run.settled, run) for step, run in sorted(steady.items(), reverse=True)}
         return figures
 
-    def delays(self, corner, schematic, variant):
-        log, folder = self.simulate(corner, "delay", "delay", schematic, variant)
-        rows = re.findall(rf"^delay ({NUMBER}) ({NUMBER})\s*$", log, re.M)
-        if len(rows) != 1:
-            raise Failed(f"{corner} delay: {len(rows)} delay lines printed, see {folder / 'ngspice.log'}")
-        rise, fall = (float(value) for value in rows[0])
-        if rise <= 0 or fall <= 0:
-            raise Failed(f"{corner} delay: X crossed before A, see {folder / 'ngspice.log'}")
-        return {"rise_delay_ns": rise * 1e9, "fall_delay_ns": fall * 1e9}
+    def refine(self, corner, schematic, variant, working, steady):
+        """The lowest 2 mV step below a working step, stepping down in both regimes until
+        the first step that fails. Each steady-state run goes into steady."""
+        lowest = working
+        for index in range(1, FINE_STEPS + 1):
+            step = round(working - FINE * index, 3)
+            runs = self.first_edges(corner, f"fine_{step:.3f}", schematic, variant, step, FINE, 1)[step]
+            if not all(run.converts for run in runs):
+                break
+            steady[step] = self.steady(corner, schematic, variant, step)
+            if not (steady[step].converts and steady[step].settled):
+                break
+            lowest = step
+        return lowest
 
     def other_netlist(self, path):
         """The text of another netlist of the cell, which must define its subcircuit with its ports."""
@@ -299,26 +379,17 @@ class Runner:
         failed = False
         corners = options.corner or CORNERS
         with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            jobs = {corner: [pool.submit(work, corner, schematic, variant) for work in (self.corner_figures, self.delays)]
-                    for corner in corners}
+            jobs = {corner: pool.submit(self.corner_figures, corner, schematic, variant) for corner in corners}
 
-        # The sweep figures are printed even when the delay deck fails, as it does for a
-        # sizing that does not convert at the nominal VDDL.
-        for corner, (sweeps, timing) in jobs.items():
-            for job in (sweeps, timing):
-                try:
-                    figures = job.result()
-                except Failed as error:
-                    print(f"{corner}.error = {error}")
-                    failed = True
-                    continue
-                for name, value in figures.items():
-                    if value is None:
-                        print(f"{corner}.{name} = none")
-                    elif isinstance(value, float):
-                        print(f"{corner}.{name} = {value:.4g}")
-                    else:
-                        print(f"{corner}.{name} = {value}")
-                if job is sweeps and (figures["vddl_min"] is None or not figures["converts_at_nominal"]):
-                    failed = True
+        for corner, job in jobs.items():
+            try:
+                figures = job.result()
+            except Failed as error:
+                print(f"{corner}.error = {error}")
+                failed = True
+                continue
+            for name, value in figure_lines(figures):
+                print(f"{corner}.{name} = {value}")
+            if figures["vddl_min"] is None or not figures["converts_at_nominal"]:
+                failed = True
         return 1 if failed else 0

@@ -2,8 +2,8 @@
 
 The decks' own decisions are the sizing runner's, tested in tests/sizing. These
 cases check what the bench adds: the nominal VDDL from signoff's parameters, the
-header it keeps, the lines of a sweep with no working range, and the supply-down
-runs, on logs written by hand.
+header it keeps, the lines of a sweep with and without a working range, and the
+supply-down runs, on logs and figures written by hand.
 """
 
 import importlib.util
@@ -15,6 +15,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 SPEC = importlib.util.spec_from_file_location("shifter_bench", ROOT / "benches" / "shifter_bench.py")
 bench = importlib.util.module_from_spec(SPEC)
 SPEC.loader.exec_module(bench)
+import edges  # noqa: E402, the bench puts the sizing runner's folder on the path
 
 HEADER = """\
 * ss
@@ -90,10 +91,12 @@ def test_header_without_vdd_fails(environ, tmp_path):
 
 # Sweep lines
 
-def figures(vddl_min, fine=None, below=0, converts=1):
-    found = {"vddl_min": vddl_min, "steps_working_below_failure": below, "converts_at_nominal": converts}
-    if fine is not None:
-        found["vddl_min_fine"] = fine
+def figures(vddl_min, first_edges=None, below=0, converts=1, steady=None):
+    found = {"vddl_min_first_edges": first_edges if first_edges is not None else vddl_min,
+             "vddl_min_coarse": vddl_min, "vddl_min": vddl_min, "vddl_first_failure": None,
+             "steps_working_below_failure": below, "converts_at_nominal": converts, "steady": steady or {}}
+    if converts:
+        found |= {"rise_delay_ns": 355.8, "fall_delay_ns": 438.9, "first_rise_delay_ns": 300.0, "first_fall_delay_ns": 460.0}
     return found
 
 
@@ -101,15 +104,26 @@ def parsed(lines):
     return dict(line.split(" = ") for line in lines)
 
 
-def test_working_range_prints_the_fine_bottom():
-    lines = parsed(bench.sweep_lines(figures(0.40, 0.392), {"rise_delay_ns": 355.8}, 1.32))
+def test_working_range_prints_its_bottom():
+    lines = parsed(bench.sweep_lines(figures(0.392, first_edges=0.40), 1.32))
     assert lines["vddl_min"] == "0.392"
+    assert lines["vddl_min_first_edges"] == "0.4"
     assert lines["no_conversion"] == "0"
     assert lines["rise_delay_ns"] == "355.8"
+    assert lines["first_fall_delay_ns"] == "460"
+
+
+def test_steady_steps_printed():
+    edge = edges.Edge(True, True, 100.0)
+    run = edges.Run(False, True, [edge, edge, edge])
+    steady = {0.40: (True, run), 0.38: (False, run)}
+    lines = parsed(bench.sweep_lines(figures(0.40, steady=steady), 1.32))
+    assert lines["steady_1_vddl"] == "0.400" and lines["steady_1_converts"] == "1"
+    assert lines["steady_2_vddl"] == "0.380" and lines["steady_2_converts"] == "0"
 
 
 def test_no_working_step_stands_above_the_start():
-    lines = parsed(bench.sweep_lines(figures(None, below=0, converts=0), {}, 1.32))
+    lines = parsed(bench.sweep_lines(figures(None, below=0, converts=0), 1.32))
     assert lines["vddl_min"] == "1.340"
     assert lines["no_conversion"] == "1"
     assert "rise_delay_ns" not in lines
@@ -118,10 +132,17 @@ def test_no_working_step_stands_above_the_start():
 def test_failing_step_above_working_ones():
     """VDD fails and lower steps work: the range from VDD is empty, so the row must fail
     on its figure, and no_conversion stays 0 because some steps convert."""
-    lines = parsed(bench.sweep_lines(figures(None, below=12, converts=1), {}, 1.20))
+    lines = parsed(bench.sweep_lines(figures(None, below=12, converts=1), 1.20))
     assert lines["vddl_min"] == "1.220"
     assert lines["no_conversion"] == "0"
     assert lines["steps_working_below_failure"] == "12"
+
+
+def test_steady_state_failing_everywhere():
+    """First edges convert down to 0.40 V, but no steady-state run converts up to VDD."""
+    lines = parsed(bench.sweep_lines(figures(None, first_edges=0.40, converts=0), 1.32))
+    assert lines["vddl_min"] == "1.340"
+    assert lines["no_conversion"] == "0"
 
 
 # Supply-down runs
@@ -171,49 +192,36 @@ def test_missing_netlist_fails(environ):
     assert bench.main(["static", "daxlate_lsh_1"], environ) == 1
 
 
-def test_sweep_without_inner_nodes(runner, monkeypatch, tmp_path):
-    """The bench's sweep reads X alone: the zeros in place of Q1 and Q2 never reach a figure."""
-    runner.inner = False
-    feed(runner, monkeypatch, tmp_path, "step 0.4 0 1.32 0 1.32 0 0 0 4\nstep 0.38 0 1.32 0 0 0 0 0 2\n")
-    steps = runner.sweep("ss", "sweep", "", "extracted", 0.40, 0.02, 2)
-    assert steps == {0.4: (True, None), 0.38: (False, None)}
-
-
-# The delay run beside the sweep
+# A whole sweep through main()
 
 @pytest.fixture
 def sweep_run(environ, tmp_path, monkeypatch):
-    """main() on a sweep whose figures and delay run are given, returning its exit and output."""
+    """main() on a sweep whose figures are given, returning its exit and output."""
     netlist = tmp_path / "cells.spice"
     netlist.write_text(".subckt daxlate_lsh_1 A X VDD VDDL VSS\n.ends\n")
     environ["SIGNOFF_NETLIST"] = str(netlist)
 
-    def run(converts, delay_fails, capsys):
-        def delays(self, corner, schematic, variant):
-            if delay_fails:
-                raise bench.Failed("ss delay: X crossed before A")
-            return {"rise_delay_ns": 300.0, "fall_delay_ns": 400.0}
-        monkeypatch.setattr(bench.Runner, "delays", delays)
-        monkeypatch.setattr(bench.Runner, "sweep_figures",
-                            lambda self, corner, schematic, variant: figures(0.40 if converts else None, converts=int(converts)))
+    def run(found, capsys):
+        monkeypatch.setattr(bench.Runner, "sweep_figures", lambda self, corner, schematic, variant: found)
         code = bench.main(["sweep", "daxlate_lsh_1"], environ)
         return code, parsed(line for line in capsys.readouterr().out.splitlines())
     return run
 
 
-def test_delays_printed_when_the_cell_converts(sweep_run, capsys):
-    code, lines = sweep_run(True, False, capsys)
+def test_sweep_printed_by_main(sweep_run, capsys):
+    code, lines = sweep_run(figures(0.392), capsys)
     assert code == 0
-    assert lines["rise_delay_ns"] == "300" and lines["fall_delay_ns"] == "400"
+    assert lines["nominal_vddl"] == "0.400"
+    assert lines["vddl_min"] == "0.392"
+    assert lines["fall_delay_ns"] == "438.9"
 
 
-def test_failed_delay_ignored_when_the_cell_does_not_convert(sweep_run, capsys):
-    code, lines = sweep_run(False, True, capsys)
-    assert code == 0
-    assert lines["no_conversion"] == "1"
-    assert "rise_delay_ns" not in lines
+def test_sweep_failure_fails_main(environ, tmp_path, monkeypatch):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt daxlate_lsh_1 A X VDD VDDL VSS\n.ends\n")
+    environ["SIGNOFF_NETLIST"] = str(netlist)
 
-
-def test_failed_delay_fails_the_run_when_the_cell_converts(sweep_run, capsys):
-    code, _ = sweep_run(True, True, capsys)
-    assert code == 1
+    def fails(self, corner, schematic, variant):
+        raise bench.Failed("ss sweep: 3 of 124 runs printed in order")
+    monkeypatch.setattr(bench.Runner, "sweep_figures", fails)
+    assert bench.main(["sweep", "daxlate_lsh_1"], environ) == 1

@@ -3,11 +3,14 @@
 The sweep and static benches use the runner's decks and decisions, so each figure
 is repeated here by a deck that reaches it another way. The held level comes from a
 transient that pulses A high once and then holds it low until the cell has settled,
-not from a DC point. The lowest VDDL is checked with an input whose first edge
-comes at 0.25 us, with X read by this file at the end of each half period. Both
-decks are written from the sizing note's conditions for the slow corner.
+not from a DC point. The lowest VDDL is checked with long runs of 16 periods from
+each DC point, with A's first edge at 0.25 us and X read by this file 2 ns before
+each following edge. Both decks are written from the sizing note's conditions for
+the slow corner, and run on the schematic, since the extracted netlist is made
+only later in the build.
 """
 
+import concurrent.futures
 import re
 
 import pytest
@@ -42,38 +45,46 @@ quit
 """
 
 CONVERT = """\
-* daxlate_lsh_1 at ss, a 1 MHz input whose first edge comes at 0.25 us
+* daxlate_lsh_1 at ss, 16 periods of a 1 MHz input from the DC point with A {state}
 .lib cornerMOSlv.lib mos_ss
 .option temp = 0
 .include cell.spice
-.param applied = 0.36
+.param applied = {applied}
 vvdd vdd 0 1.32
 vvddl vddl 0 {{applied}}
 vvss vss 0 0
-va a 0 pulse(0 {{applied}} 0.25u 100p 100p 499.9n 1u)
+va a 0 pulse({first} {second} 0.25u 100p 100p 499.9n 1u)
 xcell a x vdd vddl vss daxlate_lsh_1
 cload x 0 5f
 .control
-foreach nominal {nominals}
-  let applied = $nominal * 0.9
-  alterparam applied = $&applied
-  reset
-  tran 0.5n 2.3u
-  meas tran x1 find v(x) at=0.749u
-  meas tran x2 find v(x) at=1.249u
-  meas tran x3 find v(x) at=1.749u
-  meas tran x4 find v(x) at=2.249u
-  echo "read $nominal $&x1 $&x2 $&x3 $&x4"
-end
+tran 1n 16.25u
+linearize v(x)
+wrdata x.txt v(x)
 quit
 .endc
 .end
 """
 
 
-def converts(levels):
-    """X high, low, high, low at the ends of the half periods, past 90% and 10% of VDD."""
-    return all(level >= 0.9 * VDD if k % 2 == 0 else level <= 0.1 * VDD for k, level in enumerate(levels))
+def converts(own_deck, folder, nominal, start_high):
+    """Whether X is past 90% or 10% of VDD 2 ns before each edge after the first, in the
+    input's sense, over 32 edges."""
+    applied = f"{0.9 * nominal:.5f}"
+    deck = CONVERT.format(state="high" if start_high else "low", applied=applied,
+                          first=applied if start_high else 0, second=0 if start_high else applied)
+    folder.mkdir()
+    own_deck(folder, "convert.cir", deck, SCHEMATIC)
+    points = [[float(word) for word in line.split()] for line in (folder / "x.txt").read_text().splitlines()]
+    assert all(len(point) == 2 for point in points) and len(points) > 10000
+    step = points[1][0] - points[0][0]
+
+    for edge in range(32):
+        read = 0.25e-6 + (edge + 1) * 0.5e-6 - 2e-9
+        level = points[round(read / step)][1]
+        rising = (edge % 2 == 0) != start_high
+        if not (level >= 0.9 * VDD if rising else level <= 0.1 * VDD):
+            return False
+    return True
 
 
 def test_held_level_against_settled_transient(own_deck, tmp_path):
@@ -94,20 +105,25 @@ def test_held_level_against_settled_transient(own_deck, tmp_path):
     assert figures["a1_q2_held"] != pytest.approx(settled, rel=HELD_TOLERANCE)
 
 
-def test_lowest_vddl_against_own_reading(own_deck, tmp_path):
+def test_lowest_vddl_against_own_long_runs(own_deck, tmp_path):
+    """The runner's 2 mV refinement from 0.40 V, which converts in both regimes on the
+    schematic, against long runs of our own at its bottom and one step below."""
     runner = load_runner("daxlate_lsh_1")
     runner.build = tmp_path / "build"
-    steps = runner.sweep("ss", "sweep_fine", runner.resized({}), "schematic", 0.386, 0.002, 5)
-    lowest = runner.last_working(steps)
-    assert lowest is not None and lowest > 0.378
+    schematic = runner.resized({})
+    assert all(run.converts for run in runner.first_edges("ss", "start", schematic, "schematic", 0.40, 0.002, 1)[0.40])
+    start = runner.steady("ss", schematic, "schematic", 0.40)
+    assert start.converts and start.settled
 
-    # It converts at the runner's bottom and not 10 mV below.
-    folder = tmp_path / "convert"
-    folder.mkdir()
-    below = round(lowest - 0.010, 3)
-    log = own_deck(folder, "convert.cir", CONVERT.format(nominals=f"{lowest:.3f} {below:.3f}"), SCHEMATIC)
-    rows = re.findall(r"^read ([0-9.]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+) ([-+0-9.eE]+)\s*$", log, re.M)
-    assert len(rows) == 2, log
-    read = {round(float(row[0]), 3): [float(level) for level in row[1:]] for row in rows}
-    assert converts(read[round(lowest, 3)])
-    assert not converts(read[below])
+    lowest = runner.refine("ss", schematic, "schematic", 0.40, {})
+    below = round(lowest - 0.002, 3)
+    assert lowest < 0.40
+
+    # four ngspice runs, one thread each
+    cases = [(nominal, start_high) for nominal in (lowest, below) for start_high in (False, True)]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        jobs = [pool.submit(converts, own_deck, tmp_path / f"own_{nominal:.3f}_{int(start_high)}", nominal, start_high)
+                for nominal, start_high in cases]
+        verdicts = [job.result() for job in jobs]
+    assert verdicts[:2] == [True, True]
+    assert verdicts[2:] != [True, True]

@@ -1,8 +1,11 @@
-"""The conventional_runner's A-to-X delays at tt against a deck of our own.
+"""The runner's A-to-X delays of daxlate_lshc_1 at tt against decks of our own.
 
-The second deck writes the waveforms of A and X with wrdata, and the crossings of
-50% of VDDL and of VDD are found here by linear interpolation between printed
-points. It is written from the sizing note's conditions, not from the conventional_runner's decks.
+The second decks write A and X with wrdata, and the crossings of 50% of VDDL and of
+VDD are found here by linear interpolation between printed points. One deck holds
+A high at its DC point and lets it fall once, for the first falling delay from DC.
+The other runs 14 periods of a 1 MHz input that starts after 0.5 us and keeps the
+last 1.2 us, for the settled delays. They are written from the sizing note's
+conditions, not from the runner's decks.
 """
 
 import concurrent.futures
@@ -10,10 +13,9 @@ import concurrent.futures
 import pytest
 
 # The rising and falling delays differ about eightfold at tt, and 5% is a few ps.
-# Points 20 ps apart put the crossings within about 1 ps.
 TOLERANCE = 0.05
 
-DECK = """\
+HEADER = """\
 * daxlate_lshc_1 at tt, A and X written out for the crossings
 .lib cornerMOSlv.lib mos_tt
 .option temp = 25
@@ -22,16 +24,27 @@ DECK = """\
 vvdd vdd 0 1.20
 vvddl vddl 0 0.60
 vvss vss 0 0
-va a 0 pulse(0 0.60 0.5u 100p 100p 499.9n 1u)
 xcell a x vdd vddl vss daxlate_lshc_1
 cload x 0 5f
+"""
 
+FROM_HIGH = HEADER + """
+va a 0 pwl(0 0.60 0.2u 0.60 0.2001u 0)
 .control
-tran 20p 2.1u 1.4u
+tran 20p 0.9u
 wrdata waves.txt v(a) v(x)
 quit
 .endc
+.end
+"""
 
+SETTLED = HEADER + """
+va a 0 pulse(0 0.60 0.5u 100p 100p 499.9n 1u)
+.control
+tran 0.1n 14.6u 13.4u
+wrdata waves.txt v(a) v(x)
+quit
+.endc
 .end
 """
 
@@ -47,8 +60,8 @@ def crossing(times, values, level, rising, after):
     raise AssertionError(f"no {'rising' if rising else 'falling'} crossing of {level} after {after}")
 
 
-def second_delays(own_deck, folder):
-    own_deck(folder, "waves.cir", DECK)
+def waves(own_deck, folder, deck):
+    own_deck(folder, "waves.cir", deck)
 
     # wrdata writes time and value in pairs of columns
     times, a, x = [], [], []
@@ -59,28 +72,44 @@ def second_delays(own_deck, folder):
         a.append(columns[1])
         x.append(columns[3])
     assert len(times) > 1000
+    return times, a, x
 
-    # second period: A rises at 1.5 us and falls at 2.0 us
-    a_rise = crossing(times, a, 0.30, True, 1.45e-6)
-    a_fall = crossing(times, a, 0.30, False, 1.95e-6)
-    x_rise = crossing(times, x, 0.60, True, a_rise)
-    x_fall = crossing(times, x, 0.60, False, a_fall)
-    return (x_rise - a_rise) * 1e9, (x_fall - a_fall) * 1e9
+
+def delay(times, a, x, rising, after):
+    a_edge = crossing(times, a, 0.30, rising, after)
+    return (crossing(times, x, 0.60, rising, a_edge) - a_edge) * 1e9
+
+
+def own_first_fall(own_deck, folder):
+    times, a, x = waves(own_deck, folder, FROM_HIGH)
+    return delay(times, a, x, False, 0.15e-6)
+
+
+def own_settled(own_deck, folder):
+    # the last period: A rises at 13.5 us and falls at 14.0 us
+    times, a, x = waves(own_deck, folder, SETTLED)
+    return delay(times, a, x, True, 13.45e-6), delay(times, a, x, False, 13.95e-6)
 
 
 def test_delays_against_waveforms(conventional_runner, own_deck, monkeypatch, tmp_path):
     monkeypatch.setattr(conventional_runner, "build", tmp_path / "build")
-    second = tmp_path / "second"
-    second.mkdir()
+    schematic = conventional_runner.resized({})
+    folders = [tmp_path / "first", tmp_path / "settled"]
+    for folder in folders:
+        folder.mkdir()
 
-    # the two ngspice runs side by side, one thread each
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
-        ours = pool.submit(second_delays, own_deck, second)
-        figures = conventional_runner.delays("tt", conventional_runner.resized({}), "schematic")
-        rise, fall = ours.result()
+    # three ngspice runs side by side, one thread each
+    with concurrent.futures.ThreadPoolExecutor(max_workers=4) as pool:
+        first = pool.submit(own_first_fall, own_deck, folders[0])
+        settled = pool.submit(own_settled, own_deck, folders[1])
+        runs = pool.submit(conventional_runner.delay_runs, "tt", schematic, "schematic", 0.60)
+        first, (rise, fall), (low, high) = first.result(), settled.result(), runs.result()
 
     assert 0 < rise < fall
-    assert figures["rise_delay_ns"] == pytest.approx(rise, rel=TOLERANCE)
-    assert figures["fall_delay_ns"] == pytest.approx(fall, rel=TOLERANCE)
+    assert low.delays(True)[-1] == pytest.approx(rise, rel=TOLERANCE)
+    assert low.delays(False)[-1] == pytest.approx(fall, rel=TOLERANCE)
+    assert high.edges[0].delay_ns == pytest.approx(first, rel=TOLERANCE)
+
     # the check must be able to tell the edges apart
-    assert figures["rise_delay_ns"] != pytest.approx(fall, rel=TOLERANCE)
+    assert low.delays(True)[-1] != pytest.approx(fall, rel=TOLERANCE)
+    assert low.edges[0].delay_ns != pytest.approx(first, rel=TOLERANCE)
