@@ -7,7 +7,7 @@ KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
 ENGINE := build/engine/daxlate-place
 
 # Each cell's z3 resource limit per check, a count and not a time. The
-# contention-free shifter used up to about 36 million at the fixed seeds
+# contention-free shifter used up to about 35 million at the fixed seeds
 # (build/place and build/seed reports).
 RLIMIT := 20000000
 RLIMIT_daxlate_lsh_1 := 200000000

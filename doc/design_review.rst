@@ -2,8 +2,9 @@ Design review
 =============
 
 This table follows the findings of the *Design review of the daxlate plan*,
-one row for each of its eleven findings, and a second table follows the nine
-findings of its second round. For each we state the case that
+one row for each of its eleven findings, a second table follows the nine
+findings of its second round, and a third the findings of its third round
+that the sweep bench covers. For each we state the case that
 fails, how severe it is, what the design does about it and which test or
 run shows that the fix holds. Where nothing covers a finding yet, the row
 says so and names the part of the library that will.
@@ -299,6 +300,71 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
      - The engine's --sites option and the Makefile's seed rule, which reads
        the width from seed 1's report. The stub count and the flip-flop's
        stage budget come with the flip-flop engine.
+
+Third round
+-----------
+
+The third round re-ran every figure of both shifters with decks written apart
+from the project's, on their extracted netlists and on layouts of the other
+fixed seeds. Rows 21 to 23 come from those measurements and rows 24 to 28 from
+a reviewer who read the changed plan. This table holds the rows that the sweep
+bench in two regimes covers. Rows 23, 24 and 26 belong to the CI budget on two
+cores, row 25 to the flip-flop's sweep and row 27 to the flip-flop engine, and
+each stays with its part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 21
+     - The sweep judged two periods straight from the DC point with A low. At
+       ss the falling delay of daxlate_lsh_1 grew for about eight periods on
+       one layout, and at tt the first rise from DC failed on two layouts
+       whose steady state converted lower down.
+     - high
+     - A step converts only when the first edge of each sense after a DC
+       point converts, from A low and from A high, and a run of 14 periods
+       converts every edge with its delay settled at the end. The first edges
+       are judged at every 20 mV step, the steady state near the bottom of
+       the range (*Shifter benches*).
+     - tests/sizing/test_edges.py and test_sweep.py, on waveforms written by
+       hand: a first edge from DC that fails while the steady state converts
+       and the reverse, a delay that grows past the half period, a range
+       whose long run fails at the first-edge bottom and converts one step
+       up, a delay still growing at the end. test_second_bench.py runs long
+       runs of its own from both DC points at the runner's ss bottom and one
+       step below. With the new bench daxlate_lsh_1 failed 0.40 V at ss on
+       every seed, on its first falling edge after A had been high at DC,
+       which no periodic run shows (row 22).
+   * - 22
+     - daxlate_lsh_1 had 0 to 6 mV to spare at ss across seeds once judged in
+       steady state, so any layout change could fail the row.
+     - high
+     - Each shifter converts at its specified VDDL with at least 10 mV to
+       spare on the layouts of all five fixed seeds, measured with the new
+       bench while working.
+     - The five-seed tables in both sizing notes, from signoff's spec runs
+       on each seed's layout. daxlate_lshc_1 keeps 22 to 26 mV at ss.
+       daxlate_lsh_1 is not covered. Re-sized within its 25 sites, it
+       converts at ss only down to 0.404 to 0.408 V, which misses 0.40 V
+       itself, and the rows daxlate:spec:lsh_1_vddl_min_ss and
+       plan:figure:lsh_1_seed_margin_ss hold the miss. A stack order with
+       idle leakers reached 0.382 V on the schematic, but the engine does
+       not draw its gates on VSS.
+   * - 28
+     - A refinement of short runs passes on the first-period delay up to
+       18 mV below the steady-state limit.
+     - medium
+     - Every 2 mV refinement point gets both regimes. A long run whose delay
+       still grows over its last two periods fails. The bench prints each
+       step whose steady state it judged.
+     - The cases of row 21, the refinement case in test_sweep.py whose fine
+       step fails alone, and the steady_N lines of the bench's output.
 
 Cases from the second review
 ----------------------------

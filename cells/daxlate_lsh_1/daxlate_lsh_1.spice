@@ -11,7 +11,7 @@ XMNI AN A VSS VSS sg13_lv_nmos w=1.26u l=0.13u ng=2 m=1
 
 * pull-downs
 XMN1 Q1 A VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=3 m=1
-XMN2 Q2 AN VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=3 m=1
+XMN2 Q2 AN VSS VSS sg13_lv_nmos w=1.26u l=0.13u ng=2 m=1
 
 * cross-coupled pull-ups, fed through the mirrors. The mirrors name VDD as their
 * drain so that S1 and S2 lie on their end columns, one of which each shares
@@ -25,7 +25,7 @@ XMP4 VDD G2 S2 VDD sg13_lv_pmos w=1.68u l=0.13u ng=2 m=1
 * VSS as their drain so that M1 and M2 lie on their end columns.
 XMP5 G1 G1 VDD VDD sg13_lv_pmos w=0.30u l=1.15u ng=1 m=1
 XMN3 G1 Q2 M1 VSS sg13_lv_nmos w=3.15u l=0.13u ng=5 m=1
-XMN5 VSS AN M1 VSS sg13_lv_nmos w=2.52u l=0.13u ng=4 m=1
+XMN5 VSS AN M1 VSS sg13_lv_nmos w=3.15u l=0.13u ng=5 m=1
 
 * generator charging Q2, on while A is high and Q1 still high
 XMP6 G2 G2 VDD VDD sg13_lv_pmos w=0.30u l=1.15u ng=1 m=1

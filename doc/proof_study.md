@@ -46,4 +46,4 @@ The engine now joins such nets with a Metal2 strap over their band, and the isla
 | 24 sites | 0 | 0 | 0 | 128 | 25 sites |
 | 25 sites | 1 | 19 | 0 | 108 | 25 sites |
 
-With the committed floorplan, `make` proves 24 sites unsat with 1.3 million rlimit and finds 25 sites sat with 27.0 million (build/place/daxlate_lsh_1.report). The other fixed seeds solve at 25 sites with 23 to 36 million. Nets that cross between the channels still take one Metal1 track in each, so the flip-flop still waits for plan:engine:flip_flop_routing.
+With the committed floorplan and sizing, `make` proves 24 sites unsat with 9.7 million rlimit and finds 25 sites sat with 34.7 million (build/place/daxlate_lsh_1.report). The other fixed seeds solve at 25 sites with 24 to 31 million. The table above was drawn on the sizing before, with three fingers in XMN2 and four in XMN5, which fill the same columns. Nets that cross between the channels still take one Metal1 track in each, so the flip-flop still waits for plan:engine:flip_flop_routing.

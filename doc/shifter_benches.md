@@ -13,9 +13,28 @@ The nominal VDDL of a bench is the applied value over the corner's VDDL scale. A
 
 ## Sweep
 
-A is a 1 MHz square wave between 0 and VDDL, and X drives 5 fF. The nominal VDDL starts at VDD and steps down by 20 mV to 0.10 V. A step converts when X is past 10% or 90% of VDD 1 ns before each input edge and crosses VDD/2 exactly once for each of the four input edges. vddl_min is the bottom of the range from VDD down in which every step converts, refined in 2 mV steps below the last working 20 mV step. The plan asks for bisection there. We step down instead, nine runs where bisection takes four, because that is the runner's way and the resolution is the same.
+A is a square wave between 0 and VDDL with 100 ps edges and a 500 ns half period, and X drives 5 fF. Delays run from A's 50% point to X's crossing of VDD/2. The edge rate matters for the fast cell. A run of our own with 1 ns edges gave daxlate_lshc_1 a rising delay of 0.70 ns at tt against 0.37 ns with 100 ps edges.
 
-When the step at VDD fails, the range is empty, and vddl_min stands 20 mV above VDD so that the row fails on its figure. no_conversion is 1 only when no step of the sweep converts. The bench also prints the A-to-X delays at the nominal VDDL, for the datasheet, and the count of working steps below the first failure.
+The nominal VDDL starts at VDD and steps down by 20 mV to 0.10 V. Each step is judged in two regimes.
+
+| regime | runs | what must hold |
+|---|---|---|
+| first edges | one transient from the DC point with A low and one from the DC point with A high, each with two edges, the first 50 ns in | X is past 10% or 90% of VDD at its DC level, and for each edge it crosses VDD/2 exactly once, in the input's sense, and is past 90% or 10% of VDD 1 ns before the next edge |
+| steady state | one transient of 14 periods from the DC point with A low | every one of the 28 edges as above, and the delay of each sense in the last period at most 1 ns longer than two periods earlier |
+
+A DC point stands for a long hold, which is how a crossing signal that rarely toggles starts in use. The first regime catches a cell that converts periodically but not after such a hold. The second catches a cell whose delay grows from period to period until an edge comes too late, as it does when a node that the generators charge has not recovered within a period. A run whose delay still grows at its end fails, so a run too short to settle cannot pass.
+
+The first edges are run at every 20 mV step, from a 0.5 ns largest time step. The steady state costs several times as much, so it is judged near the bottom only. Its run starts at the lowest step of the range in which every step from VDD converts its first edges, and steps up by 20 mV until it converts. That step is the coarse bottom. Below it the bench steps down in 2 mV steps, judging both regimes at each, and vddl_min is the last step before the first one that fails. The steady-state runs use a 2 ns largest time step. On daxlate_lsh_1 at ss that moved the settled delay by 0.5 ns in 473 ns against a 0.5 ns step, in a run of our own at 0.392 V on the seed-1 layout.
+
+The plan asks for bisection below the coarse bottom. We step down instead, because bisection could land below a step that fails, and the bottom of the working range is the figure. It costs up to nine pairs of runs where bisection takes four.
+
+The bench prints each step whose steady state it judged as numbered lines, steady_N_vddl and steady_N_converts, with the growth of each sense's delay over the last two periods. Every step above the highest of them was judged on its first edges only.
+
+### Why 14 periods
+
+The delay settles within a few periods in every run that we looked at. These figures are from `signoff run signoff/daxlate.toml --only spec` on the seed-1 layout of daxlate_lsh_1 as committed, in the step folders that the bench keeps. At ss and 0.408 V, the bottom of its range, the rising delay goes 197, 343, 342.5 and 342.4 ns in the first four periods and then stays, and the falling delay goes 441, 451, 453.1 and 453.25 ns and stays from the fourth period. At tt and 0.280 V the rising delay goes 378, 236, 211, 209.2 and 209.15 ns and stays from the fifth. Each change is a third of the one before or less, so by the fourteenth period a delay still moving by more than 1 ns over two periods is one that has not settled, and the step fails. In the review's runs on another layout the falling delay at ss took about eight periods to settle, which 14 periods also cover.
+
+When the step at VDD fails, the range is empty, and vddl_min stands 20 mV above VDD so that the row fails on its figure. no_conversion is 1 only when no step converts its first edges. The bench also prints, at the nominal VDDL, the settled delays of the last period of the steady-state run and the first delays from each DC point, and the count of working steps below the first failure.
 
 The sweep reads X alone. signoff's extraction of a faulted layout names the inner nets otherwise, and the planted mirror-gate fault is judged by this bench (*Planted faults* in tests/faults).
 
@@ -25,23 +44,24 @@ The bench finds the DC point of each input state at the nominal VDDL. held_worst
 
 ## Results
 
-These figures are from `signoff sim signoff/daxlate.toml BENCH` for each of the four benches, on the layouts of commit dbd6241. The schematic figures are from the sizing notes.
+These figures are from `signoff run signoff/daxlate.toml --only spec` on the seed-1 layouts of both cells as committed. The schematic figures are from the sizing notes, and the figures of the other seeds' layouts are in each cell's sizing note.
 
 | figure | daxlate_lshc_1, tt | daxlate_lshc_1, ss | daxlate_lsh_1, tt | daxlate_lsh_1, ss |
 |---|---|---|---|---|
-| lowest VDDL, extracted | 0.420 V | 0.576 V | 0.262 V | 0.392 V |
-| lowest VDDL, schematic | 0.420 V | 0.576 V | 0.258 V | 0.380 V |
+| lowest VDDL, extracted | 0.420 V | 0.576 V | 0.272 V | 0.408 V |
+| lowest VDDL, schematic | 0.420 V | 0.576 V | 0.258 V | 0.390 V |
 | specification's limit | 0.60 V | 0.60 V | 0.30 V | 0.40 V |
 | working steps below the first failure | 0 | 0 | 0 | 0 |
 | nominal VDDL of the delays and DC points | 0.60 V | 0.60 V | 0.40 V | 0.40 V |
-| A rising to X rising, extracted | 0.368 ns | 9.55 ns | 6.46 ns | 356 ns |
-| A falling to X falling, extracted | 3.20 ns | 26.5 ns | 10.7 ns | 439 ns |
+| A rising to X rising, settled, extracted | 0.367 ns | 9.35 ns | 5.84 ns | does not convert |
+| A falling to X falling, settled, extracted | 3.20 ns | 26.2 ns | 12.1 ns | does not convert |
+| A falling to X falling, first edge after A high at DC, extracted | 3.20 ns | 26.2 ns | 11.8 ns | does not convert |
 | worst held level, extracted | 4.9e-6 | 6.5e-7 | 0.0015 | 0.034 |
-| static current, worse state, extracted | 0.140 nA | 0.025 nA | 0.249 nA | 0.010 nA |
+| static current, worse state, extracted | 0.140 nA | 0.025 nA | 0.247 nA | 0.010 nA |
 | X with VDDL at 0 V | 0.0 V | 0.0 V | 0.0 V | 0.0 V |
-| current with VDDL at 0 V | 0.754 nA | 0.015 nA | 0.155 nA | 0.0052 nA |
+| current with VDDL at 0 V | 0.754 nA | 0.015 nA | 0.164 nA | 0.0045 nA |
 | current with VDD at 0 V | 0.0097 nA | 0.00026 nA | 0.013 nA | 0.00022 nA |
 
-Every row of the specification on these benches is met at both corners. daxlate_lsh_1 misses its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. The schematic delays of daxlate_lsh_1 in its sizing note are at 0.30 V at tt, so they are not comparable with the 0.40 V here.
+Every row of the specification on these benches is met at both corners but one. daxlate_lsh_1 converts at ss only down to 0.408 V, so it misses 0.40 V there. The first falling edge after a hold with A high comes too late, an edge that the earlier sweep, with two periods from the DC point with A low, never judged. On that sweep the sizing before, with three fingers in XMN2 and four in XMN5, gave 0.392 V, where the present bench gives it 0.416 V. The miss stands on signoff/pending, and the cell's sizing note gives the sizings and the circuit change that we measured. daxlate_lsh_1 also misses its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. The schematic delays of daxlate_lsh_1 in its sizing note are at 0.30 V at tt, so they are not comparable with the 0.40 V here.
 
-The reference's shifter converts down to 0.36 V with a delay of 12 ns (Table I), works at 0.40 V at its worst corner (Section IV) and draws 130 pW of static power at 0.4 V (abstract), in a 0.18 um process at VDDH = 1.8 V. daxlate_lsh_1 reaches a lower VDDL at tt and meets the same worst-corner figure, and it is slower, because its VDD of 1.2 V gives the pull-ups and generators less drive.
+The reference's shifter converts down to 0.36 V with a delay of 12 ns (Table I), works at 0.40 V at its worst corner (Section IV) and draws 130 pW of static power at 0.4 V (abstract), in a 0.18 um process at VDDH = 1.8 V. daxlate_lsh_1 reaches a lower VDDL at tt but misses the same worst-corner figure by 8 mV, and it is slower, because its VDD of 1.2 V gives the pull-ups and generators less drive.

@@ -29,15 +29,15 @@ We sized the schematic with the kit's models (cornerMOSlv.lib, sections mos_tt a
 | tt | typical | 1.20 V | 0.60 V | 25 C |
 | ss | slow | 1.32 V | 0.54 V (0.9 of 0.60 V) | 0 C |
 
-A is a 1 MHz square wave between 0 and VDDL with 100 ps edges, and X drives 5 fF. Over two periods, X must be below 10% of VDD 1 ns before each rising edge of A and above 90% of VDD 1 ns before each falling edge. A step that passes has therefore crossed both thresholds in both directions, each time before the next input edge. X must also cross VDD/2 exactly four times, once for each input edge, so a glitch fails the step. The crossing count was added for daxlate_lsh_1. We ran this cell's runner again with it and every figure below came out the same.
+A is a 1 MHz square wave between 0 and VDDL with 100 ps edges, and X drives 5 fF. A step converts in two regimes, as *Shifter benches* describes in full. From the DC point with A low and from the DC point with A high, the first two edges must each move X across VDD/2 exactly once and past 90% or 10% of VDD 1 ns before the next input edge. In a run of 14 periods from the DC point with A low, every edge must do the same, and the delay of each sense must have settled by the end. A glitch fails the step, since X then crosses VDD/2 more than once after an edge.
 
-The sweep starts with a nominal VDDL equal to the corner's VDD and steps down by 20 mV to 0.10 V. It starts at VDD because some sizings of the contention-free shifter fail at a higher VDDL and still work lower down, and a sweep that starts near the target would miss that failure. The lowest working step is the last one before the first failure, so every step from VDD down to it converts. A second pass in 2 mV steps below it refines the figure. All VDDL figures are nominal, so at ss the applied supply is 0.9 of the value shown. The runner also prints the first failing step and the number of working steps below it. That number was 0 in every run of this note.
+The sweep starts with a nominal VDDL equal to the corner's VDD and steps down by 20 mV to 0.10 V, judging the first edges at each step. It starts at VDD because some sizings of the contention-free shifter fail at a higher VDDL and still work lower down, and a sweep that starts near the target would miss that failure. The steady state is judged from the bottom of that range upward until it converts, and a second pass in 2 mV steps below that step judges both regimes at each step until the first one fails. So every step from VDD down to the lowest working step converts its first edges, and the lowest steps also converge to a periodic steady state that converts. All VDDL figures are nominal, so at ss the applied supply is 0.9 of the value shown. The runner also prints the first failing step and the number of working steps below it. That number was 0 in every run of this note.
 
 The static figures come from the DC point of each input state at the nominal VDDL. The static current is the sum of the currents drawn from VDD and VDDL. The held level of Q1 or Q2 is its distance from the rail it should sit on, as a fraction of VDD.
 
-The delays are measured at the nominal VDDL in the second period of the same input, from 50% of VDDL on A to 50% of VDD on X, for the rising and the falling edge of A apart. The transient there is limited to 10 ps steps.
+The delays run from 50% of VDDL on A to 50% of VDD on X, for the rising and the falling edge of A apart. The settled delays come from the last period of the steady-state run at the nominal VDDL, and the first falling delay from the run that starts with A high at DC.
 
-The runner `python3 cells/daxlate_lshc_1/sizing/run.py` runs the decks in cells/shifter_sizing/, which both shifters share, at both corners, at most four ngspice processes at a time with one thread each, and works in build/sizing/daxlate_lshc_1/. Its option `--device NAME=FINGERSxWIDTH` runs a copy of the schematic with one device resized, and `--device NAME=FINGERSxWIDTHxLENGTH` also sets its gate length, which must lie on the layout's column grid of L = 0.13 + 0.51 k um, up to 4.21 um. `--corner` limits the run to one corner. The runner exits non-zero when a deck errors, a figure is missing or the cell does not convert at 0.60 V. A sizing that does not convert at 0.60 V also has no delay there, and the runner then prints its sweep figures with a delay error.
+The runner `python3 cells/daxlate_lshc_1/sizing/run.py` runs the decks in cells/shifter_sizing/, which both shifters share, at both corners, at most four ngspice processes at a time with one thread each, and works in build/sizing/daxlate_lshc_1/. Its option `--device NAME=FINGERSxWIDTH` runs a copy of the schematic with one device resized, and `--device NAME=FINGERSxWIDTHxLENGTH` also sets its gate length, which must lie on the layout's column grid of L = 0.13 + 0.51 k um, up to 4.21 um. `--corner` limits the run to one corner. The runner exits non-zero when a deck errors, a figure is missing or the cell does not convert at 0.60 V. A sizing that does not convert at 0.60 V has no delay there, and the runner then prints its sweep figures without delays.
 
 ## Sizes
 
@@ -73,8 +73,10 @@ These figures come from `python3 cells/daxlate_lshc_1/sizing/run.py`, which exit
 
 | corner | delay A to X, rising | delay A to X, falling |
 |---|---|---|
-| tt | 0.270 ns | 2.20 ns |
-| ss | 6.41 ns | 21.3 ns |
+| tt | 0.270 ns | 2.19 ns |
+| ss | 6.30 ns | 21.0 ns |
+
+The delays are the settled ones at the nominal VDDL. The first edges after a DC point take the same time within 0.01 ns, since this cell keeps nothing from one period to the next.
 
 Both corners convert at the nominal 0.60 V, and so does every 20 mV step from VDD down to the figures above. At ss the step below nominal still works, which leaves 24 mV on the 2 mV grid, the same margin as the old sizing. Q1 and Q2 hold within a few microvolts of their rails, so the output inverter draws no crowbar current at DC. The falling edge is the slow one, because the long pull-up XMP1 has to charge Q1 before X can fall.
 
@@ -162,10 +164,24 @@ The runner also takes another netlist of the cell in place of the schematic. We 
 
 | corner | lowest nominal VDDL, 20 mV steps | lowest nominal VDDL, 2 mV steps | static current, worse state | held, worst | delay A to X, rising | delay A to X, falling |
 |---|---|---|---|---|---|---|
-| tt | 0.42 V | 0.420 V | 0.140 nA | 4.9e-6 | 0.368 ns | 3.20 ns |
-| ss | 0.58 V | 0.576 V (0.518 V applied) | 0.025 nA | 6.5e-7 | 9.55 ns | 26.5 ns |
+| tt | 0.42 V | 0.420 V | 0.140 nA | 4.9e-6 | 0.367 ns | 3.20 ns |
+| ss | 0.58 V | 0.576 V (0.518 V applied) | 0.025 nA | 6.5e-7 | 9.35 ns | 26.2 ns |
 
 The extracted cell converts at the nominal 0.60 V at ss with 24 mV to spare on the 2 mV grid, as the schematic does. The wiring slows the ss rising edge by about half and the falling edge by about a quarter. The sweep bench sweep_lshc_1 gives the same figures (*Shifter benches*).
+
+## Layouts of the five fixed seeds
+
+The engine draws the cell at 20 sites at each of its fixed seeds, and each layout places the devices and wires in another order. We ran the sweep bench on the extraction of each with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`, on the layouts of the commit that brought in the sweep in two regimes. Every step from VDD down converts at both corners on every layout.
+
+| seed | lowest nominal VDDL, tt | lowest nominal VDDL, ss | spare at ss against 0.60 V |
+|---|---|---|---|
+| 1 | 0.420 V | 0.576 V | 24 mV |
+| 2 | 0.420 V | 0.574 V | 26 mV |
+| 7 | 0.422 V | 0.578 V | 22 mV |
+| 42 | 0.420 V | 0.576 V | 24 mV |
+| 1234 | 0.420 V | 0.576 V | 24 mV |
+
+Each seed keeps at least 22 mV to spare at ss, more than the 10 mV that the specification's margin asks for, so the cell needs no change.
 
 ## Not covered
 
