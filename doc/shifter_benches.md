@@ -13,7 +13,7 @@ The nominal VDDL of a bench is the applied value over the corner's VDDL scale. A
 
 ## Sweep
 
-A is a square wave between 0 and VDDL with 100 ps edges and a 500 ns half period, and X drives 5 fF. Delays run from A's 50% point to X's crossing of VDD/2. The edge rate matters for the fast cell. A run of our own with 1 ns edges gave daxlate_lshc_1 a rising delay of 0.70 ns at tt against 0.37 ns with 100 ps edges.
+A is a square wave between 0 and VDDL with 100 ps edges and a 500 ns half period, and X drives 5 fF. Delays run from A's 50% point to X's crossing of VDD/2. The edge rate matters for the fast cell. In the third round of the design review, daxlate_lshc_1 rose in 0.70 ns at tt with 1 ns edges against 0.37 ns with 100 ps edges.
 
 The nominal VDDL starts at VDD and steps down by 20 mV to 0.10 V. Each step is judged in two regimes.
 
@@ -24,7 +24,7 @@ The nominal VDDL starts at VDD and steps down by 20 mV to 0.10 V. Each step is j
 
 A DC point stands for a long hold, which is how a crossing signal that rarely toggles starts in use. The first regime catches a cell that converts periodically but not after such a hold. The second catches a cell whose delay grows from period to period until an edge comes too late, as it does when a node that the generators charge has not recovered within a period. A run whose delay still grows at its end fails, so a run too short to settle cannot pass.
 
-The first edges are run at every 20 mV step, from a 0.5 ns largest time step. The steady state costs several times as much, so it is judged near the bottom only. Its run starts at the lowest step of the range in which every step from VDD converts its first edges, and steps up by 20 mV until it converts. That step is the coarse bottom. Below it the bench steps down in 2 mV steps, judging both regimes at each, and vddl_min is the last step before the first one that fails. The steady-state runs use a 2 ns largest time step. On daxlate_lsh_1 at ss that moved the settled delay by 0.5 ns in 473 ns against a 0.5 ns step, in a run of our own at 0.392 V on the seed-1 layout.
+The first edges are run at every 20 mV step, from a 0.5 ns largest time step. The steady state costs several times as much, so it is judged near the bottom only. Its run starts at the lowest step of the range in which every step from VDD converts its first edges, and steps up by 20 mV until it converts. That step is the coarse bottom. Below it the bench steps down in 2 mV steps, judging both regimes at each, and vddl_min is the last step before the first one that fails. The steady-state runs use a 2 ns largest time step. On daxlate_lsh_1 at ss that moved the settled delay by 0.5 ns in 473 ns against a 0.5 ns step, in a run of our own at 0.392 V on the seed-1 layout of the sizing before. It is far too coarse for the delays of the fast cell, though. In runs of our own on the schematic of daxlate_lshc_1 at ss, the settled rising delay came out at 5.68, 5.89, 6.37 and 6.41 ns with largest steps of 2, 0.5, 0.1 and 0.02 ns. The verdicts do not suffer, because a step fails on the slow edge, which these steps resolve within about 1 ns. So the printed delays at the nominal VDDL come from runs of their own, 14 periods from each DC point, with ngspice's trtol at 1 and reltol at 1e-4, which gave 6.30 ns in that case for 1.75 times the time of a run at the default tolerances.
 
 The plan asks for bisection below the coarse bottom. We step down instead, because bisection could land below a step that fails, and the bottom of the working range is the figure. It costs up to nine pairs of runs where bisection takes four.
 
@@ -32,11 +32,11 @@ The bench prints each step whose steady state it judged as numbered lines, stead
 
 ### Why 14 periods
 
-The delay settles within a few periods in every run that we looked at. These figures are from `signoff run signoff/daxlate.toml --only spec` on the seed-1 layout of daxlate_lsh_1 as committed, in the step folders that the bench keeps. At ss and 0.408 V, the bottom of its range, the rising delay goes 197, 343, 342.5 and 342.4 ns in the first four periods and then stays, and the falling delay goes 441, 451, 453.1 and 453.25 ns and stays from the fourth period. At tt and 0.280 V the rising delay goes 378, 236, 211, 209.2 and 209.15 ns and stays from the fifth. Each change is a third of the one before or less, so by the fourteenth period a delay still moving by more than 1 ns over two periods is one that has not settled, and the step fails. In the review's runs on another layout the falling delay at ss took about eight periods to settle, which 14 periods also cover.
+The delay settles within a few periods in every run that we looked at. These figures are from `signoff run signoff/daxlate.toml --only spec` on the seed-1 layout of daxlate_lsh_1 as committed, in the step folders that the bench keeps. At ss and 0.408 V, the bottom of its range, the rising delay goes 197, 343, 342.5 and 342.4 ns in the first four periods and then stays, and the falling delay goes 441, 451, 453.1 and 453.25 ns and stays from the fourth period. At tt and 0.280 V the rising delay goes 378, 236, 211, 209.2 and 209.15 ns and stays from the fifth. Each change is a third of the one before or less. In the review's runs on another layout the falling delay at ss took about eight periods to settle, its changes halving from period to period. Either way, by the fourteenth period a delay still moving by more than 1 ns over two periods is one that has not settled, and the step fails.
 
 When the step at VDD fails, the range is empty, and vddl_min stands 20 mV above VDD so that the row fails on its figure. no_conversion is 1 only when no step converts its first edges. The bench also prints, at the nominal VDDL, the settled delays of the last period of the steady-state run and the first delays from each DC point, and the count of working steps below the first failure.
 
-The sweep reads X alone. signoff's extraction of a faulted layout names the inner nets otherwise, and the planted mirror-gate fault is judged by this bench (*Planted faults* in tests/faults).
+The sweep reads X alone. signoff's extraction of a faulted layout names the inner nets otherwise, and the planted mirror-gate fault is judged by this bench at ss. That entry stands on signoff/pending while the clean cell misses its slow-corner row (*Planted faults* in tests/faults).
 
 ## Static
 

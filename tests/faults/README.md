@@ -8,7 +8,7 @@ A patch comes together with its [[fault]] entry in signoff/daxlate.toml and with
 |---|---|---|---|---|
 | drop_spacing: NW.b1 left out of the engine's gap between the VDDL island and the VDD PMOS | engine source | `make gds`, and at the seeds 2, 7, 42 and 1234 `make gds SEED=N` with that layout copied into build/gds | drc | in place |
 | merge_vddl_nwell: the VDDL NWell merged into the VDD well | the frame drawing in klayout/ | `make gds` | lvs | in place |
-| mirror_gate: the engine draws no contact on the gate of XMP4, the mirror that feeds XMP2 in daxlate_lsh_1 | engine source (the drawing of gate contacts) | `make gds` | lvs, and the row lsh_1_vddl_min_tt (entry mirror_gate_sweep) | in place |
+| mirror_gate: the engine draws no contact on the gate of XMP4, the mirror that feeds XMP2 in daxlate_lsh_1 | engine source (the drawing of gate contacts) | `make gds` | lvs, and the row lsh_1_vddl_min_ss (entry mirror_gate_sweep) | lvs in place, sweep open while the row fails on the clean cell |
 | swap_d_reset: D and RESET_B swapped in the subcircuit line of daxlate_lsdfrbp_1 | its schematic | | a signoff check, found by running it | waits for daxlate_lsdfrbp_1 |
 
-The build command rebuilds from source, so the engine is compiled again in the copy for drop_spacing. The gap it shortens sets the width of every central cell, so the faulted engine proves a narrower cell, and every layout of that width puts VDD PMOS devices in the edge of the VDD NWell, whatever the seed. Its five entries show this at each fixed seed. The mirror-gate fault has two entries. mirror_gate must fail lvs. mirror_gate_sweep must fail the row lsh_1_vddl_min_tt, which signoff runs on its own extraction of the faulted layout. It judged the slow-corner row until the sweep in two regimes left that row open on the clean cell, and a fault has to turn a passing row into a failing one. The sweep bench reads only X, since the faulted extraction names the inner nets otherwise. The gate's level in such a run is whatever ngspice gives a node with only capacitance on it, so the figure shows that the fault is seen, not how silicon with that fault would behave.
+The build command rebuilds from source, so the engine is compiled again in the copy for drop_spacing. The gap it shortens sets the width of every central cell, so the faulted engine proves a narrower cell, and every layout of that width puts VDD PMOS devices in the edge of the VDD NWell, whatever the seed. Its five entries show this at each fixed seed. The mirror-gate fault has two entries. mirror_gate must fail lvs. mirror_gate_sweep must fail the row lsh_1_vddl_min_ss, which signoff runs on its own extraction of the faulted layout. Since the sweep in two regimes, the clean cell misses that row too, at 0.408 V, so the fault cannot turn it from pass to fail, and the entry stands on signoff/pending until the cell meets the row. The typical-corner row is no stand-in. In the faults run of the commit that re-sized the cell, the faulted extraction still converted down to 0.276 V at tt. The sweep bench reads only X, since the faulted extraction names the inner nets otherwise. The gate's level in such a run is whatever ngspice gives a node with only capacitance on it, so the figure shows that the fault is seen, not how silicon with that fault would behave.
