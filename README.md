@@ -66,14 +66,14 @@ signoff runs the benches of benches/ at both corners on the netlists that it ext
 
 ## CI stage times
 
-Measured by `bash .ci/run` on a clean clone of commit f5cac27 ('Sweep and static benches of both shifters ...'), with an empty HOME, on the 8-core machine of 20 December 2026. The 2-core figures are not measured yet.
+Measured by `bash .ci/run` on two clean clones of commit 2c76a33 ('Mirror-gate sweep fault back on the slow-corner row ...'), with an empty HOME, run side by side on the 8-core machine of 20 December 2026, one under `taskset -c 0,1` and the other under `taskset -c 2-7`. Inside `make test`, signoff's own report gave the two-core run 587 s for the faults, 343 s for the spec benches and 250 s for logic. Core-minutes per stage are not measured yet.
 
-| stage | seconds on 8 cores |
-|---|---|
-| tools | 2 |
-| python | 13 |
-| engine build | 34 |
-| solve and draw cells | 33 |
-| make test (ctest, pytest, signoff run with benches and faults) | 941 |
-| seed layouts and drc | 132 |
-| total | 1156 |
+| stage | seconds on 2 cores | seconds on 6 cores |
+|---|---|---|
+| tools | 2 | 1 |
+| python | 7 | 9 |
+| engine build | 26 | 23 |
+| solve and draw cells | 20 | 26 |
+| make test (ctest, pytest, signoff run with benches and faults) | 1033 | 727 |
+| seed layouts and drc | 85 | 79 |
+| total | 1174 | 866 |
