@@ -64,6 +64,11 @@ class Run:
         growths = [self.growth_ns(rising) for rising in (True, False)]
         return None not in growths and max(growths) <= SETTLED_NS
 
+    @property
+    def steady(self):
+        """Every edge converts and the delay has settled."""
+        return self.converts and self.settled
+
     def first_failure(self):
         if not self.holds_dc:
             return "X is not at its level before the first edge"

@@ -51,7 +51,7 @@ LENGTH_FIRST, LENGTH_PITCH, LENGTH_STEPS = 0.13, 0.51, 8
 
 # Each ngspice run has one thread, and other work shares the cores.
 PROCESSES = 4
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NUMBER = edges.NUMBER
 
 
 Failed = edges.Failed
@@ -176,7 +176,7 @@ class Runner:
 
     def simulate(self, corner, deck, folder_name, schematic, variant, steps=None):
         """Runs a deck in a folder of its own. steps maps the sweep deck's control
-        parameters (first, step_size, steps, edges, starts, largest) to their values."""
+        parameters (first, step_size, steps, edges, starts, largest, precise) to their values."""
         folder = self.build / variant / corner / folder_name
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
@@ -304,7 +304,7 @@ class Runner:
         lowest = None
         for step in [step for step in works if bottom is not None and step >= bottom - 1e-9][::-1]:
             steady[step] = self.steady(corner, schematic, variant, step)
-            if steady[step].converts and steady[step].settled:
+            if steady[step].steady:
                 lowest = step
                 break
         figures["vddl_min_coarse"] = lowest
@@ -312,13 +312,13 @@ class Runner:
 
         # Delays at the nominal VDDL, from both DC points
         low, high = self.delay_runs(corner, schematic, variant, nominal)
-        converts = works[nominal] and all(run.converts and run.settled for run in (low, high))
+        converts = works[nominal] and low.steady and high.steady
         least = [run.least_inner for run in (low, high) if run.least_inner is not None]
         figures |= {"converts_at_nominal": int(converts), "q_least_at_nominal_v": min(least) if least else None}
         if converts:
             figures |= {"rise_delay_ns": low.delays(True)[-1], "fall_delay_ns": low.delays(False)[-1],
                         "first_rise_delay_ns": low.edges[0].delay_ns, "first_fall_delay_ns": high.edges[0].delay_ns}
-        figures["steady"] = {step: (run.converts and run.settled, run) for step, run in sorted(steady.items(), reverse=True)}
+        figures["steady"] = {step: (run.steady, run) for step, run in sorted(steady.items(), reverse=True)}
         return figures
 
     def refine(self, corner, schematic, variant, working, steady):
@@ -331,7 +331,7 @@ class Runner:
             if not all(run.converts for run in runs):
                 break
             steady[step] = self.steady(corner, schematic, variant, step)
-            if not (steady[step].converts and steady[step].settled):
+            if not steady[step].steady:
                 break
             lowest = step
         return lowest

@@ -107,7 +107,7 @@ def test_settled_run():
     rise = [370.0, 460.0, 468.0, 470.4] + [471.0] * 10
     fall = [448.0, 435.0, 430.0] + [426.0] * 11
     run = judged(False, steady_delays(rise, fall))
-    assert run.converts and run.settled
+    assert run.converts and run.settled and run.steady
     assert run.growth_ns(True) == pytest.approx(0.0, abs=1e-3)
 
 
@@ -123,6 +123,7 @@ def test_delay_growing_at_the_end(growth, settled, rising):
     assert run.converts
     assert run.growth_ns(rising) == pytest.approx(growth, abs=1e-3)
     assert run.settled is settled
+    assert run.steady is settled
 
 
 def test_delay_growing_past_the_half_period():

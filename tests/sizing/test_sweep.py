@@ -133,6 +133,21 @@ def test_delay_still_growing_at_the_end_fails(runner, cell):
     assert run.growth_ns(True) == pytest.approx(8.0, abs=1e-3)
 
 
+def test_refinement_stops_above_the_failing_coarse_step(runner, cell):
+    """The steady state fails below 0.241 V while the first edges convert to 0.10 V. All
+    nine 2 mV steps below 0.26 V convert, and the refinement ends at 0.242 V without
+    running the coarse step at 0.24 V again."""
+    def delay(nominal, start_high, index, count):
+        if count > 2 and nominal < 0.241 and index > 4:
+            return None
+        return 100.0
+    asked = cell(delay)
+    figures = runner.sweep_figures("tt", "", "schematic")
+    assert figures["vddl_min_coarse"] == pytest.approx(0.26)
+    assert figures["vddl_min"] == pytest.approx(0.242)
+    assert [first for name, first, edges, precise in asked if name.startswith("fine_")][-1] == pytest.approx(0.242)
+
+
 def test_fine_step_that_fails_ends_the_range(runner, cell):
     """A fine step whose first edges fail ends the range though a lower one converts."""
     def delay(nominal, start_high, index, count):
@@ -258,9 +273,11 @@ def test_damaged_run_fails(runner, cell, monkeypatch, damage, message):
 
 # Inner nodes
 
-def test_least_inner_level_at_the_nominal(runner, cell, monkeypatch, tmp_path):
-    """With inner nodes the runs write Q1 and Q2 beside X, and the least of them at the
-    nominal VDDL is kept."""
+@pytest.mark.parametrize("lower_node", [1, 2])
+@pytest.mark.parametrize("lower_start", [0, 1])
+def test_least_inner_level_at_the_nominal(runner, cell, monkeypatch, lower_node, lower_start):
+    """With inner nodes the runs write Q1 and Q2 beside X. The least of either node in
+    either run at the nominal VDDL is kept, and the sweep's other runs do not count."""
     cell(works_down_to(0.30))
     runner.inner = True
     simulate = runner.simulate
@@ -268,8 +285,12 @@ def test_least_inner_level_at_the_nominal(runner, cell, monkeypatch, tmp_path):
     def with_inner(*args, **kwargs):
         log, folder = simulate(*args, **kwargs)
         for path in folder.glob("step_*.txt"):
-            level = -0.2 if args[2] == "delays" else -0.1
-            path.write_text("".join(f"{line} 0.5 {level}\n" for line in path.read_text().splitlines()))
+            levels = [-0.05, -0.05]
+            if args[2] != "delays":
+                levels = [-0.3, -0.3]
+            elif path.name.endswith(f"_{lower_start}.txt"):
+                levels[lower_node - 1] = -0.2
+            path.write_text("".join(f"{line} {levels[0]} {levels[1]}\n" for line in path.read_text().splitlines()))
         return log, folder
     monkeypatch.setattr(runner, "simulate", with_inner)
     figures = runner.sweep_figures("tt", "", "schematic")

@@ -171,7 +171,7 @@ The extracted cell converts at the nominal 0.60 V at ss with 24 mV to spare on t
 
 ## Layouts of the five fixed seeds
 
-The engine draws the cell at 20 sites at each of its fixed seeds, and each layout places the devices and wires in another order. We ran the sweep bench on the extraction of each with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`, on the layouts of the commit that brought in the sweep in two regimes. Every step from VDD down converts at both corners on every layout.
+The engine draws the cell at 20 sites at each of its fixed seeds, and each layout places the devices and wires in another order. We ran the sweep bench on the extraction of each with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`, on the layouts that `make` and `make seeds` build at commit 0e07ce5. The layouts of this cell did not change in that commit, and the same runs on the layouts of d5da920 gave the same figures. Every step from VDD down converts at both corners on every layout.
 
 | seed | lowest nominal VDDL, tt | lowest nominal VDDL, ss | spare at ss against 0.60 V |
 |---|---|---|---|
