@@ -91,7 +91,7 @@ In the worse state Q1 sits 3.2% of VDD below its rail at ss with A low, well ins
 
 ## On the extracted netlist
 
-The layout (below) passes LVS, and signoff extracts its netlist with wiring capacitance. We ran the sweep and static benches on the layouts of all five fixed seeds of the engine with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`. The layouts are those that `make` and `make seeds` build at commit 0e07ce5. The lowest nominal VDDL of each is below, with the same runs, with the bench of 9303c86, on the layouts of the sizing that came before (commit d5da920), which had three fingers in XMN2 and four in XMN5.
+The layout (below) passes LVS, and signoff extracts its netlist with wiring capacitance. We ran the sweep and static benches on the layouts of all five fixed seeds of the engine with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`. The layouts are those that `make` and `make seeds` build at commit 0e07ce5. The lowest nominal VDDL of each is below, with the same runs on the layouts of the sizing that came before (commit d5da920), made with the two-regime sweep before its delay runs were made precise, which does not change vddl_min, which had three fingers in XMN2 and four in XMN5.
 
 | seed | tt, committed sizing | ss, committed sizing | tt, sizing before | ss, sizing before |
 |---|---|---|---|---|
