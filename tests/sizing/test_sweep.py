@@ -355,3 +355,16 @@ def test_runner_prints_figures(runner, cell, monkeypatch, capsys, bottom, code):
     assert f"tt.steady_1_vddl = {bottom:.3f}" in printed
     assert "tt.steady_1_converts = 1" in printed
     assert "tt.held_worst = 0.01" in printed
+
+
+# Command-line errors
+
+@pytest.mark.parametrize("argument", ["XMQ9=2x0.63", "xmn1=2x0.63"])
+def test_unknown_device_fails(runner, monkeypatch, capsys, argument):
+    def simulate(*args, **kwargs):
+        raise AssertionError("no deck may run for a device that the schematic lacks")
+    monkeypatch.setattr(runner, "simulate", simulate)
+    monkeypatch.setattr("sys.argv", ["run.py", "--corner", "tt", "--device", argument])
+    assert runner.main() == 1
+    printed = capsys.readouterr().out.splitlines()
+    assert printed == [f"error = no device {argument.split('=')[0]} with w, l and ng in the schematic"]
