@@ -1,6 +1,7 @@
 CELLS := daxlate_lshc_1 daxlate_lsh_1
 
 PYTHON := .venv/bin/python
+SETUP := .venv/setup.done
 KIT := $(PDK_ROOT)/ihp-sg13g2
 DECK := $(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
@@ -24,30 +25,60 @@ OUT := build/seed/$(SEED)
 WIDTH = --sites $$(sed -n 's/^width_sites //p' build/place/$*.report)
 endif
 
+# Every goal but clean needs the kit.
+ifneq ($(filter-out clean print-seeds,$(or $(MAKECMDGOALS),all)),)
+ifeq ($(wildcard $(KIT)/libs.tech),)
+$(error PDK_ROOT='$(PDK_ROOT)' holds no ihp-sg13g2 kit; install the IHP SG13G2 kit and set PDK_ROOT to the folder that holds it)
+endif
+endif
+
 KLAYOUT_SCRIPTS := klayout/build_cell.py klayout/sg13_dev.py klayout/frame.json
 ENGINE_SOURCES := $(wildcard engine/src/*.cpp engine/src/*.h) engine/CMakeLists.txt
 
-.PHONY: all engine gds lefs place seeds print-seeds test engine-test pytest signoff clean update-lef
+.PHONY: all setup engine gds lefs place seeds print-seeds test engine-test pytest signoff clean update-lef
 .SECONDARY:
 .SECONDEXPANSION:
 
 all: gds lefs
+
+# Benches that signoff starts as python3 take the project's .venv.
+export VIRTUAL_ENV := $(CURDIR)/.venv
+export PATH := $(VIRTUAL_ENV)/bin:$(PATH)
+
+# One compiler cache for this tree and every copy that signoff makes of it for
+# a planted fault. The copies lie in other folders, so CCACHE_BASEDIR=/ turns
+# CMake's absolute paths into relative ones, and the cache stays outside build/,
+# which a copy may rebuild.
+export CCACHE_DIR ?= $(CURDIR)/.ccache
+export CCACHE_BASEDIR ?= /
+
+# Set-up
+# A fresh clone needs nothing run before `make`, which reaches this through the
+# engine. .ci/run runs the same script first.
+setup: $(SETUP)
+
+$(SETUP): setup.sh requirements.txt
+	bash setup.sh
+	@touch $@
 
 # The cache is made again when it belongs to another folder. signoff builds
 # each planted fault in a copy of the project, and a cache copied from here
 # would compile the clean sources of this tree instead of the copy's.
 engine: $(ENGINE)
 
-$(ENGINE): $(ENGINE_SOURCES)
+$(ENGINE): $(ENGINE_SOURCES) $(SETUP)
 	@if [ -f build/engine/CMakeCache.txt ] && \
 	    ! grep -qx "CMAKE_CACHEFILE_DIR:INTERNAL=$(CURDIR)/build/engine" build/engine/CMakeCache.txt; then \
 	  rm -rf build/engine; fi
-	cmake -S engine -B build/engine -DZ3_ROOT=$$($(PYTHON) -c 'import os, z3; print(os.path.dirname(z3.__file__))')
-	cmake --build build/engine -j 4
+	cmake -S engine -B build/engine -DCMAKE_CXX_COMPILER_LAUNCHER=ccache \
+	  -DZ3_ROOT=$$($(PYTHON) -c 'import os, z3; print(os.path.dirname(z3.__file__))')
+	rm -f build/engine/ccache-stats.txt
+	CCACHE_STATSLOG=$(CURDIR)/build/engine/ccache-stats.txt cmake --build build/engine -j 4
+	CCACHE_STATSLOG=$(CURDIR)/build/engine/ccache-stats.txt ccache --show-log-stats
 	@touch $@
 
 # Footprints, placement, GDS and LEF of each cell
-build/footprints/%.json: cells/$$*/$$*.spice klayout/footprints.py klayout/sg13_dev.py
+build/footprints/%.json: cells/$$*/$$*.spice klayout/footprints.py klayout/sg13_dev.py | $(SETUP)
 	@mkdir -p $(@D)
 	$(KLAYOUT) -rd spice=$< -rd out=$@ -r klayout/footprints.py
 
@@ -88,16 +119,19 @@ update-lef: lefs
 	cp $(CELLS:%=build/lef/%.lef) lef/
 
 # Tests
+# CI sets CI_TIMES, and each part of the tests then records its own time.
+TIMED = $(if $(CI_TIMES),bash .ci/timed $@)
+
 test: all engine-test pytest signoff
 
 engine-test: $(ENGINE)
-	ctest --test-dir build/engine --no-tests=error --output-on-failure -j 4
+	$(TIMED) ctest --test-dir build/engine --no-tests=error --output-on-failure -j 4
 
-pytest:
-	$(PYTHON) -m pytest -q tests
+pytest: $(SETUP)
+	$(TIMED) $(PYTHON) -m pytest -q tests
 
 signoff: all
-	signoff run signoff/daxlate.toml
+	$(TIMED) signoff run signoff/daxlate.toml
 
 clean:
 	rm -rf build
