@@ -1,4 +1,8 @@
+#include <unistd.h>
+
+#include <cctype>
 #include <chrono>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -6,6 +10,7 @@
 #include "placer.h"
 
 using namespace daxlate;
+namespace fs = std::filesystem;
 
 namespace {
 
@@ -18,15 +23,73 @@ int usage(const std::string& why) {
   return 2;
 }
 
-// A whole number in [least, most], or nothing.
+// A whole number in [least, most], written in digits only, or nothing.
 std::optional<long long> whole(const std::string& text, long long least, long long most) {
+  if (text.empty()) return std::nullopt;
+  for (char c : text)
+    if (!std::isdigit(static_cast<unsigned char>(c))) return std::nullopt;
   try {
-    size_t used = 0;
-    long long v = std::stoll(text, &used);
-    if (used != text.size() || v < least || v > most) return std::nullopt;
+    long long v = std::stoll(text);
+    if (v < least || v > most) return std::nullopt;
     return v;
   } catch (...) {
     return std::nullopt;
+  }
+}
+
+// The file that a path names, with symlinks followed even where the file
+// does not exist yet.
+fs::path resolved(const std::string& name) {
+  std::error_code error;
+  fs::path path = fs::absolute(name, error);
+  for (int hops = 0; hops < 40 && fs::is_symlink(fs::symlink_status(path, error)); ++hops) {
+    fs::path target = fs::read_symlink(path, error);
+    if (error) break;
+    path = target.is_absolute() ? target : path.parent_path() / target;
+  }
+  fs::path canonical = fs::weakly_canonical(path, error);
+  return error ? path.lexically_normal() : canonical;
+}
+
+// Two existing paths are one file when they share an inode, which also
+// catches hard links. A path not made yet is compared by where it leads.
+bool same_file(const std::string& a, const std::string& b) {
+  std::error_code error;
+  if (fs::exists(a, error) && fs::exists(b, error)) {
+    bool same = fs::equivalent(a, b, error);
+    if (!error) return same;
+  }
+  return resolved(a) == resolved(b);
+}
+
+// Why the placement cannot be written at the end of the run, or "".
+std::string unwritable(const fs::path& out) {
+  std::error_code error;
+  auto status = fs::status(out, error);
+  if (fs::is_directory(status)) return "it is a folder";
+  fs::path folder = out.parent_path();
+  if (!fs::exists(folder, error)) return "its folder does not exist";
+  if (!fs::is_directory(folder, error)) return "a part of its path is not a folder";
+  if (access(folder.c_str(), W_OK) != 0) return "its folder is not writable";
+  if (fs::exists(status) && access(out.c_str(), W_OK) != 0) return "the file is not writable";
+  return "";
+}
+
+// The placement goes to a file beside its target and is renamed onto it, so
+// that a failed or cut-short run leaves no partial placement, which make
+// would take for an up-to-date one.
+void write_placement(const std::string& name, const fs::path& out, const std::string& text) {
+  fs::path partial = out;
+  partial += "." + std::to_string(getpid()) + ".partial";
+  std::ofstream file(partial);
+  file << text;
+  file.close();
+  std::error_code error;
+  if (file) fs::rename(partial, out, error);
+  if (!file || error) {
+    std::error_code ignored;
+    fs::remove(partial, ignored);
+    throw std::runtime_error("--out " + name + ": cannot write");
   }
 }
 
@@ -41,11 +104,18 @@ int main(int argc, char** argv) {
     if (!known.count(key)) return usage("unknown option '" + key + "'");
     if (i + 1 >= argc) return usage(key + " needs a value");
     if (args.count(key)) return usage(key + " given twice");
-    args[key] = argv[++i];
+    std::string value = argv[++i];
+    if (value.empty()) return usage(key + " is given an empty value");
+    if (value.compare(0, 2, "--") == 0) return usage(key + " needs a value, not the option '" + value + "'");
+    args[key] = value;
   }
 
   // band limits alone, for scripts that size devices to the frame
   if (args.count("--limits")) {
+    if (args["--limits"] != "yes") return usage("--limits takes only 'yes', not '" + args["--limits"] + "'");
+    for (auto& [key, value] : args)
+      if (key != "--limits" && key != "--rules" && key != "--footprints" && key != "--frame")
+        return usage(key + " does not go with --limits");
     for (auto key : {"--rules", "--footprints", "--frame"})
       if (!args.count(key)) return usage(std::string("--limits needs ") + key);
     try {
@@ -72,10 +142,24 @@ int main(int argc, char** argv) {
   if (!sites_above) return usage("--sites-above must be a whole number from 0 to 1000");
   if (!fixed_sites) return usage("--sites must be a whole number from 1 to 1000");
 
-  // The report is opened first, so that a run that cannot write it does no work.
+  // Outputs apart from each other and from the inputs, checked before the
+  // report is opened, since opening it empties the file.
+  std::vector<std::pair<std::string, std::string>> apart = {{"--out", "--report"}};
+  for (auto output : {"--out", "--report"})
+    for (auto input : {"--spice", "--floor", "--rules", "--footprints", "--frame"}) apart.push_back({output, input});
+  for (auto& [a, b] : apart)
+    if (same_file(args[a], args[b])) return usage(a + " " + args[a] + " and " + b + " " + args[b] + " name one file");
+
+  // Both outputs are checked first, so that a run that cannot write them does no work.
+  fs::path out_path = resolved(args["--out"]);
+  std::string why = unwritable(out_path);
+  if (!why.empty()) {
+    std::cerr << "daxlate-place: --out " << args["--out"] << ": cannot write, " << why << "\n";
+    return 1;
+  }
   std::ofstream report_file(args["--report"]);
   if (!report_file) {
-    std::cerr << "daxlate-place: " << args["--report"] << ": cannot write\n";
+    std::cerr << "daxlate-place: --report " << args["--report"] << ": cannot write\n";
     return 1;
   }
   std::ostringstream report;
@@ -83,7 +167,7 @@ int main(int argc, char** argv) {
     report_file << report.str();
     report_file.close();
     if (!report_file) {
-      std::cerr << "daxlate-place: " << args["--report"] << ": cannot write\n";
+      std::cerr << "daxlate-place: --report " << args["--report"] << ": cannot write\n";
       return 1;
     }
     if (status == 0) std::cout << report.str();
@@ -146,10 +230,7 @@ int main(int argc, char** argv) {
     check_solution(cell, geometry, *solution);
     report << "model_check pass\n";
 
-    std::ofstream out(args["--out"]);
-    out << placement_json(cell, geometry, *solution);
-    out.close();
-    if (!out) throw std::runtime_error(args["--out"] + ": cannot write");
+    write_placement(args["--out"], out_path, placement_json(cell, geometry, *solution));
   } catch (const std::exception& e) {
     std::cerr << "daxlate-place: " << e.what() << "\n";
     report << "error " << e.what() << "\n";

@@ -632,6 +632,32 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
   }
 }
 
+std::string json_string(const std::string& text) {
+  std::ostringstream o;
+  o << '"';
+  for (char ch : text) {
+    auto c = static_cast<unsigned char>(ch);
+    switch (c) {
+      case '"': o << "\\\""; break;
+      case '\\': o << "\\\\"; break;
+      case '\b': o << "\\b"; break;
+      case '\f': o << "\\f"; break;
+      case '\n': o << "\\n"; break;
+      case '\r': o << "\\r"; break;
+      case '\t': o << "\\t"; break;
+      default:
+        if (c < 0x20) {
+          const char* hex = "0123456789abcdef";
+          o << "\\u00" << hex[c >> 4] << hex[c & 15];
+        } else {
+          o << ch;
+        }
+    }
+  }
+  o << '"';
+  return o.str();
+}
+
 namespace {
 
 std::string box_json(const int b[4]) {
@@ -663,11 +689,11 @@ std::string placement_json(const Cell& cell, const Geometry& g, const Solution& 
       island_left = std::min(island_left, x0);
       island_right = std::max(island_right, g.x(start + g.device_columns(d)) + g.diffusion_half);
     }
-    devices << (first ? "" : ",\n") << "    {\"name\": \"" << d.name << "\", \"pcell\": \""
-            << (d.kind == 'n' ? "nmos" : "pmos") << "\", \"model\": \"" << d.model << "\", \"w\": "
-            << d.finger_width << ", \"l\": " << d.length << ", \"ng\": " << d.fingers << ", \"band\": \""
-            << d.band << "\", \"x\": " << x0 << ", \"y\": " << y0 << ", \"mirror\": "
-            << (mirror ? "true" : "false") << "}";
+    devices << (first ? "" : ",\n") << "    {\"name\": " << json_string(d.name) << ", \"pcell\": "
+            << json_string(d.kind == 'n' ? "nmos" : "pmos") << ", \"model\": " << json_string(d.model)
+            << ", \"w\": " << d.finger_width << ", \"l\": " << d.length << ", \"ng\": " << d.fingers
+            << ", \"band\": " << json_string(d.band) << ", \"x\": " << x0 << ", \"y\": " << y0
+            << ", \"mirror\": " << (mirror ? "true" : "false") << "}";
     first = false;
 
     // A stack column keeps its diffusion but loses the PCell's contacts and Metal1.
@@ -700,13 +726,13 @@ std::string placement_json(const Cell& cell, const Geometry& g, const Solution& 
   });
 
   std::ostringstream o;
-  o << "{\n  \"cell\": \"" << cell.name << "\",\n  \"sites\": " << s.sites << ",\n  \"width\": "
+  o << "{\n  \"cell\": " << json_string(cell.name) << ",\n  \"sites\": " << s.sites << ",\n  \"width\": "
     << s.sites * g.site_width << ",\n  \"height\": " << g.cell_height << ",\n  \"columns\": {\"origin\": "
     << g.origin << ", \"pitch\": " << g.half_pitch << "},\n  \"devices\": [\n" << devices.str()
     << "\n  ],\n  \"bare\": [\n" << bare_boxes.str() << (first_bare ? "" : "\n") << "  ],\n  \"shapes\": [\n";
   for (size_t i = 0; i < shapes.size(); ++i)
-    o << "    {\"layer\": \"" << shapes[i].layer << "\", \"net\": \"" << shapes[i].net << "\", \"box\": "
-      << box_json(shapes[i].box) << "}" << (i + 1 < shapes.size() ? ",\n" : "\n");
+    o << "    {\"layer\": " << json_string(shapes[i].layer) << ", \"net\": " << json_string(shapes[i].net)
+      << ", \"box\": " << box_json(shapes[i].box) << "}" << (i + 1 < shapes.size() ? ",\n" : "\n");
   o << "  ],\n  \"pins\": [\n";
   bool first_pin = true;
   for (auto& port : cell.ports) {
@@ -715,8 +741,8 @@ std::string placement_json(const Cell& cell, const Geometry& g, const Solution& 
     auto& r = s.routes[ch].at(port);
     int y = g.track_y[ch][r.track];
     int b[4] = {g.x(r.left) - m1, y - m1, g.x(r.right) + m1, y + m1};
-    o << (first_pin ? "" : ",\n") << "    {\"name\": \"" << port << "\", \"layer\": \"Metal1\", \"box\": "
-      << box_json(b) << "}";
+    o << (first_pin ? "" : ",\n") << "    {\"name\": " << json_string(port) << ", \"layer\": "
+      << json_string("Metal1") << ", \"box\": " << box_json(b) << "}";
     first_pin = false;
   }
   o << "\n  ],\n  \"regions\": {\n" << regions.str() << "  }\n}\n";

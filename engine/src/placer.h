@@ -309,6 +309,10 @@ void check_solution(const Cell& cell, const Geometry& geometry, const Solution& 
 
 std::string placement_json(const Cell& cell, const Geometry& geometry, const Solution& s);
 
+// A JSON string literal, quotes included, with '"', '\\' and control
+// characters escaped. Other bytes pass through unchanged.
+std::string json_string(const std::string& text);
+
 bool is_power(const std::string& net);
 
 }  // namespace daxlate

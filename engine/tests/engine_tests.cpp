@@ -3,6 +3,8 @@
 #include <functional>
 #include <iostream>
 
+#include <boost/json/src.hpp>
+
 #include "placer.h"
 
 using namespace daxlate;
@@ -209,6 +211,101 @@ void model_check() {
   Solution pads = v;
   pads.routes[0]["A"] = {1, 0, 4};
   EXPECT(refusal(two, g, pads).find("GatPoly space under 180 nm") != std::string::npos);
+}
+
+// Names with a quote, a backslash and control characters, in the placement
+// file of the pulldown made by hand as in model_check. The file must parse
+// as JSON and give every name back unchanged. A name of plain letters is
+// written as it is.
+void json_names() {
+  EXPECT(json_string("XMN1") == "\"XMN1\"");
+  EXPECT(json_string("a\"b\\c\n\t\x01\x1f") == "\"a\\\"b\\\\c\\n\\t\\u0001\\u001f\"");
+
+  Geometry g = geometry();
+  Cell cell = load("pulldown");
+  const std::string cell_name = "pull\"down\\", device = "X\tMN\x01", net = "A\"\\\n\x1f";
+  cell.name = cell_name;
+  for (auto& d : cell.devices) {
+    EXPECT(d.name == "XMN" && d.gate == "A");
+    d.name = device;
+    d.gate = net;
+  }
+  for (auto& port : cell.ports)
+    if (port == "A") port = net;
+  Solution s;
+  s.sites = 4;
+  s.start[device] = 0;
+  s.mirror[device] = false;
+  s.contact[device] = 1;
+  s.pin_channel[net] = 0;
+  s.pin_channel["X"] = 0;
+  s.routes[0][net] = {1, 0, 3};
+  s.routes[0]["X"] = {0, 2, 5};
+  std::string clean = refusal(cell, g, s);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
+
+  boost::json::value file;
+  try {
+    file = boost::json::parse(placement_json(cell, g, s));
+  } catch (const std::exception& e) {
+    std::cerr << "the placement file does not parse: " << e.what() << "\n";
+    ++failures;
+    return;
+  }
+  auto& top = file.as_object();
+  EXPECT(top.at("cell").as_string() == cell_name);
+  EXPECT(top.at("devices").as_array().size() == 1);
+  EXPECT(top.at("devices").as_array()[0].as_object().at("name").as_string() == device);
+  std::set<std::string> pins, nets;
+  for (auto& pin : top.at("pins").as_array()) pins.insert(std::string(pin.as_object().at("name").as_string()));
+  for (auto& shape : top.at("shapes").as_array()) nets.insert(std::string(shape.as_object().at("net").as_string()));
+  EXPECT((pins == std::set<std::string>{net, "X"}));
+  EXPECT(nets.count(net) && nets.count("X"));
+}
+
+// build_cell.py draws the rails and the VDDL pin from frame.json, so the
+// placement file holds none of them. The model check still sees them in
+// cell_shapes. A copy of the pin in the placement file would give the same
+// GDS and pass DRC, which is why this case looks at the file itself.
+void frame_shapes() {
+  Geometry g = geometry();
+  Cell cell = load("pulldown");
+  Solution s;
+  s.sites = 4;
+  s.start["XMN"] = 0;
+  s.mirror["XMN"] = false;
+  s.contact["XMN"] = 1;
+  s.pin_channel = {{"A", 0}, {"X", 0}};
+  s.routes[0]["A"] = {1, 0, 3};
+  s.routes[0]["X"] = {0, 2, 5};
+  std::string clean = refusal(cell, g, s);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
+
+  int width = s.sites * g.site_width, rail = g.rail_width / 2;
+  std::vector<std::vector<int>> frame_boxes = {{g.vddl_pin_x - g.vddl_pin_width / 2, g.vddl_pin_y[0],
+                                                g.vddl_pin_x + g.vddl_pin_width / 2, g.vddl_pin_y[1]},
+                                               {0, g.vdd_rail_y - rail, width, g.vdd_rail_y + rail}};
+  for (int y : g.vss_rails_y) frame_boxes.push_back({0, y - rail, width, y + rail});
+  std::set<std::vector<int>> drawn_boxes;
+  for (auto& shape : cell_shapes(cell, g, s))
+    drawn_boxes.insert({shape.box[0], shape.box[1], shape.box[2], shape.box[3]});
+  for (auto& box : frame_boxes) EXPECT(drawn_boxes.count(box));
+
+  auto file = boost::json::parse(placement_json(cell, g, s)).as_object();
+  int shapes = 0;
+  for (auto& shape : file.at("shapes").as_array()) {
+    std::vector<int> box;
+    for (auto& v : shape.as_object().at("box").as_array()) box.push_back(static_cast<int>(v.as_int64()));
+    for (auto& frame_box : frame_boxes)
+      if (box == frame_box) {
+        std::cerr << "frame shape in the placement file: " << boost::json::serialize(shape) << "\n";
+        ++failures;
+      }
+    ++shapes;
+  }
+  EXPECT(shapes > 0);
 }
 
 // The first daxlate_lshc_1 at seed 2: XMNI flipped on columns 0 to 2 with
@@ -438,6 +535,58 @@ void crossing_pin() {
   EXPECT(message.find("pin A has no two open landing spots") != std::string::npos);
 }
 
+// The keep-out of a landing spot from another net's crossing, at its edge.
+// A router's Via1 pad on a spot reaches V1_a / 2 + Mn_c = 95 + 5 = 100 each
+// side in x, a crossing's Metal2 is Mn_a = 200 wide, and Mn_b is 210, so a
+// spot keeps 100 + 210 + 200 / 2 = 410 from the crossing's centre. Q takes
+// the track under A's, and its Metal2 runs up from there through A's track
+// to channel 1. A's spots at 480 and 960 (pin spot 1) need its segment over
+// columns 0 to 3 (x = 330 + 255 c, 330 - 80 <= 385 and 1095 + 80 >= 1055),
+// where no other pair of spots fits. Q's crossing on column 4 (x = 1350)
+// stands 390 from the spot at 960 and is refused; a keep-out short of
+// Mn_a / 2, 310, would take it. On column 5 (1605, 645 from 960) it routes.
+// The model check refuses column 4 too, where the pad would stand
+// 390 - 100 - 100 = 190 from Q's Metal2.
+void landing_keepout() {
+  Geometry g = geometry();
+  Cell cell = load("crossing_pin");
+  EXPECT(g.landing_pad[0] == 100 && g.m2_space == 210 && g.m2_width == 200);
+  EXPECT(g.x(4) == 1350 && g.x(5) == 1605);
+  auto placed = [](int column) {
+    return [column](Encoder& e) {
+      e.add(e.pin_spot("A") == 1 && e.right("A", 0) <= 3 && e.crossing("Q") == column &&
+            e.track("Q", 0) + 1 == e.track("A", 0));
+    };
+  };
+  Encoder at_edge(cell, g, 8, 1, 20000000);
+  placed(4)(at_edge);
+  Result edge = at_edge.check();
+  std::cerr << "crossing on column 4 beside the spot at 960: " << result_name(edge) << "\n";
+  EXPECT(edge == Result::unsat);
+
+  Encoder past(cell, g, 8, 1, 20000000);
+  placed(5)(past);
+  Result open = past.check();
+  std::cerr << "crossing on column 5: " << result_name(open) << "\n";
+  EXPECT(open == Result::sat);
+  if (failures) return;
+  Solution s = past.solution();
+  std::string clean = refusal(cell, g, s);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
+
+  Solution blocked = s;
+  blocked.crossings["Q"] = 4;
+  for (int ch = 0; ch < 2; ++ch) {
+    auto& r = blocked.routes[ch]["Q"];
+    r.left = std::min(r.left, 4);
+    r.right = std::max(r.right, 4);
+  }
+  std::string message = refusal(cell, g, blocked);
+  if (message.find("landing spots") == std::string::npos) std::cerr << message << "\n";
+  EXPECT(message.find("pin A has no two open landing spots") != std::string::npos);
+}
+
 // n0 fingers may be 630 nm wide, one grid step more is refused.
 void finger_limit() {
   Geometry g = geometry();
@@ -614,7 +763,8 @@ int main(int argc, char** argv) {
       {"long_mixed", long_mixed},   {"long_end", long_end},       {"stack_width", stack_width},
       {"supply_case", supply_case}, {"shape_rules", shape_rules}, {"crossing_pin", crossing_pin},
       {"strap_keepout", strap_keepout}, {"strap_crossing", strap_crossing}, {"island_strap", island_strap},
-      {"strap_overlap", strap_overlap}};
+      {"strap_overlap", strap_overlap}, {"landing_keepout", landing_keepout},
+      {"json_names", json_names}, {"frame_shapes", frame_shapes}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";
