@@ -41,6 +41,13 @@ ENGINE_SOURCES := $(wildcard engine/src/*.cpp engine/src/*.h) engine/CMakeLists.
 
 all: gds lefs
 
+# An empty or unwritable HOME gets a fresh one inside build/, since ngspice,
+# KLayout and pip all look there.
+ifeq ($(shell [ -n "$$HOME" ] && [ -w "$$HOME" ] && echo writable),)
+export HOME := $(CURDIR)/build/home
+$(shell mkdir -p $(HOME))
+endif
+
 # Benches that signoff starts as python3 take the project's .venv.
 export VIRTUAL_ENV := $(CURDIR)/.venv
 export PATH := $(VIRTUAL_ENV)/bin:$(PATH)
@@ -48,13 +55,16 @@ export PATH := $(VIRTUAL_ENV)/bin:$(PATH)
 # One compiler cache for this tree and every copy that signoff makes of it for
 # a planted fault. The copies lie in other folders, so CCACHE_BASEDIR=/ turns
 # CMake's absolute paths into relative ones, and the cache stays outside build/,
-# which a copy may rebuild.
+# which a copy may rebuild. That also makes the paths of system headers
+# relative, which differ between folders of different depth, so system headers
+# are left out of the cache's list of included files.
 export CCACHE_DIR ?= $(CURDIR)/.ccache
 export CCACHE_BASEDIR ?= /
+export CCACHE_SLOPPINESS ?= system_headers
 
 # Set-up
 # A fresh clone needs nothing run before `make`, which reaches this through the
-# engine. .ci/run runs the same script first.
+# engine. .ci/run makes this target first.
 setup: $(SETUP)
 
 $(SETUP): setup.sh requirements.txt

@@ -16,7 +16,9 @@ CI also runs `signoff run signoff/daxlate.toml --only drc -D gds=build/seed/N/gd
 
 `signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, each with its reason. `make update-lef` copies rebuilt LEF over the committed files after a layout change.
 
-The flow also uses ngspice, KLayout, Magic, Netgen, Yosys and OpenSTA, which come with the machine, and the IHP SG13G2 kit in `$PDK_ROOT`. From Debian it uses cmake, g++, make, patch and libboost-graph-dev. The engine takes the z3 C++ API from the z3-solver wheel, pinned at 5.5.0.0 in a virtual environment .venv inside the work tree. Every package that the specification names is served, so none was replaced. `bash .ci/run` installs what is missing, runs `make test` and prints the time of each stage.
+Nothing needs to run before `make` on a fresh clone. Its first step is setup.sh, which installs the Debian packages that the flow uses (cmake, g++, make, patch, ccache and libboost-graph-dev, with apt-get when run as root), checks for the tools that come with the machine (ngspice, KLayout, Magic, Netgen, Yosys, OpenSTA and signoff) and for the IHP SG13G2 kit in `$PDK_ROOT`, and makes the virtual environment .venv with the pinned wheels of requirements.txt. The engine takes the z3 C++ API from the z3-solver wheel, pinned at 5.5.0.0. A missing tool or kit stops setup.sh with a message that says what to install. Every package that the specification names is served, so none was replaced.
+
+The engine compiles through ccache. Its cache is .ccache in the work tree, outside build/, and signoff's copies of the project for the planted faults share it, so a copy compiles only the files that its patch changed. `bash .ci/run` runs setup.sh, then `make` and `make test`, and prints the time and CPU time of each stage.
 
 ## The frame
 
