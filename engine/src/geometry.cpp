@@ -64,7 +64,7 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
                        " has another diffusion column or gate spacing than the first");
   }
 
-  // rule values
+  // Rule values. Enclosures may be zero, every other value must be above it.
   g.activ_space = rules.nm("Act_b");
   g.activ_min_area = rules.square_nm("Act_d");
   g.m1_width = rules.nm("M1_a");
@@ -72,32 +72,32 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   g.m1_min_area = rules.square_nm("M1_d");
   g.cont = rules.nm("Cnt_a");
   g.cont_space = rules.nm("Cnt_b");
-  int cont_activ = rules.nm("Cnt_c");
-  g.cont_poly_enclosure = rules.nm("Cnt_d");
+  int cont_activ = rules.nm("Cnt_c", 0);
+  g.cont_poly_enclosure = rules.nm("Cnt_d", 0);
   g.cont_poly_to_activ = rules.nm("Cnt_e");
   g.poly_width = g.gate_length;
   g.poly_space = rules.nm("Gat_b");
   g.poly_to_activ = rules.nm("Gat_d");
-  g.cont_m1_endcap = rules.nm("M1_c1");
+  g.cont_m1_endcap = rules.nm("M1_c1", 0);
   g.via = rules.nm("V1_a");
   g.via_space = rules.nm("V1_b");
-  g.via_m1_enclosure = rules.nm("V1_c");
-  g.via_m1_endcap = rules.nm("V1_c1");
-  g.via_m2_enclosure = rules.nm("Mn_c");
+  g.via_m1_enclosure = rules.nm("V1_c", 0);
+  g.via_m1_endcap = rules.nm("V1_c1", 0);
+  g.via_m2_enclosure = rules.nm("Mn_c", 0);
   // The deck file has no Metal2 endcap value (M2.c1 is only in the maximal
   // deck), so Metal2 ends take Metal1's V1_c1, equal to M2.c1 in the kit's table.
-  g.via_m2_endcap = rules.nm("V1_c1");
+  g.via_m2_endcap = rules.nm("V1_c1", 0);
   g.m2_width = rules.nm("Mn_a");
   g.m2_space = rules.nm("Mn_b");
   g.m2_min_area = rules.square_nm("Mn_d");
   g.nwell_gap = rules.nm("NW_b1");
-  g.nwell_enclose_p = rules.nm("NW_c");
-  g.nwell_enclose_tie = rules.nm("NW_e");
-  g.psd_enclose = rules.nm("pSD_c");
+  g.nwell_enclose_p = rules.nm("NW_c", 0);
+  g.nwell_enclose_tie = rules.nm("NW_e", 0);
+  g.psd_enclose = rules.nm("pSD_c", 0);
 
   // Bands along the rails keep M1_b from the rail, and their gates keep
   // pSD_i inside the device pSD and pSD_j from the tie pSD.
-  int psd_enclose_gate = rules.nm("pSD_i");
+  int psd_enclose_gate = rules.nm("pSD_i", 0);
   int psd_space_gate = rules.nm("pSD_j");
   int rail_half = frame.rail_width / 2;
   int vdd = frame.vdd_rail_y, top = frame.cell_height;

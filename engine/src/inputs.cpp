@@ -1,4 +1,5 @@
 #include <cmath>
+#include <filesystem>
 #include <fstream>
 #include <sstream>
 
@@ -30,6 +31,80 @@ std::vector<std::string> split(const std::string& line) {
   throw InputError(path + ":" + std::to_string(line) + ": " + what);
 }
 
+// A folder opens as a stream on Linux and reads as empty, so it is refused
+// before its missing content can be blamed.
+std::ifstream open_input(const std::string& path) {
+  std::error_code error;
+  if (std::filesystem::is_directory(path, error)) throw InputError(path + ": a folder, not a readable file");
+  std::ifstream in(path);
+  if (!in) throw InputError(path + ": cannot open");
+  return in;
+}
+
+std::string hex_byte(unsigned char c) {
+  const char* digits = "0123456789abcdef";
+  return std::string("0x") + digits[c >> 4] + digits[c & 15];
+}
+
+// Bytes of a name outside printable ASCII, written as \xNN for messages.
+std::string shown(const std::string& name) {
+  std::string out;
+  for (unsigned char c : name)
+    out += c >= 0x20 && c < 0x7f ? std::string(1, static_cast<char>(c)) : "\\x" + hex_byte(c).substr(2);
+  return out;
+}
+
+// Length of the UTF-8 sequence at name[i] and its code point, or 0 when the
+// bytes there are no UTF-8.
+size_t utf8_at(const std::string& name, size_t i, unsigned& code) {
+  unsigned char c = name[i];
+  size_t length = c < 0x80 ? 1 : c >= 0xc2 && c <= 0xdf ? 2 : c >= 0xe0 && c <= 0xef ? 3 : c >= 0xf0 && c <= 0xf4 ? 4 : 0;
+  if (!length || i + length > name.size()) return 0;
+  code = length == 1 ? c : c & (0x7f >> length);
+  for (size_t k = 1; k < length; ++k) {
+    unsigned char next = name[i + k];
+    if ((next & 0xc0) != 0x80) return 0;
+    code = code << 6 | (next & 0x3f);
+  }
+  static const unsigned least[] = {0, 0, 0x80, 0x800, 0x10000};
+  if (code < least[length] || code > 0x10ffff || (code >= 0xd800 && code <= 0xdfff)) return 0;
+  return length;
+}
+
+// Names go into the placement JSON as they are, so a quote, a backslash, a
+// control character or a byte that is not UTF-8 is refused where it is read.
+void check_name(const std::string& path, int line, const std::string& name) {
+  for (size_t i = 0; i < name.size();) {
+    unsigned char c = name[i];
+    unsigned code = 0;
+    size_t length = utf8_at(name, i, code);
+    std::string what;
+    if (c == '"' || c == '\\')
+      what = std::string("the character ") + static_cast<char>(c);
+    else if (!length)
+      what = "the byte " + hex_byte(c) + ", which is not UTF-8";
+    else if (code < 0x20 || (code >= 0x7f && code <= 0x9f))
+      what = "the control character " + hex_byte(static_cast<unsigned char>(code));
+    if (!what.empty()) fail(path, line, "name '" + shown(name) + "' holds " + what);
+    i += length;
+  }
+}
+
+// ngspice reads 'w = 0.5u' as 'w=0.5u'.
+std::string close_equals(const std::string& line) {
+  std::string out;
+  for (size_t i = 0; i < line.size(); ++i) {
+    if (line[i] != '=') {
+      out += line[i];
+      continue;
+    }
+    while (!out.empty() && std::isspace(static_cast<unsigned char>(out.back()))) out.pop_back();
+    out += '=';
+    while (i + 1 < line.size() && std::isspace(static_cast<unsigned char>(line[i + 1]))) ++i;
+  }
+  return out;
+}
+
 // Widths and lengths above 1 mm are taken for a missing unit, such as l=3.
 constexpr double max_nm = 1e6;
 
@@ -49,6 +124,7 @@ bool spice_nm(const std::string& text, int& nm) {
   auto it = scale.find(suffix);
   if (it == scale.end()) return false;
   double v = value * it->second;
+  if (!std::isfinite(v)) return false;
   double r = std::round(v);
   if (std::fabs(v - r) > 1e-6 || r <= 0 || r > max_nm) return false;
   nm = static_cast<int>(r);
@@ -56,8 +132,7 @@ bool spice_nm(const std::string& text, int& nm) {
 }
 
 pt::ptree read_json(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path + ": cannot open");
+  std::ifstream in = open_input(path);
   pt::ptree tree;
   try {
     pt::read_json(in, tree);
@@ -69,8 +144,10 @@ pt::ptree read_json(const std::string& path) {
 
 int json_int(const pt::ptree& tree, const std::string& key, const std::string& path) {
   auto v = tree.get_optional<double>(key);
-  if (!v || std::fabs(*v) > 1e9) throw InputError(path + ": missing or garbled number '" + key + "'");
-  return static_cast<int>(std::lround(*v));
+  if (!v || !std::isfinite(*v) || std::fabs(*v) > 1e9) throw InputError(path + ": missing or garbled number '" + key + "'");
+  if (*v != std::round(*v))
+    throw InputError(path + ": '" + key + "' must be a whole number, not " + tree.get<std::string>(key));
+  return static_cast<int>(*v);
 }
 
 std::vector<int> json_ints(const pt::ptree& tree, const std::string& path, const std::string& what) {
@@ -80,12 +157,14 @@ std::vector<int> json_ints(const pt::ptree& tree, const std::string& path, const
     try {
       size_t used = 0;
       v = std::stod(item.second.data(), &used);
-      if (used != item.second.data().size()) throw 0;
+      if (used != item.second.data().size() || !std::isfinite(v)) throw 0;
     } catch (...) {
       throw InputError(path + ": garbled number in " + what);
     }
     if (std::fabs(v) > 1e9) throw InputError(path + ": number out of range in " + what);
-    out.push_back(static_cast<int>(std::lround(v)));
+    if (v != std::round(v))
+      throw InputError(path + ": '" + what + "' holds " + item.second.data() + ", not a whole number");
+    out.push_back(static_cast<int>(v));
   }
   return out;
 }
@@ -114,18 +193,26 @@ std::vector<std::pair<int, int>> json_pairs(const pt::ptree& tree, const std::st
 }  // namespace
 
 Cell read_spice(const std::string& path) {
-  std::ifstream in(path);
-  if (!in) throw InputError(path + ": cannot open");
+  std::ifstream in = open_input(path);
 
-  // join continuation lines, keeping the first line number
+  // Join continuation lines, keeping the first line number. As in ngspice, a
+  // '+' may be indented, and comment and blank lines between a line and its
+  // continuation are skipped, so the continuation joins the line before them.
   std::vector<std::pair<int, std::string>> lines;
   std::string text;
   int number = 0;
   while (std::getline(in, text)) {
     ++number;
-    if (!text.empty() && text[0] == '+') {
+    // ngspice takes a byte order mark for part of the first line and then
+    // sees no .subckt or comment there, so the benches could not read the file.
+    if (number == 1 && text.compare(0, 3, "\xef\xbb\xbf") == 0)
+      fail(path, number, "the file starts with a UTF-8 byte order mark, which ngspice reads as part of the line; "
+                         "save the file without it");
+    auto first = text.find_first_not_of(" \t\r\f\v");
+    if (first == std::string::npos || text[first] == '*') continue;
+    if (text[first] == '+') {
       if (lines.empty()) fail(path, number, "continuation with nothing before it");
-      lines.back().second += " " + text.substr(1);
+      lines.back().second += " " + text.substr(first + 1);
     } else {
       lines.emplace_back(number, text);
     }
@@ -141,16 +228,18 @@ Cell read_spice(const std::string& path) {
   bool inside = false, done = false;
   std::map<std::string, int> device_lines;
   for (auto& [n, line] : lines) {
-    auto words = split(line);
+    auto words = split(close_equals(line));
     if (words.empty() || words[0][0] == '*') continue;
     std::string head = lower(words[0]);
     if (head == ".subckt") {
       if (done || inside) fail(path, n, "a second .subckt; one cell per file");
       if (words.size() < 2) fail(path, n, ".subckt without a name");
       cell.name = words[1];
+      check_name(path, n, cell.name);
       std::set<std::string> seen;
       for (size_t i = 2; i < words.size(); ++i) {
         if (words[i].find('=') != std::string::npos) fail(path, n, "parameters on the .subckt line are not read: " + words[i]);
+        check_name(path, n, words[i]);
         if (!seen.insert(lower(words[i])).second) fail(path, n, "port '" + words[i] + "' named twice");
         cell.ports.push_back(net_name(words[i]));
       }
@@ -173,6 +262,7 @@ Cell read_spice(const std::string& path) {
     Device d;
     d.name = words[0];
     d.line = n;
+    check_name(path, n, d.name);
     auto twice = device_lines.emplace(lower(d.name), n);
     if (!twice.second)
       fail(path, n, "device '" + d.name + "' is named on line " + std::to_string(twice.first->second) + " too");
@@ -189,6 +279,7 @@ Cell read_spice(const std::string& path) {
       d.kind = 'p';
     else
       fail(path, n, "unknown model '" + words[5] + "'");
+    for (size_t i = 1; i < 5; ++i) check_name(path, n, words[i]);
     d.drain = net_name(words[1]);
     d.gate = net_name(words[2]);
     d.source = net_name(words[3]);
@@ -227,18 +318,25 @@ Cell read_spice(const std::string& path) {
   if (inside) throw InputError(path + ": .subckt without .ends");
   if (!done) throw InputError(path + ": no .subckt");
   if (cell.devices.empty()) throw InputError(path + ": the cell has no devices");
+
+  // every supply that a device uses is a port
+  std::set<std::string> ports(cell.ports.begin(), cell.ports.end());
+  for (auto& d : cell.devices)
+    for (auto& net : {d.drain, d.gate, d.source, d.bulk})
+      if (is_power(net) && !ports.count(net))
+        fail(path, d.line, "device '" + d.name + "' uses the supply " + net + ", which is not a port of .subckt " + cell.name);
   return cell;
 }
 
 void read_floorplan(const std::string& path, Cell& cell) {
-  static const std::set<std::string> bands = {"n0", "p0", "p1", "n1", "vddl"};
-  std::ifstream in(path);
-  if (!in) throw InputError(path + ": cannot open");
+  static const std::map<std::string, char> bands = {{"n0", 'n'}, {"p0", 'p'}, {"p1", 'p'}, {"n1", 'n'}, {"vddl", 'p'}};
+  std::ifstream in = open_input(path);
   std::map<std::string, Device*> by_name;
   for (auto& d : cell.devices) by_name[lower(d.name)] = &d;
   std::map<std::string, std::string> ports;
   for (auto& p : cell.ports) ports[lower(p)] = p;
 
+  std::map<std::string, int> side_lines;
   std::string text;
   int n = 0;
   while (std::getline(in, text)) {
@@ -250,34 +348,78 @@ void read_floorplan(const std::string& path, Cell& cell) {
     if (words[0] == "device" && words.size() == 3) {
       auto it = by_name.find(lower(words[1]));
       if (it == by_name.end()) fail(path, n, "no device '" + words[1] + "' in the schematic");
-      if (!bands.count(words[2])) fail(path, n, "unknown band '" + words[2] + "'");
+      auto band = bands.find(words[2]);
+      if (band == bands.end()) fail(path, n, "unknown band '" + words[2] + "'");
       if (!it->second->band.empty()) fail(path, n, "device '" + words[1] + "' given twice");
+      if (band->second != it->second->kind)
+        fail(path, n, "device '" + it->second->name + "' is a" + (it->second->kind == 'n' ? "n NMOS" : " PMOS") +
+                          " and cannot sit in band " + words[2]);
       it->second->band = words[2];
     } else if (words[0] == "pin" && words.size() == 3) {
       if (words[2] != "left" && words[2] != "right") fail(path, n, "pin side must be left or right");
       auto port = ports.find(lower(words[1]));
       if (port == ports.end()) fail(path, n, "no port '" + words[1] + "' on the cell");
       if (is_power(port->second)) fail(path, n, port->second + " is a supply; only signal pins have a side");
-      if (!cell.pin_sides.emplace(port->second, words[2]).second) fail(path, n, "pin '" + words[1] + "' given twice");
+      auto first = side_lines.emplace(port->second, n);
+      if (!first.second)
+        fail(path, n, "pin '" + words[1] + "' is given a side on line " + std::to_string(first.first->second) + " too");
+      cell.pin_sides[port->second] = words[2];
     } else {
       fail(path, n, "expected 'device NAME BAND' or 'pin NAME SIDE'");
     }
+  }
+
+  // Sides only put the left pins before the right ones, so a side with no
+  // pin on the other would order nothing.
+  std::map<std::string, int> first_line;
+  for (auto& [pin, side] : cell.pin_sides) {
+    auto at = first_line.emplace(side, side_lines[pin]);
+    if (!at.second) at.first->second = std::min(at.first->second, side_lines[pin]);
+  }
+  if (first_line.size() == 1) {
+    auto& [side, line] = *first_line.begin();
+    fail(path, line, "pins are put " + side + " but none " + (side == "left" ? "right" : "left") +
+                         ", and a side only orders the left pins before the right ones");
   }
   for (auto& d : cell.devices)
     if (d.band.empty()) throw InputError(path + ": device '" + d.name + "' has no band");
 }
 
-int Rules::nm(const std::string& name) const {
-  auto it = microns.find(name);
-  if (it == microns.end()) throw InputError(source + ": rule '" + name + "' is missing");
-  return static_cast<int>(std::lround(it->second * 1000.0));
+namespace {
+
+// A rule's value scaled from um, refused by name when it is missing, garbled,
+// off the whole unit or below least.
+long long rule_value(const Rules& rules, const std::string& name, double scale, long long least, const char* unit) {
+  auto it = rules.microns.find(name);
+  if (it == rules.microns.end()) {
+    auto text = rules.garbled.find(name);
+    if (text != rules.garbled.end())
+      throw InputError(rules.source + ": rule '" + name + "' has the garbled value '" + text->second +
+                       "', not a number in um");
+    throw InputError(rules.source + ": rule '" + name + "' is missing");
+  }
+  std::ostringstream value;
+  value << it->second;
+  double v = it->second * scale;
+  double r = std::round(v);
+  if (std::fabs(v) > 1e12) throw InputError(rules.source + ": rule '" + name + "' = " + value.str() + " is out of range");
+  if (std::fabs(v - r) > 1e-3)
+    throw InputError(rules.source + ": rule '" + name + "' = " + value.str() + " is not a whole number of " + unit);
+  if (r < least)
+    throw InputError(rules.source + ": rule '" + name + "' = " + value.str() +
+                     (least > 0 ? " must be above zero" : " must not be negative"));
+  return static_cast<long long>(r);
 }
 
-long long Rules::square_nm(const std::string& name) const {
-  auto it = microns.find(name);
-  if (it == microns.end()) throw InputError(source + ": rule '" + name + "' is missing");
-  return std::llround(it->second * 1e6);
+}  // namespace
+
+int Rules::nm(const std::string& name, int least) const {
+  long long v = rule_value(*this, name, 1e3, least, "nm");
+  if (v > 1000000) throw InputError(source + ": rule '" + name + "' is over 1 mm");
+  return static_cast<int>(v);
 }
+
+long long Rules::square_nm(const std::string& name) const { return rule_value(*this, name, 1e6, 1, "nm2"); }
 
 Rules read_rules(const std::string& path) {
   auto tree = read_json(path);
@@ -285,14 +427,20 @@ Rules read_rules(const std::string& path) {
   if (!rules) throw InputError(path + ": no drc_rules object");
   Rules out;
   out.source = path;
+  // Rules without a number, such as 'No value', are kept as text and
+  // reported only if the engine uses them.
   for (auto& item : *rules) {
+    const std::string& text = item.second.data();
     try {
       size_t used = 0;
-      double v = std::stod(item.second.data(), &used);
-      if (used == item.second.data().size()) out.microns[item.first] = v;
+      double v = std::stod(text, &used);
+      if (used == text.size() && std::isfinite(v)) {
+        out.microns[item.first] = v;
+        continue;
+      }
     } catch (...) {
-      // rules without a number, such as 'No value', are never used here
     }
+    out.garbled[item.first] = text;
   }
   return out;
 }
@@ -365,8 +513,26 @@ Frame read_frame(const std::string& path) {
   f.vss_rails_y = json_ints(*rails, path, "vss_rails_y");
   f.tracks_per_channel = json_int(t, "tracks_per_channel", path);
   f.pmos_finger_max = json_int(t, "pmos_finger_max", path);
-  if (f.site_width <= 0 || f.cell_height <= 0 || f.tracks_per_channel < 1)
-    throw InputError(path + ": frame sizes must be positive");
+
+  // The kit's CoreSite (sg13g2_stdcell.lef) is 0.48 by 3.78 um, and a cell
+  // is two rows of it.
+  if (f.site_width != 480)
+    throw InputError(path + ": 'site_width' is " + std::to_string(f.site_width) + ", not the kit's CoreSite width of 480");
+  if (f.cell_height != 7560)
+    throw InputError(path + ": 'cell_height' is " + std::to_string(f.cell_height) +
+                     ", not two rows of the kit's CoreSite, 7560");
+
+  // The bands are measured from VSS rails at the bottom and top edges.
+  if (f.vss_rails_y != std::vector<int>{0, f.cell_height})
+    throw InputError(path + ": 'vss_rails_y' must hold the two VSS rails, at 0 and at 'cell_height' " +
+                     std::to_string(f.cell_height));
+  for (auto [key, value] : {std::pair<const char*, int>{"rail_width", f.rail_width}, {"vddl_pin_width", f.vddl_pin_width},
+                            {"tracks_per_channel", f.tracks_per_channel}, {"pmos_finger_max", f.pmos_finger_max}})
+    if (value <= 0) throw InputError(path + ": '" + key + "' must be above zero");
+  for (auto [key, range] : {std::pair<std::string, int*>{"vdd_nwell_y", f.vdd_nwell_y}, {"vddl_pin_y", f.vddl_pin_y},
+                            {"psd_device_y", f.psd_device_y0}, {"psd_device_y", f.psd_device_y1},
+                            {"psd_tie_y", f.psd_tie_y0}, {"psd_tie_y", f.psd_tie_y1}})
+    if (range[0] >= range[1]) throw InputError(path + ": '" + key + "' holds an empty or reversed range");
   return f;
 }
 

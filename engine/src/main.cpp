@@ -1,4 +1,5 @@
 #include <chrono>
+#include <filesystem>
 #include <fstream>
 #include <iostream>
 #include <sstream>
@@ -30,6 +31,15 @@ std::optional<long long> whole(const std::string& text, long long least, long lo
   }
 }
 
+// A folder given for an input file, named by its option.
+void check_inputs(const std::map<std::string, std::string>& args) {
+  for (auto key : {"--spice", "--floor", "--rules", "--footprints", "--frame"}) {
+    std::error_code error;
+    if (args.count(key) && std::filesystem::is_directory(args.at(key), error))
+      throw InputError(std::string(key) + " " + args.at(key) + ": a folder, not a readable file");
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -49,6 +59,7 @@ int main(int argc, char** argv) {
     for (auto key : {"--rules", "--footprints", "--frame"})
       if (!args.count(key)) return usage(std::string("--limits needs ") + key);
     try {
+      check_inputs(args);
       Geometry g = derive_geometry(read_rules(args["--rules"]), read_frame(args["--frame"]),
                                    read_footprints(args["--footprints"]));
       std::cout << "nmos_finger_max " << g.nmos_finger_max << "\npmos_finger_max " << g.pmos_finger_max << "\n";
@@ -91,6 +102,7 @@ int main(int argc, char** argv) {
   };
 
   try {
+    check_inputs(args);
     Cell cell = read_spice(args["--spice"]);
     read_floorplan(args["--floor"], cell);
     Rules rules = read_rules(args["--rules"]);

@@ -41,8 +41,12 @@ struct Cell {
 
 struct Rules {
   std::map<std::string, double> microns;
+  std::map<std::string, std::string> garbled;  // rules whose value is no number, as written
   std::string source;
-  int nm(const std::string& name) const;
+  // A rule in nm or nm^2. Widths, spaces and areas must be above zero, and an
+  // enclosure (least 0) may be zero. A missing, garbled, non-whole or smaller
+  // value stops the engine with the rule's name.
+  int nm(const std::string& name, int least = 1) const;
   long long square_nm(const std::string& name) const;
 };
 

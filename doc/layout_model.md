@@ -10,7 +10,7 @@ A gate length L = Gat_a + 2 H k = 0.13 + 0.51 k um keeps every contact column of
 
 Two neighbouring devices of a band either share a diffusion column (the next starts where the last ends) or are broken by one empty column (the next starts two columns later or more, which keeps Act_b). Sharing needs the facing terminals on one net and equal finger widths, whatever the two lengths. With unequal widths the narrower device's poly end would run 40 nm beside the wider device's diffusion, which breaks Gat_d, and the PCells' contacts would overlap. The engine refuses a size whose PCell leaves this grid, such as a finger under 300 nm, which the PCell draws at another gate pitch.
 
-A cell of n sites is W = 480 n wide. Column c is usable when x(c) + 150 + Act_b/2 <= W.
+A cell of n sites is W = 480 n wide. The engine holds frame.json's site_width to the kit's CoreSite width of 480 and its cell_height to two CoreSite rows, 7560, and refuses any frame length that is not a whole number of nm. Column c is usable when x(c) + 150 + Act_b/2 <= W.
 
 ## Bands and channels
 
@@ -74,9 +74,13 @@ After solving, the engine checks the model it is about to write. Boost Graph che
 
 The vddl band starts at the first even column whose Activ lies NW_b1 + NW_c past the neighbour's NWell reach (240), which is column 10, under the VDDL pin. One VDDL terminal of the island must sit on that column. A device with more fingers has further VDDL columns to the right, and a Metal2 strap at the height of the VDDL via runs from the pin to the last of them. Crossings keep `strap_crossing` columns past that strap. The island NWell encloses the vddl devices by NW_c and reaches up to an N+ tie just above the VDD rail under the pin. The tie's Activ is 350 square (Act_d) and its Metal1 pad 310 square (M1_d), with a contact and a Via1 up to the pin. The VDD NWell starts NW_b1 after the island ends, and p0 and p1 devices start NW_c inside it.
 
+## Netlist file
+
+The engine reads cells/NAME/NAME.spice as ngspice reads it. A `+` line continues the last line before it that is neither a comment nor blank, even when the `+` is indented, and spaces around `=` are dropped. A name holding a quote, a backslash, a control character or a byte that is not UTF-8 stops the engine, since the placement file writes names as they are. So does a byte order mark at the start, which ngspice reads as part of the first line, and a supply that a device uses but the .subckt line leaves out.
+
 ## Floorplan file
 
-cells/NAME/NAME.floor has one line for each device, `device XMN1 n0`, naming its band (n0, p0, p1, n1 or vddl), and may give a signal pin's side, `pin A left` or `pin X right`. Lines after a `#` are comments. A device missing from the floorplan, one named twice, an unknown band or side, or any other line stops the engine with the line's number.
+cells/NAME/NAME.floor has one line for each device, `device XMN1 n0`, naming its band (n0, p0, p1, n1 or vddl), and may give a signal pin's side, `pin A left` or `pin X right`. Lines after a `#` are comments. A device missing from the floorplan, one named twice, a device in a band of the other kind, an unknown band or side, or any other line stops the engine with the line's number. A side only puts the landing spots of the left pins before those of the right pins, so a floorplan that gives sides must put at least one pin on each side, and a pin given a side twice stops the engine with both lines.
 
 ## Placement file
 
