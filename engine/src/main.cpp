@@ -93,6 +93,15 @@ void write_placement(const std::string& name, const fs::path& out, const std::st
   }
 }
 
+// A folder given for an input file, named by its option.
+void check_inputs(const std::map<std::string, std::string>& args) {
+  for (auto key : {"--spice", "--floor", "--rules", "--footprints", "--frame"}) {
+    std::error_code error;
+    if (args.count(key) && fs::is_directory(args.at(key), error))
+      throw InputError(std::string(key) + " " + args.at(key) + ": a folder, not a readable file");
+  }
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -119,6 +128,7 @@ int main(int argc, char** argv) {
     for (auto key : {"--rules", "--footprints", "--frame"})
       if (!args.count(key)) return usage(std::string("--limits needs ") + key);
     try {
+      check_inputs(args);
       Geometry g = derive_geometry(read_rules(args["--rules"]), read_frame(args["--frame"]),
                                    read_footprints(args["--footprints"]));
       std::cout << "nmos_finger_max " << g.nmos_finger_max << "\npmos_finger_max " << g.pmos_finger_max << "\n";
@@ -175,6 +185,7 @@ int main(int argc, char** argv) {
   };
 
   try {
+    check_inputs(args);
     Cell cell = read_spice(args["--spice"]);
     read_floorplan(args["--floor"], cell);
     Rules rules = read_rules(args["--rules"]);
