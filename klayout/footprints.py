@@ -76,13 +76,18 @@ def to_nm(value_si, what):
     return int(r)
 
 
+# End-of-line comments as ngspice takes them, after ';', '//' and a '$' after a
+# blank. A '$' inside a word starts none.
+COMMENT_RE = re.compile(r";|//|(?:^|(?<=\s))\$")
+
+
 def logical_lines(path):
     """(line number, text) with '+' continuations joined and comments dropped."""
     out = []
     with open(path) as f:
         raw = f.read().splitlines()
     for no, line in enumerate(raw, 1):
-        s = line.split("$", 1)[0].split(";", 1)[0].rstrip()
+        s = COMMENT_RE.split(line, 1)[0].rstrip()
         if not s.strip() or s.lstrip().startswith("*"):
             continue
         if s.lstrip().startswith("+"):

@@ -1,3 +1,5 @@
+#include <algorithm>
+#include <cctype>
 #include <cmath>
 #include <filesystem>
 #include <fstream>
@@ -192,6 +194,15 @@ std::vector<std::pair<int, int>> json_pairs(const pt::ptree& tree, const std::st
 
 }  // namespace
 
+// A line cut before its end-of-line comment, which ngspice starts with ';',
+// '//' or a '$' after a blank.
+static std::string without_inline_comment(const std::string& line) {
+  size_t end = std::min(line.find(';'), line.find("//"));
+  for (size_t at = line.find('$'); at != std::string::npos && at < end; at = line.find('$', at + 1))
+    if (at == 0 || std::isspace(static_cast<unsigned char>(line[at - 1]))) end = at;
+  return line.substr(0, end);
+}
+
 Cell read_spice(const std::string& path) {
   std::ifstream in = open_input(path);
 
@@ -208,6 +219,7 @@ Cell read_spice(const std::string& path) {
     if (number == 1 && text.compare(0, 3, "\xef\xbb\xbf") == 0)
       fail(path, number, "the file starts with a UTF-8 byte order mark, which ngspice reads as part of the line; "
                          "save the file without it");
+    text = without_inline_comment(text);
     auto first = text.find_first_not_of(" \t\r\f\v");
     if (first == std::string::npos || text[first] == '*') continue;
     if (text[first] == '+') {
