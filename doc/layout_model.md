@@ -76,7 +76,7 @@ The vddl band starts at the first even column whose Activ lies NW_b1 + NW_c past
 
 ## Netlist file
 
-The engine reads cells/NAME/NAME.spice as ngspice reads it. A `+` line continues the last line before it that is neither a comment nor blank, even when the `+` is indented, and spaces around `=` are dropped. A name holding a quote, a backslash, a control character or a byte that is not UTF-8 stops the engine, since the placement file writes names as they are. So does a byte order mark at the start, which ngspice reads as part of the first line, and a supply that a device uses but the .subckt line leaves out.
+The engine reads cells/NAME/NAME.spice as ngspice reads it. A `+` line continues the last line before it that is neither a comment nor blank, even when the `+` is indented, and spaces around `=` are dropped. An end-of-line comment starts at `;`, at `//` or at a `$` after a blank, and a `$` inside a word starts none, as in ngspice. A name holding a quote, a backslash, a control character or a byte that is not UTF-8 stops the engine, since the placement file writes names as they are. So does a byte order mark at the start, which ngspice reads as part of the first line, and a supply that a device uses but the .subckt line leaves out.
 
 ## Floorplan file
 
