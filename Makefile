@@ -62,6 +62,10 @@ export CCACHE_DIR ?= $(CURDIR)/.ccache
 export CCACHE_BASEDIR ?= /
 export CCACHE_SLOPPINESS ?= system_headers
 
+# ccache hashes the locale, and signoff builds its fault copies under another
+# one than a shell gives, so the engine compiles under a fixed locale.
+COMPILE_LOCALE := LANG=C LC_ALL=C LC_CTYPE=C LC_MESSAGES=C
+
 # Set-up
 # A fresh clone needs nothing run before `make`, which reaches this through the
 # engine. .ci/run makes this target first.
@@ -83,7 +87,7 @@ $(ENGINE): $(ENGINE_SOURCES) $(SETUP)
 	cmake -S engine -B build/engine -DCMAKE_CXX_COMPILER_LAUNCHER=ccache \
 	  -DZ3_ROOT=$$($(PYTHON) -c 'import os, z3; print(os.path.dirname(z3.__file__))')
 	rm -f build/engine/ccache-stats.txt
-	CCACHE_STATSLOG=$(CURDIR)/build/engine/ccache-stats.txt cmake --build build/engine -j 4
+	$(COMPILE_LOCALE) CCACHE_STATSLOG=$(CURDIR)/build/engine/ccache-stats.txt cmake --build build/engine -j 4
 	CCACHE_STATSLOG=$(CURDIR)/build/engine/ccache-stats.txt ccache --show-log-stats
 	@touch $@
 
