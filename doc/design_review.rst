@@ -4,7 +4,7 @@ Design review
 This table follows the findings of the *Design review of the daxlate plan*,
 one row for each of its eleven findings, a second table follows the nine
 findings of its second round, and a third the findings of its third round
-that the sweep bench covers. For each we state the case that
+that the sweep bench and CI cover. For each we state the case that
 fails, how severe it is, what the design does about it and which test or
 run shows that the fix holds. Where nothing covers a finding yet, the row
 says so and names the part of the library that will.
@@ -356,6 +356,47 @@ each stays with its part.
        plan:figure:lsh_1_seed_margin_ss hold the miss. A stack order with
        idle leakers reached 0.382 V on the schematic, but the engine does
        not draw its gates on VSS.
+   * - 23
+     - CI took 36.4 minutes on 2 cores with two cells, 15.5 of them in the
+       eight planted faults, each of which compiled the engine again in its
+       copy.
+     - medium
+     - CI must end within 60 minutes on 2 cores, with a budget for each
+       stage, measured again by every issue that adds a stage. .ci/run prints
+       each stage's wall time and CPU time.
+     - The README's CI table, from clean clones with an empty HOME on all
+       cores and under taskset -c 0,1, named by commit. The tests in
+       tests/ci/ compare the CPU time that .ci/timed records with the child's
+       own count, and refuse garbled output of bash's times.
+   * - 24
+     - The 2-core budget could not hold the planned library. The run used 64
+       of the 120 core-minutes that an hour gives, and the measured run plus
+       the unbuilt stages at budget came to about 78 minutes.
+     - high
+     - The budget is kept in core-minutes, with every planned stage entered
+       before it is built. A stage over its share is made cheaper or split,
+       never skipped. Each planted fault rebuilds and checks only its own
+       cell.
+     - The README's CI table, with the plan's budget beside the measured
+       minutes and core-minutes of each stage, and the unbuilt stages at their
+       budget. Every [[fault]] entry makes one cell's GDS and names that cell
+       in its check (tests/faults/README.md). The later reviews' bars on CI
+       time are not covered here.
+   * - 26
+     - ccache as planned served no fault copy. signoff builds each fault in a
+       temporary folder and CMake passes absolute paths, and with an empty
+       HOME the cache would land inside build/. Even with hits every engine
+       fault re-solved both cells with their W - 1 proofs.
+     - medium
+     - The Makefile exports an absolute CCACHE_DIR outside build/ and
+       CCACHE_BASEDIR=/, so make alone and CI both use them. Two more causes
+       of misses showed up in CI. The relative paths of system headers differ
+       between folders of different depth, so system headers stay out of
+       ccache's list of included files, and ccache hashes the locale, which
+       differs in signoff's fault copies, so the engine compiles under a
+       fixed locale. Each fault remakes and checks one cell.
+     - The hit counts that each fault copy's build log prints, and the
+       faults stage time in the README's CI table.
    * - 28
      - A refinement of short runs passes on the first-period delay up to
        18 mV below the steady-state limit.
