@@ -159,21 +159,28 @@ std::string refusal(const Cell& cell, const Geometry& g, const Solution& s) {
   return "";
 }
 
+// The pulldown case placed by hand, with VSS on column 0, the gate on 1 and
+// X on 2, A's landing spots at 480 and 960 and X's at 960 and 1440.
+Solution pulldown_model(const std::string& device = "XMN", const std::string& gate = "A") {
+  Solution s;
+  s.sites = 4;
+  s.start[device] = 0;
+  s.mirror[device] = false;
+  s.contact[device] = 1;
+  s.pin_channel[gate] = 0;
+  s.pin_channel["X"] = 0;
+  s.routes[0][gate] = {1, 0, 3};
+  s.routes[0]["X"] = {0, 2, 5};
+  return s;
+}
+
 // Hand-made models that the model check must refuse, each beside one that it
 // accepts: an open pin, two nets overlapping on a track, and the gate pads of
 // two nets in one column one track apart.
 void model_check() {
   Geometry g = geometry();
   Cell pulldown = load("pulldown");
-  Solution s;
-  s.sites = 4;
-  s.start["XMN"] = 0;
-  s.mirror["XMN"] = false;        // VSS on 0, gate on 1, X on 2
-  s.contact["XMN"] = 1;
-  s.pin_channel["A"] = 0;
-  s.pin_channel["X"] = 0;
-  s.routes[0]["A"] = {1, 0, 3};   // landing spots at 480 and 960
-  s.routes[0]["X"] = {0, 2, 5};   // at 960 and 1440
+  Solution s = pulldown_model();
   std::string clean = refusal(pulldown, g, s);
   if (!clean.empty()) std::cerr << clean << "\n";
   EXPECT(clean.empty());
@@ -232,15 +239,7 @@ void json_names() {
   }
   for (auto& port : cell.ports)
     if (port == "A") port = net;
-  Solution s;
-  s.sites = 4;
-  s.start[device] = 0;
-  s.mirror[device] = false;
-  s.contact[device] = 1;
-  s.pin_channel[net] = 0;
-  s.pin_channel["X"] = 0;
-  s.routes[0][net] = {1, 0, 3};
-  s.routes[0]["X"] = {0, 2, 5};
+  Solution s = pulldown_model(device, net);
   std::string clean = refusal(cell, g, s);
   if (!clean.empty()) std::cerr << clean << "\n";
   EXPECT(clean.empty());
@@ -271,14 +270,7 @@ void json_names() {
 void frame_shapes() {
   Geometry g = geometry();
   Cell cell = load("pulldown");
-  Solution s;
-  s.sites = 4;
-  s.start["XMN"] = 0;
-  s.mirror["XMN"] = false;
-  s.contact["XMN"] = 1;
-  s.pin_channel = {{"A", 0}, {"X", 0}};
-  s.routes[0]["A"] = {1, 0, 3};
-  s.routes[0]["X"] = {0, 2, 5};
+  Solution s = pulldown_model();
   std::string clean = refusal(cell, g, s);
   if (!clean.empty()) std::cerr << clean << "\n";
   EXPECT(clean.empty());
@@ -497,14 +489,28 @@ void shape_rules() {
   EXPECT(has(faults_of({m1("a", 0, 0, 0, 600)}), "empty box"));
 }
 
+// Whether the model check refuses a solution with Q's crossing moved onto a
+// column beside A's landing spots.
+bool blocks_pin_a(const Cell& cell, const Geometry& g, const Solution& s, int column) {
+  Solution blocked = s;
+  blocked.crossings["Q"] = column;
+  for (int ch = 0; ch < 2; ++ch) {
+    auto& r = blocked.routes[ch]["Q"];
+    r.left = std::min(r.left, column);
+    r.right = std::max(r.right, column);
+  }
+  std::string message = refusal(cell, g, blocked);
+  if (message.find("landing spots") == std::string::npos) std::cerr << message << "\n";
+  return message.find("pin A has no two open landing spots") != std::string::npos;
+}
+
 // A router lands a Via1 and a 200 nm Metal2 pad on a landing spot, which
 // keeps Mn_b = 210 from a 200 nm Metal2 crossing, 410 nm centre to centre.
 // Q's Metal2 ends 145 below its track in channel 0, 245 above the track
 // under it, so a pad there (145 high) is 100 from it. With A's spots at 960
 // and 1440 and A on the track under Q, Q's crossing on column 3 (x = 1095)
 // or 5 (1605) blocks a spot, and on column 6 (1860, 420 from 1440) it does
-// not. The model check refuses the blocked layout made from
-// the open one.
+// not. The model check refuses the blocked layout made from the open one.
 void crossing_pin() {
   Geometry g = geometry();
   Cell cell = load("crossing_pin");
@@ -523,16 +529,7 @@ void crossing_pin() {
   if (failures) return;
   Solution s = encoder.solution();
   EXPECT(refusal(cell, g, s).empty());
-  Solution blocked = s;
-  blocked.crossings["Q"] = 5;
-  for (int ch = 0; ch < 2; ++ch) {
-    auto& r = blocked.routes[ch]["Q"];
-    r.left = std::min(r.left, 5);
-    r.right = std::max(r.right, 5);
-  }
-  std::string message = refusal(cell, g, blocked);
-  if (message.find("landing spots") == std::string::npos) std::cerr << message << "\n";
-  EXPECT(message.find("pin A has no two open landing spots") != std::string::npos);
+  EXPECT(blocks_pin_a(cell, g, s, 5));
 }
 
 // The keep-out of a landing spot from another net's crossing, at its edge.
@@ -575,16 +572,7 @@ void landing_keepout() {
   if (!clean.empty()) std::cerr << clean << "\n";
   EXPECT(clean.empty());
 
-  Solution blocked = s;
-  blocked.crossings["Q"] = 4;
-  for (int ch = 0; ch < 2; ++ch) {
-    auto& r = blocked.routes[ch]["Q"];
-    r.left = std::min(r.left, 4);
-    r.right = std::max(r.right, 4);
-  }
-  std::string message = refusal(cell, g, blocked);
-  if (message.find("landing spots") == std::string::npos) std::cerr << message << "\n";
-  EXPECT(message.find("pin A has no two open landing spots") != std::string::npos);
+  EXPECT(blocks_pin_a(cell, g, s, 4));
 }
 
 // n0 fingers may be 630 nm wide, one grid step more is refused.
