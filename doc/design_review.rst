@@ -395,8 +395,9 @@ each stays with its part.
        ccache's list of included files, and ccache hashes the locale, which
        differs in signoff's fault copies, so the engine compiles under a
        fixed locale. Each fault remakes and checks one cell.
-     - The hit counts that each fault copy's build log prints, and the
-       faults stage time in the README's CI table.
+     - The hit counts that each fault copy's build log prints, 6 or 7 of 7
+       compiles in every copy of the two-core run of the README's CI table,
+       and the faults' time in that table.
    * - 28
      - A refinement of short runs passes on the first-period delay up to
        18 mV below the steady-state limit.

@@ -8,7 +8,7 @@ No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a fl
 
 | command | what it does |
 |---|---|
-| `make` | builds the engine and the whole library from source, with GDS in build/gds/ and LEF in build/lef/ |
+| `make` | runs setup.sh once, then builds the engine and the whole library from source, with GDS in build/gds/ and LEF in build/lef/ |
 | `make test` | runs the engine's unit tests, the project's own tests and `signoff run signoff/daxlate.toml` |
 | `make seeds` | solves each central cell again at the seeds 2, 7, 42 and 1234, at the width that seed 1 proved, into build/seed/N/gds |
 
@@ -16,9 +16,9 @@ CI also runs `signoff run signoff/daxlate.toml --only drc -D gds=build/seed/N/gd
 
 `signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, each with its reason. `make update-lef` copies rebuilt LEF over the committed files after a layout change.
 
-Nothing needs to run before `make` on a fresh clone. Its first step is setup.sh, which installs the Debian packages that the flow uses (cmake, g++, make, patch, ccache and libboost-graph-dev, with apt-get when run as root), checks for the tools that come with the machine (ngspice, KLayout, Magic, Netgen, Yosys, OpenSTA and signoff) and for the IHP SG13G2 kit in `$PDK_ROOT`, and makes the virtual environment .venv with the pinned wheels of requirements.txt. The engine takes the z3 C++ API from the z3-solver wheel, pinned at 5.5.0.0. A missing tool or kit stops setup.sh with a message that says what to install. Every package that the specification names is served, so none was replaced.
+Nothing needs to run before `make` on a fresh clone. Its first step is setup.sh, which installs the Debian packages that the flow uses (cmake, g++, make, patch, ccache and libboost-graph-dev, with apt-get when run as root), checks for the tools that come with the machine (ngspice, KLayout, Magic, Netgen, Yosys, OpenSTA and signoff) and for the IHP SG13G2 kit in `$PDK_ROOT`, and makes the virtual environment .venv with the pinned wheels of requirements.txt. The engine takes the z3 C++ API from the z3-solver wheel, pinned at 5.5.0.0. A missing tool or kit stops setup.sh with a message that says what to install. An empty or unwritable HOME is replaced by build/home, since ngspice, KLayout and pip look there. On a fresh clone of commit 5fb9479 with an empty HOME and no .venv, `make` and then `make test` ran through, and signoff ended SIGNOFF OPEN with the open items of signoff/pending, as in CI. Every package that the specification names is served, so none was replaced.
 
-The engine compiles through ccache. Its cache is .ccache in the work tree, outside build/, and signoff's copies of the project for the planted faults share it, so a copy compiles only the files that its patch changed. `bash .ci/run` runs setup.sh, then `make` and `make test`, and prints the time and CPU time of each stage.
+The engine compiles through ccache. Its cache is .ccache in the work tree, outside build/, and signoff's copies of the project for the planted faults share it, so a copy compiles only the files that its patch changed. `bash .ci/run` runs setup.sh through `make setup`, then `make` and `make test`, and prints the time and CPU time of each stage.
 
 ## The frame
 
@@ -68,14 +68,22 @@ signoff runs the benches of benches/ at both corners on the netlists that it ext
 
 ## CI stage times
 
-Measured by `bash .ci/run` on two clean clones of commit 2c76a33 ('Mirror-gate sweep fault back on the slow-corner row ...'), with an empty HOME, run side by side on the 8-core machine of 20 December 2026, one under `taskset -c 0,1` and the other under `taskset -c 2-7`. Inside `make test`, signoff's own report gave the two-core run 587 s for the faults, 343 s for the spec benches and 250 s for logic. Core-minutes per stage are not measured yet.
+We measured `bash .ci/run` on clean clones of commit 5fb9479 ('Engine tests: one hand-placed pulldown model ...') with an empty HOME, on the 8-core machine of 20 December 2026. The run on all 8 cores went alone. The run under `taskset -c 0,1` went beside `make` and `make test` on a third clone under `taskset -c 2-7`. .ci/run prints each stage's wall time and its CPU time, the user and system time of all that the stage started, in core-minutes. Two cores give 120 core-minutes an hour. The budget is the plan's (*daxlate architecture*, CI), and the stages not built yet stand at their budget.
 
-| stage | seconds on 2 cores | seconds on 6 cores |
-|---|---|---|
-| tools | 2 | 1 |
-| python | 7 | 9 |
-| engine build | 26 | 23 |
-| solve and draw cells | 20 | 26 |
-| make test (ctest, pytest, signoff run with benches and faults) | 1033 | 727 |
-| seed layouts and drc | 85 | 79 |
-| total | 1174 | 866 |
+| stage | budget on 2 cores, min | 2 cores, min | 2 cores, core-min | 8 cores, min | 8 cores, core-min |
+|---|---|---|---|---|---|
+| set-up (`make setup`) | 2, with the engine build | 0.1 | 0.1 | 0.2 | 0.2 |
+| engine build | | 0.7 | 1.0 | 0.6 | 1.1 |
+| solve and draw cells | 4 | 0.4 | 0.4 | 0.4 | 0.4 |
+| extract and characterise | 8 | not built | | | |
+| Qcrit reference | 2 | not built | | | |
+| block | 6 | not built | | | |
+| own tests, ctest | 3, with pytest | 0.2 | 0.5 | 0.1 | 0.5 |
+| own tests, pytest | | 2.1 | 2.5 | 1.8 | 2.1 |
+| `signoff run` with its planted faults | 32 | 11.2 | 19.1 | 7.3 | 19.8 |
+| seed layouts and their drc | 3 | 1.6 | 2.0 | 1.1 | 1.7 |
+| total | 60 | 16.5 | 25.7 | 11.6 | 25.8 |
+
+signoff runs its checks side by side, so its own wall times overlap. On 2 cores it gave 5.7 minutes for the spec benches, 5.5 for the 14 planted faults and 4.4 for logic, and on 8 cores 3.6, 3.7 and 0.2. The spec benches and the faults now cost the most. Of the faults, mirror_gate_sweep takes about 2.5 minutes of one core for its slow-corner sweep, and each other fault 4 to 42 seconds, since a fault copy compiles only the engine file that its patch changed (ccache hits of 6 or 7 of 7 compiles in every copy of the two-core run) and remakes one cell.
+
+Before these changes, clean clones of commit 2c76a33 took 19.6 minutes on 2 cores and 14.4 on 6, with 8 faults that each compiled the whole engine and re-solved both cells.
