@@ -1,8 +1,7 @@
 #!/usr/bin/env bash
-# Makes a work tree ready for the flow. It installs the Debian packages that the
-# flow uses, checks the tools and the kit that come with the machine, and makes
-# .venv with the pinned wheels of requirements.txt. `make` runs it through its
-# prerequisites on a fresh clone, and .ci/run runs it first.
+# Makes a work tree ready for the flow, installing what is missing and stopping
+# with what to install where it cannot. `make` runs it through its
+# prerequisites on a fresh clone.
 set -euo pipefail
 
 root=$(cd "$(dirname "${BASH_SOURCE[0]}")" && pwd)
