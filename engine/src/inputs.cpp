@@ -1,7 +1,6 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
-#include <filesystem>
 #include <fstream>
 #include <sstream>
 
@@ -33,11 +32,7 @@ std::vector<std::string> split(const std::string& line) {
   throw InputError(path + ":" + std::to_string(line) + ": " + what);
 }
 
-// A folder opens as a stream on Linux and reads as empty, so it is refused
-// before its missing content can be blamed.
 std::ifstream open_input(const std::string& path) {
-  std::error_code error;
-  if (std::filesystem::is_directory(path, error)) throw InputError(path + ": a folder, not a readable file");
   std::ifstream in(path);
   if (!in) throw InputError(path + ": cannot open");
   return in;
@@ -90,6 +85,15 @@ void check_name(const std::string& path, int line, const std::string& name) {
     if (!what.empty()) fail(path, line, "name '" + shown(name) + "' holds " + what);
     i += length;
   }
+}
+
+// A line cut before its end-of-line comment, which ngspice starts with ';',
+// '//' or a '$' after a blank.
+std::string without_inline_comment(const std::string& line) {
+  size_t end = std::min(line.find(';'), line.find("//"));
+  for (size_t at = line.find('$'); at != std::string::npos && at < end; at = line.find('$', at + 1))
+    if (at == 0 || std::isspace(static_cast<unsigned char>(line[at - 1]))) end = at;
+  return line.substr(0, end);
 }
 
 // ngspice reads 'w = 0.5u' as 'w=0.5u'.
@@ -193,15 +197,6 @@ std::vector<std::pair<int, int>> json_pairs(const pt::ptree& tree, const std::st
 }
 
 }  // namespace
-
-// A line cut before its end-of-line comment, which ngspice starts with ';',
-// '//' or a '$' after a blank.
-static std::string without_inline_comment(const std::string& line) {
-  size_t end = std::min(line.find(';'), line.find("//"));
-  for (size_t at = line.find('$'); at != std::string::npos && at < end; at = line.find('$', at + 1))
-    if (at == 0 || std::isspace(static_cast<unsigned char>(line[at - 1]))) end = at;
-  return line.substr(0, end);
-}
 
 Cell read_spice(const std::string& path) {
   std::ifstream in = open_input(path);

@@ -93,7 +93,9 @@ void write_placement(const std::string& name, const fs::path& out, const std::st
   }
 }
 
-// A folder given for an input file, named by its option.
+// A folder given for an input file, named by its option. A folder opens as a
+// stream on Linux and reads as empty, so a reader would blame its missing
+// content instead.
 void check_inputs(const std::map<std::string, std::string>& args) {
   for (auto key : {"--spice", "--floor", "--rules", "--footprints", "--frame"}) {
     std::error_code error;
