@@ -141,6 +141,7 @@ def check_placement(pl, frame, grid):
     shapes = need(pl, "shapes", list, where)
     pins = need(pl, "pins", list, where)
     regions = need(pl, "regions", dict, where)
+    need(pl, "vddl_pin", bool, where)
     names = set()
     for i, d in enumerate(devices):
         w = "device %d" % i
@@ -309,12 +310,13 @@ def draw_frame(dr, pl, frame, rules):
         dr.box(NWELL, kdb.Box(*regions["vddl_island_nwell"]))
         dr.box(PSD, kdb.Box(*regions["vddl_island_psd"]))
 
-    # VDDL pin
-    vx, vw = frame["vddl_pin_x"], frame["vddl_pin_width"]
-    vy1, vy2 = frame["vddl_pin_y"]
-    b = kdb.Box(vx - vw // 2, vy1, vx + vw // 2, vy2)
-    dr.box(PIN_LAYERS["Metal2"][0], b)
-    dr.pin("Metal2", "VDDL", b)
+    # VDDL pin, on cells with a VDDL port
+    if pl["vddl_pin"]:
+        vx, vw = frame["vddl_pin_x"], frame["vddl_pin_width"]
+        vy1, vy2 = frame["vddl_pin_y"]
+        b = kdb.Box(vx - vw // 2, vy1, vx + vw // 2, vy2)
+        dr.box(PIN_LAYERS["Metal2"][0], b)
+        dr.pin("Metal2", "VDDL", b)
 
     # prBoundary, with the property that the kit's cells carry
     pid = dr.layout.properties_id([[126, "oaBoundary:pr"]])

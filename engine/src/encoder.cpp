@@ -35,28 +35,37 @@ bool identical(const Device& a, const Device& b) {
 }  // namespace
 
 Encoder::Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned seed,
-                 unsigned rlimit)
+                 unsigned rlimit, Mode mode)
     : cell_(cell), geometry_(geometry), sites_(sites), last_column_(geometry.last_column(sites)),
-      solver_(context_) {
+      mode_(mode), solver_(context_) {
   z3::params p(context_);
   p.set("random_seed", seed);
   p.set("rlimit", rlimit);
   solver_.set(p);
 
-  std::map<std::string, std::vector<const Device*>> bands;
   for (auto& d : cell.devices) {
-    bands[d.band].push_back(&d);
+    bands_[d.band].push_back(&d);
     device_by_name_[d.name] = &d;
   }
   vddl_strap_end_ = context_.int_const("vddl_strap_end");
+  metal1_only_ = context_.bool_const("metal1_only");
   solver_.add(vddl_strap_end_ >= geometry.pin_column);
-  if (bands.count("vddl")) encode_band("vddl", bands["vddl"]);
-  for (auto& [name, devices] : bands)
+  if (bands_.count("vddl")) encode_band("vddl", bands_["vddl"]);
+  for (auto& [name, devices] : bands_)
     if (name != "vddl") encode_band(name, devices);
   encode_stacks();
   encode_straps();
-  encode_routing();
-  for (int ch = 0; ch < 2; ++ch) encode_poly(ch);
+  collect_pins();
+  blocked_ = context_.int_val(0);
+  if (mode == Mode::full) {
+    encode_routing();
+    encode_metal2();
+    encode_landing();
+    for (int ch = 0; ch < 2; ++ch) encode_poly(ch);
+  } else {
+    encode_spans();
+    encode_lemmas();
+  }
 }
 
 z3::expr Encoder::column_of(const Device& d, int terminal) const {
@@ -133,9 +142,7 @@ void Encoder::encode_band(const std::string& band, const std::vector<const Devic
   z3::expr end = slot_start[n - 1] + width[n - 1];
   solver_.add(end <= last_column_);
   band_end_.emplace(band, end);
-
-  // strip lemma
-  if (!shares.empty()) solver_.add(sum(c, shares) <= n - least_strips(devices));
+  shares_.emplace(band, shares);
 
   // identical devices in a fixed order
   for (int a = 0; a < n; ++a)
@@ -192,249 +199,78 @@ void Encoder::encode_straps() {
   }
 }
 
-void Encoder::encode_routing() {
-  auto& c = context_;
-  const auto& g = geometry_;
-
-  // Pins: every signal diffusion terminal that is not a stack column, and one
-  // contact for each device's gate. The contact serves all fingers through a
-  // poly bar on the track, and may sit on any column of the device, which
-  // takes a poly jog at the two ends.
-  for (auto& d : cell_.devices) {
-    auto& band = g.bands.at(d.band);
-    for (int j = 0; j <= d.fingers; ++j) {
-      std::string net = j % 2 ? d.drain : d.source;
-      std::string key = d.name + "#" + std::to_string(j);
-      if (is_power(net) || stacked_.count(key) || strapped_.count(key)) continue;
-      pins_.push_back({net, band.channel, band.side, false, column_of(d, j), d.name});
+Result Encoder::check(bool metal1_only) {
+  std::vector<z3::expr> literals;
+  std::vector<std::string> names;
+  if (metal1_only) {
+    literals.push_back(metal1_only_);
+    names.push_back("metal1_only");
+  }
+  for (auto& [group, literal] : lemmas_)
+    if (!dropped_.count(group)) {
+      literals.push_back(literal);
+      names.push_back(group);
     }
-    const z3::expr& s = starts_.at(d.name);
-    z3::expr contact = c.int_const(("contact_" + d.name).c_str());
-    solver_.add(contact >= s && contact <= s + g.device_columns(d));
-    contacts_.emplace(d.name, contact);
-    pins_.push_back({d.gate, band.channel, band.side, true, contact, d.name});
-  }
-
-  std::set<std::string> nets[2];
-  std::set<std::string> diffusion_in[2];
-  for (auto& p : pins_) {
-    nets[p.channel].insert(p.net);
-    if (!p.gate) diffusion_in[p.channel].insert(p.net);
-  }
-
-  for (int ch = 0; ch < 2; ++ch)
-    for (auto& net : nets[ch]) {
-      std::string tag = net + "_" + std::to_string(ch);
-      tracks_[ch].emplace(net, c.int_const(("track_" + tag).c_str()));
-      lefts_[ch].emplace(net, c.int_const(("left_" + tag).c_str()));
-      rights_[ch].emplace(net, c.int_const(("right_" + tag).c_str()));
-      auto& t = tracks_[ch].at(net);
-      auto& l = lefts_[ch].at(net);
-      auto& r = rights_[ch].at(net);
-      solver_.add(t >= 0 && t < g.tracks && l >= 0 && r <= last_column_ && l <= r);
-      if (!diffusion_in[ch].count(net)) solver_.add(r - l >= g.area_columns);
-    }
-
-  for (auto& p : pins_) {
-    solver_.add(lefts_[p.channel].at(p.net) <= p.column);
-    solver_.add(p.column <= rights_[p.channel].at(p.net));
-  }
-
-  // Metal2 columns for nets in both channels. A via's Metal1 pad stands past
-  // the segment, so a stub of its own net one column away would leave a notch.
-  for (auto& net : nets[0]) {
-    if (!nets[1].count(net)) continue;
-    z3::expr m = c.int_const(("metal2_" + net).c_str());
-    solver_.add(m >= 0 && m <= last_column_);
-    solver_.add(m - g.pin_column > g.metal2_keepout || g.pin_column - m > g.metal2_keepout);
-    for (int ch = 0; ch < 2; ++ch) solver_.add(lefts_[ch].at(net) <= m && m <= rights_[ch].at(net));
-    for (auto& [other, column] : crossing_) solver_.add(m - column >= g.metal2_gap || column - m >= g.metal2_gap);
-    solver_.add(m < g.pin_column || m >= vddl_strap_end_ + g.strap_crossing || vddl_strap_end_ == g.pin_column);
-    for (auto& strap : straps_)
-      if (g.bands.at(strap.band).kind == 'p')
-        solver_.add(m <= strap.left - g.strap_crossing || m >= strap.right + g.strap_crossing);
-    for (auto& p : pins_)
-      if (!p.gate && p.net == net) solver_.add(m - p.column != 1 && p.column - m != 1);
-    crossing_.emplace(net, m);
-  }
-
-  for (int ch = 0; ch < 2; ++ch) {
-    std::vector<std::string> list(nets[ch].begin(), nets[ch].end());
-
-    // one track, segments apart
-    for (size_t a = 0; a < list.size(); ++a)
-      for (size_t b = a + 1; b < list.size(); ++b) {
-        auto &ta = tracks_[ch].at(list[a]), &tb = tracks_[ch].at(list[b]);
-        auto &la = lefts_[ch].at(list[a]), &ra = rights_[ch].at(list[a]);
-        auto &lb = lefts_[ch].at(list[b]), &rb = rights_[ch].at(list[b]);
-        solver_.add(z3::implies(ta == tb, ra + g.segment_gap <= lb || rb + g.segment_gap <= la));
-      }
-
-    // diffusion stubs keep clear of other nets' segments on the tracks they pass
-    for (auto& p : pins_) {
-      if (p.channel != ch || p.gate) continue;
-      auto& ta = tracks_[ch].at(p.net);
-      for (auto& other : list) {
-        if (other == p.net) continue;
-        auto& tb = tracks_[ch].at(other);
-        z3::expr passed = p.side == Side::lower ? tb < ta : tb > ta;
-        solver_.add(z3::implies(passed, rights_[ch].at(other) <= p.column - g.stub_gap ||
-                                            lefts_[ch].at(other) >= p.column + g.stub_gap));
-      }
-    }
-
-    // gate contacts of one net coincide or keep Cnt_b
-    for (size_t a = 0; a < pins_.size(); ++a)
-      for (size_t b = a + 1; b < pins_.size(); ++b) {
-        auto &p = pins_[a], &q = pins_[b];
-        if (p.channel != ch || q.channel != ch || !p.gate || !q.gate || p.net != q.net) continue;
-        solver_.add(p.column == q.column || p.column - q.column >= g.contact_gap ||
-                    q.column - p.column >= g.contact_gap);
-      }
-
-    // stubs of one column from facing bands
-    for (auto& low : pins_) {
-      if (low.channel != ch || low.side != Side::lower || low.gate) continue;
-      for (auto& high : pins_) {
-        if (high.channel != ch || high.side != Side::upper || high.gate || high.net == low.net) continue;
-        auto& tl = tracks_[ch].at(low.net);
-        auto& th = tracks_[ch].at(high.net);
-        solver_.add(z3::implies(low.column == high.column, th >= tl + g.stub_tracks));
-      }
-    }
-  }
-
-  // signal pins cover two Via1 landing spots on the Metal2 grid
-  for (auto& port : cell_.ports) {
-    if (is_power(port)) continue;
-    std::vector<int> channels;
-    for (int ch = 0; ch < 2; ++ch)
-      if (nets[ch].count(port)) channels.push_back(ch);
-    if (channels.empty()) throw InputError(cell_.name + ": port " + port + " reaches no device");
-    z3::expr chosen = c.int_const(("pin_channel_" + port).c_str());
-    z3::expr k = c.int_const(("pin_spot_" + port).c_str());
-    std::vector<z3::expr> options;
-    for (int ch : channels) {
-      int site = g.site_width, half = g.m1_width / 2;
-      z3::expr left_x = g.origin + g.half_pitch * lefts_[ch].at(port) - half;
-      z3::expr right_x = g.origin + g.half_pitch * rights_[ch].at(port) + half;
-      options.push_back(chosen == ch && site * k - g.pin_spot >= left_x &&
-                        site * (k + 1) + g.pin_spot <= right_x);
-    }
-    z3::expr any = c.bool_val(false);
-    for (auto& o : options) any = any || o;
-    solver_.add(any);
-    pin_channel_.emplace(port, chosen);
-    pin_spot_.emplace(port, k);
-  }
-
-  // The router lands a Via1 with a Metal2 pad on a pin's landing spot, so
-  // every spot keeps the pad, Mn_b and half a Metal2 column in x from the
-  // VDDL pin and from any crossing of another net whose Metal2 comes within
-  // the pad's half length and Mn_b of the pin's track in y.
-  // A crossing's Metal2 ends V1_c1 past its via, as the pad does.
-  int clear_x = g.landing_pad[0] + g.m2_space + g.m2_width / 2;
-  int clear_vddl = g.landing_pad[0] + g.m2_space + g.vddl_pin_width / 2;
-  int reach_y = g.landing_pad[1] + g.m2_space + g.via / 2 + g.via_m2_endcap;
-  auto spot_x = [&](const z3::expr& spot) { return g.site_width * spot; };
-  auto apart = [&](const z3::expr& a, const z3::expr& b, int clear) { return a - b >= clear || b - a >= clear; };
-  for (auto& [port, k] : pin_spot_) {
-    for (auto spot : {k, k + 1}) {
-      solver_.add(apart(spot_x(spot), c.int_val(g.vddl_pin_x), clear_vddl));
-      for (auto& [net, m] : crossing_) {
-        if (net == port) continue;
-        for (int ch = 0; ch < 2; ++ch) {
-          if (!tracks_[ch].count(port)) continue;
-          const z3::expr& tp = tracks_[ch].at(port);
-          const z3::expr& tn = tracks_[ch].at(net);
-          z3::expr near = ch == 0 ? (tn - tp) * g.track_pitch < reach_y : (tp - tn) * g.track_pitch < reach_y;
-          solver_.add(z3::implies(pin_channel_.at(port) == ch && near, apart(spot_x(spot), g.x(0) + g.half_pitch * m, clear_x)));
-        }
-      }
-    }
-  }
-
-  // pins on the floorplan's left side come before those on its right
-  for (auto& [left_port, left_side] : cell_.pin_sides)
-    for (auto& [right_port, right_side] : cell_.pin_sides)
-      if (left_side == "left" && right_side == "right" && pin_spot_.count(left_port) && pin_spot_.count(right_port))
-        solver_.add(pin_spot_.at(left_port) < pin_spot_.at(right_port));
-}
-
-// Poly in a channel. Each device's gate poly runs from its fingers to the
-// track of its gate net, where a bar joins the fingers and the contact. Seen
-// from the channel, a device's poly is its span of columns, from the first
-// gate to the last, or to the diffusion end column where the contact jogs.
-// Poly of one net either overlaps or keeps Gat_b, just as poly of two nets.
-void Encoder::encode_poly(int channel) {
-  const auto& g = geometry_;
-  struct Span {
-    const Device* device;
-    Side side;
-    z3::expr left, right, start, end, contact;
-  };
-  std::vector<Span> spans;
-  for (auto& d : cell_.devices) {
-    auto& band = g.bands.at(d.band);
-    if (band.channel != channel) continue;
-    const z3::expr& s = starts_.at(d.name);
-    z3::expr e = s + g.device_columns(d);
-    const z3::expr& k = contacts_.at(d.name);
-    spans.push_back({&d, band.side, z3::ite(k == s, s, s + 1), z3::ite(k == e, e, e - 1), s, e, k});
-  }
-
-  for (size_t a = 0; a < spans.size(); ++a)
-    for (size_t b = 0; b < spans.size(); ++b) {
-      if (a == b) continue;
-      auto &A = spans[a], &B = spans[b];
-      auto& ta = tracks_[channel].at(A.device->gate);
-      auto& tb = tracks_[channel].at(B.device->gate);
-      bool same_net = A.device->gate == B.device->gate;
-
-      // facing bands, lower A and upper B
-      if (A.side == Side::lower && B.side == Side::upper) {
-        z3::expr apart = B.left - A.right >= g.poly_gap || A.left - B.right >= g.poly_gap;
-        if (same_net)
-          solver_.add(apart || (B.left <= A.right && A.left <= B.right));
-        else
-          solver_.add(apart || tb >= ta + g.poly_tracks);
-      }
-
-      // One band: a contact jogged onto the column that B starts or ends on
-      // stands beside B's first or last gate. B's poly must stop poly_tracks
-      // short of A's track, unless B's contact sits on that column too.
-      if (A.side == B.side && A.device->band == B.device->band) {
-        z3::expr far = A.side == Side::lower ? ta - tb >= g.poly_tracks : tb - ta >= g.poly_tracks;
-        z3::expr right = A.contact == A.end && B.start == A.end;
-        z3::expr left = A.contact == A.start && B.end == A.start;
-        z3::expr merged = same_net ? B.contact == A.contact : context_.bool_val(false);
-        solver_.add(z3::implies(right || left, far || merged));
-      }
-    }
-}
-
-Result Encoder::check() {
-  z3::check_result r = solver_.check();
+  z3::expr_vector assumptions(context_);
+  for (auto& l : literals) assumptions.push_back(l);
+  z3::check_result r = solver_.check(assumptions);
+  // z3 counts the rlimit over the solver's life and limits each check on its own
   auto stats = solver_.statistics();
   for (unsigned i = 0; i < stats.size(); ++i)
-    if (stats.key(i) == "rlimit count")
-      rlimit_used_ = stats.is_uint(i) ? stats.uint_value(i) : static_cast<unsigned long long>(stats.double_value(i));
+    if (stats.key(i) == "rlimit count") {
+      auto total = stats.is_uint(i) ? stats.uint_value(i) : static_cast<unsigned long long>(stats.double_value(i));
+      rlimit_used_ = total - rlimit_total_;
+      rlimit_total_ = total;
+    }
+  core_.clear();
   if (r == z3::sat) {
     model_ = solver_.get_model();
     return Result::sat;
   }
-  return r == z3::unsat ? Result::unsat : Result::unknown;
+  if (r == z3::unsat) {
+    z3::expr_vector core = solver_.unsat_core();
+    for (unsigned i = 0; i < core.size(); ++i)
+      for (size_t k = 0; k < literals.size(); ++k)
+        if (z3::eq(core[i], literals[k])) core_.push_back(names[k]);
+    std::sort(core_.begin(), core_.end());
+    return Result::unsat;
+  }
+  return Result::unknown;
 }
 
-bool Encoder::routes(const std::string& net, int channel) const { return tracks_[channel].count(net) > 0; }
+z3::expr Encoder::lemma_literal(const std::string& group) {
+  for (auto& [name, literal] : lemmas_)
+    if (name == group) return literal;
+  lemmas_.push_back({group, context_.bool_const(("lemma_" + group).c_str())});
+  return lemmas_.back().second;
+}
+
+std::vector<std::string> Encoder::lemma_groups() const {
+  std::vector<std::string> out;
+  for (auto& [name, literal] : lemmas_) out.push_back(name);
+  return out;
+}
+
+void Encoder::drop_lemma(const std::string& group) {
+  bool known = false;
+  for (auto& [name, literal] : lemmas_) known |= name == group;
+  if (!known) throw std::logic_error("no lemma group " + group);
+  dropped_.insert(group);
+}
+
+bool Encoder::routes(const std::string& net, int channel) const { return lefts_[channel].count(net) > 0; }
+bool Encoder::doglegs(const std::string& net, int channel) const { return doglegs_[channel].count(net) > 0; }
 z3::expr Encoder::start(const std::string& d) const { return starts_.at(d); }
 z3::expr Encoder::flip(const std::string& d) const { return flips_.at(d); }
 z3::expr Encoder::track(const std::string& n, int ch) const { return tracks_[ch].at(n); }
+z3::expr Encoder::track_after(const std::string& n, int ch) const { return tracks_after_[ch].at(n); }
+z3::expr Encoder::dogleg(const std::string& n, int ch) const { return doglegs_[ch].at(n); }
 z3::expr Encoder::left(const std::string& n, int ch) const { return lefts_[ch].at(n); }
 z3::expr Encoder::right(const std::string& n, int ch) const { return rights_[ch].at(n); }
+z3::expr Encoder::metal2(const std::string& d, int terminal) const { return metal2_.at(d + "#" + std::to_string(terminal)); }
 
 Solution Encoder::solution() const {
-  if (!model_) throw std::logic_error("no model");
+  if (!model_ || mode_ != Mode::full) throw std::logic_error("no model of the full problem");
   auto& m = *model_;
   auto value = [&](const z3::expr& e) { return m.eval(e, true).get_numeral_int(); };
 
@@ -447,32 +283,38 @@ Solution Encoder::solution() const {
   for (auto& [net, column] : crossing_) s.crossings[net] = value(column);
   for (auto& [net, ch] : pin_channel_) s.pin_channel[net] = value(ch);
 
-  // shrink each segment to its pins, where no rule needs the solver's length
-  std::map<std::string, std::pair<int, int>> span[2];
-  std::set<std::string> diffusion_in[2];
+  // columns that each net's wire must reach in each channel
+  std::map<std::string, std::vector<int>> reach[2];
+  std::set<std::string> metal1_stub_in[2];
   for (auto& p : pins_) {
     int col = value(p.column);
     if (p.gate) s.contact[p.device] = col;
-    auto it = span[p.channel].find(p.net);
-    if (it == span[p.channel].end())
-      span[p.channel][p.net] = {col, col};
-    else
-      it->second = {std::min(it->second.first, col), std::max(it->second.second, col)};
-    if (!p.gate) diffusion_in[p.channel].insert(p.net);
+    if (!p.gate && m.eval(p.metal2, true).is_true()) s.metal2_stubs.insert({p.device, p.terminal});
+    reach[p.channel][p.net].push_back(col);
+    if (!p.gate && !s.metal2_stubs.count({p.device, p.terminal})) metal1_stub_in[p.channel].insert(p.net);
   }
   for (auto& [net, col] : s.crossings)
-    for (int ch = 0; ch < 2; ++ch) {
-      auto& sp = span[ch][net];
-      sp = {std::min(sp.first, col), std::max(sp.second, col)};
-    }
+    for (int ch = 0; ch < 2; ++ch) reach[ch][net].push_back(col);
+
+  // Shrink each wire to what it reaches where a Metal1 stub gives it the
+  // Metal1 area, and drop a dogleg that has nothing beyond it.
   for (int ch = 0; ch < 2; ++ch)
     for (auto& [net, t] : tracks_[ch]) {
       NetRoute r{value(t), value(lefts_[ch].at(net)), value(rights_[ch].at(net))};
-      auto sp = span[ch][net];
-      bool keep = (s.pin_channel.count(net) && s.pin_channel[net] == ch) || !diffusion_in[ch].count(net);
+      auto dog = doglegs_[ch].find(net);
+      if (dog != doglegs_[ch].end() && value(tracks_after_[ch].at(net)) != r.track) {
+        r.dogleg = value(dog->second);
+        r.track_after = value(tracks_after_[ch].at(net));
+      }
+      bool keep = (s.pin_channel.count(net) && s.pin_channel[net] == ch) || !metal1_stub_in[ch].count(net);
       if (!keep) {
-        r.left = sp.first;
-        r.right = sp.second;
+        auto& cols = reach[ch][net];
+        r.left = *std::min_element(cols.begin(), cols.end());
+        r.right = *std::max_element(cols.begin(), cols.end());
+        if (r.dogleg >= 0 && (r.right < r.dogleg || r.left > r.dogleg)) {
+          if (r.left > r.dogleg) r.track = r.track_after;
+          r.dogleg = r.track_after = -1;
+        }
       }
       s.routes[ch][net] = r;
     }

@@ -149,6 +149,8 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   g.strap_gap = std::max({ceil_div(g.m2_space + 2 * g.strap_reach(), H), ceil_div(g.via_space + g.via, H)});
   g.strap_crossing = std::max({ceil_div(g.m2_space + g.strap_reach() + g.m2_width / 2, H), ceil_div(g.via_space + g.via, H)});
   while ((static_cast<long long>(g.area_columns) * H + g.m1_width) * g.m1_width <= g.m1_min_area) ++g.area_columns;
+  g.metal2_tracks = ceil_div(g.m2_space + 2 * (g.via / 2 + g.via_m2_endcap), P);
+  g.blocking_reach = g.m2_width + g.m2_space;
 
   // The router lands a Via1 on a pin with a Metal2 pad, Mn_c past the via
   // across the pin and V1_c1 along it.
@@ -158,7 +160,8 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   // What the encoding takes for granted about neighbouring columns
   if (2 * H - g.m1_width < g.m1_space || 2 * H - 2 * g.diffusion_half < g.activ_space ||
       2 * H - 2 * gate_half < g.poly_space || H - gate_half - g.pad_half() >= g.poly_space ||
-      g.poly_gap > 2 || g.stub_tracks < 1 || g.via + 2 * g.via_m1_enclosure > P - g.m1_space)
+      g.poly_gap > 2 || g.stub_tracks < 1 || g.via + 2 * g.via_m1_enclosure > P - g.m1_space ||
+      g.metal2_gap > 2)
     throw InputError("rules: the column grid of H = " + std::to_string(H) +
                      " nm does not meet the spacings that the encoding assumes");
 

@@ -77,6 +77,70 @@ int least_strips_brute_force(const std::vector<const Device*>& band) {
   return best;
 }
 
+// Lemmas of the relaxation, each under one literal of its group so that an
+// unsat core names the groups that the proof used.
+void Encoder::encode_lemmas() {
+  auto& c = context_;
+  const auto& g = geometry_;
+
+  // diffusion strips per band
+  for (auto& [band, shares] : shares_) {
+    if (shares.empty()) continue;
+    z3::expr total = c.int_val(0);
+    for (auto& share : shares) total = total + share;
+    int n = static_cast<int>(bands_.at(band).size());
+    solver_.add(z3::implies(lemma_literal("strips:" + band), total <= n - least_strips(bands_.at(band))));
+  }
+
+  // Track density. Two pieces on one track keep segment_gap columns between
+  // their ends, so no two nets whose spans meet a window of segment_gap
+  // columns share a track there.
+  for (int ch = 0; ch < 2; ++ch) {
+    if (nets_[ch].empty()) continue;
+    z3::expr literal = lemma_literal("density:" + std::to_string(ch));
+    for (int x = 0; x + g.segment_gap - 1 <= last_column_; ++x) {
+      z3::expr_vector meets(c);
+      for (auto& net : nets_[ch])
+        meets.push_back(lefts_[ch].at(net) <= x + g.segment_gap - 1 && rights_[ch].at(net) >= x);
+      solver_.add(z3::implies(literal, z3::atmost(meets, g.tracks)));
+    }
+  }
+}
+
+std::map<int, int> channel_density(const Cell&, const Geometry& g, const Solution& s, int channel) {
+  std::map<int, int> out;
+  int last = g.last_column(s.sites);
+  for (int x = 0; x + g.segment_gap - 1 <= last; ++x) {
+    int count = 0;
+    for (auto& [net, r] : s.routes[channel]) count += r.left <= x + g.segment_gap - 1 && r.right >= x;
+    out[x] = count;
+  }
+  return out;
+}
+
+std::vector<std::string> lemma_violations(const Cell& cell, const Geometry& g, const Solution& s) {
+  std::vector<std::string> out;
+  std::map<std::string, std::vector<const Device*>> bands;
+  for (auto& d : cell.devices) bands[d.band].push_back(&d);
+  for (auto& [band, devices] : bands) {
+    std::vector<const Device*> order = devices;
+    std::sort(order.begin(), order.end(), [&](auto* a, auto* b) { return s.start.at(a->name) < s.start.at(b->name); });
+    int strips = 1;
+    for (size_t k = 0; k + 1 < order.size(); ++k)
+      strips += s.start.at(order[k + 1]->name) != s.start.at(order[k]->name) + g.device_columns(*order[k]);
+    int least = least_strips(devices);
+    if (strips < least)
+      out.push_back("strips:" + band + ": " + std::to_string(strips) + " strips, under the lemma's " + std::to_string(least));
+  }
+  for (int ch = 0; ch < 2; ++ch)
+    for (auto& [x, count] : channel_density(cell, g, s, ch))
+      if (count > g.tracks)
+        out.push_back("density:" + std::to_string(ch) + ": " + std::to_string(count) + " nets meet columns " +
+                      std::to_string(x) + " to " + std::to_string(x + g.segment_gap - 1) + " with " +
+                      std::to_string(g.tracks) + " tracks");
+  return out;
+}
+
 int band_columns(const std::vector<const Device*>& band, const Geometry& g) {
   if (band.empty()) return 0;
   int columns = 1;

@@ -18,7 +18,7 @@ int usage(const std::string& why) {
   std::cerr << "daxlate-place: " << why << "\n"
             << "usage: daxlate-place --spice F --floor F --rules DECK.json --footprints F --frame F\n"
                "                     --out PLACE.json --report REPORT [--seed N] [--rlimit N]\n"
-               "                     [--sites-above N | --sites N]\n"
+               "                     [--sites-above N | --sites N [--blocked-tracks N]]\n"
                "       daxlate-place --limits yes --rules DECK.json --footprints F --frame F\n";
   return 2;
 }
@@ -104,11 +104,32 @@ void check_inputs(const std::map<std::string, std::string>& args) {
   }
 }
 
+// Each report line reaches the file as it is written, so that a long search
+// shows its progress, and the whole text is kept for standard output.
+class ReportBuffer : public std::streambuf {
+ public:
+  explicit ReportBuffer(std::ofstream& file) : file_(file) {}
+  std::string text;
+
+ protected:
+  int overflow(int c) override {
+    if (c == traits_type::eof()) return 0;
+    text += static_cast<char>(c);
+    file_.put(static_cast<char>(c));
+    if (c == '\n') file_.flush();
+    return file_ ? c : traits_type::eof();
+  }
+
+ private:
+  std::ofstream& file_;
+};
+
 }  // namespace
 
 int main(int argc, char** argv) {
   const std::set<std::string> known = {"--spice", "--floor", "--rules", "--footprints", "--frame", "--out",
-                                       "--report", "--seed", "--rlimit", "--sites-above", "--sites", "--limits"};
+                                       "--report", "--seed", "--rlimit", "--sites-above", "--sites", "--blocked-tracks",
+                                       "--limits"};
   std::map<std::string, std::string> args;
   for (int i = 1; i < argc; ++i) {
     std::string key = argv[i];
@@ -153,6 +174,9 @@ int main(int argc, char** argv) {
   if (!rlimit) return usage("--rlimit must be a whole number from 1 to 4294967295");
   if (!sites_above) return usage("--sites-above must be a whole number from 0 to 1000");
   if (!fixed_sites) return usage("--sites must be a whole number from 1 to 1000");
+  auto blocked_limit = whole(args.count("--blocked-tracks") ? args["--blocked-tracks"] : "0", 0, 1000);
+  if (!blocked_limit) return usage("--blocked-tracks must be a whole number from 0 to 1000");
+  if (args.count("--blocked-tracks") && !args.count("--sites")) return usage("--blocked-tracks needs --sites");
 
   // Outputs apart from each other and from the inputs, checked before the
   // report is opened, since opening it empties the file.
@@ -174,15 +198,16 @@ int main(int argc, char** argv) {
     std::cerr << "daxlate-place: --report " << args["--report"] << ": cannot write\n";
     return 1;
   }
-  std::ostringstream report;
+  ReportBuffer buffer(report_file);
+  std::ostream report(&buffer);
   auto finish = [&](int status) {
-    report_file << report.str();
+    report.flush();
     report_file.close();
     if (!report_file) {
       std::cerr << "daxlate-place: --report " << args["--report"] << ": cannot write\n";
       return 1;
     }
-    if (status == 0) std::cout << report.str();
+    if (status == 0) std::cout << buffer.text;
     return status;
   };
 
@@ -195,53 +220,22 @@ int main(int argc, char** argv) {
     Geometry geometry = derive_geometry(rules, frame, read_footprints(args["--footprints"]));
     check_devices(cell, geometry);
 
-    int bound = lower_bound_sites(cell, geometry);
     report << "cell " << cell.name << "\n"
            << "seed " << *seed << "\nrlimit " << *rlimit << "\n"
-           << "lower_bound_sites " << bound << "\n";
-
-    auto attempt = [&](int sites, Result& result, std::optional<Solution>& solution) {
-      auto begin = std::chrono::steady_clock::now();
-      Encoder encoder(cell, geometry, sites, static_cast<unsigned>(*seed), static_cast<unsigned>(*rlimit));
-      result = encoder.check();
-      double seconds = std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
-      report << "sites " << sites << " width_um " << sites * geometry.site_width / 1000.0 << " result "
-             << result_name(result) << " rlimit_used " << encoder.rlimit_used() << " seconds " << seconds << "\n";
-      if (result == Result::sat) solution = encoder.solution();
-    };
-
-    std::optional<Solution> solution;
-    Result result = Result::unknown;
-    int sites = bound;
-    if (args.count("--sites")) {
-      // One width only, as the extra seeds solve the width that seed 1 proved.
-      sites = static_cast<int>(*fixed_sites);
-      if (sites < bound) throw std::runtime_error("--sites " + std::to_string(sites) + " is below the lower bound");
-      attempt(sites, result, solution);
-      if (result == Result::unknown) throw std::runtime_error("z3 gave unknown; the build stops");
-      if (!solution) throw std::runtime_error("unsat at " + std::to_string(sites) + " sites");
-      report << "width_sites " << sites << "\nproof_below not run, the width is given\n";
-    } else {
-      for (; sites <= bound + *sites_above; ++sites) {
-        attempt(sites, result, solution);
-        if (result != Result::unsat) break;
-      }
-      if (result == Result::unknown) throw std::runtime_error("z3 gave unknown; the build stops");
-      if (!solution) throw std::runtime_error("no width up to " + std::to_string(bound + *sites_above) + " sites");
-
-      // the width below must be proven infeasible too
-      if (sites == bound && sites > 1) {
-        Result below;
-        std::optional<Solution> unused;
-        attempt(sites - 1, below, unused);
-        if (below == Result::unknown) throw std::runtime_error("z3 gave unknown one site below; the build stops");
-        if (below == Result::sat) throw std::runtime_error("sat below the lower bound: the bound is wrong");
-      }
-      report << "width_sites " << sites << "\nproof_below unsat\n";
-    }
+           << "lower_bound_sites " << lower_bound_sites(cell, geometry) << "\n";
+    SearchOptions options;
+    options.seed = static_cast<unsigned>(*seed);
+    options.rlimit = static_cast<unsigned>(*rlimit);
+    options.sites_above = static_cast<int>(*sites_above);
+    if (args.count("--sites")) options.fixed_sites = static_cast<int>(*fixed_sites);
+    if (args.count("--blocked-tracks")) options.blocked_limit = static_cast<int>(*blocked_limit);
+    std::optional<Solution> solution = search_width(cell, geometry, options, report);
 
     check_solution(cell, geometry, *solution);
     report << "model_check pass\n";
+    auto broken = lemma_violations(cell, geometry, *solution);
+    if (!broken.empty()) throw std::runtime_error("the model breaks a lemma, " + broken.front());
+    report << "lemma_check pass\n";
 
     write_placement(args["--out"], out_path, placement_json(cell, geometry, *solution));
   } catch (const std::exception& e) {

@@ -1,4 +1,5 @@
 #include <algorithm>
+#include <array>
 #include <cmath>
 #include <functional>
 #include <numeric>
@@ -24,7 +25,14 @@ struct PlacedPin {
   Side side;
   bool gate;
   int column;
+  bool metal2;
 };
+
+// The straight pieces of a net's wire: track, left and right column.
+std::vector<std::array<int, 3>> route_pieces(const NetRoute& r) {
+  if (r.dogleg < 0) return {{r.track, r.left, r.right}};
+  return {{r.track, r.left, r.dogleg}, {r.track_after, r.dogleg, r.right}};
+}
 
 struct Terminal {
   const Device* device;
@@ -189,12 +197,16 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
   int cont = g.cont / 2;
   int pad = g.pad_half();
   int via = g.via / 2;
-  auto track_y = [&](int ch, const std::string& net) {
+  auto track_y = [&](int ch, const std::string& net, int column) {
     auto it = s.routes[ch].find(net);
     if (it == s.routes[ch].end()) broken(net + " has no track in channel " + std::to_string(ch));
-    if (it->second.track < 0 || it->second.track >= g.tracks) broken(net + " is off the tracks");
-    return g.track_y[ch][it->second.track];
+    int t = it->second.track_at(column);
+    if (t < 0 || t >= g.tracks) broken(net + " is off the tracks");
+    return g.track_y[ch][t];
   };
+  int via_pad[2] = {via + g.via_m1_endcap, via + g.via_m1_enclosure};  // half sizes along and across a track
+  int metal2_half = std::max(g.m2_width, g.via + 2 * g.via_m2_enclosure) / 2;
+  int metal2_end = via + g.via_m2_endcap;
   auto bare = stacked_terminals(cell, g, s);
   auto strapped = strapped_terminals(cell);
   struct Reach {
@@ -261,14 +273,28 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
         reach.right = std::max(reach.right, x);
       } else if (is_power(net)) {
         add("Metal1", net, "", x - m1, band.rail_y, x + m1, rail_edge);
+      } else if (s.metal2_stubs.count({d.name, j})) {
+        // Via1 at the channel end of the column, Metal2 to a Via1 on the track
+        int y = track_y(band.channel, net, column);
+        int inward = band.side == Side::lower ? -1 : 1;
+        int pad_far = channel_edge + inward * 2 * via_pad[0];
+        int centre = channel_edge + inward * via_pad[0];
+        add("Metal1", net, "", x - via_pad[1], pad_far, x + via_pad[1], channel_edge);
+        add("Via1", net, "", x - via, centre - via, x + via, centre + via);
+        add("Via1", net, "", x - via, y - via, x + via, y + via);
+        add("Metal1", net, "", x - via_pad[0], y - via_pad[1], x + via_pad[0], y + via_pad[1]);
+        int far = centre + inward * metal2_end, near = y - inward * metal2_end;
+        long long least = g.m2_min_area / (2 * metal2_half) + 10;
+        if (std::abs(near - far) < least) far = near + inward * static_cast<int>(least);
+        add("Metal2", net, "", x - metal2_half, far, x + metal2_half, near);
       } else {
-        int y = track_y(band.channel, net);
+        int y = track_y(band.channel, net, column);
         add("Metal1", net, "", x - m1, channel_edge, x + m1, band.side == Side::lower ? y + m1 : y - m1);
       }
     }
 
     // gate fingers to the track, a poly bar over them and one contact
-    int y = track_y(band.channel, d.gate);
+    int y = track_y(band.channel, d.gate, s.contact.at(d.name));
     int pitch = g.finger_columns(d);
     int first_gate = 0, last_gate = 0;
     for (int i = 0; i < d.fingers; ++i) {
@@ -283,15 +309,23 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
     add("Metal1", d.gate, "", xc - cont - g.cont_m1_endcap, y - m1, xc + cont + g.cont_m1_endcap, y + m1);
   }
 
+  // segments, and the jog of a dogleg between its two tracks
   for (int ch = 0; ch < 2; ++ch)
     for (auto& [net, r] : s.routes[ch]) {
-      int y = track_y(ch, net);
-      add("Metal1", net, "", g.x(r.left) - m1, y - m1, g.x(r.right) + m1, y + m1);
+      int y = track_y(ch, net, r.left);
+      if (r.dogleg < 0) {
+        add("Metal1", net, "", g.x(r.left) - m1, y - m1, g.x(r.right) + m1, y + m1);
+        continue;
+      }
+      int after = track_y(ch, net, r.right);
+      add("Metal1", net, "", g.x(r.left) - m1, y - m1, g.x(r.dogleg) + m1, y + m1);
+      add("Metal1", net, "", g.x(r.dogleg) - m1, after - m1, g.x(r.right) + m1, after + m1);
+      add("Metal1", net, "", g.x(r.dogleg) - m1, std::min(y, after) - m1, g.x(r.dogleg) + m1, std::max(y, after) + m1);
     }
 
   for (auto& [net, column] : s.crossings) {
     int x = g.x(column);
-    int ys[2] = {track_y(0, net), track_y(1, net)};
+    int ys[2] = {track_y(0, net, column), track_y(1, net, column)};
     for (int y : ys) {
       add("Via1", net, "", x - via, y - via, x + via, y + via);
       add("Metal1", net, "", x - via - g.via_m1_endcap, y - via - g.via_m1_enclosure, x + via + g.via_m1_endcap,
@@ -329,8 +363,9 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
   int width = s.sites * g.site_width, rail = g.rail_width / 2;
   for (int y : g.vss_rails_y) add("Metal1", "VSS", "", 0, y - rail, width, y + rail, false);
   add("Metal1", "VDD", "", 0, g.vdd_rail_y - rail, width, g.vdd_rail_y + rail, false);
-  add("Metal2", "VDDL", "", g.vddl_pin_x - g.vddl_pin_width / 2, g.vddl_pin_y[0], g.vddl_pin_x + g.vddl_pin_width / 2,
-      g.vddl_pin_y[1], false);
+  if (std::count(cell.ports.begin(), cell.ports.end(), "VDDL"))
+    add("Metal2", "VDDL", "", g.vddl_pin_x - g.vddl_pin_width / 2, g.vddl_pin_y[0], g.vddl_pin_x + g.vddl_pin_width / 2,
+        g.vddl_pin_y[1], false);
   return shapes;
 }
 
@@ -486,51 +521,85 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
     if (is_power(t.net) || (!t.gate && (bare.count({t.device->name, t.index}) || strapped.count({t.device->name, t.index}))))
       continue;
     auto& band = g.bands.at(t.device->band);
-    pins.push_back({t.net, band.channel, band.side, t.gate, t.column});
+    bool metal2 = !t.gate && s.metal2_stubs.count({t.device->name, t.index});
+    pins.push_back({t.net, band.channel, band.side, t.gate, t.column, metal2});
   }
   for (auto& p : pins) {
     auto it = s.routes[p.channel].find(p.net);
     if (it == s.routes[p.channel].end()) broken(p.net + " has no track in channel " + std::to_string(p.channel));
     if (p.column < it->second.left || p.column > it->second.right)
       broken(p.net + " misses a pin at column " + std::to_string(p.column));
+    if (p.column == it->second.dogleg) broken(p.net + " has a pin on its dogleg column " + std::to_string(p.column));
+  }
+  for (auto& [device, index] : s.metal2_stubs) {
+    bool found = false;
+    for (auto& t : all) found |= !t.gate && t.device->name == device && t.index == index;
+    if (!found || bare.count({device, index}) || strapped.count({device, index}))
+      broken(device + " has a Metal2 stub on a terminal that takes none");
   }
 
   for (int ch = 0; ch < 2; ++ch) {
     auto& routes = s.routes[ch];
     for (auto& [a, ra] : routes) {
-      if (ra.track < 0 || ra.track >= g.tracks) broken(a + " is off the tracks");
-      for (auto& [b, rb] : routes)
-        if (a < b && ra.track == rb.track && ra.right >= rb.left && rb.right >= ra.left)
-          broken(a + " and " + b + " overlap on track " + std::to_string(ra.track));
-    }
-
-    // stubs crossing segments
-    for (auto& p : pins) {
-      if (p.channel != ch || p.gate) continue;
-      int ta = routes.at(p.net).track;
+      for (auto& pa : route_pieces(ra))
+        if (pa[0] < 0 || pa[0] >= g.tracks) broken(a + " is off the tracks");
+      if (ra.dogleg >= 0 && (ra.dogleg <= ra.left || ra.dogleg >= ra.right || ra.track_after == ra.track))
+        broken(a + " has a dogleg outside its wire");
       for (auto& [b, rb] : routes) {
-        if (b == p.net) continue;
-        bool passed = p.side == Side::lower ? rb.track < ta : rb.track > ta;
-        if (passed && rb.left <= p.column && p.column <= rb.right)
-          broken(p.net + " stub at column " + std::to_string(p.column) + " crosses " + b);
+        if (a >= b) continue;
+        for (auto& pa : route_pieces(ra))
+          for (auto& pb : route_pieces(rb))
+            if (pa[0] == pb[0] && pa[2] >= pb[1] && pb[2] >= pa[1])
+              broken(a + " and " + b + " overlap on track " + std::to_string(pa[0]));
       }
     }
 
-    // vertical constraint graph of the stubs
-    std::map<std::string, int> index;
-    for (auto& [net, r] : routes) index.emplace(net, static_cast<int>(index.size()));
-    using Directed = boost::adjacency_list<boost::vecS, boost::vecS, boost::directedS>;
-    Directed graph(index.size());
+    // Metal1 stubs and jogs crossing other nets' pieces
+    for (auto& p : pins) {
+      if (p.channel != ch || p.gate || p.metal2) continue;
+      int ta = routes.at(p.net).track_at(p.column);
+      for (auto& [b, rb] : routes) {
+        if (b == p.net) continue;
+        for (auto& piece : route_pieces(rb)) {
+          bool passed = p.side == Side::lower ? piece[0] < ta : piece[0] > ta;
+          if (passed && piece[1] <= p.column && p.column <= piece[2])
+            broken(p.net + " stub at column " + std::to_string(p.column) + " crosses " + b);
+        }
+      }
+    }
+    for (auto& [a, ra] : routes) {
+      if (ra.dogleg < 0) continue;
+      int low = std::min(ra.track, ra.track_after), high = std::max(ra.track, ra.track_after);
+      for (auto& [b, rb] : routes) {
+        if (b == a) continue;
+        for (auto& piece : route_pieces(rb))
+          if (piece[0] >= low && piece[0] <= high && piece[1] <= ra.dogleg && ra.dogleg <= piece[2])
+            broken(a + " dogleg at column " + std::to_string(ra.dogleg) + " crosses " + b);
+      }
+    }
+
+    // Vertical constraint graph of the Metal1 stubs, over the pieces of the
+    // nets, since a dogleg is what breaks a cycle of nets.
+    std::map<std::pair<std::string, int>, int> index;
+    auto piece_of = [&](const std::string& net, int column) {
+      auto& r = routes.at(net);
+      int k = r.dogleg >= 0 && column > r.dogleg;
+      return index.emplace(std::make_pair(net, k), static_cast<int>(index.size())).first->second;
+    };
+    std::vector<std::pair<int, int>> edges;
     for (auto& low : pins) {
-      if (low.channel != ch || low.side != Side::lower || low.gate) continue;
+      if (low.channel != ch || low.side != Side::lower || low.gate || low.metal2) continue;
       for (auto& high : pins) {
-        if (high.channel != ch || high.side != Side::upper || high.gate || high.net == low.net) continue;
+        if (high.channel != ch || high.side != Side::upper || high.gate || high.metal2 || high.net == low.net) continue;
         if (high.column != low.column) continue;
-        boost::add_edge(index[low.net], index[high.net], graph);
-        if (routes.at(high.net).track < routes.at(low.net).track + g.stub_tracks)
+        edges.push_back({piece_of(low.net, low.column), piece_of(high.net, high.column)});
+        if (routes.at(high.net).track_at(high.column) < routes.at(low.net).track_at(low.column) + g.stub_tracks)
           broken(low.net + " and " + high.net + " meet at column " + std::to_string(low.column));
       }
     }
+    using Directed = boost::adjacency_list<boost::vecS, boost::vecS, boost::directedS>;
+    Directed graph(index.size());
+    for (auto& [from, to] : edges) boost::add_edge(from, to, graph);
     std::vector<Directed::vertex_descriptor> sorted;
     try {
       boost::topological_sort(graph, std::back_inserter(sorted));
@@ -632,6 +701,20 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
   }
 }
 
+int blocked_tracks(const Cell& cell, const Geometry& g, const Solution& s) {
+  std::vector<int> columns;
+  for (auto& d : cell.devices)
+    for (int j = 0; j <= d.fingers; ++j)
+      if (s.metal2_stubs.count({d.name, j})) columns.push_back(terminal_column(g, d, s, j));
+  int count = 0;
+  for (int k = 0; k <= s.sites; ++k) {
+    bool blocked = false;
+    for (int column : columns) blocked |= std::abs(g.x(column) - g.site_width * k) < g.blocking_reach;
+    count += blocked;
+  }
+  return count;
+}
+
 std::string json_string(const std::string& text) {
   std::ostringstream o;
   o << '"';
@@ -728,7 +811,8 @@ std::string placement_json(const Cell& cell, const Geometry& g, const Solution& 
   std::ostringstream o;
   o << "{\n  \"cell\": " << json_string(cell.name) << ",\n  \"sites\": " << s.sites << ",\n  \"width\": "
     << s.sites * g.site_width << ",\n  \"height\": " << g.cell_height << ",\n  \"columns\": {\"origin\": "
-    << g.origin << ", \"pitch\": " << g.half_pitch << "},\n  \"devices\": [\n" << devices.str()
+    << g.origin << ", \"pitch\": " << g.half_pitch << "},\n  \"vddl_pin\": "
+    << (std::count(cell.ports.begin(), cell.ports.end(), "VDDL") ? "true" : "false") << ",\n  \"devices\": [\n" << devices.str()
     << "\n  ],\n  \"bare\": [\n" << bare_boxes.str() << (first_bare ? "" : "\n") << "  ],\n  \"shapes\": [\n";
   for (size_t i = 0; i < shapes.size(); ++i)
     o << "    {\"layer\": " << json_string(shapes[i].layer) << ", \"net\": " << json_string(shapes[i].net)

@@ -133,6 +133,8 @@ struct Geometry {
   int strap_gap = 0;      // between the facing ends of two straps in one band
   int strap_crossing = 0; // from a strap's end column to a Metal2 crossing
   int strap_keepout = 0;  // columns either side of the pin column closed to a strap's end
+  int metal2_tracks = 0;  // between the tracks of two Metal2 ends that face each other in a channel
+  int blocking_reach = 0; // from a Metal2 vertical's centre to the centre of a router track that it blocks
 
   // shapes
   int m1_width = 0, m1_space = 0;
@@ -207,8 +209,13 @@ struct StrapNet {
 };
 std::vector<StrapNet> strap_nets(const Cell& cell);
 
+// A net's wire in one channel. Without a dogleg it is one segment on track
+// from left to right. With one, it runs on track from left to the dogleg
+// column, where a Metal1 jog takes it to track_after, and on to right.
 struct NetRoute {
   int track = 0, left = 0, right = 0;
+  int dogleg = -1, track_after = -1;
+  int track_at(int column) const { return dogleg >= 0 && column > dogleg ? track_after : track; }
 };
 
 struct Solution {
@@ -219,31 +226,55 @@ struct Solution {
   std::map<std::string, int> crossings;       // net -> Metal2 column
   std::map<std::string, int> pin_channel;     // pin net -> channel of its pin
   std::map<std::string, int> contact;  // device -> column of its one gate contact
+  std::set<std::pair<std::string, int>> metal2_stubs;  // (device, diffusion index) reaching its track on Metal2
 };
+
+// Router tracks on Metal2 (x = site_width k) that the cell's Metal2 stubs
+// come too close to for a wire of the least width.
+int blocked_tracks(const Cell& cell, const Geometry& geometry, const Solution& s);
 
 enum class Result { sat, unsat, unknown };
 const char* result_name(Result r);
 
+// The full problem places and routes. The relaxation keeps the placement and
+// only the span of each net's pins in each channel, with the lemmas, so that
+// an unsat relaxation proves the full problem unsat at that width.
+enum class Mode { full, relaxation };
+
 class Encoder {
  public:
   Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned seed,
-          unsigned rlimit);
-  Result check();
+          unsigned rlimit, Mode mode = Mode::full);
+  // With metal1_only, the check leaves out Metal2 stubs and doglegs, which
+  // finds a model of the full problem faster where one exists without them.
+  Result check(bool metal1_only = false);
   unsigned long long rlimit_used() const { return rlimit_used_; }
   Solution solution() const;
+  // Lemma groups in the last unsat core, by name.
+  std::vector<std::string> core() const { return core_; }
+  std::vector<std::string> lemma_groups() const;
+  // Leave a lemma group out of the next checks, for the tests of each lemma.
+  void drop_lemma(const std::string& group);
+
+  // Metal2 router tracks blocked by stubs, for the objective.
+  z3::expr blocked_tracks() const { return blocked_; }
 
   // Handles on the variables, for tests that pin a choice down.
   z3::expr start(const std::string& device) const;
   z3::expr flip(const std::string& device) const;
   z3::expr track(const std::string& net, int channel) const;
+  z3::expr track_after(const std::string& net, int channel) const;
+  z3::expr dogleg(const std::string& net, int channel) const;
   z3::expr left(const std::string& net, int channel) const;
   z3::expr right(const std::string& net, int channel) const;
+  z3::expr metal2(const std::string& device, int terminal) const;
   z3::expr pin_spot(const std::string& port) const { return pin_spot_.at(port); }
   z3::expr contact(const std::string& device) const { return contacts_.at(device); }
   z3::expr diffusion_column(const std::string& device, int terminal) const;
   z3::expr crossing(const std::string& net) const { return crossing_.at(net); }
   void add(const z3::expr& constraint) { solver_.add(constraint); }
   bool routes(const std::string& net, int channel) const;
+  bool doglegs(const std::string& net, int channel) const;
 
   struct Pin {
     std::string net;
@@ -252,28 +283,47 @@ class Encoder {
     bool gate;
     z3::expr column;   // a diffusion column, or the gate's contact
     std::string device;
+    int terminal;      // diffusion index, or -1 for the gate
+    z3::expr metal2;   // a diffusion stub on Metal2, false for gates
+  };
+
+  // One straight piece of a net's wire on a track.
+  struct Piece {
+    z3::expr track, left, right;
   };
 
  private:
   void encode_band(const std::string& band, const std::vector<const Device*>& devices);
   void encode_stacks();
   void encode_straps();
+  void collect_pins();
+  void encode_spans();
   void encode_routing();
+  void encode_metal2();
+  void encode_landing();
   void encode_poly(int channel);
+  void encode_lemmas();
   z3::expr column_of(const Device& d, int terminal) const;
+  z3::expr track_at(const std::string& net, int channel, const z3::expr& column) const;
+  std::vector<Piece> pieces(const std::string& net, int channel) const;
+  z3::expr lemma_literal(const std::string& group);
 
   const Cell& cell_;
   const Geometry& geometry_;
   int sites_;
   int last_column_;
+  Mode mode_;
   z3::context context_;
   z3::solver solver_;
   std::map<std::string, z3::expr> starts_, flips_;
   std::map<std::string, z3::expr> tracks_[2], lefts_[2], rights_[2];
+  std::map<std::string, z3::expr> tracks_after_[2], doglegs_[2];
+  std::set<std::string> nets_[2], diffusion_in_[2];
   std::map<std::string, z3::expr> crossing_;
   std::map<std::string, z3::expr> pin_channel_;
   std::map<std::string, z3::expr> pin_spot_;
   std::map<std::string, z3::expr> contacts_;
+  std::map<std::string, z3::expr> metal2_;  // (device#terminal) -> Metal2 stub
   std::vector<Pin> pins_;
   std::set<std::string> stacked_;  // (device, terminal) keys of stack columns
   std::set<std::string> strapped_;  // (device, terminal) keys of strap columns
@@ -283,11 +333,26 @@ class Encoder {
   };
   std::vector<Strap> straps_;
   z3::expr vddl_strap_end_{context_};
+  z3::expr blocked_{context_};
+  z3::expr metal1_only_{context_};
   std::map<std::string, const Device*> device_by_name_;
+  std::map<std::string, std::vector<const Device*>> bands_;
   std::map<std::string, z3::expr> band_end_;
-  unsigned long long rlimit_used_ = 0;
+  std::map<std::string, std::vector<z3::expr>> shares_;  // band -> share flags
+  std::vector<std::pair<std::string, z3::expr>> lemmas_;  // group and its literal
+  std::set<std::string> dropped_;
+  std::vector<std::string> core_;
+  unsigned long long rlimit_used_ = 0, rlimit_total_ = 0;
   std::optional<z3::model> model_;
 };
+
+// Lemmas evaluated on a finished model: one line for each lemma group that
+// the model breaks, empty when it keeps them all.
+std::vector<std::string> lemma_violations(const Cell& cell, const Geometry& geometry, const Solution& s);
+
+// Least number of tracks that the nets of a channel need at a window of
+// segment_gap columns starting at each column, from their pins' spans.
+std::map<int, int> channel_density(const Cell& cell, const Geometry& geometry, const Solution& s, int channel);
 
 // A rectangle that the engine draws or that a PCell brings, with its net and
 // the device it belongs to ("" for wires).
@@ -318,5 +383,19 @@ std::string placement_json(const Cell& cell, const Geometry& geometry, const Sol
 std::string json_string(const std::string& text);
 
 bool is_power(const std::string& net);
+
+struct SearchOptions {
+  unsigned seed = 1;
+  unsigned rlimit = 20000000;
+  int sites_above = 40;
+  int fixed_sites = 0;     // solve at this width only, without the proof below
+  int blocked_limit = -1;  // with fixed_sites, at most this many blocked router tracks
+};
+
+// The width search. From the lower bound, the relaxation finds the least
+// width that it cannot refute, and the full problem searches upward from
+// there. At the width found, the blocked router tracks are minimised. Every
+// check writes a line to the report, and any unknown result throws.
+Solution search_width(const Cell& cell, const Geometry& geometry, const SearchOptions& options, std::ostream& report);
 
 }  // namespace daxlate

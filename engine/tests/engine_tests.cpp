@@ -91,9 +91,10 @@ void least_width() {
   EXPECT(solve(sided, g, 5) == Result::sat);
 }
 
-// A stub from n0 at X's column may not pass a track on which A's segment
-// reaches that column. With A's segment held across X's column, A below X is
-// refused, while A above X is routable.
+// A Metal1 stub from n0 at X's column may not pass a track on which A's
+// segment reaches that column. With A's segment held across X's column, A
+// below X is refused, while A above X is routable, and so is A below X when
+// X's stub rises on Metal2.
 void crossing_stub() {
   Geometry g = geometry();
   Cell cell = load("pulldown");
@@ -106,11 +107,16 @@ void crossing_stub() {
     across(e);
     e.add(e.track("A", 0) < e.track("X", 0));
   };
+  auto below_metal1 = [&](Encoder& e) {
+    below(e);
+    e.add(!e.metal2("XMN", 1));
+  };
   auto above = [&](Encoder& e) {
     across(e);
     e.add(e.track("A", 0) > e.track("X", 0));
   };
-  EXPECT(solve(cell, g, sites, below) == Result::unsat);
+  EXPECT(solve(cell, g, sites, below_metal1) == Result::unsat);
+  EXPECT(solve(cell, g, sites, below) == Result::sat);
   EXPECT(solve(cell, g, sites, above) == Result::sat);
 
   // the model check refuses a hand-made crossing too

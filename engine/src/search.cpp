@@ -1,0 +1,105 @@
+#include <chrono>
+#include <ostream>
+
+#include "placer.h"
+
+namespace daxlate {
+
+namespace {
+
+double seconds_since(std::chrono::steady_clock::time_point begin) {
+  return std::chrono::duration<double>(std::chrono::steady_clock::now() - begin).count();
+}
+
+std::string joined(const std::vector<std::string>& names) {
+  if (names.empty()) return "none";
+  std::string out;
+  for (auto& n : names) out += (out.empty() ? "" : ",") + n;
+  return out;
+}
+
+}  // namespace
+
+Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& options, std::ostream& report) {
+  int bound = lower_bound_sites(cell, g);
+  // A model without Metal2 stubs and doglegs is a model of the full
+  // problem, so each width tries that first. Only the full check can refute
+  // a width, and only its unknown stops the build.
+  auto full_check = [&](Encoder& encoder, int sites) {
+    auto begin = std::chrono::steady_clock::now();
+    Result plain = encoder.check(true);
+    report << "metal1 sites " << sites << " result " << result_name(plain) << " rlimit_used " << encoder.rlimit_used()
+           << " seconds " << seconds_since(begin) << "\n";
+    if (plain == Result::sat) return plain;
+    begin = std::chrono::steady_clock::now();
+    Result result = encoder.check();
+    report << "sites " << sites << " width_um " << sites * g.site_width / 1000.0 << " result " << result_name(result)
+           << " rlimit_used " << encoder.rlimit_used() << " seconds " << seconds_since(begin) << "\n";
+    if (result == Result::unknown) throw std::runtime_error("z3 gave unknown at " + std::to_string(sites) + " sites; the build stops");
+    return result;
+  };
+
+  // One width only, as the extra seeds solve the width that seed 1 proved.
+  if (options.fixed_sites > 0) {
+    int sites = options.fixed_sites;
+    if (sites < bound) throw std::runtime_error("--sites " + std::to_string(sites) + " is below the lower bound");
+    Encoder encoder(cell, g, sites, options.seed, options.rlimit);
+    if (options.blocked_limit >= 0) encoder.add(encoder.blocked_tracks() <= options.blocked_limit);
+    if (full_check(encoder, sites) != Result::sat) throw std::runtime_error("unsat at " + std::to_string(sites) + " sites");
+    Solution solution = encoder.solution();
+    report << "width_sites " << sites << "\nproof_below not run, the width is given\n"
+           << "blocked_tracks " << blocked_tracks(cell, g, solution) << " not minimised, the limit is "
+           << (options.blocked_limit >= 0 ? std::to_string(options.blocked_limit) : std::string("none")) << "\n";
+    return solution;
+  }
+
+  // The relaxation refutes the widths below the first that it cannot, from
+  // one site under the lower bound, which it must refute too.
+  int last = bound + options.sites_above;
+  int relaxed = std::max(1, bound - 1);
+  for (; relaxed <= last; ++relaxed) {
+    auto begin = std::chrono::steady_clock::now();
+    Encoder relaxation(cell, g, relaxed, options.seed, options.rlimit, Mode::relaxation);
+    Result result = relaxation.check();
+    report << "relaxation sites " << relaxed << " result " << result_name(result) << " rlimit_used "
+           << relaxation.rlimit_used() << " seconds " << seconds_since(begin);
+    if (result == Result::unsat) report << " core " << joined(relaxation.core());
+    report << "\n";
+    if (result == Result::unknown)
+      throw std::runtime_error("z3 gave unknown on the relaxation at " + std::to_string(relaxed) + " sites; the build stops");
+    if (result == Result::sat) break;
+  }
+  if (relaxed > last) throw std::runtime_error("no width up to " + std::to_string(last) + " sites");
+  if (relaxed < bound) throw std::runtime_error("the relaxation is sat below the lower bound: the bound is wrong");
+
+  // the full problem from there up
+  for (int sites = relaxed; sites <= last; ++sites) {
+    Encoder encoder(cell, g, sites, options.seed, options.rlimit);
+    if (full_check(encoder, sites) == Result::unsat) continue;
+    report << "width_sites " << sites << "\nproof_below unsat " << (sites == relaxed ? "relaxation" : "full") << "\n";
+
+    // least blocked router tracks at this width
+    Solution solution = encoder.solution();
+    int blocked = blocked_tracks(cell, g, solution);
+    while (blocked > 0) {
+      encoder.add(encoder.blocked_tracks() <= blocked - 1);
+      auto begin = std::chrono::steady_clock::now();
+      Result result = encoder.check();
+      report << "minimise blocked_tracks " << blocked - 1 << " result " << result_name(result) << " rlimit_used "
+             << encoder.rlimit_used() << " seconds " << seconds_since(begin) << "\n";
+      if (result == Result::unknown)
+        throw std::runtime_error("z3 gave unknown minimising the blocked tracks at " + std::to_string(blocked - 1) +
+                                 "; the build stops");
+      if (result == Result::unsat) break;
+      solution = encoder.solution();
+      int now = blocked_tracks(cell, g, solution);
+      if (now > blocked - 1) throw std::runtime_error("the model blocks " + std::to_string(now) + " router tracks against its bound");
+      blocked = now;
+    }
+    report << "blocked_tracks " << blocked << " least\n";
+    return solution;
+  }
+  throw std::runtime_error("no width up to " + std::to_string(last) + " sites");
+}
+
+}  // namespace daxlate
