@@ -13,6 +13,10 @@ ENGINE := build/engine/daxlate-place
 RLIMIT := 20000000
 RLIMIT_daxlate_lsh_1 := 200000000
 
+# Band orders that the search takes from the relaxation and routes at a
+# width that Metal1 alone cannot route, before it tries the full problem.
+GUIDED := 4
+
 # Seed 1 searches the width and proves one site less unsat. Every other seed
 # solves at that width only, into a folder of its own, for the seed runs of DRC.
 SEED := 1
@@ -22,7 +26,8 @@ OUT := build
 WIDTH =
 else
 OUT := build/seed/$(SEED)
-WIDTH = --sites $$(sed -n 's/^width_sites //p' build/place/$*.report)
+WIDTH = --sites $$(sed -n 's/^width_sites //p' build/place/$*.report) \
+  --blocked-tracks $$(sed -n 's/^blocked_tracks \([0-9]*\) least$$/\1/p' build/place/$*.report)
 endif
 
 # Every goal but clean needs the kit.
@@ -100,13 +105,15 @@ build/place/%.json: cells/$$*/$$*.spice cells/$$*/$$*.floor build/footprints/%.j
 	@mkdir -p $(@D)
 	$(ENGINE) --spice cells/$*/$*.spice --floor cells/$*/$*.floor --rules $(DECK) \
 	  --footprints build/footprints/$*.json --frame klayout/frame.json \
-	  --seed 1 --rlimit $(or $(RLIMIT_$*),$(RLIMIT)) --out $@ --report build/place/$*.report
+	  --seed 1 --rlimit $(or $(RLIMIT_$*),$(RLIMIT)) --guided $(or $(GUIDED_$*),$(GUIDED)) \
+	  --out $@ --report build/place/$*.report
 
 build/seed/$(SEED)/place/%.json: build/place/%.json
 	@mkdir -p $(@D)
 	$(ENGINE) --spice cells/$*/$*.spice --floor cells/$*/$*.floor --rules $(DECK) \
 	  --footprints build/footprints/$*.json --frame klayout/frame.json \
-	  --seed $(SEED) --rlimit $(or $(RLIMIT_$*),$(RLIMIT)) $(WIDTH) --out $@ --report $(@D)/$*.report
+	  --seed $(SEED) --rlimit $(or $(RLIMIT_$*),$(RLIMIT)) --guided $(or $(GUIDED_$*),$(GUIDED)) $(WIDTH) \
+	  --out $@ --report $(@D)/$*.report
 
 $(OUT)/gds/%.gds: $(OUT)/place/%.json $(KLAYOUT_SCRIPTS)
 	@mkdir -p $(@D)

@@ -288,18 +288,23 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
        a column from the VDDL pin and from the Metal2 of every crossing that
        comes within reach of the pin's track. The model check looks for two
        open spots on each pin.
-     - The engine test crossing_pin, whose blocked crossings the encoder and
-       the model check both refuse. The model check's search for open spots
-       also sees the Metal2 straps inside the bands. Metal2 stubs come with
-       the flip-flop engine, and the routed block is not built yet.
+     - The engine tests crossing_pin and metal2_stub_keepouts, whose blocked
+       crossings and stubs the encoder and the model check both refuse. The
+       model check's search for open spots sees every Metal2 shape of the
+       cell, straps and stubs too. The solver lowers the number of 0.48 um
+       router tracks that stubs block at the proven width until z3 proves the
+       least. The routed block is not built yet.
    * - 20
      - Five seeds with an unsat proof each, and a proof of the least stub
        count, would overrun the solve stage on a flip-flop.
      - medium
-     - Only seed 1 proves unsat at W - 1. The other seeds solve at W only.
-     - The engine's --sites option and the Makefile's seed rule, which reads
-       the width from seed 1's report. The stub count and the flip-flop's
-       stage budget come with the flip-flop engine.
+     - Only seed 1 proves unsat at W - 1 and proves the least number of
+       blocked router tracks. The other seeds solve at W only, held to that
+       number.
+     - The engine's --sites and --blocked-tracks options and the Makefile's
+       seed rule, which reads both from seed 1's report. The flip-flop's
+       stage budget waits for daxlate_lsdfrbp_1, since the kit's list is a
+       study outside CI (*Proof study on a flip-flop's transistor list*).
 
 Third round
 -----------
@@ -308,9 +313,8 @@ The third round re-ran every figure of both shifters with decks written apart
 from the project's, on their extracted netlists and on layouts of the other
 fixed seeds. Rows 21 to 23 come from those measurements and rows 24 to 28 from
 a reviewer who read the changed plan. This table holds the rows that the sweep
-bench in two regimes covers. Rows 23, 24 and 26 belong to the CI budget on two
-cores, row 25 to the flip-flop's sweep and row 27 to the flip-flop engine, and
-each stays with its part.
+bench in two regimes, CI on two cores and the flip-flop engine cover. Row 25
+belongs to the flip-flop's sweep and stays with that part.
 
 .. list-table::
    :header-rows: 1
@@ -398,6 +402,25 @@ each stays with its part.
      - The hit counts that each fault copy's build log prints, 6 or 7 of 7
        compiles in every copy of the two-core run of the README's CI table,
        and the faults' time in that table.
+   * - 27
+     - A relaxation that is unsound only where tracks are scarce would pass
+       a comparison on small cells with spare tracks. A density lemma that
+       pads each segment by the end gap on both sides counts two legal
+       neighbours on one track twice.
+     - high
+     - The relaxation's density lemma counts the nets that meet a window of
+       segment_gap columns, not one more. Each lemma group has a case where a
+       legal model meets it exactly and one just past it. The engine
+       evaluates every lemma on every model that it writes, at every seed,
+       and stops on a violation, and the full problem holds no lemma. The
+       report names the groups in each unsat core with the rlimit and seed.
+     - The engine tests density_lemma (two nets exactly segment_gap apart
+       on one track and two more across the gap, sat in the full problem and
+       in the relaxation with the same placement; four nets in one window
+       unsat with density:0 in the core and sat without the group) and
+       strip_lemma_bound (four shared pairs of a band that needs three strips
+       sat, five unsat with strips:n0 in the core), and the lemma_check line
+       of every placement report.
    * - 28
      - A refinement of short runs passes on the first-period delay up to
        18 mV below the steady-state limit.

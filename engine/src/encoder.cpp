@@ -49,6 +49,7 @@ Encoder::Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned
   }
   vddl_strap_end_ = context_.int_const("vddl_strap_end");
   metal1_only_ = context_.bool_const("metal1_only");
+  straight_ = context_.bool_const("straight");
   solver_.add(vddl_strap_end_ >= geometry.pin_column);
   if (bands_.count("vddl")) encode_band("vddl", bands_["vddl"]);
   for (auto& [name, devices] : bands_)
@@ -199,12 +200,16 @@ void Encoder::encode_straps() {
   }
 }
 
-Result Encoder::check(bool metal1_only) {
+Result Encoder::check(Tier tier) {
   std::vector<z3::expr> literals;
   std::vector<std::string> names;
-  if (metal1_only) {
+  if (tier != Tier::full) {
+    literals.push_back(straight_);
+    names.push_back("straight");
+  }
+  if (tier == Tier::metal1) {
     literals.push_back(metal1_only_);
-    names.push_back("metal1_only");
+    names.push_back("metal1");
   }
   for (auto& [group, literal] : lemmas_)
     if (!dropped_.count(group)) {
@@ -256,6 +261,52 @@ void Encoder::drop_lemma(const std::string& group) {
   for (auto& [name, literal] : lemmas_) known |= name == group;
   if (!known) throw std::logic_error("no lemma group " + group);
   dropped_.insert(group);
+}
+
+Encoder::Order Encoder::order() const {
+  if (!model_) throw std::logic_error("no model");
+  Order out;
+  for (auto& [band, devices] : bands_) {
+    std::vector<std::pair<int, std::string>> placed;
+    for (auto* d : devices) placed.push_back({model_->eval(starts_.at(d->name), true).get_numeral_int(), d->name});
+    std::sort(placed.begin(), placed.end());
+    for (auto& [start, name] : placed) out.devices.push_back(name);
+    for (auto* d : devices) out.mirror[d->name] = model_->eval(flips_.at(d->name), true).is_true();
+  }
+  return out;
+}
+
+// The order as one condition: each device before its right neighbour in its
+// band, and every flip as in the order.
+static z3::expr order_holds(const Encoder::Order& order, const std::map<std::string, z3::expr>& starts,
+                            const std::map<std::string, z3::expr>& flips,
+                            const std::map<std::string, const Device*>& devices, z3::context& c) {
+  z3::expr holds = c.bool_val(true);
+  for (size_t k = 0; k + 1 < order.devices.size(); ++k) {
+    auto& a = order.devices[k];
+    auto& b = order.devices[k + 1];
+    if (devices.at(a)->band == devices.at(b)->band) holds = holds && starts.at(a) < starts.at(b);
+  }
+  for (auto& [name, mirror] : order.mirror) holds = holds && (mirror ? flips.at(name) : !flips.at(name));
+  return holds;
+}
+
+Result Encoder::check_order(const Order& order, Tier tier) {
+  solver_.push();
+  solver_.add(order_holds(order, starts_, flips_, device_by_name_, context_));
+  Result r = check(tier);
+  solver_.pop();
+  return r;
+}
+
+void Encoder::exclude(const Order& order) {
+  solver_.add(!order_holds(order, starts_, flips_, device_by_name_, context_));
+}
+
+z3::expr Encoder::shared(const std::string& band) const {
+  z3::expr total = vddl_strap_end_.ctx().int_val(0);
+  for (auto& share : shares_.at(band)) total = total + share;
+  return total;
 }
 
 bool Encoder::routes(const std::string& net, int channel) const { return lefts_[channel].count(net) > 0; }

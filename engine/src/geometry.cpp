@@ -152,6 +152,14 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   g.metal2_tracks = ceil_div(g.m2_space + 2 * (g.via / 2 + g.via_m2_endcap), P);
   g.blocking_reach = g.m2_width + g.m2_space;
 
+  // A Metal2 stub's pad at its diffusion column holds the Metal1 area alone,
+  // since a narrow PCell strip adds too little to it.
+  int stub_height = g.via + 2 * g.via_m1_endcap;
+  int stub_width = g.via + 2 * g.via_m1_enclosure;
+  while (static_cast<long long>(stub_width) * stub_height <= g.m1_min_area) stub_width += 20;
+  g.stub_pad[0] = stub_width / 2;
+  g.stub_pad[1] = stub_height / 2;
+
   // The router lands a Via1 on a pin with a Metal2 pad, Mn_c past the via
   // across the pin and V1_c1 along it.
   g.landing_pad[0] = g.via / 2 + g.via_m2_enclosure;
@@ -161,7 +169,7 @@ Geometry derive_geometry(const Rules& rules, const Frame& frame,
   if (2 * H - g.m1_width < g.m1_space || 2 * H - 2 * g.diffusion_half < g.activ_space ||
       2 * H - 2 * gate_half < g.poly_space || H - gate_half - g.pad_half() >= g.poly_space ||
       g.poly_gap > 2 || g.stub_tracks < 1 || g.via + 2 * g.via_m1_enclosure > P - g.m1_space ||
-      g.metal2_gap > 2)
+      g.metal2_gap > 2 || 2 * H - 2 * g.stub_pad[0] < g.m1_space)
     throw InputError("rules: the column grid of H = " + std::to_string(H) +
                      " nm does not meet the spacings that the encoding assumes");
 

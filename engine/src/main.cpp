@@ -17,7 +17,7 @@ namespace {
 int usage(const std::string& why) {
   std::cerr << "daxlate-place: " << why << "\n"
             << "usage: daxlate-place --spice F --floor F --rules DECK.json --footprints F --frame F\n"
-               "                     --out PLACE.json --report REPORT [--seed N] [--rlimit N]\n"
+               "                     --out PLACE.json --report REPORT [--seed N] [--rlimit N] [--guided N]\n"
                "                     [--sites-above N | --sites N [--blocked-tracks N]]\n"
                "       daxlate-place --limits yes --rules DECK.json --footprints F --frame F\n";
   return 2;
@@ -129,7 +129,7 @@ class ReportBuffer : public std::streambuf {
 int main(int argc, char** argv) {
   const std::set<std::string> known = {"--spice", "--floor", "--rules", "--footprints", "--frame", "--out",
                                        "--report", "--seed", "--rlimit", "--sites-above", "--sites", "--blocked-tracks",
-                                       "--limits"};
+                                       "--guided", "--limits"};
   std::map<std::string, std::string> args;
   for (int i = 1; i < argc; ++i) {
     std::string key = argv[i];
@@ -177,6 +177,8 @@ int main(int argc, char** argv) {
   auto blocked_limit = whole(args.count("--blocked-tracks") ? args["--blocked-tracks"] : "0", 0, 1000);
   if (!blocked_limit) return usage("--blocked-tracks must be a whole number from 0 to 1000");
   if (args.count("--blocked-tracks") && !args.count("--sites")) return usage("--blocked-tracks needs --sites");
+  auto guided = whole(args.count("--guided") ? args["--guided"] : "0", 0, 1000);
+  if (!guided) return usage("--guided must be a whole number from 0 to 1000");
 
   // Outputs apart from each other and from the inputs, checked before the
   // report is opened, since opening it empties the file.
@@ -221,7 +223,7 @@ int main(int argc, char** argv) {
     check_devices(cell, geometry);
 
     report << "cell " << cell.name << "\n"
-           << "seed " << *seed << "\nrlimit " << *rlimit << "\n"
+           << "seed " << *seed << "\nrlimit " << *rlimit << "\nguided_orders " << *guided << "\n"
            << "lower_bound_sites " << lower_bound_sites(cell, geometry) << "\n";
     SearchOptions options;
     options.seed = static_cast<unsigned>(*seed);
@@ -229,6 +231,7 @@ int main(int argc, char** argv) {
     options.sites_above = static_cast<int>(*sites_above);
     if (args.count("--sites")) options.fixed_sites = static_cast<int>(*fixed_sites);
     if (args.count("--blocked-tracks")) options.blocked_limit = static_cast<int>(*blocked_limit);
+    options.guided = static_cast<int>(*guided);
     std::optional<Solution> solution = search_width(cell, geometry, options, report);
 
     check_solution(cell, geometry, *solution);

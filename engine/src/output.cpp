@@ -277,9 +277,9 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
         // Via1 at the channel end of the column, Metal2 to a Via1 on the track
         int y = track_y(band.channel, net, column);
         int inward = band.side == Side::lower ? -1 : 1;
-        int pad_far = channel_edge + inward * 2 * via_pad[0];
-        int centre = channel_edge + inward * via_pad[0];
-        add("Metal1", net, "", x - via_pad[1], pad_far, x + via_pad[1], channel_edge);
+        int pad_far = channel_edge + inward * 2 * g.stub_pad[1];
+        int centre = channel_edge + inward * g.stub_pad[1];
+        add("Metal1", net, "", x - g.stub_pad[0], pad_far, x + g.stub_pad[0], channel_edge);
         add("Via1", net, "", x - via, centre - via, x + via, centre + via);
         add("Via1", net, "", x - via, y - via, x + via, y + via);
         add("Metal1", net, "", x - via_pad[0], y - via_pad[1], x + via_pad[0], y + via_pad[1]);

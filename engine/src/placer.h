@@ -135,6 +135,7 @@ struct Geometry {
   int strap_keepout = 0;  // columns either side of the pin column closed to a strap's end
   int metal2_tracks = 0;  // between the tracks of two Metal2 ends that face each other in a channel
   int blocking_reach = 0; // from a Metal2 vertical's centre to the centre of a router track that it blocks
+  int stub_pad[2] = {0, 0};  // half sizes in x and y of a Metal2 stub's Metal1 pad at its diffusion column
 
   // shapes
   int m1_width = 0, m1_space = 0;
@@ -245,9 +246,10 @@ class Encoder {
  public:
   Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned seed,
           unsigned rlimit, Mode mode = Mode::full);
-  // With metal1_only, the check leaves out Metal2 stubs and doglegs, which
-  // finds a model of the full problem faster where one exists without them.
-  Result check(bool metal1_only = false);
+  // A model of a narrower tier is a model of the full problem, and is found
+  // faster where one exists. Only the full tier refutes a width.
+  enum class Tier { full, straight, metal1 };  // straight: no doglegs; metal1: no Metal2 stubs either
+  Result check(Tier tier = Tier::full);
   unsigned long long rlimit_used() const { return rlimit_used_; }
   Solution solution() const;
   // Lemma groups in the last unsat core, by name.
@@ -255,6 +257,21 @@ class Encoder {
   std::vector<std::string> lemma_groups() const;
   // Leave a lemma group out of the next checks, for the tests of each lemma.
   void drop_lemma(const std::string& group);
+
+  // The order and flips of each band's devices in the last model, of either
+  // mode. The search takes it from a relaxation's model, routes the full
+  // problem with that order held, and refuses the order in the relaxation
+  // when it does not route.
+  struct Order {
+    std::vector<std::string> devices;  // by band, left to right
+    std::map<std::string, bool> mirror;
+  };
+  Order order() const;
+  Result check_order(const Order& order, Tier tier = Tier::full);
+  void exclude(const Order& order);
+
+  // Neighbours of a band that share a diffusion column, for the strip lemma's tests.
+  z3::expr shared(const std::string& band) const;
 
   // Metal2 router tracks blocked by stubs, for the objective.
   z3::expr blocked_tracks() const { return blocked_; }
@@ -334,7 +351,7 @@ class Encoder {
   std::vector<Strap> straps_;
   z3::expr vddl_strap_end_{context_};
   z3::expr blocked_{context_};
-  z3::expr metal1_only_{context_};
+  z3::expr metal1_only_{context_}, straight_{context_};
   std::map<std::string, const Device*> device_by_name_;
   std::map<std::string, std::vector<const Device*>> bands_;
   std::map<std::string, z3::expr> band_end_;
@@ -390,6 +407,7 @@ struct SearchOptions {
   int sites_above = 40;
   int fixed_sites = 0;     // solve at this width only, without the proof below
   int blocked_limit = -1;  // with fixed_sites, at most this many blocked router tracks
+  int guided = 0;          // band orders from the relaxation to route at each width
 };
 
 // The width search. From the lower bound, the relaxation finds the least

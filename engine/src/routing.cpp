@@ -311,13 +311,15 @@ void Encoder::encode_metal2() {
   blocked_ = c.int_val(0);
   for (auto& b : blocked) blocked_ = blocked_ + b;
 
-  // The search tries each width first without Metal2 stubs and doglegs.
-  z3::expr plain = c.bool_val(true);
+  // the narrower tiers of the search
+  z3::expr metal1 = c.bool_val(true);
   for (auto& p : pins_)
-    if (!p.gate) plain = plain && !p.metal2;
+    if (!p.gate) metal1 = metal1 && !p.metal2;
+  z3::expr straight = c.bool_val(true);
   for (int ch = 0; ch < 2; ++ch)
-    for (auto& [net, after] : tracks_after_[ch]) plain = plain && after == tracks_[ch].at(net);
-  solver_.add(z3::implies(metal1_only_, plain));
+    for (auto& [net, after] : tracks_after_[ch]) straight = straight && after == tracks_[ch].at(net);
+  solver_.add(z3::implies(metal1_only_, metal1));
+  solver_.add(z3::implies(straight_, straight));
 }
 
 // signal pins cover two Via1 landing spots on the Metal2 grid

@@ -23,14 +23,37 @@ std::string joined(const std::vector<std::string>& names) {
 Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& options, std::ostream& report) {
   int bound = lower_bound_sites(cell, g);
   // A model without Metal2 stubs and doglegs is a model of the full
-  // problem, so each width tries that first. Only the full check can refute
-  // a width, and only its unknown stops the build.
+  // problem, so each width tries that first, and then band orders from the
+  // relaxation with Metal2 stubs but no doglegs. Only the full check can
+  // refute a width, and only its unknown stops the build.
   auto full_check = [&](Encoder& encoder, int sites) {
     auto begin = std::chrono::steady_clock::now();
-    Result plain = encoder.check(true);
+    Result plain = encoder.check(Encoder::Tier::metal1);
     report << "metal1 sites " << sites << " result " << result_name(plain) << " rlimit_used " << encoder.rlimit_used()
            << " seconds " << seconds_since(begin) << "\n";
     if (plain == Result::sat) return plain;
+
+    // band orders from the relaxation, each routed with the order held
+    if (options.guided > 0) {
+      Encoder relaxation(cell, g, sites, options.seed, options.rlimit, Mode::relaxation);
+      for (int attempt = 1; attempt <= options.guided; ++attempt) {
+        begin = std::chrono::steady_clock::now();
+        Result relaxed = relaxation.check();
+        if (relaxed != Result::sat) {
+          report << "guided sites " << sites << " attempt " << attempt << " relaxation " << result_name(relaxed)
+                 << " rlimit_used " << relaxation.rlimit_used() << " seconds " << seconds_since(begin) << "\n";
+          break;
+        }
+        Encoder::Order order = relaxation.order();
+        begin = std::chrono::steady_clock::now();
+        Result placed = encoder.check_order(order, Encoder::Tier::straight);
+        report << "guided sites " << sites << " attempt " << attempt << " result " << result_name(placed)
+               << " rlimit_used " << encoder.rlimit_used() << " seconds " << seconds_since(begin) << "\n";
+        if (placed == Result::sat) return placed;
+        relaxation.exclude(order);
+      }
+    }
+
     begin = std::chrono::steady_clock::now();
     Result result = encoder.check();
     report << "sites " << sites << " width_um " << sites * g.site_width / 1000.0 << " result " << result_name(result)

@@ -2,18 +2,21 @@
 # Scaling measurement of issue 18: the engine on chains of inverters and on the
 # transistor list of the kit's sg13g2_dfrbp_1, one run at a time, with a fixed
 # rlimit per check. ENGINE names the binary, so the same runs measure another
-# engine build.
+# engine build, and OUT the folder. GUIDED, where set, is the engine's count of
+# guided band orders, which engines before it do not take.
 set -euo pipefail
 cd "$(dirname "$0")/../.."
 
 kit=$PDK_ROOT/ihp-sg13g2
 deck=$kit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 frame=klayout/frame.json
-out=build/study/scaling
+out=${OUT:-build/study/scaling}
 engine=${ENGINE:-build/engine/daxlate-place}
 rlimit=${RLIMIT:-200000000}
 sites_above=${SITES_ABOVE:-40}
 chains=${CHAINS:-8 12 16 24}
+guided=()
+[ -z "${GUIDED:-}" ] || guided=(--guided "$GUIDED")
 mkdir -p $out
 
 [ -x "$engine" ] || { echo "run_scaling.sh: ENGINE $engine is not an executable file" >&2; exit 1; }
@@ -55,7 +58,7 @@ for name in "${cases[@]}"; do
   status=0
   "$engine" --spice $out/$name.spice --floor $out/$name.floor --rules $deck \
     --footprints $out/$name.footprints.json --frame $frame \
-    --seed 1 --rlimit $rlimit --sites-above $sites_above \
+    --seed 1 --rlimit $rlimit --sites-above $sites_above "${guided[@]}" \
     --out $out/$name.json --report $out/$name.report >$out/$name.log 2>&1 || status=$?
   end=$(date +%s.%N)
   {

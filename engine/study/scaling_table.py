@@ -7,13 +7,14 @@ import pathlib
 import re
 import sys
 
-REPORT_KEYS = ["cell", "seed", "rlimit", "lower_bound_sites", "sites", "relaxation", "minimise",
-               "lemma_check", "blocked_tracks", "width_sites", "proof_below", "model_check", "error"]
+REPORT_KEYS = ["cell", "seed", "rlimit", "guided_orders", "lower_bound_sites", "relaxation", "metal1", "guided",
+               "sites", "minimise", "lemma_check", "blocked_tracks", "width_sites", "proof_below", "model_check",
+               "error"]
 RUN_KEYS = ["engine", "exit_status", "wall_seconds"]
 
 # keys that may come more than once, and keys that hold one whole number
-REPEATED = {"sites", "relaxation", "minimise", "lemma_check", "blocked_tracks"}
-WHOLE = {"seed", "rlimit", "lower_bound_sites", "width_sites", "blocked_tracks", "exit_status"}
+REPEATED = {"sites", "relaxation", "metal1", "guided", "minimise"}
+WHOLE = {"seed", "rlimit", "guided_orders", "lower_bound_sites", "width_sites", "exit_status"}
 
 NUMBER = r"\d+(?:\.\d+)?(?:e[+-]?\d+)?"
 RESULT = r"(?P<result>sat|unsat|unknown)"
@@ -23,8 +24,21 @@ CHECKS = {
     "relaxation": re.compile(
         rf"relaxation sites (?P<sites>\d+) result {RESULT} rlimit_used (?P<rlimit>\d+) seconds (?P<seconds>{NUMBER})"
         r"(?: core (?P<core>[^\s,]+(?:,[^\s,]+)*))?"),
+    "metal1": re.compile(
+        rf"metal1 sites (?P<sites>\d+) result {RESULT} rlimit_used (?P<rlimit>\d+) seconds (?P<seconds>{NUMBER})"),
+    "guided": re.compile(
+        rf"guided sites (?P<sites>\d+) attempt (?P<attempt>\d+) (?P<step>result|relaxation) {RESULT} "
+        rf"rlimit_used (?P<rlimit>\d+) seconds (?P<seconds>{NUMBER})"),
     "minimise": re.compile(
         rf"minimise blocked_tracks (?P<blocked>\d+) result {RESULT} rlimit_used (?P<rlimit>\d+) seconds (?P<seconds>{NUMBER})"),
+}
+
+# single lines whose value has a fixed form
+VALUES = {
+    "blocked_tracks": re.compile(r"\d+ (least|not minimised, the limit is (\d+|none))"),
+    "proof_below": re.compile(r"unsat (relaxation|full)|not run, the width is given"),
+    "model_check": re.compile(r"pass"),
+    "lemma_check": re.compile(r"pass"),
 }
 MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 COLUMNS = ["case", "devices", "fingers", "sites", "check", "result", "rlimit used", "seconds", "width found",
@@ -77,17 +91,23 @@ def read_report(path, case):
                 raise TableError(f"{path}:{number}: garbled check line '{line}'")
             report["checks"].append(dict(match.groupdict(), kind=key))
         else:
+            if key in VALUES and not VALUES[key].fullmatch(value):
+                raise TableError(f"{path}:{number}: garbled '{line}'")
             report[key] = value
 
     if "cell" in report and report["cell"] != case:
         raise TableError(f"{path}: cell {report['cell']}, but the case is {case}")
 
-    # A sites line below the lower bound is the proof one site below the width.
-    sites_checks = [check for check in report["checks"] if check["kind"] == "sites"]
-    if sites_checks and "lower_bound_sites" not in report:
-        raise TableError(f"{path}: sites lines without a lower_bound_sites line")
-    for check in sites_checks:
-        check["kind"] = "proof below" if int(check["sites"]) < int(report["lower_bound_sites"]) else "width"
+    # names of the checks in the table
+    for check in report["checks"]:
+        kind = check["kind"]
+        if kind == "sites":
+            check["kind"] = "full"
+        elif kind == "metal1":
+            check["kind"] = "Metal1 only"
+        elif kind == "guided":
+            step = "routed order" if check["step"] == "result" else "relaxation for an order"
+            check["kind"] = f"guided {check['attempt']}, {step}"
     return report
 
 

@@ -272,7 +272,8 @@ void json_names() {
 // build_cell.py draws the rails and the VDDL pin from frame.json, so the
 // placement file holds none of them. The model check still sees them in
 // cell_shapes. A copy of the pin in the placement file would give the same
-// GDS and pass DRC, which is why this case looks at the file itself.
+// GDS and pass DRC, which is why this case looks at the file itself. The
+// pulldown has no VDDL port, so it gets no VDDL pin, and the file says so.
 void frame_shapes() {
   Geometry g = geometry();
   Cell cell = load("pulldown");
@@ -282,16 +283,19 @@ void frame_shapes() {
   EXPECT(clean.empty());
 
   int width = s.sites * g.site_width, rail = g.rail_width / 2;
-  std::vector<std::vector<int>> frame_boxes = {{g.vddl_pin_x - g.vddl_pin_width / 2, g.vddl_pin_y[0],
-                                                g.vddl_pin_x + g.vddl_pin_width / 2, g.vddl_pin_y[1]},
-                                               {0, g.vdd_rail_y - rail, width, g.vdd_rail_y + rail}};
+  std::vector<int> vddl_pin = {g.vddl_pin_x - g.vddl_pin_width / 2, g.vddl_pin_y[0], g.vddl_pin_x + g.vddl_pin_width / 2,
+                               g.vddl_pin_y[1]};
+  std::vector<std::vector<int>> frame_boxes = {{0, g.vdd_rail_y - rail, width, g.vdd_rail_y + rail}};
   for (int y : g.vss_rails_y) frame_boxes.push_back({0, y - rail, width, y + rail});
   std::set<std::vector<int>> drawn_boxes;
   for (auto& shape : cell_shapes(cell, g, s))
     drawn_boxes.insert({shape.box[0], shape.box[1], shape.box[2], shape.box[3]});
   for (auto& box : frame_boxes) EXPECT(drawn_boxes.count(box));
+  EXPECT(!drawn_boxes.count(vddl_pin));
+  frame_boxes.push_back(vddl_pin);
 
   auto file = boost::json::parse(placement_json(cell, g, s)).as_object();
+  EXPECT(file.at("vddl_pin").as_bool() == false);
   int shapes = 0;
   for (auto& shape : file.at("shapes").as_array()) {
     std::vector<int> box;
@@ -739,6 +743,125 @@ void strap_overlap() {
   EXPECT(solve(cell, g, 20, apart) == Result::sat);
 }
 
+
+// Keep a net that may dogleg on one track in channel 0.
+void straight(Encoder& e, const std::string& net) {
+  if (e.doglegs(net, 0)) e.add(e.track_after(net, 0) == e.track(net, 0));
+}
+
+// Density lemma. n1 and n2 share track 0 with exactly segment_gap (two)
+// columns between their ends, and A and X cross that gap on tracks 1 and 2.
+// The window of two columns from n1's end holds n1, A and X but not n2, so a
+// legal model meets the lemma's bound of three tracks exactly, and the
+// relaxation with the same placement and spans must stay sat. A lemma that
+// padded each span by the gap would count n2 there too. Four nets forced into
+// one window are just past the bound: the relaxation is unsat with the group
+// density:0 in its core, and sat once that group is left out.
+void density_lemma() {
+  Geometry g = geometry();
+  Cell cell = load("chain4");
+  int sites = 12;
+  EXPECT(g.segment_gap == 2 && g.tracks == 3);
+  auto meets = [&](Encoder& e, const std::string& net, const z3::expr& x) {
+    return e.left(net, 0) <= x + g.segment_gap - 1 && e.right(net, 0) >= x;
+  };
+
+  Encoder full(cell, g, sites, 1, 20000000);
+  straight(full, "n1");
+  straight(full, "n2");
+  z3::expr end = full.right("n1", 0);
+  full.add(full.track("n1", 0) == 0 && full.track("n2", 0) == 0 && full.left("n2", 0) == end + g.segment_gap);
+  full.add(full.left("A", 0) <= end && full.right("A", 0) >= end + g.segment_gap);
+  full.add(full.left("X", 0) <= end && full.right("X", 0) >= end + g.segment_gap);
+  EXPECT(full.check() == Result::sat);
+  if (failures) return;
+  Solution s = full.solution();
+  check_solution(cell, g, s);
+  int x = s.routes[0].at("n1").right;
+  auto density = channel_density(cell, g, s, 0);
+  EXPECT(density.at(x) == 3);
+  EXPECT(lemma_violations(cell, g, s).empty());
+
+  Encoder exact(cell, g, sites, 1, 20000000, Mode::relaxation);
+  for (auto& d : cell.devices) {
+    exact.add(exact.start(d.name) == s.start.at(d.name) && exact.contact(d.name) == s.contact.at(d.name));
+    exact.add(s.mirror.at(d.name) ? exact.flip(d.name) : !exact.flip(d.name));
+  }
+  for (auto& [net, r] : s.routes[0]) exact.add(exact.left(net, 0) == r.left && exact.right(net, 0) == r.right);
+  EXPECT(exact.check() == Result::sat);
+
+  Encoder past(cell, g, sites, 1, 20000000, Mode::relaxation);
+  z3::expr at = past.right("n1", 0);
+  for (auto net : {"A", "n2", "X"}) past.add(meets(past, net, at));
+  EXPECT(past.check() == Result::unsat);
+  auto core = past.core();
+  EXPECT(std::count(core.begin(), core.end(), "density:0") == 1);
+  past.drop_lemma("density:0");
+  EXPECT(past.check() == Result::sat);
+
+  // the lemma's evaluation on a written model, one net past the bound
+  Solution crowded = s;
+  crowded.routes[0].at("n2").left = x;
+  auto broken = lemma_violations(cell, g, crowded);
+  for (auto& line : broken) std::cerr << line << "\n";
+  EXPECT(!broken.empty() && broken.front().rfind("density:0: 4 nets", 0) == 0);
+}
+
+// Strip lemma. The n0 band of mixed_bands needs three strips, so at most
+// four of its six neighbour pairs share a column. Four shared pairs is the
+// exact meet and stays sat; five is just past it, unsat with strips:n0 in
+// the core. The density groups are left out, since this cell's gate nets
+// fill channel 0 and the density lemma refutes many placements at 16 sites.
+void strip_lemma_bound() {
+  Geometry g = geometry();
+  Cell cell = load("mixed_bands");
+  int sites = 16;
+  auto strips_only = [](Encoder& e) {
+    for (auto& group : e.lemma_groups())
+      if (group.rfind("density", 0) == 0) e.drop_lemma(group);
+  };
+  std::vector<const Device*> n0;
+  for (auto& d : cell.devices)
+    if (d.band == "n0") n0.push_back(&d);
+  int pairs = static_cast<int>(n0.size()) - 1;
+  EXPECT(least_strips(n0) == 3 && pairs == 6);
+
+  Encoder exact(cell, g, sites, 1, 20000000, Mode::relaxation);
+  strips_only(exact);
+  exact.add(exact.shared("n0") == pairs + 1 - 3);
+  EXPECT(exact.check() == Result::sat);
+  Encoder past(cell, g, sites, 1, 20000000, Mode::relaxation);
+  strips_only(past);
+  past.add(past.shared("n0") == pairs + 2 - 3);
+  EXPECT(past.check() == Result::unsat);
+  auto core = past.core();
+  EXPECT(std::count(core.begin(), core.end(), "strips:n0") == 1);
+
+  // In chain4, n0 needs two strips, VSS shared by each pair of inverters. A
+  // routed model with exactly two passes the evaluation, and one whose n0
+  // devices all abut has one strip, under the lemma.
+  Cell chain = load("chain4");
+  std::vector<const Device*> chain_n0;
+  for (auto& d : chain.devices)
+    if (d.band == "n0") chain_n0.push_back(&d);
+  EXPECT(least_strips(chain_n0) == 2);
+  Encoder full(chain, g, 12, 1, 20000000);
+  full.add(full.shared("n0") == 2);
+  EXPECT(full.check() == Result::sat);
+  if (failures) return;
+  Solution s = full.solution();
+  check_solution(chain, g, s);
+  EXPECT(lemma_violations(chain, g, s).empty());
+  Solution abutted = s;
+  int column = 0;
+  for (auto* d : chain_n0) {
+    abutted.start[d->name] = column;
+    column += g.device_columns(*d);
+  }
+  auto broken = lemma_violations(chain, g, abutted);
+  EXPECT(broken.size() == 1 && broken.front() == "strips:n0: 1 strips, under the lemma's 2");
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -758,7 +881,8 @@ int main(int argc, char** argv) {
       {"supply_case", supply_case}, {"shape_rules", shape_rules}, {"crossing_pin", crossing_pin},
       {"strap_keepout", strap_keepout}, {"strap_crossing", strap_crossing}, {"island_strap", island_strap},
       {"strap_overlap", strap_overlap}, {"landing_keepout", landing_keepout},
-      {"json_names", json_names}, {"frame_shapes", frame_shapes}};
+      {"json_names", json_names}, {"frame_shapes", frame_shapes}, {"density_lemma", density_lemma},
+      {"strip_lemma_bound", strip_lemma_bound}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";

@@ -34,16 +34,16 @@ Channel 0 lies between n0 and p0 (track centres 1395, 1785, 2175) and channel 1 
 |---|---|
 | VSS diffusion column in n0 or n1 | Metal1, 160 wide, from the Activ edge to the rail centre |
 | VDD diffusion column in p0 or p1 | the same, to the VDD rail |
-| signal diffusion column | Metal1 stub, 160 wide, from the Activ edge to its net's track |
+| signal diffusion column | Metal1 stub, 160 wide, from the Activ edge to its net's track, or a Metal2 stub (below) |
 | gate | GatPoly (L wide) from each finger to the track, a 300 high GatPoly bar over all fingers, and one contact (Cont 160, Metal1 260 x 160, GatPoly pad 300 x 300) on any column of the device, on one of its end diffusion columns with a poly jog |
 | stack column | no wire, since the diffusion joins the two devices, and the PCells' contacts and Metal1 there are removed |
-| net on a track | Metal1 segment, 160 high, from x(l) - 80 to x(r) + 80 |
+| net on a track | Metal1 segment, 160 high, from x(l) - 80 to x(r) + 80, or two such segments joined by a dogleg (below) |
 | net in both channels | Metal2 column, 200 wide, with a Via1 (190) on a Metal1 pad of 290 x 210 on the net's track in each channel, Metal2 ending 50 past each Via1 |
 | VDDL diffusion column in the island | Metal1 pad 210 x 440 at the top of the column, Via1 up to the VDDL pin |
 
 The jogged contact is what lets an inverter route in one channel. Its drain stubs come from both bands next to the gate, so a contact on the gate itself would always sit beside a stub that passes its track. The kit's sg13g2_inv_1 places its gate contact beside the gate in the same way.
 
-One net takes one track in each channel that it touches, and its segment spans all its contacts there. A net whose only terminals are the facing diffusion ends of two devices in one band, with equal finger widths, is a stack net, such as the node inside a series stack. The engine puts the two devices on one shared column for it and gives it no stub and no track. Without the PCell's contacts and Metal1 such a column needs no M1_d, which the PCell's strip of 160 by W alone would miss for fingers under 560 nm.
+One net takes one track in each channel that it touches, or two tracks joined by a dogleg, and its wire spans all its contacts there. A net whose only terminals are the facing diffusion ends of two devices in one band, with equal finger widths, is a stack net, such as the node inside a series stack. The engine puts the two devices on one shared column for it and gives it no stub and no track. Without the PCell's contacts and Metal1 such a column needs no M1_d, which the PCell's strip of 160 by W alone would miss for fingers under 560 nm.
 
 A net with no gate and no port whose diffusion terminals all lie in one band, and that is not a stack net, is a strap net. An example is the node between a two-finger mirror and the pull-up it feeds. Each of its columns takes a Metal1 pad of 210 by 440 at the rail-side end of the Activ, the pad that the VDDL terminal uses, with a Via1 at its centre. A Metal2 strap as wide as the via and its Mn_c enclosure joins the vias over the band, reaching V1_c1 past the end vias. The net takes no stub and no track. Strap ends in one band keep `strap_gap` columns apart (Mn_b between the two Metal2 ends), every strap keeps `strap_keepout` columns from the VDDL pin column, and a Metal2 crossing keeps `strap_crossing` columns from the end of any strap in a PMOS band or on the island, since crossings pass through both PMOS bands and no NMOS band. With this kit these are two, one and two columns.
 
@@ -66,9 +66,45 @@ VSS may only sit on n bands, VDD on p bands and VDDL on the island, every gate i
 
 The deck file has no Metal2 endcap value for Via1 (M2.c1 is only in the maximal deck), so the Metal2 ends take V1_c1, which has the same value of 50 nm in the kit's rule table.
 
+## Metal2 stubs and doglegs
+
+A channel of three tracks cannot hold a flip-flop while every stub blocks the tracks it passes. A flip-flop's nets are drains in one device and gates in the next, and they ask for a cycle of track orders (*Proof study on a flip-flop's transistor list*). Two means break such cycles.
+
+A signal diffusion column may reach its track by a Metal2 stub instead of a Metal1 stub. The stub is a Metal1 pad of 320 by 290 at the channel end of the column with a Via1 at its centre, Metal2 200 wide up or down to the track, and a Via1 on a Metal1 pad of 290 by 210 on the track, as a crossing's. The pad at the column is wide enough for M1_d on its own, because the PCell's strip on a narrow finger adds too little. The Metal2 reaches V1_c1 past both vias and is lengthened into the band where it would fall under Mn_d. A Metal2 stub blocks no Metal1 track. In return it keeps these distances.
+
+- Mn_b from the VDDL pin, so it stays off columns 9 to 11, and `strap_crossing` columns from the VDDL strap and from every strap in its own band.
+- `metal2_gap` columns from another net's crossing whose Metal2 it meets. Crossings pass through both PMOS bands, so they meet every stub from a PMOS band, and they meet a stub from an NMOS band only when the two Metal2 ends come within `metal2_tracks` tracks (Mn_b plus two via ends over the track pitch, two tracks).
+- `metal2_gap` columns from a Metal2 stub of another net from the facing band when their ends come within `metal2_tracks`. Stubs from one band stand two columns apart at the least, which keeps Mn_b. Two Metal2 stubs of one net from facing bands share a column or keep `metal2_gap`.
+- No Metal1 stub of its own net one column away, where the track pad would leave a notch.
+- Out of every signal pin's landing keep-out, as crossings do.
+
+A net that is no port and has diffusion in the channel may dogleg. It runs on one track from its left end to the dogleg column and on another from there to its right end, and a Metal1 jog, 160 wide, joins the two on the dogleg column. No pin of the net stands on that column, and its diffusion pins and crossing keep `stub_gap` from it, since the jog would leave a notch beside them. Another net's piece on a track between the two keeps `stub_gap` from the jog. A Metal1 stub of another net that passes one of the dogleg's tracks near the jog is refused by the rule for stubs and segments, because both pieces reach the dogleg column.
+
+Metal2 inside a cell costs the router the vertical tracks above it. A stub at x blocks the router's Metal2 track at 480 k when |x - 480 k| is under Mn_a plus Mn_b, 410 nm. At the proven width the search lowers the number of blocked tracks one at a time until z3 proves that no model has fewer.
+
+## Search and proof
+
+The width search runs in two steps (engine/src/search.cpp).
+
+1. The relaxation keeps the placement (bands, slots, shared columns, stack and strap nets) and, for each channel, only the span of every net over its pins, its crossing column and the least lengths of the full problem. It adds the lemmas below, each group under one assumption literal. From one site below the lower bound it checks each width until one is sat. Every unsat width below is proven unsat for the full problem too, since the full problem holds everything the relaxation holds. The report names the groups in each unsat core, or `none` where the placement alone refutes the width.
+2. From that width, each width is tried in three tiers. The first leaves out Metal2 stubs and doglegs. The second takes band orders from the relaxation's models, up to the cell's `GUIDED` count, and routes each with that order and flips held, with Metal2 stubs but no doglegs. An order that does not route is refused in the relaxation before the next. The third is the full problem. A model of a narrower tier is a model of the full problem, so the first sat result gives the width. Only the full tier refutes a width, and only its unknown result stops the build.
+
+The width below the found one is then proven unsat either by the relaxation (when the width found is the first that the relaxation could not refute) or by the full tier. The report says which.
+
+| lemma group | states | why it is sound |
+|---|---|---|
+| strips:BAND | the band's shared neighbours number at most its devices less the least strip count | the least strip count is an Euler-trail cover of the band's diffusion graph, held against brute force on small bands |
+| density:CHANNEL | at most as many nets as the channel has tracks meet any window of `segment_gap` columns | two pieces on one track keep `segment_gap` between their ends, so two nets that both meet such a window cannot share a track there, while a net that meets the window has a piece on some track there |
+
+The window is `segment_gap` columns and not one more. Two legal neighbours on one track, exactly `segment_gap` apart, both meet a window of `segment_gap` + 1 columns, and a lemma on that window would count them twice. The engine test density_lemma holds such a pair and stays sat.
+
+After the model check the engine evaluates every lemma on the model that it is about to write (lemma_violations), at every seed, and stops on a violation. The full problem holds no lemma, so this is a real test of each lemma on legal models.
+
+The other seeds solve at the width of seed 1 only, with the blocked tracks held to seed 1's least (--sites and --blocked-tracks).
+
 ## Model check
 
-After solving, the engine checks the model it is about to write. Boost Graph checks that the stubs' vertical constraints have no cycle and that every net is in one piece. Then every shape of the cell is drawn in memory, the engine's wires together with the PCells' Activ, GatPoly, Cont and Metal1 (less the stack columns), the rails and the VDDL pin, and the engine checks width, space and notch (Euclidean, between outline edges that face each other), area, shorts between nets, Gat_d from engine poly to Activ and Cnt_e from gate contacts to Activ. Any fault stops the build with the first fault's layer, nets and place. This check does not stand in for the kit's DRC, which signoff runs, but it catches a gap that the encoding missed before a GDS is written.
+After solving, the engine checks the model it is about to write. Boost Graph checks that the Metal1 stubs' vertical constraints, over the pieces of each net, have no cycle and that every net is in one piece. No Metal1 stub or jog may cross another net's piece, and no pin may stand on its net's dogleg column. Then every shape of the cell is drawn in memory, the engine's wires together with the PCells' Activ, GatPoly, Cont and Metal1 (less the stack columns), the rails and the VDDL pin, and the engine checks width, space and notch (Euclidean, between outline edges that face each other), area, shorts between nets, Gat_d from engine poly to Activ and Cnt_e from gate contacts to Activ. Any fault stops the build with the first fault's layer, nets and place. This check does not stand in for the kit's DRC, which signoff runs, but it catches a gap that the encoding missed before a GDS is written.
 
 ## The VDDL column
 
@@ -89,6 +125,7 @@ build/place/NAME.json holds:
 | key | content |
 |---|---|
 | cell, sites, width, height | name, width in sites and in nm, 7560 |
+| vddl_pin | whether the cell has a VDDL port, and so a VDDL pin |
 | columns | {"origin": X0, "pitch": H} |
 | devices | name, pcell (nmos or pmos), model, w, l, ng (w per finger in nm), band, x and y of the lower left corner of the device's Activ box, mirror (the PCell mirrored left to right inside that box) |
 | bare | boxes of the stack columns, inside which build_cell.py removes the PCells' contacts and Metal1 |
@@ -96,10 +133,10 @@ build/place/NAME.json holds:
 | pins | name, layer, box, one entry for each signal pin |
 | regions | vddl_island_nwell and vddl_island_psd boxes (absent without a vddl band), vdd_nwell_x1 |
 
-build_cell.py draws the frame around this: rails, substrate and NWell ties, the VDD NWell, pSD, the VDDL pin, pin labels and prBoundary.
+build_cell.py draws the frame around this: rails, substrate and NWell ties, the VDD NWell, pSD, the VDDL pin where the cell has a VDDL port, pin labels and prBoundary.
 
 ## Limits of the model
 
-Only Metal1 routes inside a channel, and a diffusion stub blocks every track that it passes. The proof study (*Proof study on a flip-flop's transistor list*) shows what that costs on the transistor list of a flip-flop.
+Metal1 routes along a channel and Metal2 only across it, in crossings and stubs. A net takes at most one dogleg in a channel. The proof study (*Proof study on a flip-flop's transistor list*) shows what the channel's three tracks cost on the transistor list of a flip-flop.
 
 The width proof holds within this model. A layout that routes a stack net or a strap net on a track, or that bridges two pieces of one net's poly with extra poly, is outside it.
