@@ -739,6 +739,283 @@ void strap_overlap() {
   EXPECT(solve(cell, g, 20, apart) == Result::sat);
 }
 
+// A drain stub's Metal2 flag, held on or off.
+z3::expr stub_on(Encoder& e, const std::string& device, int terminal, bool metal2) {
+  return metal2 ? e.metal2(device, terminal) : !e.metal2(device, terminal);
+}
+
+// Three inverters in a ring, A to B to C to A, all in channel 0. Each net
+// drains one inverter from n0 and from p0 and gates the next, whose two
+// contacts stand within its devices, beside its drain columns or on a supply
+// column. A Metal1 stub blocks every track that it passes, so a wire that
+// comes within a column of another net's n0 stub must lie above that net's
+// track, and one that comes within a column of its p0 stub must lie below it.
+// A gate net can pass only one of the two drain stubs of the inverter it
+// drives. To miss the other, its contact on that device jogs onto the supply
+// column and its whole wire stays on that side. Around the ring the three
+// wires cannot all do so, and the orders that they ask for close into a cycle
+// whatever the placement. The Metal1-only check is unsat from 6 to 9 sites.
+//
+// The full model needs only the width of the placement. n0 holds three NMOS
+// of three columns, and only two of them can share a VSS column, since the
+// third would face another net's drain. That takes 5 + 1 + 3 = 9 columns, 0
+// to 8, and column 8 needs 480 n - 585 >= 8 x 255, so n = 6 sites. At 5
+// sites the last column is 7 and the full check is unsat. At 6 sites two
+// Metal2 stubs break the cycle. XN3 and mirrored XP3 start on column 0, with
+// C's contacts on column 1 and A's drains on 2 (n0) and 0 (p0). XP1 shares
+// VDD on column 2 with its drain B on 4 and A's contact on 3, mirrored XN1
+// has B on 4 and A's contact on 5, and XN2 and XP2 start on 6 with C's
+// drains on 8 and B's contacts jogged onto column 6. A runs on track 0 over
+// columns 0 to 5, C on track 1 over 1 to 8, B on track 2 over 4 to 6. A's p0
+// stub on column 0 would pass C's track beside its contacts, and B's n0 stub
+// on column 4 would pass both A and C, so these two rise on Metal2. C's n0
+// stub on column 8 passes track 0 three columns past A's end, and its p0
+// stub passes track 2 two columns, stub_gap, past B's end. With either of the
+// two on Metal1 the same routing is unsat. The search's own model is
+// printed, and it must use a Metal2 stub or a dogleg.
+void three_net_cycle() {
+  Geometry g = geometry();
+  Cell cell = load("three_net_cycle");
+  EXPECT(lower_bound_sites(cell, g) == 6);
+  EXPECT(g.last_column(5) == 7 && g.last_column(6) == 9);
+  for (int sites = 7; sites <= 9; ++sites) {
+    Encoder encoder(cell, g, sites, 1, 20000000);
+    Result plain = encoder.check(true);
+    if (plain != Result::unsat) std::cerr << "Metal1 only at " << sites << " sites: " << result_name(plain) << "\n";
+    EXPECT(plain == Result::unsat);
+  }
+  EXPECT(solve(cell, g, 5) == Result::unsat);
+
+  // 6 sites as the search tries them, Metal1 only and then full
+  Encoder encoder(cell, g, 6, 1, 20000000);
+  EXPECT(encoder.check(true) == Result::unsat);
+  EXPECT(encoder.check() == Result::sat);
+  if (failures) return;
+  Solution s = encoder.solution();
+  check_solution(cell, g, s);
+  int escapes = static_cast<int>(s.metal2_stubs.size());
+  for (auto& [device, terminal] : s.metal2_stubs) std::cerr << device << " drain stub on Metal2\n";
+  for (auto& [net, route] : s.routes[0])
+    if (route.dogleg >= 0) {
+      std::cerr << net << " doglegs on column " << route.dogleg << "\n";
+      ++escapes;
+    }
+  EXPECT(escapes > 0);
+
+  // the hand-worked routing
+  auto routed = [](bool b_metal2, bool a_metal2) {
+    return [=](Encoder& e) {
+      e.add(e.start("XN3") == 0 && !e.flip("XN3") && e.contact("XN3") == 1);
+      e.add(e.start("XP3") == 0 && e.flip("XP3") && e.contact("XP3") == 1);
+      e.add(e.start("XP1") == 2 && !e.flip("XP1") && e.contact("XP1") == 3);
+      e.add(e.start("XN1") == 4 && e.flip("XN1") && e.contact("XN1") == 5);
+      e.add(e.start("XN2") == 6 && !e.flip("XN2") && e.contact("XN2") == 6);
+      e.add(e.start("XP2") == 6 && !e.flip("XP2") && e.contact("XP2") == 6);
+      e.add(e.track("A", 0) == 0 && e.track("C", 0) == 1 && e.track("B", 0) == 2);
+      for (auto net : {"A", "B", "C"}) e.add(e.track_after(net, 0) == e.track(net, 0));
+      e.add(stub_on(e, "XN1", 1, b_metal2) && stub_on(e, "XP3", 1, a_metal2));
+      for (auto device : {"XP1", "XN2", "XP2", "XN3"}) e.add(!e.metal2(device, 1));
+    };
+  };
+  EXPECT(solve(cell, g, 6, routed(true, true)) == Result::sat);
+  EXPECT(solve(cell, g, 6, routed(false, true)) == Result::unsat);
+  EXPECT(solve(cell, g, 6, routed(true, false)) == Result::unsat);
+}
+
+// The pulldown pair of crossing_pin with XN3 beside it, whose drain Y
+// (terminal 1) is held on Metal2 by each case. Diffusion columns are even,
+// so a stub moves two columns at a step, and the crossing one.
+void metal2_stub_keepouts() {
+  Geometry g = geometry();
+  Cell cell = load("metal2_stub");
+  EXPECT(g.pin_column == 10 && g.metal2_keepout == 1 && g.metal2_gap == 2 && g.metal2_tracks == 2);
+  auto y_stub = [](int column, bool metal2) {
+    return [=](Encoder& e) { e.add(e.diffusion_column("XN3", 1) == column && stub_on(e, "XN3", 1, metal2)); };
+  };
+
+  // The VDDL pin is 300 wide at x = 2880 and a stub's Metal2 200, so their
+  // centres keep 150 + 210 + 100 = 460 apart, more than one column and less
+  // than two. On column 10 the stub is refused, and on 8 (x = 2370, 260 from
+  // the pin's edge) and 12 it routes. On Metal1 it may pass under the pin.
+  EXPECT(solve(cell, g, 8, y_stub(10, true)) == Result::unsat);
+  EXPECT(solve(cell, g, 8, y_stub(8, true)) == Result::sat);
+  EXPECT(solve(cell, g, 8, y_stub(12, true)) == Result::sat);
+  EXPECT(solve(cell, g, 8, y_stub(10, false)) == Result::sat);
+
+  // Q's crossing and Y's stub are both 200 wide and keep Mn_b = 210, so
+  // their centres stand 410 apart, metal2_gap = 2 columns (510) and not one
+  // (255). With Y on track 2 and Q on track 0, Q's Metal2 rises from 145
+  // under its track past the whole of Y's stub. With Y's stub on column 2,
+  // Q's crossing on column 3 is refused and on column 4 routes, as on
+  // columns 1 and 0. With Q two tracks above Y, Q's Metal2 starts 780 - 290
+  // = 490 above the end of Y's, and column 1 routes.
+  auto crossing = [&](int column, int y_track, int q_track) {
+    return [=](Encoder& e) {
+      y_stub(2, true)(e);
+      e.add(e.crossing("Q") == column && e.track("Y", 0) == y_track && e.track("Q", 0) == q_track);
+    };
+  };
+  EXPECT(solve(cell, g, 7, crossing(3, 2, 0)) == Result::unsat);
+  EXPECT(solve(cell, g, 7, crossing(4, 2, 0)) == Result::sat);
+  EXPECT(solve(cell, g, 7, crossing(1, 2, 0)) == Result::unsat);
+  EXPECT(solve(cell, g, 7, crossing(0, 2, 0)) == Result::sat);
+  EXPECT(solve(cell, g, 7, crossing(1, 0, 2)) == Result::sat);
+
+  // A's landing spots at 960 and 1440 (pin spot 2), with A one track above
+  // Y. A spot keeps 100 + 210 + 100 = 410 in x from Y's Metal2, which ends
+  // 145 above Y's track, 100 under the router's pad. On column 6 (x = 1860)
+  // the stub stands 420 from 1440 and routes, on column 4 (1350) it stands
+  // 390 from 960 and is refused. On the left, column 0 (330) stands 630 from
+  // 960 and column 2 (840) 120. With A two tracks above Y the pad is 490
+  // above Y's Metal2, and column 4 routes.
+  auto landing = [&](int column, int above) {
+    return [=](Encoder& e) {
+      y_stub(column, true)(e);
+      e.add(e.pin_spot("A") == 2 && e.track("A", 0) == e.track("Y", 0) + above);
+    };
+  };
+  EXPECT(solve(cell, g, 6, landing(6, 1)) == Result::sat);
+  EXPECT(solve(cell, g, 6, landing(4, 1)) == Result::unsat);
+  EXPECT(solve(cell, g, 6, landing(0, 1)) == Result::sat);
+  EXPECT(solve(cell, g, 6, landing(2, 1)) == Result::unsat);
+  EXPECT(solve(cell, g, 6, landing(4, 2)) == Result::sat);
+
+  // The model check on hand-made layouts. Mirrored XN1 puts Q on column 2
+  // and shares VSS on 4 with XN3, whose drain Y is on 6. A's contacts on 3
+  // and 5 lie on track 2 over columns 2 to 5, which hold only the spots 960
+  // and 1440. Y takes track 1 over 6 to 9 (spots 1920 and 2400), Q track 0
+  // to its crossing on column 0, and mirrored XN2 in n1 has Q on column 0 and
+  // B's contact on 1, with B on track 0 over columns 1 to 5 under Q on 2.
+  Solution open;
+  open.sites = 6;
+  open.start = {{"XN1", 2}, {"XN3", 4}, {"XN2", 0}};
+  open.mirror = {{"XN1", true}, {"XN3", false}, {"XN2", true}};
+  open.contact = {{"XN1", 3}, {"XN3", 5}, {"XN2", 1}};
+  open.pin_channel = {{"A", 0}, {"Y", 0}, {"B", 1}};
+  open.routes[0]["A"] = {2, 2, 5};
+  open.routes[0]["Y"] = {1, 6, 9};
+  open.routes[0]["Q"] = {0, 0, 2};
+  open.routes[1]["Q"] = {2, 0, 0};
+  open.routes[1]["B"] = {0, 1, 5};
+  open.crossings["Q"] = 0;
+  open.metal2_stubs = {{"XN3", 1}};
+  std::string clean = refusal(cell, g, open);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
+
+  // XN1 and XN3 two columns to the left put Y's stub on column 4, where its
+  // Metal2 overlaps the pad on 1440 in x and ends 100 under it.
+  Solution blocked = open;
+  blocked.start = {{"XN1", 0}, {"XN3", 2}, {"XN2", 0}};
+  blocked.contact = {{"XN1", 1}, {"XN3", 3}, {"XN2", 1}};
+  blocked.routes[0]["A"] = {2, 1, 5};
+  blocked.routes[0]["Y"] = {1, 4, 7};
+  blocked.routes[0]["Q"] = {0, 0, 0};
+  EXPECT(refusal(cell, g, blocked).find("pin A has no two open landing spots") != std::string::npos);
+
+  // Mirrored XN3 puts Y on column 2 and shares VSS on 4 with XN1, whose Q is
+  // on 6, and XN2 in n1 has Q on 6 too. Q takes track 0 in channel 0 and
+  // track 2 in channel 1, and Y rises on Metal2 to track 2. A on track 1
+  // over columns 3 to 9 and Y over 2 to 9 both hold the spots 1920 and 2400.
+  // Q's crossing on column 4 stands 510 - 200 = 310 from Y's Metal2, and on
+  // column 3 only 55.
+  Solution apart;
+  apart.sites = 7;
+  apart.start = {{"XN1", 4}, {"XN3", 2}, {"XN2", 4}};
+  apart.mirror = {{"XN1", false}, {"XN3", true}, {"XN2", false}};
+  apart.contact = {{"XN1", 5}, {"XN3", 3}, {"XN2", 5}};
+  apart.pin_channel = {{"A", 0}, {"Y", 0}, {"B", 1}};
+  apart.routes[0]["Q"] = {0, 4, 6};
+  apart.routes[0]["A"] = {1, 3, 9};
+  apart.routes[0]["Y"] = {2, 2, 9};
+  apart.routes[1]["Q"] = {2, 4, 6};
+  apart.routes[1]["B"] = {0, 5, 9};
+  apart.crossings["Q"] = 4;
+  apart.metal2_stubs = {{"XN3", 1}};
+  clean = refusal(cell, g, apart);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
+
+  Solution near = apart;
+  near.crossings["Q"] = 3;
+  near.routes[0]["Q"].left = 3;
+  near.routes[1]["Q"].left = 3;
+  EXPECT(refusal(cell, g, near).find("Metal2 space under 210") != std::string::npos);
+}
+
+// Mirrored XN1 and XP1 put N's drains on column 0 and M's contacts on the
+// supply column 2. Mirrored XN2 has M's drain on column 4 with N's contact
+// jogged onto it, and XNC shares VSS on 6 with N's contact on its gate at 7.
+// M's wire runs over columns 2 to 4 and N's over 0 to 7.
+//
+// N on track 2 jogs down to track 0, and M takes track 1 between them. M's
+// n0 stub on column 4 passes track 0. With the jog on column 6, stub_gap
+// from the stub, N's track 0 piece starts 510 - 160 = 350 from the stub and
+// the jog stands 350 from M's wire end, so it routes, with M's stub on
+// Metal1 or Metal2. With the jog on column 5 both gaps are 95 and it is
+// refused. A Metal2 stub does not help there, since M's Via1 pad and wire
+// end on track 1 would stand 30 and 95 from the jog.
+//
+// N on track 1 jogs down to track 0 on column 5, and M takes track 2. M's
+// stub on column 4 then passes both of N's tracks, and N's track 1 piece
+// covers it. On Metal1 that is refused, and on Metal2 the stub passes no
+// track and routes.
+void dogleg_stub() {
+  Geometry g = geometry();
+  Cell cell = load("dogleg_stub");
+  EXPECT(g.stub_gap == 2);
+  auto placed = [](Encoder& e) {
+    e.add(e.start("XN1") == 0 && e.flip("XN1") && e.contact("XN1") == 2);
+    e.add(e.start("XP1") == 0 && e.flip("XP1") && e.contact("XP1") == 2);
+    e.add(e.start("XN2") == 4 && e.flip("XN2") && e.contact("XN2") == 4);
+    e.add(e.start("XNC") == 6 && e.contact("XNC") == 7);
+  };
+  auto route = [&](int n_track, int dogleg, int m_track, bool metal2) {
+    return [=](Encoder& e) {
+      placed(e);
+      e.add(e.track("N", 0) == n_track && e.track_after("N", 0) == 0 && e.dogleg("N", 0) == dogleg);
+      e.add(e.track("M", 0) == m_track && e.track_after("M", 0) == m_track && stub_on(e, "XN2", 1, metal2));
+    };
+  };
+  EXPECT(solve(cell, g, 6, route(2, 6, 1, false)) == Result::sat);
+  EXPECT(solve(cell, g, 6, route(2, 5, 1, false)) == Result::unsat);
+  EXPECT(solve(cell, g, 6, route(2, 6, 1, true)) == Result::sat);
+  EXPECT(solve(cell, g, 6, route(2, 5, 1, true)) == Result::unsat);
+  EXPECT(solve(cell, g, 6, route(1, 5, 2, false)) == Result::unsat);
+  EXPECT(solve(cell, g, 6, route(1, 5, 2, true)) == Result::sat);
+
+  // the same layouts made by hand
+  Solution between;
+  between.sites = 6;
+  between.start = {{"XN1", 0}, {"XP1", 0}, {"XN2", 4}, {"XNC", 6}};
+  between.mirror = {{"XN1", true}, {"XP1", true}, {"XN2", true}, {"XNC", false}};
+  between.contact = {{"XN1", 2}, {"XP1", 2}, {"XN2", 4}, {"XNC", 7}};
+  between.routes[0]["N"] = {2, 0, 7, 6, 0};
+  between.routes[0]["M"] = {1, 2, 4};
+  std::string clean = refusal(cell, g, between);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
+
+  Solution close = between;
+  close.routes[0]["N"].dogleg = 5;
+  EXPECT(refusal(cell, g, close).find("Metal1 space under 180") != std::string::npos);
+
+  Solution over = between;
+  over.routes[0]["M"].right = 7;  // M's wire on track 1 across the jog
+  EXPECT(refusal(cell, g, over).find("N dogleg at column 6 crosses M") != std::string::npos);
+
+  Solution across = between;
+  across.routes[0]["N"] = {1, 0, 7, 5, 0};
+  across.routes[0]["M"] = {2, 2, 4};
+  across.metal2_stubs = {{"XN2", 1}};
+  clean = refusal(cell, g, across);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
+
+  across.metal2_stubs.clear();
+  EXPECT(refusal(cell, g, across).find("M stub at column 4 crosses N") != std::string::npos);
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -758,7 +1035,8 @@ int main(int argc, char** argv) {
       {"supply_case", supply_case}, {"shape_rules", shape_rules}, {"crossing_pin", crossing_pin},
       {"strap_keepout", strap_keepout}, {"strap_crossing", strap_crossing}, {"island_strap", island_strap},
       {"strap_overlap", strap_overlap}, {"landing_keepout", landing_keepout},
-      {"json_names", json_names}, {"frame_shapes", frame_shapes}};
+      {"json_names", json_names}, {"frame_shapes", frame_shapes}, {"three_net_cycle", three_net_cycle},
+      {"metal2_stub_keepouts", metal2_stub_keepouts}, {"dogleg_stub", dogleg_stub}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";
