@@ -28,7 +28,7 @@ SUPPLIES = {"VDD": ("POWER", "Metal1"), "VSS": ("GROUND", "Metal1"),
 # add it here when a cell brings a new name.
 DIRECTIONS = {
     "A": "INPUT", "B": "INPUT", "C": "INPUT", "D": "INPUT",
-    "CLK": "INPUT", "RESET_B": "INPUT",
+    "CLK": "INPUT", "GATE": "INPUT", "RESET_B": "INPUT",
     "X": "OUTPUT", "Y": "OUTPUT", "Q": "OUTPUT", "Q_N": "OUTPUT",
 }
 

@@ -49,6 +49,8 @@ Encoder::Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned
   }
   vddl_strap_end_ = context_.int_const("vddl_strap_end");
   metal1_only_ = context_.bool_const("metal1_only");
+  limit_ = context_.int_const("last_column");
+  solver_.add(limit_ <= last_column_);
   straight_ = context_.bool_const("straight");
   solver_.add(vddl_strap_end_ >= geometry.pin_column);
   if (bands_.count("vddl")) encode_band("vddl", bands_["vddl"]);
@@ -141,7 +143,7 @@ void Encoder::encode_band(const std::string& band, const std::vector<const Devic
     shares.push_back(z3::ite(share, c.int_val(1), c.int_val(0)));
   }
   z3::expr end = slot_start[n - 1] + width[n - 1];
-  solver_.add(end <= last_column_);
+  solver_.add(end <= limit_);
   band_end_.emplace(band, end);
   shares_.emplace(band, shares);
 
@@ -218,6 +220,7 @@ Result Encoder::check(Tier tier) {
     }
   z3::expr_vector assumptions(context_);
   for (auto& l : literals) assumptions.push_back(l);
+  for (auto& l : extra_assumptions_) assumptions.push_back(l);
   z3::check_result r = solver_.check(assumptions);
   // z3 counts the rlimit over the solver's life and limits each check on its own
   auto stats = solver_.statistics();
@@ -241,6 +244,21 @@ Result Encoder::check(Tier tier) {
     return Result::unsat;
   }
   return Result::unknown;
+}
+
+Result Encoder::check_sites(int sites) {
+  int last = geometry_.last_column(sites);
+  if (last > last_column_) throw std::logic_error("check_sites above the encoder's width");
+  auto it = width_literals_.find(sites);
+  if (it == width_literals_.end()) {
+    z3::expr literal = context_.bool_const(("sites_" + std::to_string(sites)).c_str());
+    solver_.add(z3::implies(literal, limit_ == last));
+    it = width_literals_.emplace(sites, literal).first;
+  }
+  extra_assumptions_ = {it->second};
+  Result r = check();
+  extra_assumptions_.clear();
+  return r;
 }
 
 z3::expr Encoder::lemma_literal(const std::string& group) {

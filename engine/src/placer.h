@@ -250,6 +250,9 @@ class Encoder {
   // faster where one exists. Only the full tier refutes a width.
   enum class Tier { full, straight, metal1 };  // straight: no doglegs; metal1: no Metal2 stubs either
   Result check(Tier tier = Tier::full);
+  // A check at a narrower width than the encoder's, by an assumption on its
+  // last column, so that one solver and what it learns serve every width.
+  Result check_sites(int sites);
   unsigned long long rlimit_used() const { return rlimit_used_; }
   Solution solution() const;
   // Lemma groups in the last unsat core, by name.
@@ -352,6 +355,9 @@ class Encoder {
   z3::expr vddl_strap_end_{context_};
   z3::expr blocked_{context_};
   z3::expr metal1_only_{context_}, straight_{context_};
+  z3::expr limit_{context_};  // the last usable column
+  std::map<int, z3::expr> width_literals_;
+  std::vector<z3::expr> extra_assumptions_;
   std::map<std::string, const Device*> device_by_name_;
   std::map<std::string, std::vector<const Device*>> bands_;
   std::map<std::string, z3::expr> band_end_;

@@ -79,7 +79,7 @@ void Encoder::encode_spans() {
       std::string tag = net + "_" + std::to_string(ch);
       z3::expr l = c.int_const(("left_" + tag).c_str());
       z3::expr r = c.int_const(("right_" + tag).c_str());
-      solver_.add(l >= 0 && r <= last_column_ && l <= r);
+      solver_.add(l >= 0 && r <= limit_ && l <= r);
       if (!diffusion_in_[ch].count(net)) solver_.add(r - l >= g.area_columns);
       lefts_[ch].emplace(net, l);
       rights_[ch].emplace(net, r);
@@ -91,7 +91,7 @@ void Encoder::encode_spans() {
   for (auto& net : nets_[0]) {
     if (!nets_[1].count(net)) continue;
     z3::expr m = c.int_const(("metal2_" + net).c_str());
-    solver_.add(m >= 0 && m <= last_column_);
+    solver_.add(m >= 0 && m <= limit_);
     solver_.add(m - g.pin_column > g.metal2_keepout || g.pin_column - m > g.metal2_keepout);
     for (int ch = 0; ch < 2; ++ch) solver_.add(lefts_[ch].at(net) <= m && m <= rights_[ch].at(net));
     crossing_.emplace(net, m);
@@ -121,7 +121,7 @@ void Encoder::encode_routing() {
       z3::expr t = c.int_const(("track_" + tag).c_str());
       z3::expr l = c.int_const(("left_" + tag).c_str());
       z3::expr r = c.int_const(("right_" + tag).c_str());
-      solver_.add(t >= 0 && t < g.tracks && l >= 0 && r <= last_column_ && l <= r);
+      solver_.add(t >= 0 && t < g.tracks && l >= 0 && r <= limit_ && l <= r);
       if (!diffusion_in_[ch].count(net)) solver_.add(r - l >= g.area_columns);
       tracks_[ch].emplace(net, t);
       lefts_[ch].emplace(net, l);
@@ -166,7 +166,7 @@ void Encoder::encode_routing() {
   for (auto& net : nets_[0]) {
     if (!nets_[1].count(net)) continue;
     z3::expr m = c.int_const(("metal2_" + net).c_str());
-    solver_.add(m >= 0 && m <= last_column_);
+    solver_.add(m >= 0 && m <= limit_);
     solver_.add(m - g.pin_column > g.metal2_keepout || g.pin_column - m > g.metal2_keepout);
     for (int ch = 0; ch < 2; ++ch) {
       solver_.add(lefts_[ch].at(net) <= m && m <= rights_[ch].at(net));

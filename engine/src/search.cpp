@@ -58,7 +58,6 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
     Result result = encoder.check();
     report << "sites " << sites << " width_um " << sites * g.site_width / 1000.0 << " result " << result_name(result)
            << " rlimit_used " << encoder.rlimit_used() << " seconds " << seconds_since(begin) << "\n";
-    if (result == Result::unknown) throw std::runtime_error("z3 gave unknown at " + std::to_string(sites) + " sites; the build stops");
     return result;
   };
 
@@ -68,7 +67,9 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
     if (sites < bound) throw std::runtime_error("--sites " + std::to_string(sites) + " is below the lower bound");
     Encoder encoder(cell, g, sites, options.seed, options.rlimit);
     if (options.blocked_limit >= 0) encoder.add(encoder.blocked_tracks() <= options.blocked_limit);
-    if (full_check(encoder, sites) != Result::sat) throw std::runtime_error("unsat at " + std::to_string(sites) + " sites");
+    Result result = full_check(encoder, sites);
+    if (result == Result::unknown) throw std::runtime_error("z3 gave unknown at " + std::to_string(sites) + " sites; the build stops");
+    if (result == Result::unsat) throw std::runtime_error("unsat at " + std::to_string(sites) + " sites");
     Solution solution = encoder.solution();
     report << "width_sites " << sites << "\nproof_below not run, the width is given\n"
            << "blocked_tracks " << blocked_tracks(cell, g, solution) << " not minimised, the limit is "
@@ -80,10 +81,10 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
   // one site under the lower bound, which it must refute too.
   int last = bound + options.sites_above;
   int relaxed = std::max(1, bound - 1);
+  Encoder relaxation(cell, g, last, options.seed, options.rlimit, Mode::relaxation);
   for (; relaxed <= last; ++relaxed) {
     auto begin = std::chrono::steady_clock::now();
-    Encoder relaxation(cell, g, relaxed, options.seed, options.rlimit, Mode::relaxation);
-    Result result = relaxation.check();
+    Result result = relaxation.check_sites(relaxed);
     report << "relaxation sites " << relaxed << " result " << result_name(result) << " rlimit_used "
            << relaxation.rlimit_used() << " seconds " << seconds_since(begin);
     if (result == Result::unsat) report << " core " << joined(relaxation.core());
@@ -95,11 +96,22 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
   if (relaxed > last) throw std::runtime_error("no width up to " + std::to_string(last) + " sites");
   if (relaxed < bound) throw std::runtime_error("the relaxation is sat below the lower bound: the bound is wrong");
 
-  // the full problem from there up
+  // The full problem from there up. A width that z3 leaves unknown is
+  // passed over, so that the report shows where a model exists, but it
+  // stops the build once a model is found above it.
+  int unknown = 0;
   for (int sites = relaxed; sites <= last; ++sites) {
     Encoder encoder(cell, g, sites, options.seed, options.rlimit);
-    if (full_check(encoder, sites) == Result::unsat) continue;
-    report << "width_sites " << sites << "\nproof_below unsat " << (sites == relaxed ? "relaxation" : "full") << "\n";
+    Result result = full_check(encoder, sites);
+    if (result == Result::unknown && !unknown) unknown = sites;
+    if (result != Result::sat) continue;
+    report << "width_sites " << sites << "\n";
+    if (unknown) {
+      report << "proof_below unknown at " << unknown << " sites\n";
+      throw std::runtime_error("z3 gave unknown at " + std::to_string(unknown) + " sites, below the model at " +
+                               std::to_string(sites) + "; the build stops");
+    }
+    report << "proof_below unsat " << (sites == relaxed ? "relaxation" : "full") << "\n";
 
     // least blocked router tracks at this width
     Solution solution = encoder.solution();
@@ -122,6 +134,8 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
     report << "blocked_tracks " << blocked << " least\n";
     return solution;
   }
+  if (unknown) throw std::runtime_error("z3 gave unknown at " + std::to_string(unknown) + " sites and found no model up to " +
+                                        std::to_string(last) + "; the build stops");
   throw std::runtime_error("no width up to " + std::to_string(last) + " sites");
 }
 

@@ -36,7 +36,7 @@ CHECKS = {
 # single lines whose value has a fixed form
 VALUES = {
     "blocked_tracks": re.compile(r"\d+ (least|not minimised, the limit is (\d+|none))"),
-    "proof_below": re.compile(r"unsat (relaxation|full)|not run, the width is given"),
+    "proof_below": re.compile(r"unsat (relaxation|full)|unknown at \d+ sites|not run, the width is given"),
     "model_check": re.compile(r"pass"),
     "lemma_check": re.compile(r"pass"),
 }

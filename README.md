@@ -2,7 +2,7 @@
 
 daxlate is a small library of level-converting cells for IHP SG13G2. Its cells carry signals from a near- or sub-threshold VDDL island into the 1.2 V core, so a design can run part of its logic from a low supply and still use the kit's standard cells everywhere else. Every cell is double height and drops into the kit's 3.78 um rows beside sg13g2_stdcell cells, with the kit's pin names, so a netlist can swap a kit buffer or flip-flop for a daxlate cell without renaming. The cells built so far are daxlate_lshc_1, the conventional cross-coupled shifter that serves as the reference, and daxlate_lsh_1, the contention-free shifter that the library exists for. The other shifters and the level-shifting flip-flops follow, and the cells still to come stand on signoff/pending.
 
-No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a floorplan that puts each device in a band. A C++17 engine places and routes the transistors of the cell as one z3 problem, searching the width upward from a lower bound, and proves that one site less cannot be done. A KLayout script then builds the GDS from the kit's SG13_dev PCells, and a second one writes the LEF. The LEF files are committed, and sign-off holds them equal to the rebuilt ones.
+No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a floorplan that puts each device in a band. A C++17 engine places and routes the transistors of the cell as one z3 problem, searching the width upward from a lower bound, and proves that one site less cannot be done, on a relaxation of the cell where that is enough and on the whole problem otherwise. A KLayout script then builds the GDS from the kit's SG13_dev PCells, and a second one writes the LEF. The LEF files are committed, and sign-off holds them equal to the rebuilt ones.
 
 ## Building and testing
 
@@ -62,7 +62,7 @@ signoff runs the benches of benches/ at both corners on the netlists that it ext
 |---|---|
 | doc/layout_model.md | the geometry that the engine places and routes |
 | doc/design_review.rst | the findings of the design review and what covers each |
-| doc/proof_study.md | the engine's minimality proof on a flip-flop's transistor list |
+| doc/proof_study.md | the engine's routing and minimality proof on chains of inverters and on the kit's flip-flop and latch transistor lists |
 | doc/shifter_benches.md | the sweep and static benches of the shifters and their figures |
 | doc/condition_study.md | the reference's conversion condition against the simulated failure point of daxlate_lshc_1 |
 
