@@ -60,7 +60,7 @@ Encoder::Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned
   encode_straps();
   collect_pins();
   blocked_ = context_.int_val(0);
-  if (mode == Mode::full) {
+  if (mode != Mode::relaxation) {
     encode_routing();
     encode_metal2();
     encode_landing();
@@ -339,7 +339,7 @@ z3::expr Encoder::right(const std::string& n, int ch) const { return rights_[ch]
 z3::expr Encoder::metal2(const std::string& d, int terminal) const { return metal2_.at(d + "#" + std::to_string(terminal)); }
 
 Solution Encoder::solution() const {
-  if (!model_ || mode_ != Mode::full) throw std::logic_error("no model of the full problem");
+  if (!model_ || mode_ == Mode::relaxation) throw std::logic_error("no model of the full problem");
   auto& m = *model_;
   auto value = [&](const z3::expr& e) { return m.eval(e, true).get_numeral_int(); };
 

@@ -239,8 +239,10 @@ const char* result_name(Result r);
 
 // The full problem places and routes. The relaxation keeps the placement and
 // only the span of each net's pins in each channel, with the lemmas, so that
-// an unsat relaxation proves the full problem unsat at that width.
-enum class Mode { full, relaxation };
+// an unsat relaxation proves the full problem unsat at that width. The Metal1
+// mode is the full problem without Metal2 stubs and doglegs, built without
+// their variables, whose models are models of the full problem.
+enum class Mode { full, relaxation, metal1 };
 
 class Encoder {
  public:

@@ -129,7 +129,7 @@ void Encoder::encode_routing() {
 
       // A port keeps one straight pin, and a net with no diffusion in the
       // channel keeps one segment for the Metal1 area rule.
-      if (ports.count(net) || !diffusion_in_[ch].count(net)) continue;
+      if (mode_ != Mode::full || ports.count(net) || !diffusion_in_[ch].count(net)) continue;
       z3::expr after = c.int_const(("track_after_" + tag).c_str());
       z3::expr dog = c.int_const(("dogleg_" + tag).c_str());
       solver_.add(after >= 0 && after < g.tracks);

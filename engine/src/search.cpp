@@ -23,15 +23,19 @@ std::string joined(const std::vector<std::string>& names) {
 Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& options, std::ostream& report) {
   int bound = lower_bound_sites(cell, g);
   // A model without Metal2 stubs and doglegs is a model of the full
-  // problem, so each width tries that first, and then band orders from the
-  // relaxation with Metal2 stubs but no doglegs. Only the full check can
-  // refute a width, and only its unknown stops the build.
-  auto full_check = [&](Encoder& encoder, int sites) {
+  // problem, so each width tries that first, on an encoder without their
+  // variables, and then band orders from the relaxation with Metal2 stubs
+  // but no doglegs. Only the full check can refute a width.
+  auto full_check = [&](Encoder& encoder, int sites, std::optional<Solution>& plain_model) {
     auto begin = std::chrono::steady_clock::now();
-    Result plain = encoder.check(Encoder::Tier::metal1);
-    report << "metal1 sites " << sites << " result " << result_name(plain) << " rlimit_used " << encoder.rlimit_used()
+    Encoder metal1(cell, g, sites, options.seed, options.rlimit, Mode::metal1);
+    Result plain = metal1.check();
+    report << "metal1 sites " << sites << " result " << result_name(plain) << " rlimit_used " << metal1.rlimit_used()
            << " seconds " << seconds_since(begin) << "\n";
-    if (plain == Result::sat) return plain;
+    if (plain == Result::sat) {
+      plain_model = metal1.solution();
+      return plain;
+    }
 
     // band orders from the relaxation, each routed with the order held
     if (options.guided > 0) {
@@ -67,10 +71,11 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
     if (sites < bound) throw std::runtime_error("--sites " + std::to_string(sites) + " is below the lower bound");
     Encoder encoder(cell, g, sites, options.seed, options.rlimit);
     if (options.blocked_limit >= 0) encoder.add(encoder.blocked_tracks() <= options.blocked_limit);
-    Result result = full_check(encoder, sites);
+    std::optional<Solution> plain;
+    Result result = full_check(encoder, sites, plain);
     if (result == Result::unknown) throw std::runtime_error("z3 gave unknown at " + std::to_string(sites) + " sites; the build stops");
     if (result == Result::unsat) throw std::runtime_error("unsat at " + std::to_string(sites) + " sites");
-    Solution solution = encoder.solution();
+    Solution solution = plain ? *plain : encoder.solution();
     report << "width_sites " << sites << "\nproof_below not run, the width is given\n"
            << "blocked_tracks " << blocked_tracks(cell, g, solution) << " not minimised, the limit is "
            << (options.blocked_limit >= 0 ? std::to_string(options.blocked_limit) : std::string("none")) << "\n";
@@ -102,7 +107,8 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
   int unknown = 0;
   for (int sites = relaxed; sites <= last; ++sites) {
     Encoder encoder(cell, g, sites, options.seed, options.rlimit);
-    Result result = full_check(encoder, sites);
+    std::optional<Solution> plain;
+    Result result = full_check(encoder, sites, plain);
     if (result == Result::unknown && !unknown) unknown = sites;
     if (result != Result::sat) continue;
     report << "width_sites " << sites << "\n";
@@ -114,7 +120,7 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
     report << "proof_below unsat " << (sites == relaxed ? "relaxation" : "full") << "\n";
 
     // least blocked router tracks at this width
-    Solution solution = encoder.solution();
+    Solution solution = plain ? *plain : encoder.solution();
     int blocked = blocked_tracks(cell, g, solution);
     while (blocked > 0) {
       encoder.add(encoder.blocked_tracks() <= blocked - 1);

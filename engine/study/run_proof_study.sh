@@ -5,9 +5,10 @@ set -euo pipefail
 cd "$(dirname "$0")/../.."
 
 kit=$PDK_ROOT/ihp-sg13g2
-out=build/study
+out=build/study${TRACKS:+/tracks_$TRACKS}
 deck=$kit/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
 rlimit=${RLIMIT:-400000000}
+engine=${ENGINE:-build/engine/daxlate-place}
 mkdir -p $out
 
 # The frame as committed, or a variant with TRACKS tracks a channel and PMOS
@@ -21,7 +22,7 @@ fi
 # band limits from the engine, on the column grid of the test sizes
 KLAYOUT_PATH=$kit/libs.tech/klayout klayout -zz -rd spice=tests/cases/engine/sizes.spice \
   -rd out=$out/grid.json -r klayout/footprints.py
-limits=$(build/engine/daxlate-place --limits yes --rules $deck --footprints $out/grid.json --frame $frame)
+limits=$($engine --limits yes --rules $deck --footprints $out/grid.json --frame $frame)
 nmos_max=$(awk '/^nmos_finger_max/ { print $2 }' <<<"$limits")
 pmos_max=$(awk '/^pmos_finger_max/ { print $2 }' <<<"$limits")
 echo "frame $frame nmos_finger_max $nmos_max pmos_finger_max $pmos_max"
@@ -35,10 +36,10 @@ KLAYOUT_PATH=$kit/libs.tech/klayout klayout -zz -rd spice=$out/sg13g2_dfrbp_1.sp
 
 start=$(date +%s.%N)
 status=0
-build/engine/daxlate-place --spice $out/sg13g2_dfrbp_1.spice --floor engine/study/sg13g2_dfrbp_1.floor \
+$engine --spice $out/sg13g2_dfrbp_1.spice --floor engine/study/sg13g2_dfrbp_1.floor \
   --rules $deck \
   --footprints $out/footprints.json --frame $frame \
-  --seed 1 --rlimit $rlimit --sites-above ${SITES_ABOVE:-40} \
+  --seed 1 --rlimit $rlimit --sites-above ${SITES_ABOVE:-40} --guided ${GUIDED:-0} \
   --out $out/sg13g2_dfrbp_1.json --report $out/sg13g2_dfrbp_1.report || status=$?
 end=$(date +%s.%N)
 
