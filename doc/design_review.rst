@@ -173,9 +173,10 @@ second round settles it, and the planted fault now narrows the cell at every
 seed.
 
 The track capacity is answered in part by the proof study. Three tracks route
-daxlate_lshc_1, and neither three nor four route the flip-flop's transistor
-list while a net keeps one track in a channel. The other three points are not
-covered yet.
+both shifters and the kit's latch sg13g2_dlhq_1. With Metal2 stubs, four
+tracks route the kit's flip-flop sg13g2_dfrbp_1 at 22 sites, while three
+cannot hold its channels at any width up to 25 sites, by the relaxation's
+density lemma. The other three points are not covered yet.
 
 Second round
 ------------
@@ -239,9 +240,14 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
      - high
      - The flip-flop engine with Metal2 stubs and Metal1 doglegs, measured on
        chains, the kit's list and the lsdfrbp_1 schematic.
-     - Not covered yet. The proof study was run again on the present engine
-       and the list is still unsat at every width. The pending row
-       plan:engine:flip_flop_routing holds it.
+     - Routing is covered and the proof is not. The engine tests
+       three_net_cycle, metal2_stub_keepouts and dogleg_stub hold Metal2
+       stubs and doglegs. In the proof study the kit's list routes at 22
+       sites in a study frame of four tracks and passes signoff's drc and
+       lvs, while in three tracks the relaxation refutes every width up to
+       25 sites. The full problem below 22 sites stays unknown within 2,000
+       million rlimit, and the pending row plan:engine:flip_flop_proof holds
+       that. daxlate_lsdfrbp_1 is not drawn yet.
    * - 16
      - Some sizings of the contention-free shifter fail at a higher VDDL and
        still work at the target, so a sweep that starts near the target
@@ -305,6 +311,12 @@ engine behind it. Rows 12 to 16 come from those measurements and rows 17 to
        seed rule, which reads both from seed 1's report. The flip-flop's
        stage budget waits for daxlate_lsdfrbp_1, since the kit's list is a
        study outside CI (*Proof study on a flip-flop's transistor list*).
+
+The second round left open how Metal1 doglegs change the proof's cost. In the
+proof study a flip-flop's full problem with doglegs gave no answer within 200
+million rlimit where a band order without them routed in 66 million, so the
+search tries orders without doglegs before the full problem, and the proof
+below the width is where the cost lies.
 
 Third round
 -----------

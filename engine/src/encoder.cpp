@@ -59,7 +59,6 @@ Encoder::Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned
   encode_stacks();
   encode_straps();
   collect_pins();
-  blocked_ = context_.int_val(0);
   if (mode != Mode::relaxation) {
     encode_routing();
     encode_metal2();

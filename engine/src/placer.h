@@ -278,8 +278,8 @@ class Encoder {
   // Neighbours of a band that share a diffusion column, for the strip lemma's tests.
   z3::expr shared(const std::string& band) const;
 
-  // Metal2 router tracks blocked by stubs, for the objective.
-  z3::expr blocked_tracks() const { return blocked_; }
+  // At most n Metal2 router tracks blocked by stubs, for the objective.
+  z3::expr blocked_at_most(int n) const;
 
   // Handles on the variables, for tests that pin a choice down.
   z3::expr start(const std::string& device) const;
@@ -355,7 +355,7 @@ class Encoder {
   };
   std::vector<Strap> straps_;
   z3::expr vddl_strap_end_{context_};
-  z3::expr blocked_{context_};
+  std::vector<z3::expr> blocked_;  // one flag for each router track
   z3::expr metal1_only_{context_}, straight_{context_};
   z3::expr limit_{context_};  // the last usable column
   std::map<int, z3::expr> width_literals_;

@@ -293,9 +293,7 @@ void Encoder::encode_metal2() {
   }
 
   // router tracks that the Metal2 stubs block
-  int last_track = sites_;
-  std::vector<z3::expr> blocked;
-  for (int k = 0; k <= last_track; ++k) {
+  for (int k = 0; k <= sites_; ++k) {
     int lo = -1, hi = -2;
     for (int col = 0; col <= last_column_; ++col)
       if (std::abs(g.x(col) - g.site_width * k) < g.blocking_reach) {
@@ -306,10 +304,8 @@ void Encoder::encode_metal2() {
     std::vector<z3::expr> near;
     for (auto& p : pins_)
       if (!p.gate) near.push_back(p.metal2 && p.column >= lo && p.column <= hi);
-    blocked.push_back(z3::ite(any_of(c, near), c.int_val(1), c.int_val(0)));
+    blocked_.push_back(any_of(c, near));
   }
-  blocked_ = c.int_val(0);
-  for (auto& b : blocked) blocked_ = blocked_ + b;
 
   // the narrower tiers of the search
   z3::expr metal1 = c.bool_val(true);
@@ -320,6 +316,13 @@ void Encoder::encode_metal2() {
     for (auto& [net, after] : tracks_after_[ch]) straight = straight && after == tracks_[ch].at(net);
   solver_.add(z3::implies(metal1_only_, metal1));
   solver_.add(z3::implies(straight_, straight));
+}
+
+z3::expr Encoder::blocked_at_most(int n) const {
+  if (blocked_.empty()) return vddl_strap_end_.ctx().bool_val(true);
+  z3::expr_vector flags(vddl_strap_end_.ctx());
+  for (auto& b : blocked_) flags.push_back(b);
+  return z3::atmost(flags, n);
 }
 
 // signal pins cover two Via1 landing spots on the Metal2 grid

@@ -70,7 +70,7 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
     int sites = options.fixed_sites;
     if (sites < bound) throw std::runtime_error("--sites " + std::to_string(sites) + " is below the lower bound");
     Encoder encoder(cell, g, sites, options.seed, options.rlimit);
-    if (options.blocked_limit >= 0) encoder.add(encoder.blocked_tracks() <= options.blocked_limit);
+    if (options.blocked_limit >= 0) encoder.add(encoder.blocked_at_most(options.blocked_limit));
     std::optional<Solution> plain;
     Result result = full_check(encoder, sites, plain);
     if (result == Result::unknown) throw std::runtime_error("z3 gave unknown at " + std::to_string(sites) + " sites; the build stops");
@@ -123,9 +123,10 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
     Solution solution = plain ? *plain : encoder.solution();
     int blocked = blocked_tracks(cell, g, solution);
     while (blocked > 0) {
-      encoder.add(encoder.blocked_tracks() <= blocked - 1);
+      encoder.add(encoder.blocked_at_most(blocked - 1));
       auto begin = std::chrono::steady_clock::now();
-      Result result = encoder.check();
+      Result result = encoder.check(Encoder::Tier::straight);
+      if (result != Result::sat) result = encoder.check();
       report << "minimise blocked_tracks " << blocked - 1 << " result " << result_name(result) << " rlimit_used "
              << encoder.rlimit_used() << " seconds " << seconds_since(begin) << "\n";
       if (result == Result::unknown)

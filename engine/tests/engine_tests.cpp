@@ -2,6 +2,7 @@
 // wrong engine: the expected numbers are worked out by hand in the comments.
 #include <functional>
 #include <iostream>
+#include <sstream>
 
 #include <boost/json/src.hpp>
 
@@ -1138,6 +1139,38 @@ void dogleg_stub() {
   EXPECT(refusal(cell, g, across).find("M stub at column 4 crosses N") != std::string::npos);
 }
 
+
+// The search on the ring of three inverters. The relaxation refutes 5 sites
+// (the band needs columns 0 to 8), the Metal1 tier refutes 6, and a band
+// order or the full problem routes it there, so the width is 6 with the proof
+// below from the relaxation. Proving that no model blocks fewer than three
+// router tracks takes about 24 million rlimit, more than the engine's default
+// of 20 million. Every report line starts with a key that the study's table
+// knows.
+void search_report() {
+  Geometry g = geometry();
+  Cell cell = load("three_net_cycle");
+  SearchOptions options;
+  options.rlimit = 100000000;
+  options.guided = 4;
+  options.sites_above = 4;
+  std::ostringstream report;
+  Solution s = search_width(cell, g, options, report);
+  std::string text = report.str();
+  std::cerr << text;
+  EXPECT(s.sites == 6);
+  EXPECT(text.find("relaxation sites 5 result unsat") != std::string::npos);
+  EXPECT(text.find("metal1 sites 6 result unsat") != std::string::npos);
+  EXPECT(text.find("width_sites 6\nproof_below unsat relaxation\n") != std::string::npos);
+  EXPECT(text.find("blocked_tracks 3 least\n") != std::string::npos);
+  check_solution(cell, g, s);
+  EXPECT(lemma_violations(cell, g, s).empty());
+  std::set<std::string> keys = {"relaxation", "metal1", "guided", "sites", "width_sites", "proof_below", "minimise",
+                                "blocked_tracks"};
+  std::istringstream lines(text);
+  for (std::string line; std::getline(lines, line);) EXPECT(keys.count(line.substr(0, line.find(' '))));
+}
+
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1159,7 +1192,8 @@ int main(int argc, char** argv) {
       {"strap_overlap", strap_overlap}, {"landing_keepout", landing_keepout},
       {"json_names", json_names}, {"frame_shapes", frame_shapes}, {"density_lemma", density_lemma},
       {"strip_lemma_bound", strip_lemma_bound}, {"three_net_cycle", three_net_cycle},
-      {"metal2_stub_keepouts", metal2_stub_keepouts}, {"dogleg_stub", dogleg_stub}};
+      {"metal2_stub_keepouts", metal2_stub_keepouts}, {"dogleg_stub", dogleg_stub},
+      {"search_report", search_report}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";
