@@ -4,7 +4,7 @@ PYTHON := .venv/bin/python
 SETUP := .venv/setup.done
 KIT := $(PDK_ROOT)/ihp-sg13g2
 DECK := $(KIT)/libs.tech/klayout/tech/drc/rule_decks/sg13g2_tech_default.json
-KLAYOUT := KLAYOUT_PATH=$(KIT)/libs.tech/klayout klayout -zz
+KLAYOUT := klayout/klayout.sh
 ENGINE := build/engine/daxlate-place
 
 # Each cell's z3 resource limit per check, a count and not a time. The

@@ -57,7 +57,7 @@ done
 for cell in "${cells[@]}"; do
   [ -f engine/study/$cell.floor ] || { echo "kit_layout.sh: no floorplan engine/study/$cell.floor for $cell" >&2; exit 1; }
 done
-klayout_run() { KLAYOUT_PATH=$kit/libs.tech/klayout klayout -zz "$@"; }
+klayout_run() { klayout/klayout.sh "$@"; }
 mkdir -p $out/footprints $out/place $out/gds $out/lef
 
 # A study frame with another number of tracks a channel, whose NMOS limit the

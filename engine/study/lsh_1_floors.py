@@ -87,9 +87,8 @@ def main():
     schematic = folder / f"{CELL}.spice"
     schematic.write_text(Runner(CELL, {}).resized(dict(options.device)))
     footprints = folder / "footprints.json"
-    kit = pathlib.Path(os.environ["PDK_ROOT"]) / "ihp-sg13g2" / "libs.tech" / "klayout"
-    subprocess.run(["klayout", "-zz", "-rd", f"spice={schematic}", "-rd", f"out={footprints}",
-                    "-r", str(ROOT / "klayout" / "footprints.py")], env=dict(os.environ, KLAYOUT_PATH=str(kit)), check=True)
+    subprocess.run([str(ROOT / "klayout" / "klayout.sh"), "-rd", f"spice={schematic}", "-rd", f"out={footprints}",
+                    "-r", str(ROOT / "klayout" / "footprints.py")], check=True)
 
     with concurrent.futures.ThreadPoolExecutor(max_workers=options.workers) as pool:
         results = list(pool.map(lambda item: solve(folder, schematic, footprints, *item, options.sites, options.rlimit),

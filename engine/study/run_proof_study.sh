@@ -20,7 +20,7 @@ if [ -n "${TRACKS:-}" ]; then
     "$TRACKS" "$PMOS_MAX" $frame
 fi
 # band limits from the engine, on the column grid of the test sizes
-KLAYOUT_PATH=$kit/libs.tech/klayout klayout -zz -rd spice=tests/cases/engine/sizes.spice \
+klayout/klayout.sh -rd spice=tests/cases/engine/sizes.spice \
   -rd out=$out/grid.json -r klayout/footprints.py
 limits=$($engine --limits yes --rules $deck --footprints $out/grid.json --frame $frame)
 nmos_max=$(awk '/^nmos_finger_max/ { print $2 }' <<<"$limits")
@@ -31,7 +31,7 @@ echo "frame $frame nmos_finger_max $nmos_max pmos_finger_max $pmos_max"
 python3 engine/study/refinger.py $kit/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice \
   sg13g2_dfrbp_1 $nmos_max $pmos_max $out/sg13g2_dfrbp_1.spice
 
-KLAYOUT_PATH=$kit/libs.tech/klayout klayout -zz -rd spice=$out/sg13g2_dfrbp_1.spice \
+klayout/klayout.sh -rd spice=$out/sg13g2_dfrbp_1.spice \
   -rd out=$out/footprints.json -r klayout/footprints.py
 
 start=$(date +%s.%N)

@@ -22,7 +22,7 @@ mkdir -p $out
 [ -x "$engine" ] || { echo "run_scaling.sh: ENGINE $engine is not an executable file" >&2; exit 1; }
 
 footprints() {
-  KLAYOUT_PATH=$kit/libs.tech/klayout klayout -zz -rd spice=$1 -rd out=$2 -r klayout/footprints.py
+  klayout/klayout.sh -rd spice=$1 -rd out=$2 -r klayout/footprints.py
 }
 
 # band limits from the engine, on the column grid of the test sizes

@@ -1,4 +1,4 @@
-"""Runs the klayout/ scripts the way the Makefile does: klayout -zz -r SCRIPT -rd key=value."""
+"""Runs the klayout/ scripts the way the Makefile does: klayout/klayout.sh -r SCRIPT -rd key=value."""
 
 import os
 import pathlib
@@ -17,7 +17,7 @@ def run_klayout():
     env.setdefault("KLAYOUT_PATH", os.path.join(pdk, "ihp-sg13g2", "libs.tech", "klayout"))
 
     def run(script, **defs):
-        cmd = ["klayout", "-zz"]
+        cmd = [str(ROOT / "klayout" / "klayout.sh")]
         for k, v in defs.items():
             cmd += ["-rd", "%s=%s" % (k, v)]
         cmd += ["-r", str(ROOT / "klayout" / script)]

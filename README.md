@@ -14,6 +14,8 @@ No layout is drawn by hand. Each cell is a hand-written SPICE schematic and a fl
 
 CI also runs `signoff run signoff/daxlate.toml --only drc -D gds=build/seed/N/gds` on the layouts of each extra seed, so that no layout is clean only by the luck of seed 1.
 
+The studies in engine/study/ run by hand and gate nothing. `engine/study/kit_layout.sh NAME` lays out a kit cell's transistor list as study_NAME, and `signoff run signoff/study_kit.toml --only drc,lvs` checks those layouts. They are no library cells, and CI runs neither (*Proof study on a flip-flop's transistor list*).
+
 `signoff` is a tool that the project needs. It is installed on the machine and is not part of this repository. Only a run whose last line is SIGNOFF PASS is signed off. A run that ends SIGNOFF OPEN has every failing item on signoff/pending, each with its reason. `make update-lef` copies rebuilt LEF over the committed files after a layout change.
 
 Nothing needs to run before `make` on a fresh clone. Its first step is setup.sh, which installs the Debian packages that the flow uses (cmake, g++, make, patch, ccache and libboost-graph-dev, with apt-get when run as root), checks for the tools that come with the machine (ngspice, KLayout, Magic, Netgen, Yosys, OpenSTA and signoff) and for the IHP SG13G2 kit in `$PDK_ROOT`, and makes the virtual environment .venv with the pinned wheels of requirements.txt. The engine takes the z3 C++ API from the z3-solver wheel, pinned at 5.5.0.0. A missing tool or kit stops setup.sh with a message that says what to install. An empty or unwritable HOME is replaced by build/home, since ngspice, KLayout and pip look there. On a fresh clone of commit 5fb9479 with an empty HOME and no .venv, `make` and then `make test` ran through, and signoff ended SIGNOFF OPEN with the open items of signoff/pending, as in CI. Every package that the specification names is served, so none was replaced.

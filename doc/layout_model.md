@@ -80,14 +80,14 @@ A signal diffusion column may reach its track by a Metal2 stub instead of a Meta
 
 A net that is no port and has diffusion in the channel may dogleg. It runs on one track from its left end to the dogleg column and on another from there to its right end, and a Metal1 jog, 160 wide, joins the two on the dogleg column. No pin of the net stands on that column, and its diffusion pins and crossing keep `stub_gap` from it, since the jog would leave a notch beside them. Another net's piece on a track between the two keeps `stub_gap` from the jog. A Metal1 stub of another net that passes one of the dogleg's tracks near the jog is refused by the rule for stubs and segments, because both pieces reach the dogleg column.
 
-Metal2 inside a cell costs the router the vertical tracks above it. A stub at x blocks the router's Metal2 track at 480 k when |x - 480 k| is under Mn_a plus Mn_b, 410 nm. At the proven width the search lowers the number of blocked tracks one at a time until z3 proves that no model has fewer.
+Metal2 inside a cell costs the router the vertical tracks above it. A stub at x blocks the router's Metal2 track at 480 k when |x - 480 k| is under Mn_a plus Mn_b, 410 nm. At the proven width the search lowers the number of blocked tracks one at a time until z3 proves that no model has fewer, trying each bound first without doglegs. An unknown result there stops the build too.
 
 ## Search and proof
 
 The width search runs in two steps (engine/src/search.cpp).
 
-1. The relaxation keeps the placement (bands, slots, shared columns, stack and strap nets) and, for each channel, only the span of every net over its pins, its crossing column and the least lengths of the full problem. It adds the lemmas below, each group under one assumption literal. From one site below the lower bound it checks each width until one is sat. Every unsat width below is proven unsat for the full problem too, since the full problem holds everything the relaxation holds. The report names the groups in each unsat core, or `none` where the placement alone refutes the width.
-2. From that width, each width is tried in three tiers. The first leaves out Metal2 stubs and doglegs. The second takes band orders from the relaxation's models, up to the cell's `GUIDED` count, and routes each with that order and flips held, with Metal2 stubs but no doglegs. An order that does not route is refused in the relaxation before the next. The third is the full problem. A model of a narrower tier is a model of the full problem, so the first sat result gives the width. Only the full tier refutes a width, and only its unknown result stops the build.
+1. The relaxation keeps the placement (bands, slots, shared columns, stack and strap nets) and, for each channel, only the span of every net over its pins, its crossing column and the least lengths of the full problem. It adds the lemmas below, each group under one assumption literal. From one site below the lower bound it checks each width until one is sat, in one solver for all widths, each width under an assumption on the last column, so that what z3 learns at one width serves the next. Every unsat width below is proven unsat for the full problem too, since the full problem holds everything the relaxation holds. The report names the groups in each unsat core, or `none` where the placement alone refutes the width.
+2. From that width, each width is tried in three tiers. The first leaves out Metal2 stubs and doglegs, in an encoder built without their variables. The second takes band orders from the relaxation's models, up to the cell's `GUIDED` count, and routes each with that order and flips held, with Metal2 stubs but no doglegs. An order that does not route is refused in the relaxation before the next. The third is the full problem. A model of a narrower tier is a model of the full problem, so the first sat result gives the width. Only the full tier refutes a width. Where it gives unknown, the search goes on upward, so that the report shows where a model lies, but the build then stops with proof_below unknown.
 
 The width below the found one is then proven unsat either by the relaxation (when the width found is the first that the relaxation could not refute) or by the full tier. The report says which.
 
