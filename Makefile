@@ -8,10 +8,11 @@ KLAYOUT := klayout/klayout.sh
 ENGINE := build/engine/daxlate-place
 
 # Each cell's z3 resource limit per check, a count and not a time. The
-# contention-free shifter used up to about 35 million at the fixed seeds
-# (build/place and build/seed reports).
+# contention-free shifter routes in the Metal1 tier with about 25 million,
+# but under the planted spacing fault it narrows to 22 sites, where it needs
+# Metal2 stubs, and its other seeds then took 235 to 504 million there.
 RLIMIT := 20000000
-RLIMIT_daxlate_lsh_1 := 200000000
+RLIMIT_daxlate_lsh_1 := 1000000000
 
 # Band orders that the search takes from the relaxation and routes at a
 # width that Metal1 alone cannot route, before it tries the full problem.
