@@ -70,22 +70,24 @@ signoff runs the benches of benches/ at both corners on the netlists that it ext
 
 ## CI stage times
 
-We measured `bash .ci/run` on clean clones of commit 5fb9479 ('Engine tests: one hand-placed pulldown model ...') with an empty HOME, on the 8-core machine of 20 December 2026. The run on all 8 cores went alone. The run under `taskset -c 0,1` went beside `make` and `make test` on a third clone under `taskset -c 2-7`. .ci/run prints each stage's wall time and its CPU time, the user and system time of all that the stage started, in core-minutes. Two cores give 120 core-minutes an hour. The budget is the plan's (*daxlate architecture*, CI), and the stages not built yet stand at their budget.
+We measured `bash .ci/run` on clean clones of commit 7d8eb43 ('Makefile: daxlate_lsh_1 checks get 1,000 million rlimit ...') with an empty HOME, on the 8-core machine of 20 December 2026. One clone ran under `taskset -c 0,1` and a second beside it under `taskset -c 2-7`. .ci/run prints each stage's wall time and its CPU time, the user and system time of all that the stage started, in core-minutes. Two cores give 120 core-minutes an hour. The budget is the plan's (*daxlate architecture*, CI), and the stages not built yet stand at their budget.
 
-| stage | budget on 2 cores, min | 2 cores, min | 2 cores, core-min | 8 cores, min | 8 cores, core-min |
+| stage | budget on 2 cores, min | 2 cores, min | 2 cores, core-min | 6 cores, min | 6 cores, core-min |
 |---|---|---|---|---|---|
-| set-up (`make setup`) | 2, with the engine build | 0.1 | 0.1 | 0.2 | 0.2 |
-| engine build | | 0.7 | 1.0 | 0.6 | 1.1 |
+| set-up (`make setup`) | 2, with the engine build | 0.2 | 0.2 | 0.2 | 0.2 |
+| engine build | | 1.0 | 1.4 | 0.8 | 1.4 |
 | solve and draw cells | 4 | 0.4 | 0.4 | 0.4 | 0.4 |
 | extract and characterise | 8 | not built | | | |
 | Qcrit reference | 2 | not built | | | |
 | block | 6 | not built | | | |
-| own tests, ctest | 3, with pytest | 0.2 | 0.5 | 0.1 | 0.5 |
-| own tests, pytest | | 2.1 | 2.5 | 1.8 | 2.1 |
-| `signoff run` with its planted faults | 32 | 11.2 | 19.1 | 7.3 | 19.8 |
-| seed layouts and their drc | 3 | 1.6 | 2.0 | 1.1 | 1.7 |
-| total | 60 | 16.5 | 25.7 | 11.6 | 25.8 |
+| own tests, ctest | 3, with pytest | 0.3 | 0.6 | 0.2 | 0.6 |
+| own tests, pytest | | 2.0 | 2.3 | 1.9 | 2.4 |
+| `signoff run` with its planted faults | 32 | 13.4 | 24.3 | 9.0 | 27.3 |
+| seed layouts and their drc | 3 | 1.2 | 1.5 | 1.1 | 1.7 |
+| total | 60 | 18.5 | 30.7 | 13.6 | 34.0 |
 
-signoff runs its checks side by side, so its own wall times overlap. On 2 cores it gave 5.7 minutes for the spec benches, 5.5 for the 14 planted faults and 4.4 for logic, and on 8 cores 3.6, 3.7 and 0.2. The spec benches and the faults now cost the most. Of the faults, mirror_gate_sweep takes about 2.5 minutes of one core for its slow-corner sweep, and each other fault 4 to 42 seconds, since a fault copy compiles only the engine file that its patch changed (ccache hits of 6 or 7 of 7 compiles in every copy of the two-core run) and remakes one cell.
+signoff runs its checks side by side, so its own wall times overlap. On 2 cores it gave 5.7 minutes for the spec benches, 7.7 for the 14 planted faults and 4.4 for logic, and on 6 cores 4.1, 4.9 and 0.3. The faults now cost the most. Under the spacing fault daxlate_lsh_1 narrows to 22 sites and needs Metal2 stubs, so each of its fault copies solves for up to a minute of one core. A fault copy compiles only the engine file that its patch changed (ccache hits of 8 or 9 of 9 compiles in every engine copy of the two-core run), and remakes one cell.
 
-Before these changes, clean clones of commit 2c76a33 took 19.6 minutes on 2 cores and 14.4 on 6, with 8 faults that each compiled the whole engine and re-solved both cells.
+The clean clones of commit 5fb9479, before the flip-flop engine, took 16.5 minutes and 25.7 core-minutes on 2 cores and 11.6 minutes on 8.
+
+Earlier, clean clones of commit 2c76a33 took 19.6 minutes on 2 cores and 14.4 on 6, with 8 faults that each compiled the whole engine and re-solved both cells.
