@@ -32,6 +32,21 @@ bool identical(const Device& a, const Device& b) {
          a.length == b.length && a.fingers == b.fingers && a.gate == b.gate && ends(a) == ends(b);
 }
 
+// The order as one condition: each device before its right neighbour in its
+// band, and every flip as in the order.
+z3::expr order_holds(const Encoder::Order& order, const std::map<std::string, z3::expr>& starts,
+                            const std::map<std::string, z3::expr>& flips,
+                            const std::map<std::string, const Device*>& devices, z3::context& c) {
+  z3::expr holds = c.bool_val(true);
+  for (size_t k = 0; k + 1 < order.devices.size(); ++k) {
+    auto& a = order.devices[k];
+    auto& b = order.devices[k + 1];
+    if (devices.at(a)->band == devices.at(b)->band) holds = holds && starts.at(a) < starts.at(b);
+  }
+  for (auto& [name, mirror] : order.mirror) holds = holds && (mirror ? flips.at(name) : !flips.at(name));
+  return holds;
+}
+
 }  // namespace
 
 Encoder::Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned seed,
@@ -48,7 +63,6 @@ Encoder::Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned
     device_by_name_[d.name] = &d;
   }
   vddl_strap_end_ = context_.int_const("vddl_strap_end");
-  metal1_only_ = context_.bool_const("metal1_only");
   limit_ = context_.int_const("last_column");
   solver_.add(limit_ <= last_column_);
   straight_ = context_.bool_const("straight");
@@ -204,13 +218,9 @@ void Encoder::encode_straps() {
 Result Encoder::check(Tier tier) {
   std::vector<z3::expr> literals;
   std::vector<std::string> names;
-  if (tier != Tier::full) {
+  if (tier == Tier::straight) {
     literals.push_back(straight_);
     names.push_back("straight");
-  }
-  if (tier == Tier::metal1) {
-    literals.push_back(metal1_only_);
-    names.push_back("metal1");
   }
   for (auto& [group, literal] : lemmas_)
     if (!dropped_.count(group)) {
@@ -291,21 +301,6 @@ Encoder::Order Encoder::order() const {
     for (auto* d : devices) out.mirror[d->name] = model_->eval(flips_.at(d->name), true).is_true();
   }
   return out;
-}
-
-// The order as one condition: each device before its right neighbour in its
-// band, and every flip as in the order.
-static z3::expr order_holds(const Encoder::Order& order, const std::map<std::string, z3::expr>& starts,
-                            const std::map<std::string, z3::expr>& flips,
-                            const std::map<std::string, const Device*>& devices, z3::context& c) {
-  z3::expr holds = c.bool_val(true);
-  for (size_t k = 0; k + 1 < order.devices.size(); ++k) {
-    auto& a = order.devices[k];
-    auto& b = order.devices[k + 1];
-    if (devices.at(a)->band == devices.at(b)->band) holds = holds && starts.at(a) < starts.at(b);
-  }
-  for (auto& [name, mirror] : order.mirror) holds = holds && (mirror ? flips.at(name) : !flips.at(name));
-  return holds;
 }
 
 Result Encoder::check_order(const Order& order, Tier tier) {

@@ -709,7 +709,7 @@ int blocked_tracks(const Cell& cell, const Geometry& g, const Solution& s) {
   int count = 0;
   for (int k = 0; k <= s.sites; ++k) {
     bool blocked = false;
-    for (int column : columns) blocked |= std::abs(g.x(column) - g.site_width * k) < g.blocking_reach;
+    for (int column : columns) blocked |= g.blocks_track(column, k);
     count += blocked;
   }
   return count;

@@ -168,6 +168,9 @@ struct Geometry {
   int device_columns(const Device& d) const { return d.fingers * finger_columns(d); }
   int x(int column) const { return origin + column * half_pitch; }
   int last_column(int sites) const;
+  // A Metal2 vertical on this column blocks the router's Metal2 track at
+  // x = site_width k for a wire of the least width.
+  bool blocks_track(int column, int k) const { return std::abs(x(column) - site_width * k) < blocking_reach; }
   int pad_half() const { return cont / 2 + cont_poly_enclosure; }
   // Metal2 of a strap reaches this far past its end vias.
   int strap_reach() const { return via / 2 + via_m2_endcap; }
@@ -248,9 +251,9 @@ class Encoder {
  public:
   Encoder(const Cell& cell, const Geometry& geometry, int sites, unsigned seed,
           unsigned rlimit, Mode mode = Mode::full);
-  // A model of a narrower tier is a model of the full problem, and is found
+  // A model without doglegs is a model of the full problem, and is found
   // faster where one exists. Only the full tier refutes a width.
-  enum class Tier { full, straight, metal1 };  // straight: no doglegs; metal1: no Metal2 stubs either
+  enum class Tier { full, straight };
   Result check(Tier tier = Tier::full);
   // A check at a narrower width than the encoder's, by an assumption on its
   // last column, so that one solver and what it learns serve every width.
@@ -356,7 +359,7 @@ class Encoder {
   std::vector<Strap> straps_;
   z3::expr vddl_strap_end_{context_};
   std::vector<z3::expr> blocked_;  // one flag for each router track
-  z3::expr metal1_only_{context_}, straight_{context_};
+  z3::expr straight_{context_};
   z3::expr limit_{context_};  // the last usable column
   std::map<int, z3::expr> width_literals_;
   std::vector<z3::expr> extra_assumptions_;

@@ -296,7 +296,7 @@ void Encoder::encode_metal2() {
   for (int k = 0; k <= sites_; ++k) {
     int lo = -1, hi = -2;
     for (int col = 0; col <= last_column_; ++col)
-      if (std::abs(g.x(col) - g.site_width * k) < g.blocking_reach) {
+      if (g.blocks_track(col, k)) {
         if (lo < 0) lo = col;
         hi = col;
       }
@@ -307,14 +307,10 @@ void Encoder::encode_metal2() {
     blocked_.push_back(any_of(c, near));
   }
 
-  // the narrower tiers of the search
-  z3::expr metal1 = c.bool_val(true);
-  for (auto& p : pins_)
-    if (!p.gate) metal1 = metal1 && !p.metal2;
+  // the tier without doglegs
   z3::expr straight = c.bool_val(true);
   for (int ch = 0; ch < 2; ++ch)
     for (auto& [net, after] : tracks_after_[ch]) straight = straight && after == tracks_[ch].at(net);
-  solver_.add(z3::implies(metal1_only_, metal1));
   solver_.add(z3::implies(straight_, straight));
 }
 

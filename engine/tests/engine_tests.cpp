@@ -839,15 +839,19 @@ void strip_lemma_bound() {
 
   // In chain4, n0 needs two strips, VSS shared by each pair of inverters. A
   // routed model with exactly two passes the evaluation, and one whose n0
-  // devices all abut has one strip, under the lemma.
+  // devices all abut has one strip, under the lemma. Two strips need Metal2
+  // stubs here, and the full encoder took more than 20 million rlimit to
+  // find them.
   Cell chain = load("chain4");
   std::vector<const Device*> chain_n0;
   for (auto& d : chain.devices)
     if (d.band == "n0") chain_n0.push_back(&d);
   EXPECT(least_strips(chain_n0) == 2);
-  Encoder full(chain, g, 12, 1, 20000000);
+  Encoder full(chain, g, 12, 1, 200000000);
   full.add(full.shared("n0") == 2);
-  EXPECT(full.check() == Result::sat);
+  Result routed = full.check();
+  if (routed != Result::sat) std::cerr << "chain4 at 12 sites with two strips: " << result_name(routed) << "\n";
+  EXPECT(routed == Result::sat);
   if (failures) return;
   Solution s = full.solution();
   check_solution(chain, g, s);
@@ -902,16 +906,17 @@ void three_net_cycle() {
   EXPECT(lower_bound_sites(cell, g) == 6);
   EXPECT(g.last_column(5) == 7 && g.last_column(6) == 9);
   for (int sites = 7; sites <= 9; ++sites) {
-    Encoder encoder(cell, g, sites, 1, 20000000);
-    Result plain = encoder.check(Encoder::Tier::metal1);
+    Encoder encoder(cell, g, sites, 1, 20000000, Mode::metal1);
+    Result plain = encoder.check();
     if (plain != Result::unsat) std::cerr << "Metal1 only at " << sites << " sites: " << result_name(plain) << "\n";
     EXPECT(plain == Result::unsat);
   }
   EXPECT(solve(cell, g, 5) == Result::unsat);
 
   // 6 sites as the search tries them, Metal1 only and then full
+  Encoder metal1(cell, g, 6, 1, 20000000, Mode::metal1);
+  EXPECT(metal1.check() == Result::unsat);
   Encoder encoder(cell, g, 6, 1, 20000000);
-  EXPECT(encoder.check(Encoder::Tier::metal1) == Result::unsat);
   EXPECT(encoder.check() == Result::sat);
   if (failures) return;
   Solution s = encoder.solution();

@@ -42,7 +42,7 @@ The changes came one at a time, and each was measured before the next.
 4. One relaxation for every width (commit ab615af). Each width is checked under an assumption on the last column, so the solver keeps what it learned. In a run of the engine of ab615af on the flip-flop (`--sites-above 9`), the relaxation at 19, 21 and 22 sites took 33, 67 and 76 million rlimit against 109, 161 and 161 million in the routing run, and it refuted every width up to 26 sites within 163 million, where the routing run gave unknown at 23.
 5. The Metal1 tier as an encoder of its own, without the variables of Metal2 stubs and doglegs (commit 0912b1a). daxlate_lsh_1 finds its model at 25 sites with 25 million rlimit against 85 million, and chain_12 at 14 sites, where the shared encoder gave unknown at 13 and 14.
 
-A Boolean encoding of the slots was not tried.
+A Boolean encoding of the slots was not tried. A later commit removed from the full encoder a Metal1 tier that only the tests still used, since the search has its own Metal1 encoder. That changes the order in which z3 searches, so it draws other layouts of the shifters, but the problem is the same, and the tables above were not run again.
 
 ## The flip-flop in three tracks
 
