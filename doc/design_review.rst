@@ -367,7 +367,7 @@ belongs to the flip-flop's sweep and stays with that part.
      - The five-seed tables in both sizing notes, from signoff's spec runs
        on each seed's layout. daxlate_lshc_1 keeps 22 to 26 mV at ss.
        daxlate_lsh_1 is not covered. Re-sized within its 25 sites, it
-       converts at ss only down to 0.406 to 0.408 V, which misses 0.40 V
+       converts at ss only down to 0.404 to 0.406 V, which misses 0.40 V
        itself, and the rows daxlate:spec:lsh_1_vddl_min_ss and
        plan:figure:lsh_1_seed_margin_ss hold the miss. A stack order with
        idle leakers reached 0.382 V on the schematic, but the engine does

@@ -44,26 +44,26 @@ The bench finds the DC point of each input state at the nominal VDDL. held_worst
 
 ## Results
 
-These figures are from `signoff run signoff/daxlate.toml --only spec` on the seed-1 layouts of both cells as committed at 0ab9d7e. The schematic figures are from the sizing notes, and the figures of the other seeds' layouts are in each cell's sizing note.
+These figures are from `signoff run signoff/daxlate.toml --only spec` on the seed-1 layouts of both cells as committed at ff9ff71. The schematic figures are from the sizing notes, and the figures of the other seeds' layouts are in each cell's sizing note.
 
 | figure | daxlate_lshc_1, tt | daxlate_lshc_1, ss | daxlate_lsh_1, tt | daxlate_lsh_1, ss |
 |---|---|---|---|---|
-| lowest VDDL, extracted | 0.420 V | 0.576 V | 0.266 V | 0.408 V |
+| lowest VDDL, extracted | 0.420 V | 0.578 V | 0.272 V | 0.406 V |
 | lowest VDDL, schematic | 0.420 V | 0.576 V | 0.258 V | 0.390 V |
 | specification's limit | 0.60 V | 0.60 V | 0.30 V | 0.40 V |
 | working steps below the first failure | 0 | 0 | 0 | 0 |
 | nominal VDDL of the delays and DC points | 0.60 V | 0.60 V | 0.40 V | 0.40 V |
-| A rising to X rising, settled, extracted | 0.337 ns | 7.21 ns | 6.91 ns | does not convert |
-| A falling to X falling, settled, extracted | 2.87 ns | 24.5 ns | 11.8 ns | does not convert |
-| A falling to X falling, first edge after A high at DC, extracted | 2.87 ns | 24.5 ns | 11.6 ns | does not convert |
+| A rising to X rising, settled, extracted | 0.328 ns | 8.14 ns | 6.42 ns | does not convert |
+| A falling to X falling, settled, extracted | 2.95 ns | 27.0 ns | 11.6 ns | does not convert |
+| A falling to X falling, first edge after A high at DC, extracted | 2.94 ns | 27.0 ns | 11.4 ns | does not convert |
 | worst held level, extracted | 4.9e-6 | 6.5e-7 | 0.0015 | 0.034 |
 | static current, worse state, extracted | 0.140 nA | 0.025 nA | 0.247 nA | 0.010 nA |
 | X with VDDL at 0 V | 0.0 V | 0.0 V | 0.0 V | 0.0 V |
 | current with VDDL at 0 V | 0.754 nA | 0.015 nA | 0.164 nA | 235 nA |
 | current with VDD at 0 V | 0.0097 nA | 0.00026 nA | 0.013 nA | 0.00022 nA |
 
-With VDDL at 0 V nothing drives the cross-coupled pair of daxlate_lsh_1, and at ss ngspice finds a DC point on this layout where the pair and the output inverter draw 235 nA, while the layouts of seeds 2 and 7 give 0.0049 nA and the seed-1 layout of 2c76a33 gave 0.0045 nA. That figure gates nothing, and we have not run a transient from VDDL off to see whether that DC point holds.
+With VDDL at 0 V nothing drives the cross-coupled pair of daxlate_lsh_1, and at ss ngspice finds a DC point on this layout and on that of seed 42 where the pair and the output inverter draw 235 nA, while the layouts of seeds 2, 7 and 1234 give 0.0049 nA and the seed-1 layout of 2c76a33 gave 0.0045 nA. That figure gates nothing, and we have not run a transient from VDDL off to see whether that DC point holds.
 
-Every row of the specification on these benches is met at both corners but one. daxlate_lsh_1 converts at ss only down to 0.408 V, so it misses 0.40 V there. The first falling edge after a hold with A high comes too late, an edge that the earlier sweep, with two periods from the DC point with A low, never judged. On that sweep the sizing before, with three fingers in XMN2 and four in XMN5, gave 0.392 V, where the present bench gives it 0.416 V. The miss stands on signoff/pending, and the cell's sizing note gives the sizings and the circuit change that we measured. daxlate_lsh_1 also misses its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. The schematic delays of daxlate_lsh_1 in its sizing note are at 0.30 V at tt, so they are not comparable with the 0.40 V here.
+Every row of the specification on these benches is met at both corners but one. daxlate_lsh_1 converts at ss only down to 0.406 V, so it misses 0.40 V there. The first falling edge after a hold with A high comes too late, an edge that the earlier sweep, with two periods from the DC point with A low, never judged. On that sweep the sizing before, with three fingers in XMN2 and four in XMN5, gave 0.392 V, where the present bench gives it 0.416 V. The miss stands on signoff/pending, and the cell's sizing note gives the sizings and the circuit change that we measured. daxlate_lsh_1 also misses its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. The schematic delays of daxlate_lsh_1 in its sizing note are at 0.30 V at tt, so they are not comparable with the 0.40 V here.
 
 The reference's shifter converts down to 0.36 V with a delay of 12 ns (Table I), works at 0.40 V at its worst corner (Section IV) and draws 130 pW of static power at 0.4 V (abstract), in a 0.18 um process at VDDH = 1.8 V. daxlate_lsh_1 reaches a lower VDDL at tt but misses the same worst-corner figure by 8 mV, and it is slower, because its VDD of 1.2 V gives the pull-ups and generators less drive.

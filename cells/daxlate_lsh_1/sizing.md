@@ -91,17 +91,17 @@ In the worse state Q1 sits 3.2% of VDD below its rail at ss with A low, well ins
 
 ## On the extracted netlist
 
-The layout (below) passes LVS, and signoff extracts its netlist with wiring capacitance. We ran the sweep and static benches on the layouts of all five fixed seeds of the engine with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`. The layouts are those that `make` and `make seeds` build at commit 0ab9d7e, whose engine draws other layouts of the committed sizing than that of commit 0e07ce5. The lowest nominal VDDL of each is below, beside the same runs on the layouts of 0e07ce5 and on those of the sizing that came before (commit d5da920, which had three fingers in XMN2 and four in XMN5, run with the two-regime sweep before its delay runs were made precise, which does not change vddl_min).
+The layout (below) passes LVS, and signoff extracts its netlist with wiring capacitance. We ran the sweep and static benches on the layouts of all five fixed seeds of the engine with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`. The layouts are those that `make` and `make seeds` build at commit ff9ff71, whose engine draws other layouts of the committed sizing than that of commit 0e07ce5. The lowest nominal VDDL of each is below, beside the same runs on the layouts of 0e07ce5 and on those of the sizing that came before (commit d5da920, which had three fingers in XMN2 and four in XMN5, run with the two-regime sweep before its delay runs were made precise, which does not change vddl_min).
 
-| seed | tt, layouts of 0ab9d7e | ss, layouts of 0ab9d7e | tt, layouts of 0e07ce5 | ss, layouts of 0e07ce5 | tt, sizing before | ss, sizing before |
+| seed | tt, layouts of ff9ff71 | ss, layouts of ff9ff71 | tt, layouts of 0e07ce5 | ss, layouts of 0e07ce5 | tt, sizing before | ss, sizing before |
 |---|---|---|---|---|---|---|
-| 1 | 0.266 V | 0.408 V | 0.272 V | 0.408 V | 0.262 V | 0.416 V |
-| 2 | 0.266 V | 0.406 V | 0.266 V | 0.406 V | 0.272 V | 0.414 V |
-| 7 | 0.274 V | 0.408 V | 0.266 V | 0.406 V | 0.264 V | 0.414 V |
-| 42 | 0.274 V | 0.408 V | 0.266 V | 0.404 V | 0.260 V | 0.418 V |
-| 1234 | 0.274 V | 0.408 V | 0.264 V | 0.404 V | 0.262 V | 0.414 V |
+| 1 | 0.272 V | 0.406 V | 0.272 V | 0.408 V | 0.262 V | 0.416 V |
+| 2 | 0.264 V | 0.404 V | 0.266 V | 0.406 V | 0.272 V | 0.414 V |
+| 7 | 0.264 V | 0.404 V | 0.266 V | 0.406 V | 0.264 V | 0.414 V |
+| 42 | 0.266 V | 0.406 V | 0.266 V | 0.404 V | 0.260 V | 0.418 V |
+| 1234 | 0.274 V | 0.406 V | 0.264 V | 0.404 V | 0.262 V | 0.414 V |
 
-The cell misses the specification's 0.40 V at ss on every layout, by 6 to 8 mV on the layouts of 0ab9d7e, and so it also misses the 10 mV to spare that the five-seed check asks for. Both stand on signoff/pending. At tt every layout converts with 26 mV or more to spare against 0.30 V. Every step from VDD down converts its first edges to 0.42 V at ss on every layout, and the steady state holds to the bottom of the range.
+The cell misses the specification's 0.40 V at ss on every layout, by 4 to 6 mV on the layouts of ff9ff71, and so it also misses the 10 mV to spare that the five-seed check asks for. Both stand on signoff/pending. At tt every layout converts with 26 mV or more to spare against 0.30 V. Every step from VDD down converts its first edges to 0.42 V at ss on every layout, and the steady state holds to the bottom of the range.
 
 On the seed-1 layout the static bench gives a worst held level of 0.034 of VDD at ss and 0.0015 at tt, and a static current of at most 0.25 nA, all the same to two figures as before the change. At tt and 0.40 V the settled delays are 5.8 ns rising and 12.1 ns falling.
 
@@ -158,7 +158,7 @@ The multi-finger mirrors and generators make S1, S2, M1 and M2 strap nets, each 
 
 ## Against the reference
 
-The reference's figures are post-layout in a 0.18 um process with VDDH = 1.8 V (Section IV, Table I). Ours are from the runs above in SG13G2 with VDD = 1.2 V, on the schematic and on the seed-1 extraction of the layout of commit 0e07ce5. The seed-1 layout of 0ab9d7e gives 0.266 V at tt and 0.408 V at ss (*On the extracted netlist*). The extracted delays at 0.30 V are from `python3 cells/daxlate_lsh_1/sizing/run.py --corner tt --netlist build/extracted/daxlate_lsh_1.spice`.
+The reference's figures are post-layout in a 0.18 um process with VDDH = 1.8 V (Section IV, Table I). Ours are from the runs above in SG13G2 with VDD = 1.2 V, on the schematic and on the seed-1 extraction of the layout of commit 0e07ce5. The seed-1 layout of ff9ff71 gives 0.272 V at tt and 0.406 V at ss (*On the extracted netlist*). The extracted delays at 0.30 V are from `python3 cells/daxlate_lsh_1/sizing/run.py --corner tt --netlist build/extracted/daxlate_lsh_1.spice`.
 
 | figure | reference | daxlate_lsh_1, schematic | daxlate_lsh_1, extracted |
 |---|---|---|---|

@@ -171,19 +171,19 @@ The extracted cell converts at the nominal 0.60 V at ss with 24 mV to spare on t
 
 ## Layouts of the five fixed seeds
 
-The engine draws the cell at 20 sites at each of its fixed seeds, and each layout places the devices and wires in another order. We ran the sweep bench on the extraction of each with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`, on the layouts that `make` and `make seeds` build at commit 0ab9d7e. The engine of that commit draws other layouts of the same sizing than the one before. Every step from VDD down converts at both corners on every layout.
+The engine draws the cell at 20 sites at each of its fixed seeds, and each layout places the devices and wires in another order. We ran the sweep bench on the extraction of each with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`, on the layouts that `make` and `make seeds` build at commit ff9ff71. The engine of that commit draws other layouts of the same sizing than the one before. Every step from VDD down converts at both corners on every layout.
 
 | seed | lowest nominal VDDL, tt | lowest nominal VDDL, ss | spare at ss against 0.60 V |
 |---|---|---|---|
-| 1 | 0.420 V | 0.576 V | 24 mV |
+| 1 | 0.420 V | 0.578 V | 22 mV |
 | 2 | 0.420 V | 0.576 V | 24 mV |
-| 7 | 0.418 V | 0.574 V | 26 mV |
+| 7 | 0.422 V | 0.578 V | 22 mV |
 | 42 | 0.420 V | 0.576 V | 24 mV |
 | 1234 | 0.420 V | 0.576 V | 24 mV |
 
-On the layouts of commit 0e07ce5 the same runs gave 0.574 to 0.578 V at ss.
+On the layouts of commits 0e07ce5 and 0ab9d7e the same runs gave 0.574 to 0.578 V at ss.
 
-Each seed keeps at least 24 mV to spare at ss, more than the 10 mV that the specification's margin asks for, so the cell needs no change.
+Each seed keeps at least 22 mV to spare at ss, more than the 10 mV that the specification's margin asks for, so the cell needs no change.
 
 ## Not covered
 
