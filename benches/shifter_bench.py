@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The sweep and static benches of the level shifters, run by signoff on the netlist it extracts.
+"""The sweep, static and island_off benches of the level shifters, run by signoff on the netlist it extracts.
 
 signoff runs this once for each corner, with its model lines, parameters and the
 cell's netlist in files that it names in the environment. The decks and their
@@ -19,6 +19,7 @@ from shifter_sizing import Failed, Runner, figure_lines  # noqa: E402
 # The corner parameter that feeds each cell's VDDL pin, as in the signoff configuration.
 SUPPLY = {"daxlate_lsh_1": "VDDL", "daxlate_lshc_1": "VDDL_REF"}
 STEP = 0.02
+BENCHES = ("sweep", "static", "island_off")
 
 
 def conditions(environ, cell):
@@ -70,19 +71,30 @@ def sweep_lines(figures, vdd):
     return lines
 
 
-def static_lines(figures, supplies):
+def static_lines(figures):
     lines = [f"held_worst = {figures['held_worst']:.4g}", f"supply_na = {figures['supply_na']:.4g}"]
     for name, value in figures.items():
         if name.startswith(("a0_", "a1_")):
             lines.append(f"{name} = {value:.4g}")
-    for name, value in supplies.items():
-        lines.append(f"{name} = {value:.4g}")
     return lines
 
 
+def island_off_lines(figures):
+    lines = [f"out_level = {figures['out_level']:.4g}", f"supply_na = {figures['supply_na']:.4g}"]
+    for name, value in figures.items():
+        if name.startswith(("held_low_", "following_")):
+            lines.append(f"{name} = {value:.4g}")
+    return lines
+
+
+def names_storage_nodes(netlist):
+    """Whether the netlist has nets named Q1 and Q2, as the clean extraction does."""
+    return all(re.search(rf"^[^*.].*\s{name}(\s|$)", netlist, re.M | re.I) for name in ("q1", "q2"))
+
+
 def main(argv, environ):
-    if len(argv) != 2 or argv[0] not in ("sweep", "static") or argv[1] not in SUPPLY:
-        print(f"usage: shifter_bench.py sweep|static {'|'.join(SUPPLY)}", file=sys.stderr)
+    if len(argv) != 2 or argv[0] not in BENCHES or argv[1] not in SUPPLY:
+        print(f"usage: shifter_bench.py {'|'.join(BENCHES)} {'|'.join(SUPPLY)}", file=sys.stderr)
         return 2
     bench, cell = argv
     try:
@@ -91,15 +103,18 @@ def main(argv, environ):
         if not environ.get("SIGNOFF_DIR") or not folder.is_dir():
             raise Failed("SIGNOFF_DIR does not name a folder")
         runner = Runner(cell, {corner: nominal}, {corner: condition}, folder / "runs")
-        # The sweep reads X alone, so that it also runs on a faulted layout's extraction,
-        # whose inner nets have other names.
-        runner.inner = False
         netlist = runner.other_netlist(environ.get("SIGNOFF_NETLIST", "no SIGNOFF_NETLIST"))
         if bench == "sweep":
+            # The sweep reads X alone, so that it also runs on a faulted layout's
+            # extraction, whose inner nets have other names.
+            runner.inner = False
             lines = sweep_lines(runner.sweep_figures(corner, netlist, "extracted"), condition["vdd"])
+        elif not names_storage_nodes(netlist):
+            raise Failed(f"the netlist has no nets Q1 and Q2, whose settling the {bench} bench judges")
+        elif bench == "static":
+            lines = static_lines(runner.static_figures(corner, netlist, "extracted"))
         else:
-            figures = runner.static_figures(corner, netlist, "extracted")
-            lines = static_lines(figures, runner.supplies(corner, netlist, "extracted"))
+            lines = island_off_lines(runner.island_off_figures(corner, netlist, "extracted"))
     except Failed as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

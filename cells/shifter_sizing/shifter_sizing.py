@@ -2,12 +2,13 @@
 
 Each shifter's sizing/run.py makes a Runner with its name and nominal VDDL. The
 runner sweeps VDDL down from VDD, judging the first edges from both DC points at
-every step and the settled steady state near the bottom, finds the DC points of both
-input states and prints the figures of the sizing note as "name = value" lines. It
-exits non-zero when a deck errors, a line is missing or the cell does not convert at
-its nominal VDDL. --device runs a copy of the schematic with other sizes, and
---netlist runs another netlist of the cell, such as the one that signoff extract
-writes. The shifters' sweep and static benches in benches/ run the same decks and
+every step and the settled steady state near the bottom, drives the cell into both
+input states and lets it settle, and prints the figures of the sizing note as
+"name = value" lines. It exits non-zero when a deck errors, a line is missing or the
+cell does not convert at its nominal VDDL. --island-off runs the island_off bench
+alone. --device runs a copy of the schematic with other sizes, and --netlist runs
+another netlist of the cell, such as the one that signoff extract writes. The
+shifters' sweep, static and island_off benches in benches/ run the same decks and
 decisions with signoff's corner and netlist.
 """
 
@@ -21,6 +22,7 @@ import shutil
 import subprocess
 
 import edges
+import settling
 
 DECKS = pathlib.Path(__file__).resolve().parent
 ROOT = DECKS.parents[1]
@@ -45,6 +47,15 @@ COARSE, FINE, FINE_STEPS = 0.02, 0.002, 9
 # left the 6.4 ns rising delay of daxlate_lshc_1 at ss 11% short with a 2 ns step.
 FIRST_EDGES, FIRST_STEP = 2, 0.5e-9
 STEADY_EDGES, STEADY_STEP = 28, 2e-9
+
+# Static and island_off runs start from the DC point with A low. A rises at 1 us and,
+# where A ends low, falls at 3 us. The island's VDDL ramps to 0 V over 10 us from
+# 1 ms. The largest time step is 1 ms, and the clock source's corners hold it to
+# about an eighth of the time since the origin.
+RISE, FALL, EDGE = 1e-6, 3e-6, 100e-12
+RAMP_START, RAMP = 1e-3, 10e-6
+SETTLING_STEP = 1e-3
+ISLAND_CASES = {"0": "held_low", "1": "following"}
 
 # The layout engine draws only gate lengths whose contacts land on its diffusion columns.
 LENGTH_FIRST, LENGTH_PITCH, LENGTH_STEPS = 0.13, 0.51, 8
@@ -174,9 +185,10 @@ class Runner:
                 raise Failed(f"no device {name} with w, l and ng in the schematic")
         return text
 
-    def simulate(self, corner, deck, folder_name, schematic, variant, steps=None):
+    def simulate(self, corner, deck, folder_name, schematic, variant, steps=None, files=None):
         """Runs a deck in a folder of its own. steps maps the sweep deck's control
-        parameters (first, step_size, steps, edges, starts, largest, precise) to their values."""
+        parameters (first, step_size, steps, edges, starts, largest, precise) to their
+        values, and files maps the name of any other file that the deck includes to its text."""
         folder = self.build / variant / corner / folder_name
         shutil.rmtree(folder, ignore_errors=True)
         folder.mkdir(parents=True)
@@ -190,6 +202,8 @@ class Runner:
             f".csparam inner = {int(self.inner)}\n")
         if steps:
             (folder / "steps.inc").write_text("".join(f".csparam {name} = {value:.6g}\n" for name, value in steps.items()))
+        for name, text in (files or {}).items():
+            (folder / name).write_text(text)
         return ngspice(folder, f"{deck}.cir", f"{corner} {folder_name}"), folder
 
     def runs(self, corner, folder_name, schematic, variant, first, size, count, edge_count, starts, largest, precise=False):
@@ -236,36 +250,56 @@ class Runner:
         name = f"steady_{nominal:.3f}"
         return self.runs(corner, name, schematic, variant, nominal, FINE, 1, STEADY_EDGES, 1, STEADY_STEP)[round(nominal, 3)][0]
 
-    def static(self, corner, schematic, variant):
-        log, folder = self.simulate(corner, "static", "static", schematic, variant)
-        vdd = self.conditions[corner]["vdd"]
-        rows = re.findall(rf"^state ([01])" + rf" ({NUMBER})" * 7 + r"\s*$", log, re.M)
-        if [row[0] for row in rows] != ["0", "1"]:
-            raise Failed(f"{corner} static: the two states were not printed, see {folder / 'ngspice.log'}")
+    def settled_runs(self, corner, deck, schematic, variant, origin, cases, columns):
+        """{case: settling.Settled} of a deck that runs each case to 1.024 s after the
+        origin, writes the columns to DECK_CASE.txt and echoes "CASE" lines in order.
+        X, Q1 and Q2 must settle."""
+        timing = "".join(f".param {name} = {value:.9g}\n" for name, value in (
+            ("rise", RISE), ("fall", FALL), ("edge", EDGE), ("ramp_start", RAMP_START), ("ramp_end", RAMP_START + RAMP)))
+        timing += f".csparam largest = {SETTLING_STEP:.9g}\n.csparam stop = {origin + settling.SAMPLES[-1] + SETTLING_STEP:.9g}\n"
+        timing += settling.clock_source(origin)
+        log, folder = self.simulate(corner, deck, deck, schematic, variant, files={"timing.inc": timing})
 
+        word = {"static": "state", "island_off": "case"}[deck]
+        printed = re.findall(rf"^{word} (\S+)\s*$", log, re.M)
+        if printed != list(cases):
+            raise Failed(f"{corner} {deck}: the cases {' '.join(cases)} were not printed in order, see {folder / 'ngspice.log'}")
+
+        vdd = self.conditions[corner]["vdd"]
+        found = {}
+        for case in cases:
+            times, values = edges.read_waves(folder / f"{deck}_{case}.txt", len(columns))
+            try:
+                found[case] = settling.judge(times, dict(zip(columns, values)), vdd, origin, ("x", "q1", "q2"))
+            except Failed as error:
+                raise Failed(f"{corner} {deck} {word} {case}: {error}, see {folder}")
+
+        # The settling of each case, for reading beside the waveforms
+        (folder / "judged.txt").write_text("".join(
+            f"{word} {case}: settled at {run.settled_s * 1e3:.0f} ms; largest move over each doubling "
+            + ", ".join(f"{name} {moved * 1e3:.3g} mV to {now * 1e3:.0f} ms" for now, moved, name in run.moves) + "\n"
+            for case, run in found.items()))
+        return found
+
+    def static(self, corner, schematic, variant):
+        """Each input state's current from VDD and VDDL, and the distance of Q1 and Q2
+        from their rails as a fraction of VDD, once settled after the edge that set it."""
+        runs = self.settled_runs(corner, "static", schematic, variant, FALL + EDGE, ["0", "1"],
+                                 ["x", "q1", "q2", "from_vdd", "from_vddl"])
+        vdd = self.conditions[corner]["vdd"]
         figures = {}
-        for state, out, q1_low, q1_high, q2_low, q2_high, from_vdd, from_vddl in rows:
-            out = float(out) / vdd
+        for state, run in runs.items():
+            values = run.settled
+            out = values["x"] / vdd
             if not (out >= HIGH if state == "1" else out <= LOW):
-                raise Failed(f"{corner} static: X is at {out:.3f} of VDD with A = {state}")
+                raise Failed(f"{corner} static: X is at {out:.3f} of VDD with A = {state} once settled")
 
             # Q1 is high while A is low, and Q2 the other way round.
-            q1, q2 = (q1_high, q2_low) if state == "0" else (q1_low, q2_high)
-            figures[f"a{state}_supply_na"] = (float(from_vdd) + float(from_vddl)) * 1e9
-            figures[f"a{state}_q1_held"] = abs(float(q1)) / vdd
-            figures[f"a{state}_q2_held"] = abs(float(q2)) / vdd
-        return figures
-
-    def supplies(self, corner, schematic, variant):
-        """X and the current from both supplies, A low, with one supply at 0 V."""
-        log, folder = self.simulate(corner, "supplies", "supplies", schematic, variant)
-        rows = re.findall(rf"^supply (vddl_off|vdd_off)" + rf" ({NUMBER})" * 3 + r"\s*$", log, re.M)
-        if [row[0] for row in rows] != ["vddl_off", "vdd_off"]:
-            raise Failed(f"{corner} supplies: the two cases were not printed, see {folder / 'ngspice.log'}")
-        figures = {}
-        for case, out, from_vdd, from_vddl in rows:
-            figures[f"{case}_x_v"] = float(out)
-            figures[f"{case}_supply_na"] = (float(from_vdd) + float(from_vddl)) * 1e9
+            q1, q2 = (vdd - values["q1"], values["q2"]) if state == "0" else (values["q1"], vdd - values["q2"])
+            figures[f"a{state}_supply_na"] = (values["from_vdd"] + values["from_vddl"]) * 1e9
+            figures[f"a{state}_q1_held"] = abs(q1) / vdd
+            figures[f"a{state}_q2_held"] = abs(q2) / vdd
+            figures[f"a{state}_settled_ms"] = run.settled_s * 1e3
         return figures
 
     def static_figures(self, corner, schematic, variant):
@@ -273,6 +307,29 @@ class Runner:
         figures = self.static(corner, schematic, variant)
         figures["supply_na"] = max(figures["a0_supply_na"], figures["a1_supply_na"])
         figures["held_worst"] = max(value for name, value in figures.items() if name.endswith("_held"))
+        return figures
+
+    def island_off(self, corner, schematic, variant):
+        """X's distance from the nearer rail as a fraction of VDD and the current from VDD,
+        1 ms after VDDL has ramped off and once settled, with A held low and with A
+        following VDDL down from high."""
+        runs = self.settled_runs(corner, "island_off", schematic, variant, RAMP_START + RAMP, list(ISLAND_CASES),
+                                 ["x", "q1", "q2", "from_vdd"])
+        vdd = self.conditions[corner]["vdd"]
+        figures = {}
+        for case, run in runs.items():
+            name = ISLAND_CASES[case]
+            for when, values in (("1ms", run.first), ("settled", run.settled)):
+                figures[f"{name}_{when}_out_level"] = min(abs(values["x"]), abs(vdd - values["x"])) / vdd
+                figures[f"{name}_{when}_supply_na"] = values["from_vdd"] * 1e9
+            figures[f"{name}_settled_ms"] = run.settled_s * 1e3
+        return figures
+
+    def island_off_figures(self, corner, schematic, variant):
+        """Both cases' figures, and the worse of the cases and times for each figure."""
+        figures = self.island_off(corner, schematic, variant)
+        figures["out_level"] = max(value for name, value in figures.items() if name.endswith("_out_level"))
+        figures["supply_na"] = max(value for name, value in figures.items() if name.endswith("_supply_na"))
         return figures
 
     def corner_figures(self, corner, schematic, variant):
@@ -359,6 +416,8 @@ class Runner:
         parser.add_argument("--device", action="append", type=device_size, default=[], metavar="NAME=FINGERSxWIDTH[xLENGTH]",
                             help="run a copy of the schematic with this device resized, finger width and length in um")
         parser.add_argument("--netlist", metavar="PATH", help="run this netlist of the cell in place of the schematic")
+        parser.add_argument("--island-off", action="store_true",
+                            help="run the island_off bench alone, which gates nothing here")
         options = parser.parse_args()
         if options.netlist and options.device:
             parser.error("--netlist and --device exclude each other")
@@ -378,8 +437,9 @@ class Runner:
         # Every job runs one ngspice process at a time.
         failed = False
         corners = options.corner or CORNERS
+        figures_of = self.island_off_figures if options.island_off else self.corner_figures
         with concurrent.futures.ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            jobs = {corner: pool.submit(self.corner_figures, corner, schematic, variant) for corner in corners}
+            jobs = {corner: pool.submit(figures_of, corner, schematic, variant) for corner in corners}
 
         for corner, job in jobs.items():
             try:
@@ -390,6 +450,6 @@ class Runner:
                 continue
             for name, value in figure_lines(figures):
                 print(f"{corner}.{name} = {value}")
-            if figures["vddl_min"] is None or not figures["converts_at_nominal"]:
+            if not options.island_off and (figures["vddl_min"] is None or not figures["converts_at_nominal"]):
                 failed = True
         return 1 if failed else 0

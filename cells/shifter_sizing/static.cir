@@ -1,32 +1,36 @@
-* DC points of CELL in both input states
+* CELL driven into each input state and left to settle
 
-* The sizing runner writes corner.inc and cell.spice and puts the cell's name for CELL.
+* The sizing runner writes corner.inc, timing.inc and cell.spice and puts the
+* cell's name for CELL. timing.inc sets the times of the edges and holds the
+* clock source whose corners set the time step.
 .include corner.inc
+.include timing.inc
 .include cell.spice
 
 .param vddl = {vddl_nominal * vddl_scale}
-.param a_high = 0
+.param state = 0
 
+* A rises and, for the state with A low, falls again. The cell starts from the
+* DC point with A low, so each state is reached by an edge.
 vvdd vdd 0 {vdd}
 vvddl vddl 0 {vddl}
 vvss vss 0 0
-va a 0 {a_high * vddl}
+va a 0 pwl(0 0 {rise} 0 {rise + edge} {vddl} {fall} {vddl} {fall + edge} {state * vddl})
 xcell a x vdd vddl vss CELL
 cload x 0 5f
 
+* Gear integration, as in the island_off deck
 .control
+set wr_singlescale
 foreach state 0 1
-  alterparam a_high = $state
+  alterparam state = $state
   reset
-  op
-  let out = v(x)
-  let q1_low = v(xcell.q1)
-  let q1_high = v(vdd) - v(xcell.q1)
-  let q2_low = v(xcell.q2)
-  let q2_high = v(vdd) - v(xcell.q2)
+  option method=gear
+  tran $&largest $&stop
   let from_vdd = -i(vvdd)
   let from_vddl = -i(vvddl)
-  echo "state $state $&out $&q1_low $&q1_high $&q2_low $&q2_high $&from_vdd $&from_vddl"
+  wrdata static_{$state}.txt v(x) v(xcell.q1) v(xcell.q2) from_vdd from_vddl
+  echo "state $state"
 end
 quit
 .endc
