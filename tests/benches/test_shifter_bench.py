@@ -2,8 +2,9 @@
 
 The decks' own decisions are the sizing runner's, tested in tests/sizing. These
 cases check what the bench adds: the nominal VDDL from signoff's parameters, the
-header it keeps, the lines of a sweep with and without a working range, and the
-supply-down runs, on logs and figures written by hand.
+header it keeps, the lines of a sweep with and without a working range, the lines of
+the static and island_off benches, and the storage nodes that those two need, on
+figures and netlists written by hand.
 """
 
 import importlib.util
@@ -145,40 +146,55 @@ def test_steady_state_failing_everywhere():
     assert lines["no_conversion"] == "0"
 
 
-# Supply-down runs
+# Static and island_off lines
 
-@pytest.fixture
-def runner(tmp_path):
-    return bench.Runner("daxlate_lsh_1", {"ss": 0.40}, build=tmp_path)
-
-
-def feed(runner, monkeypatch, tmp_path, text):
-    def simulate(corner, deck, folder_name, schematic, variant, steps=None):
-        return text, tmp_path
-    monkeypatch.setattr(runner, "simulate", simulate)
-
-
-def test_supplies_read_both_cases(runner, monkeypatch, tmp_path):
-    feed(runner, monkeypatch, tmp_path, "supply vddl_off 1e-9 2e-12 0\nsupply vdd_off 3e-12 0 4e-13\n")
-    found = runner.supplies("ss", "", "extracted")
-    assert found["vddl_off_x_v"] == pytest.approx(1e-9)
-    assert found["vddl_off_supply_na"] == pytest.approx(0.002)
-    assert found["vdd_off_supply_na"] == pytest.approx(0.0004)
+def test_static_lines():
+    found = {"a0_supply_na": 0.22, "a0_q1_held": 0.0015, "a0_q2_held": 4e-6, "a0_settled_ms": 16.0,
+             "a1_supply_na": 0.25, "a1_q1_held": 3e-6, "a1_q2_held": 0.001, "a1_settled_ms": 32.0,
+             "supply_na": 0.25, "held_worst": 0.0015}
+    lines = bench.static_lines(found)
+    assert lines[:2] == ["held_worst = 0.0015", "supply_na = 0.25"]
+    assert parsed(lines)["a1_settled_ms"] == "32"
+    assert not [line for line in lines if "off" in line]
 
 
-@pytest.mark.parametrize("text", ["supply vddl_off 1e-9 2e-12 0\n",
-                                  "supply vdd_off 3e-12 0 4e-13\nsupply vddl_off 1e-9 2e-12 0\n",
-                                  "supply vddl_off 1e-9 2e-12\nsupply vdd_off 3e-12 0 4e-13\n",
-                                  "supply vddl_off 1e-9 2e-12 x\nsupply vdd_off 3e-12 0 4e-13\n"])
-def test_supplies_missing_or_garbled_fail(runner, monkeypatch, tmp_path, text):
-    feed(runner, monkeypatch, tmp_path, text)
-    with pytest.raises(bench.Failed, match="two cases"):
-        runner.supplies("ss", "", "extracted")
+def test_island_off_lines():
+    found = {"held_low_1ms_out_level": 3e-8, "held_low_1ms_supply_na": 0.16, "held_low_settled_out_level": 3e-8,
+             "held_low_settled_supply_na": 0.17, "held_low_settled_ms": 16.0,
+             "following_1ms_out_level": 0.34, "following_1ms_supply_na": 3823.0, "following_settled_out_level": 0.44,
+             "following_settled_supply_na": 3848.0, "following_settled_ms": 64.0, "out_level": 0.44, "supply_na": 3848.0}
+    lines = bench.island_off_lines(found)
+    assert lines[:2] == ["out_level = 0.44", "supply_na = 3848"]
+    printed = parsed(lines)
+    assert printed["following_1ms_out_level"] == "0.34" and printed["held_low_settled_ms"] == "16"
+    assert len(printed) == len(found)
+
+
+EXTRACTED = """\
+* CELL, extracted
+.subckt CELL A X VDD VDDL VSS
+X3 q1 A VSS VSS sg13_lv_nmos w=0.63u l=0.13u
+X21 q2 an VSS VSS sg13_lv_nmos w=0.63u l=0.13u
+Cw34 VSS q1 1.1e-15
+.ends
+"""
+
+
+@pytest.mark.parametrize("text, named", [
+    (EXTRACTED, True),
+    (EXTRACTED.upper().replace(".SUBCKT", ".subckt"), True),
+    (EXTRACTED.replace("X21 q2", "X21 n_7"), False),
+    (EXTRACTED.replace("X21 q2", "X21 n_7").replace("* CELL, extracted", "* q2 was renamed"), False),
+    (EXTRACTED.replace("q1", "q10"), False),
+])
+def test_storage_nodes_named(text, named):
+    assert bench.names_storage_nodes(text) is named
 
 
 # Command line
 
-@pytest.mark.parametrize("argv", [[], ["sweep"], ["settle", "daxlate_lsh_1"], ["sweep", "nokit_cell"]])
+@pytest.mark.parametrize("argv", [[], ["sweep"], ["settle", "daxlate_lsh_1"], ["island", "daxlate_lsh_1"],
+                                  ["sweep", "nokit_cell"], ["island_off", "daxlate_lsh_1", "tt"]])
 def test_usage(environ, argv):
     assert bench.main(argv, environ) == 2
 
@@ -225,3 +241,55 @@ def test_sweep_failure_fails_main(environ, tmp_path, monkeypatch):
         raise bench.Failed("ss sweep: 3 of 124 runs printed in order")
     monkeypatch.setattr(bench.Runner, "sweep_figures", fails)
     assert bench.main(["sweep", "daxlate_lsh_1"], environ) == 1
+
+
+# Static and island_off through main()
+
+@pytest.fixture
+def netlist(environ, tmp_path):
+    def write(text):
+        path = tmp_path / "cells.spice"
+        path.write_text(text.replace("CELL", "daxlate_lsh_1"))
+        environ["SIGNOFF_NETLIST"] = str(path)
+    return write
+
+
+def test_island_off_printed_by_main(environ, netlist, monkeypatch, capsys):
+    netlist(EXTRACTED)
+    found = {"following_settled_out_level": 0.44, "out_level": 0.44, "supply_na": 3848.0}
+    monkeypatch.setattr(bench.Runner, "island_off_figures", lambda self, corner, schematic, variant: found)
+    assert bench.main(["island_off", "daxlate_lsh_1"], environ) == 0
+    lines = parsed(capsys.readouterr().out.splitlines())
+    assert lines == {"nominal_vddl": "0.400", "out_level": "0.44", "supply_na": "3848", "following_settled_out_level": "0.44"}
+
+
+@pytest.mark.parametrize("kind", ["static", "island_off"])
+def test_settling_benches_need_storage_nodes(environ, netlist, monkeypatch, capsys, kind):
+    """Without Q1 and Q2 the static and island_off benches fail before any run."""
+    netlist(EXTRACTED.replace("q2", "n_7"))
+    for name in ("static_figures", "island_off_figures"):
+        monkeypatch.setattr(bench.Runner, name, lambda *args: pytest.fail("no run may start"))
+    assert bench.main([kind, "daxlate_lsh_1"], environ) == 1
+    assert "no nets Q1 and Q2" in capsys.readouterr().err
+
+
+def test_sweep_runs_without_storage_nodes(environ, netlist, monkeypatch):
+    """A faulted layout's extraction renames the inner nets, and the sweep reads X alone."""
+    netlist(EXTRACTED.replace("q2", "n_7"))
+    seen = []
+
+    def sweep(self, corner, schematic, variant):
+        seen.append(self.inner)
+        return figures(0.392)
+    monkeypatch.setattr(bench.Runner, "sweep_figures", sweep)
+    assert bench.main(["sweep", "daxlate_lsh_1"], environ) == 0
+    assert seen == [False]
+
+
+def test_island_off_failure_fails_main(environ, netlist, monkeypatch):
+    netlist(EXTRACTED)
+
+    def fails(self, corner, schematic, variant):
+        raise bench.Failed("ss island_off case 1: q1 still moves 9 mV over the doubling to 1024 ms")
+    monkeypatch.setattr(bench.Runner, "island_off_figures", fails)
+    assert bench.main(["island_off", "daxlate_lsh_1"], environ) == 1
