@@ -44,11 +44,13 @@ def clock_source(origin):
 
 @dataclasses.dataclass
 class Settled:
-    """The columns of one run at 1 ms after the origin and once settled."""
+    """The columns of one run at 1 ms after the origin and once settled, and at a
+    time before the origin where one is asked for."""
     first: dict
     settled: dict
     settled_s: float
     moves: list
+    before: dict | None = None
 
 
 def span(times, values, begin, end):
@@ -59,9 +61,10 @@ def span(times, values, begin, end):
     return max(found) - min(found)
 
 
-def judge(times, columns, vdd, origin, moving):
+def judge(times, columns, vdd, origin, moving, before=None):
     """Settled of a run whose columns map a name to its values at times. The names in
-    moving are the nodes that must settle."""
+    moving are the nodes that must settle, and before is a time, in s from the start
+    of the run, at which the columns are read too."""
     if times[-1] < origin + SAMPLES[-1]:
         raise Failed(f"the run ends at {times[-1]:.6g} s, before the last sample at {origin + SAMPLES[-1]:.6g} s")
 
@@ -69,11 +72,11 @@ def judge(times, columns, vdd, origin, moving):
         return {name: edges.level_at(times, values, origin + when) for name, values in columns.items()}
 
     moves = []
-    for before, now in zip(SAMPLES, SAMPLES[1:]):
-        largest = max(((span(times, columns[name], origin + before, origin + now), name) for name in moving))
+    for last, now in zip(SAMPLES, SAMPLES[1:]):
+        largest = max(((span(times, columns[name], origin + last, origin + now), name) for name in moving))
         moves.append((now, *largest))
         if now >= SETTLE_FROM and largest[0] < MOVE * vdd:
-            return Settled(at(FIRST_SAMPLE), at(now), now, moves)
+            return Settled(at(FIRST_SAMPLE), at(now), now, moves, None if before is None else at(before - origin))
     now, moved, name = moves[-1]
     raise Failed(f"{name} still moves {moved * 1e3:.3g} mV over the doubling to {now * 1e3:.0f} ms, "
                  f"against {MOVE * vdd * 1e3:.3g} mV")

@@ -250,10 +250,10 @@ class Runner:
         name = f"steady_{nominal:.3f}"
         return self.runs(corner, name, schematic, variant, nominal, FINE, 1, STEADY_EDGES, 1, STEADY_STEP)[round(nominal, 3)][0]
 
-    def settled_runs(self, corner, deck, schematic, variant, origin, cases, columns):
+    def settled_runs(self, corner, deck, schematic, variant, origin, cases, columns, before=None):
         """{case: settling.Settled} of a deck that runs each case to 1.024 s after the
-        origin, writes the columns to DECK_CASE.txt and echoes "CASE" lines in order.
-        X, Q1 and Q2 must settle."""
+        origin, writes the columns to DECK_CASE.txt and echoes "WORD CASE" lines in
+        order. X, Q1 and Q2 must settle. The columns are also read at the time before."""
         timing = "".join(f".param {name} = {value:.9g}\n" for name, value in (
             ("rise", RISE), ("fall", FALL), ("edge", EDGE), ("ramp_start", RAMP_START), ("ramp_end", RAMP_START + RAMP)))
         timing += f".csparam largest = {SETTLING_STEP:.9g}\n.csparam stop = {origin + settling.SAMPLES[-1] + SETTLING_STEP:.9g}\n"
@@ -270,7 +270,7 @@ class Runner:
         for case in cases:
             times, values = edges.read_waves(folder / f"{deck}_{case}.txt", len(columns))
             try:
-                found[case] = settling.judge(times, dict(zip(columns, values)), vdd, origin, ("x", "q1", "q2"))
+                found[case] = settling.judge(times, dict(zip(columns, values)), vdd, origin, ("x", "q1", "q2"), before)
             except Failed as error:
                 raise Failed(f"{corner} {deck} {word} {case}: {error}, see {folder}")
 
@@ -314,11 +314,17 @@ class Runner:
         1 ms after VDDL has ramped off and once settled, with A held low and with A
         following VDDL down from high."""
         runs = self.settled_runs(corner, "island_off", schematic, variant, RAMP_START + RAMP, list(ISLAND_CASES),
-                                 ["x", "q1", "q2", "from_vdd"])
+                                 ["x", "q1", "q2", "from_vdd"], before=RAMP_START)
         vdd = self.conditions[corner]["vdd"]
         figures = {}
         for case, run in runs.items():
             name = ISLAND_CASES[case]
+
+            # The island must go off from the state that A set.
+            out = run.before["x"] / vdd
+            if not (out >= HIGH if case == "1" else out <= LOW):
+                raise Failed(f"{corner} island_off: X is at {out:.3f} of VDD with A {'high' if case == '1' else 'low'} "
+                             f"as VDDL begins to ramp")
             for when, values in (("1ms", run.first), ("settled", run.settled)):
                 figures[f"{name}_{when}_out_level"] = min(abs(values["x"]), abs(vdd - values["x"])) / vdd
                 figures[f"{name}_{when}_supply_na"] = values["from_vdd"] * 1e9

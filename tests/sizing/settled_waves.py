@@ -1,7 +1,8 @@
 """Runs of the static and island_off decks written by hand.
 
 Each column is a function of the time after the run's origin, sampled at the
-deck's breakpoints, so a node's level at each sample time is exact. install()
+deck's breakpoints and, for island_off, where VDDL begins to ramp, so a node's
+level at each sample time is exact. install()
 replaces a runner's simulate() by one that writes a wrdata file for each case and
 echoes the case lines, as the decks do.
 """
@@ -45,7 +46,8 @@ def text(deck, columns, end=None):
     """A wrdata file of the columns, {name: function of time after the origin}."""
     origin = ORIGIN[deck]
     stop = origin + settling.SAMPLES[-1] + 1e-3 if end is None else end
-    times = [0.0, origin / 2] + [time for time in settling.breakpoints(origin) if time < stop] + [stop]
+    before = [time for time in (origin / 2, shifter_sizing.RAMP_START, origin) if time <= origin]
+    times = sorted({0.0, *before, *(time for time in settling.breakpoints(origin) if time < stop), stop})
     return "".join(" ".join(f"{value:.12e}" for value in
                             [time] + [columns[name](time - origin) for name in COLUMNS[deck]]) + "\n"
                    for time in times)

@@ -128,15 +128,43 @@ def test_breakpoints_hold_the_step():
 
 # Island off
 
+def from_rail(x, level):
+    """X at a rail until VDDL begins to ramp, as A leaves it in each case."""
+    return lambda after: level if after < -settled_waves.shifter_sizing.RAMP / 2 else x(after)
+
+
 @pytest.fixture
 def island(runner, monkeypatch, tmp_path):
     """Installs the two cases' columns, each {name: level or function}, and returns
-    the runner's island_off figures at a corner."""
-    def run(held_low, following, corner="tt", **options):
+    the runner's island_off figures at a corner. Before the ramp X is low in the
+    held-low case and high in the following one, unless before_ramp is set."""
+    def run(held_low, following, corner="tt", before_ramp=False, **options):
         cases = {"0": columns(**held_low), "1": columns(**following)}
+        if not before_ramp:
+            cases["0"]["x"] = from_rail(cases["0"]["x"], 0.0)
+            cases["1"]["x"] = from_rail(cases["1"]["x"], VDD[corner])
         settled_waves.install(runner, monkeypatch, tmp_path, "island_off", cases, **options)
         return runner.island_off_figures(corner, "", "schematic")
     return run
+
+
+@pytest.mark.parametrize("case", ["held_low", "following"])
+@pytest.mark.parametrize("inside", [True, False])
+def test_state_before_the_ramp(island, case, inside):
+    """X stands a hair inside or outside 10% of VDD from the rail that A set, as VDDL
+    begins to ramp, and goes to the low rail by 1 ms after."""
+    vdd = VDD["tt"]
+    distance = 0.1 * vdd + (-HAIR if inside else HAIR)
+    before = distance if case == "held_low" else vdd - distance
+
+    x = from_rail(constant(0.0), before)
+    held_low = {"x": x if case == "held_low" else constant(0.0)}
+    following = {"x": x if case == "following" else from_rail(constant(0.0), vdd)}
+    if inside:
+        assert island(held_low, following, before_ramp=True)["out_level"] == pytest.approx(0.0)
+    else:
+        with pytest.raises(settling.Failed, match=f"X is at .* with A {'low' if case == 'held_low' else 'high'} as VDDL"):
+            island(held_low, following, before_ramp=True)
 
 
 @pytest.mark.parametrize("corner", ["tt", "ss"])
