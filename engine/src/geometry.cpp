@@ -256,11 +256,19 @@ void check_devices(const Cell& cell, const Geometry& g) {
 
     std::string well = d.kind == 'n' ? "VSS" : (d.band == "vddl" ? "VDDL" : "VDD");
     if (d.bulk != well) throw InputError(where + ": bulk must be " + well + " in band " + d.band);
-    if (is_power(d.gate)) throw InputError(where + ": a gate tied to a supply is not drawn");
+    std::string supply = d.band == "vddl" ? std::string("VDDL") : band.power;
+
+    // A tied gate's contact is joined to a diffusion column of its own device
+    // on the supply, so that supply must be the band's and on the device.
+    if (is_power(d.gate) && d.gate != supply)
+      throw InputError(where + ": the gate is on " + d.gate + ", which band " + d.band +
+                       " cannot reach; a gate is tied only to its band's supply, " + supply);
+    if (is_power(d.gate) && d.source != supply && d.drain != supply)
+      throw InputError(where + ": the gate is on " + supply + ", but no diffusion column of " + d.name + " is on " +
+                       supply + " to tie it to");
     for (auto& net : {d.source, d.drain}) {
       if (!is_power(net)) continue;
-      if (net != (d.band == "vddl" ? std::string("VDDL") : band.power))
-        throw InputError(where + ": " + net + " cannot be reached from band " + d.band);
+      if (net != supply) throw InputError(where + ": " + net + " cannot be reached from band " + d.band);
     }
   }
 
@@ -272,5 +280,9 @@ void check_devices(const Cell& cell, const Geometry& g) {
       throw InputError(d.name + " (line " + std::to_string(d.line) + "): gate net '" + d.gate +
                        "' reaches no diffusion and no port, so it floats");
 }
+
+std::string gate_route(const Device& d) { return is_power(d.gate) ? "tie " + d.name : d.gate; }
+
+bool is_tie(const std::string& net) { return net.compare(0, 4, "tie ") == 0; }
 
 }  // namespace daxlate

@@ -58,7 +58,7 @@ std::vector<Terminal> terminals(const Cell& cell, const Geometry& g, const Solut
     if (contact == s.contact.end()) broken(d.name + " has no gate contact");
     if (contact->second < start || contact->second > start + g.device_columns(d))
       broken(d.name + " has its gate contact off the device");
-    out.push_back({&d, d.gate, -1, contact->second, true});
+    out.push_back({&d, gate_route(d), -1, contact->second, true});
   }
   return out;
 }
@@ -294,7 +294,12 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
     }
 
     // gate fingers to the track, a poly bar over them and one contact
-    int y = track_y(band.channel, d.gate, s.contact.at(d.name));
+    int y = track_y(band.channel, gate_route(d), s.contact.at(d.name));
+    if (is_tie(gate_route(d))) {
+      // a tied gate's stub, from its supply column to the contact
+      int x = g.x(s.contact.at(d.name));
+      add("Metal1", d.gate, "", x - m1, channel_edge, x + m1, band.side == Side::lower ? y + m1 : y - m1);
+    }
     int pitch = g.finger_columns(d);
     int first_gate = 0, last_gate = 0;
     for (int i = 0; i < d.fingers; ++i) {
@@ -309,9 +314,11 @@ std::vector<Shape> cell_shapes(const Cell& cell, const Geometry& g, const Soluti
     add("Metal1", d.gate, "", xc - cont - g.cont_m1_endcap, y - m1, xc + cont + g.cont_m1_endcap, y + m1);
   }
 
-  // segments, and the jog of a dogleg between its two tracks
+  // Segments, and the jog of a dogleg between its two tracks. A tie's wire
+  // lies inside its contact's pad.
   for (int ch = 0; ch < 2; ++ch)
     for (auto& [net, r] : s.routes[ch]) {
+      if (is_tie(net)) continue;
       int y = track_y(ch, net, r.left);
       if (r.dogleg < 0) {
         add("Metal1", net, "", g.x(r.left) - m1, y - m1, g.x(r.right) + m1, y + m1);
@@ -524,6 +531,25 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
     bool metal2 = !t.gate && s.metal2_stubs.count({t.device->name, t.index});
     pins.push_back({t.net, band.channel, band.side, t.gate, t.column, metal2});
   }
+
+  // A tied gate's contact sits on a supply column of its own device, where
+  // its stub is a pin of the tie, and the tie's wire is that one column.
+  for (auto& t : all) {
+    if (!t.gate || !is_tie(t.net)) continue;
+    const Device& d = *t.device;
+    bool on_supply = false;
+    for (int j = 0; j <= d.fingers; ++j)
+      on_supply |= (j % 2 ? d.drain : d.source) == d.gate && terminal_column(g, d, s, j) == t.column;
+    if (!on_supply)
+      broken(d.name + " has its gate tied to " + d.gate + ", but its contact on column " + std::to_string(t.column) +
+             " is on no " + d.gate + " column of " + d.name);
+    auto& band = g.bands.at(d.band);
+    auto it = s.routes[band.channel].find(t.net);
+    if (it != s.routes[band.channel].end() &&
+        (it->second.left != t.column || it->second.right != t.column || it->second.dogleg >= 0))
+      broken(t.net + " has a wire beyond its contact's column " + std::to_string(t.column));
+    pins.push_back({t.net, band.channel, band.side, false, t.column, false});
+  }
   for (auto& p : pins) {
     auto it = s.routes[p.channel].find(p.net);
     if (it == s.routes[p.channel].end()) broken(p.net + " has no track in channel " + std::to_string(p.channel));
@@ -660,6 +686,14 @@ void check_solution(const Cell& cell, const Geometry& g, const Solution& s) {
       int ch = g.bands.at(t.device->band).channel;
       boost::add_edge(v, segment[ch].at(t.net), graph);
     }
+  }
+  // a tie joins its supply through its stub and the supply column's strip
+  for (auto& d : cell.devices) {
+    std::string tie = gate_route(d);
+    if (!is_tie(tie)) continue;
+    int v = segment[g.bands.at(d.band).channel].at(tie);
+    boost::add_edge(v, anchor[d.gate], graph);
+    members[d.gate].push_back(v);
   }
   std::vector<int> component(boost::num_vertices(graph));
   boost::connected_components(graph, component.data());

@@ -308,8 +308,8 @@ class Encoder {
     bool gate;
     z3::expr column;   // a diffusion column, or the gate's contact
     std::string device;
-    int terminal;      // diffusion index, or -1 for the gate
-    z3::expr metal2;   // a diffusion stub on Metal2, false for gates
+    int terminal;      // diffusion index, or -1 for the gate and a tie's stub
+    z3::expr metal2;   // a diffusion stub on Metal2, false for gates and ties
   };
 
   // One straight piece of a net's wire on a track.
@@ -411,6 +411,13 @@ std::string placement_json(const Cell& cell, const Geometry& geometry, const Sol
 std::string json_string(const std::string& text);
 
 bool is_power(const std::string& net);
+
+// The net that a device's gate is routed on. A gate tied to its band's
+// supply is routed as a net of its own, "tie DEVICE", which no SPICE name can
+// be, since a name holds no blank. Its wire is the contact's pad on one track,
+// and its Metal1 stub joins the contact to a supply column of the device.
+std::string gate_route(const Device& d);
+bool is_tie(const std::string& net);
 
 struct SearchOptions {
   unsigned seed = 1;

@@ -24,7 +24,9 @@ z3::expr apart(const z3::expr& a, const z3::expr& b, int gap) { return a - b >= 
 // Pins: every signal diffusion terminal that is not a stack or strap column,
 // and one contact for each device's gate. The contact serves all fingers
 // through a poly bar on the track, and may sit on any column of the device,
-// which takes a poly jog at the two ends.
+// which takes a poly jog at the two ends. A tied gate's contact sits on a
+// supply column of its own device, and a Metal1 stub from that column, a pin
+// of the tie's net, joins it to the PCell's strip and so to the rail.
 void Encoder::collect_pins() {
   auto& c = context_;
   const auto& g = geometry_;
@@ -45,7 +47,14 @@ void Encoder::collect_pins() {
     z3::expr contact = c.int_const(("contact_" + d.name).c_str());
     solver_.add(contact >= s && contact <= s + g.device_columns(d));
     contacts_.emplace(d.name, contact);
-    pins_.push_back({d.gate, band.channel, band.side, true, contact, d.name, -1, c.bool_val(false)});
+    std::string gate = gate_route(d);
+    pins_.push_back({gate, band.channel, band.side, true, contact, d.name, -1, c.bool_val(false)});
+    if (!is_tie(gate)) continue;
+    z3::expr on_supply = c.bool_val(false);
+    for (int j = 0; j <= d.fingers; ++j)
+      if ((j % 2 ? d.drain : d.source) == d.gate) on_supply = on_supply || contact == column_of(d, j);
+    solver_.add(on_supply);
+    pins_.push_back({gate, band.channel, band.side, false, contact, d.name, -1, c.bool_val(false)});
   }
   for (auto& p : pins_) {
     nets_[p.channel].insert(p.net);
@@ -81,6 +90,7 @@ void Encoder::encode_spans() {
       z3::expr r = c.int_const(("right_" + tag).c_str());
       solver_.add(l >= 0 && r <= limit_ && l <= r);
       if (!diffusion_in_[ch].count(net)) solver_.add(r - l >= g.area_columns);
+      if (is_tie(net)) solver_.add(l == r);
       lefts_[ch].emplace(net, l);
       rights_[ch].emplace(net, r);
     }
@@ -126,6 +136,12 @@ void Encoder::encode_routing() {
       tracks_[ch].emplace(net, t);
       lefts_[ch].emplace(net, l);
       rights_[ch].emplace(net, r);
+
+      // A tie's wire is the contact's pad on its stub's column.
+      if (is_tie(net)) {
+        solver_.add(l == r);
+        continue;
+      }
 
       // A port keeps one straight pin, and a net with no diffusion in the
       // channel keeps one segment for the Metal1 area rule.
@@ -409,7 +425,7 @@ void Encoder::encode_poly(int channel) {
     z3::expr e = s + g.device_columns(d);
     const z3::expr& k = contacts_.at(d.name);
     spans.push_back({&d, band.side, z3::ite(k == s, s, s + 1), z3::ite(k == e, e, e - 1), s, e, k,
-                     track_at(d.gate, channel, k)});
+                     track_at(gate_route(d), channel, k)});
   }
 
   for (size_t a = 0; a < spans.size(); ++a)
@@ -418,7 +434,7 @@ void Encoder::encode_poly(int channel) {
       auto &A = spans[a], &B = spans[b];
       const z3::expr& ta = A.track;
       const z3::expr& tb = B.track;
-      bool same_net = A.device->gate == B.device->gate;
+      bool same_net = gate_route(*A.device) == gate_route(*B.device);
 
       // facing bands, lower A and upper B
       if (A.side == Side::lower && B.side == Side::upper) {

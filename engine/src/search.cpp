@@ -131,7 +131,9 @@ Solution search_width(const Cell& cell, const Geometry& g, const SearchOptions& 
              << encoder.rlimit_used() << " seconds " << seconds_since(begin) << "\n";
       if (result == Result::unknown)
         throw std::runtime_error("z3 gave unknown minimising the blocked tracks at " + std::to_string(blocked - 1) +
-                                 "; the build stops");
+                                 ", so no model with at most " + std::to_string(blocked - 1) +
+                                 " blocked router tracks is found or refuted, and " + std::to_string(blocked) +
+                                 " is not proven least; the build stops");
       if (result == Result::unsat) break;
       solution = encoder.solution();
       int now = blocked_tracks(cell, g, solution);

@@ -23,6 +23,8 @@ int failures = 0;
     }                                                                              \
   } while (0)
 
+std::string case_path(const std::string& file) { return cases + "/" + file; }
+
 Cell load(const std::string& name) {
   Cell cell = read_spice(cases + "/" + name + ".spice");
   read_floorplan(cases + "/" + name + ".floor", cell);
@@ -1176,6 +1178,140 @@ void search_report() {
   for (std::string line; std::getline(lines, line);) EXPECT(keys.count(line.substr(0, line.find(' '))));
 }
 
+
+// Whether the drawn shapes hold a tied gate's stub: Metal1 of its supply on
+// the contact's column, 160 wide, from the Activ's channel edge to the far
+// side of the contact's pad on its track.
+bool tie_drawn(const Cell& cell, const Geometry& g, const Solution& s, const Device& d) {
+  auto& band = g.bands.at(d.band);
+  int x = g.x(s.contact.at(d.name));
+  int y = g.track_y[band.channel][s.routes[band.channel].at(gate_route(d)).track];
+  int edge = band.top_aligned ? band.rail_edge - d.finger_width : band.rail_edge + d.finger_width;
+  int far = band.side == Side::lower ? y + g.m1_width / 2 : y - g.m1_width / 2;
+  for (auto& shape : cell_shapes(cell, g, s))
+    if (shape.layer == "Metal1" && shape.net == d.gate && shape.box[0] == x - 80 && shape.box[2] == x + 80 &&
+        shape.box[1] == std::min(edge, far) && shape.box[3] == std::max(edge, far))
+      return true;
+  return false;
+}
+
+// A tied gate in each kind of band: the inverter with an NMOS leaker gated
+// by VSS (five fingers of 630 nm, one end column on VSS) and a PMOS leaker
+// gated by VDD, in the lower row and in the upper one, and an island PMOS
+// gated by VDDL. Each is searched as the build does, passes the model check
+// and the lemmas, and draws its tie on a supply column of its own.
+void tie_bands() {
+  Geometry g = geometry();
+  std::vector<std::pair<std::string, std::string>> cases = {
+      {"tie_leakers", "tie_leakers"}, {"tie_leakers", "tie_leakers_upper"}, {"tie_vddl", "tie_vddl"}};
+  std::set<std::string> bands;
+  for (auto& [spice, floor] : cases) {
+    Cell cell = read_spice(case_path(spice + ".spice"));
+    read_floorplan(case_path(floor + ".floor"), cell);
+    check_devices(cell, g);
+    std::ostringstream report;
+    Solution s = search_width(cell, g, SearchOptions{}, report);
+    std::string clean = refusal(cell, g, s);
+    if (!clean.empty()) std::cerr << floor << ": " << clean << "\n";
+    EXPECT(clean.empty());
+    EXPECT(lemma_violations(cell, g, s).empty());
+    for (auto& d : cell.devices) {
+      if (!is_power(d.gate)) continue;
+      bands.insert(d.band);
+      bool tied = tie_drawn(cell, g, s, d);
+      if (!tied) std::cerr << floor << ": no tie drawn for " << d.name << "\n";
+      EXPECT(tied);
+    }
+  }
+  EXPECT((bands == std::set<std::string>{"n0", "p0", "n1", "p1", "vddl"}));
+}
+
+// The pulldown XMN beside the leaker XML, whose gate is on VSS. XML on
+// columns 0 to 2 unflipped (VSS on 0, gate on 1, X on 2) takes its contact
+// on column 0 and its tie on track 2, so the tie's stub passes tracks 0 and
+// 1 on column 0. XMN flipped on columns 2 to 4 shares X. A on track 1 may
+// start stub_gap = 2 columns from the stub and not one: from column 2 its
+// segment (x = 840 - 80) stands 760 - 410 = 350 from the stub, from column
+// 1 only 95. The model check refuses the layout with A moved to column 1 by
+// its spacing, and with A moved onto column 0 as a crossing.
+void tie_stub_gap() {
+  Geometry g = geometry();
+  Cell cell = load("tie_stub");
+  EXPECT(g.stub_gap == 2 && g.x(0) == 330 && g.x(1) == 585);
+  auto placed = [](int a_left) {
+    return [a_left](Encoder& e) {
+      e.add(e.start("XML") == 0 && !e.flip("XML") && e.contact("XML") == 0 && e.track("tie XML", 0) == 2);
+      e.add(e.start("XMN") == 2 && e.flip("XMN") && e.track("X", 0) == 0 && e.track("A", 0) == 1);
+      e.add(e.left("A", 0) == a_left);
+    };
+  };
+  Encoder at(cell, g, 4, 1, 20000000);
+  placed(2)(at);
+  EXPECT(at.check() == Result::sat);
+  EXPECT(solve(cell, g, 4, placed(1)) == Result::unsat);
+  if (failures) return;
+
+  Solution s = at.solution();
+  std::string clean = refusal(cell, g, s);
+  if (!clean.empty()) std::cerr << clean << "\n";
+  EXPECT(clean.empty());
+  EXPECT(tie_drawn(cell, g, s, cell.devices[1]));
+  Solution near = s;
+  near.routes[0]["A"].left = 1;
+  std::string refused = refusal(cell, g, near);
+  std::cerr << "A from column 1: " << refused << "\n";
+  EXPECT(refused == "model check failed: 1 shape faults, first: Metal1 space under 180 nm: Metal1 VSS (0.25, 0.98) - "
+                    "(0.41, 2.255) and Metal1 A (0.505, 1.705) - (1.685, 1.865)");
+  Solution across = s;
+  across.routes[0]["A"].left = 0;
+  EXPECT(refusal(cell, g, across) == "model check failed: tie XML stub at column 0 crosses A");
+}
+
+// A tied contact sits on a supply column of its own device. XMD has every
+// terminal on VSS, so its gate columns 1 and 3 lie between VSS columns and
+// only this rule keeps the contact off them. XML, placed as in
+// tie_stub_gap, may take column 0 (VSS) but neither its gate column 1 nor
+// column 2 on X. The model check refuses the contact moved onto X's column
+// by name, and the shapes drawn there short the tie's VSS to X.
+void tie_contact_column() {
+  Geometry g = geometry();
+  Cell dummy = load("tie_dummy");
+  for (int column = 0; column <= 4; ++column) {
+    Result r = solve(dummy, g, 4, [column](Encoder& e) { e.add(e.start("XMD") == 0 && e.contact("XMD") == column); });
+    if (r != (column % 2 ? Result::unsat : Result::sat))
+      std::cerr << "XMD's contact on column " << column << ": " << result_name(r) << "\n";
+    EXPECT(r == (column % 2 ? Result::unsat : Result::sat));
+  }
+
+  Cell cell = load("tie_stub");
+  auto placed = [](int contact) {
+    return [contact](Encoder& e) { e.add(e.start("XML") == 0 && !e.flip("XML") && e.contact("XML") == contact); };
+  };
+  Encoder on_supply(cell, g, 4, 1, 20000000);
+  placed(0)(on_supply);
+  EXPECT(on_supply.check() == Result::sat);
+  EXPECT(solve(cell, g, 4, placed(1)) == Result::unsat);
+  EXPECT(solve(cell, g, 4, placed(2)) == Result::unsat);
+  if (failures) return;
+
+  Solution s = on_supply.solution();
+  EXPECT(refusal(cell, g, s).empty());
+  Solution moved = s;
+  moved.contact["XML"] = 2;
+  moved.routes[0]["tie XML"].left = moved.routes[0]["tie XML"].right = 2;
+  std::string refused = refusal(cell, g, moved);
+  std::cerr << refused << "\n";
+  EXPECT(refused == "model check failed: XML has its gate tied to VSS, but its contact on column 2 is on no VSS "
+                    "column of XML");
+  auto faults = check_shapes(cell_shapes(cell, g, moved), g);
+  EXPECT(has(faults, "short: Metal1 VSS") || has(faults, "short: Metal1 X"));
+
+  // A tie's wire is its contact's column, and a longer one is refused.
+  EXPECT(solve(cell, g, 4, [](Encoder& e) { e.add(e.left("tie XML", 0) < e.right("tie XML", 0)); }) == Result::unsat);
+  Solution longer = s;
+  longer.routes[0]["tie XML"].right = 1;
+  EXPECT(refusal(cell, g, longer).find("tie XML has a wire beyond its contact's column 0") != std::string::npos);
+}
 }  // namespace
 
 int main(int argc, char** argv) {
@@ -1198,7 +1334,8 @@ int main(int argc, char** argv) {
       {"json_names", json_names}, {"frame_shapes", frame_shapes}, {"density_lemma", density_lemma},
       {"strip_lemma_bound", strip_lemma_bound}, {"three_net_cycle", three_net_cycle},
       {"metal2_stub_keepouts", metal2_stub_keepouts}, {"dogleg_stub", dogleg_stub},
-      {"search_report", search_report}};
+      {"search_report", search_report}, {"tie_bands", tie_bands}, {"tie_stub_gap", tie_stub_gap},
+      {"tie_contact_column", tie_contact_column}};
   auto it = tests.find(argv[1]);
   if (it == tests.end()) {
     std::cerr << "no test " << argv[1] << "\n";

@@ -14,4 +14,6 @@ XS10 a b c VSS sg13_lv_nmos w=1.26u l=0.13u ng=2 m=1
 XS11 a b c VSS sg13_lv_nmos w=0.63u l=1.15u ng=1 m=1
 XS12 a b c VDD sg13_lv_pmos w=0.5u l=1.0u ng=1 m=1
 XS13 a b c VDD sg13_lv_pmos w=0.5u l=0.65u ng=1 m=1
+XS14 a b c VSS sg13_lv_nmos w=3.15u l=0.13u ng=5 m=1
+XS15 a b c VDD sg13_lv_pmos w=0.84u l=0.13u ng=1 m=1
 .ends
