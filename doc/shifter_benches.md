@@ -2,7 +2,7 @@
 
 ## Design
 
-The sweep and static benches judge daxlate_lshc_1 and daxlate_lsh_1 on the netlists that signoff extracts from their layouts. Each is a [[bench]] of signoff/daxlate.toml that runs `benches/shifter_bench.py` once for each corner of the specification. The script takes signoff's model lines, parameters and netlist and runs the decks of the sizing runner that both shifters share (cells/shifter_sizing/), so the benches and the sizing notes decide a step in the same way.
+The sweep, static and island_off benches judge daxlate_lshc_1 and daxlate_lsh_1 on the netlists that signoff extracts from their layouts. Each is a [[bench]] of signoff/daxlate.toml that runs `benches/shifter_bench.py` once for each corner of the specification. The script takes signoff's model lines, parameters and netlist and runs the decks of the sizing runner that both shifters share (cells/shifter_sizing/), so the benches and the sizing notes decide a step in the same way.
 
 | corner | devices | VDD | temperature | VDDL applied, daxlate_lsh_1 | VDDL applied, daxlate_lshc_1 |
 |---|---|---|---|---|---|
@@ -40,7 +40,30 @@ The sweep reads X alone. signoff's extraction of a faulted layout names the inne
 
 ## Static
 
-The bench finds the DC point of each input state at the nominal VDDL. held_worst is the largest distance of Q1 or Q2 from its rail, as a fraction of VDD, and supply_na the current from VDD and VDDL together in the worse state. With A low it also finds the DC point with VDDL at 0 V and VDD on, and with VDD at 0 V and VDDL on, and prints X and the current of each. Those figures gate nothing.
+The static bench drives the cell into each input state by an edge and leaves it there until it has settled, by the rule below. We never take a DC point for a state, because a cell that holds a node through starved devices can have more than one DC solution, and the solver lands on either. The run starts from the DC point with A low, A rises at 1 us, and for the state with A low it falls again at 3 us, so each state is reached by a transition. The settling counts from 3 us. Once settled, X must stand within 10% of VDD of its rail, or the bench fails. held_worst is the largest distance of Q1 or Q2 from its rail, as a fraction of VDD, and supply_na the current from VDD and VDDL together in the worse state. Each state's figures are printed too, as a0_ and a1_ lines with the time at which it settled.
+
+## Island off
+
+The island_off bench switches the VDDL island off the way a power switch does. The run starts from the DC point with A low, with VDDL at its applied value, and A rises at 1 us. In the held-low case A falls again at 3 us. In the following case A stays high and ramps down with VDDL. At 1 ms VDDL ramps to 0 V over 10 us, and VDD stays on. As VDDL begins to ramp, X must stand within 10% of VDD of the rail that A set, or the bench fails. The cell is judged 1 ms after the ramp ends and again once it has settled, counting from the end of the ramp.
+
+| line | meaning |
+|---|---|
+| out_level | X's distance from the nearer rail as a fraction of VDD, the worst of both cases at 1 ms and once settled |
+| supply_na | current from VDD, in nA, the worst of the same four |
+| held_low_1ms_out_level, held_low_settled_out_level | X's distance in the held-low case at each time |
+| held_low_1ms_supply_na, held_low_settled_supply_na | the current in the held-low case at each time |
+| held_low_settled_ms | when the held-low case settled, in ms after the ramp |
+| following_... | the same for the case in which A follows VDDL down |
+
+The locked rows hold out_level to 10% and supply_na to the static limit of 2 nA. The start of the ramp moves the figures little. In runs of our own on the extracted netlists of the run below, a ramp that began 10 us or 10 ms after the last edge, in place of about 1 ms, gave the same settled figures to three digits and the same worst figures. Only the current at 1 ms in the following case at ss moved, by 1% for daxlate_lshc_1 and by 12% for daxlate_lsh_1.
+
+### Settling
+
+A state has settled when X, Q1 and Q2 each move less than 0.5% of VDD over the last doubling of the time, at 10 ms at least. The runs sample 1, 2, 4 ... 1024 ms after their origin, so the first doubling that can settle a state runs from 8 to 16 ms. The move over a doubling is the range of every point that ngspice wrote inside it, not only the difference between its ends, so a node that leaves and comes back is still moving. A node that still moves over the doubling to 1024 ms fails the run, and the bench exits with an error rather than print a figure. The currents are figures and do not hold back the settling. Both benches need the nets Q1 and Q2, which the clean extraction keeps, and fail without them.
+
+Each case is one transient of about 1 s. The deck's time step follows an extra 0 V source whose corners lie at the samples and at 20 points a decade from 1 us after the origin, which holds the step to about an eighth of the time since the origin. With the step left to ngspice's error control alone, X of the schematic of daxlate_lsh_1 at tt read 0.29 V 1 ms after the island went off in the following case, against 0.54 V with a 1 us step, which is what the corners give. With 50 corners a decade the figures on the netlists of the run below moved by 0.2% at most. The decks integrate with Gear's method, because the trapezoidal rule rang on steps of a millisecond and stopped a run for a time step too small. A static or island_off run of one corner takes about 4 s for daxlate_lsh_1 and 2 s for daxlate_lshc_1 on one core, so the four island_off runs of signoff take about 0.2 core-minutes, and the static runs as much again.
+
+A deck of our own in tests/sizing/test_second_simulation.py checks the island_off current of the schematic of daxlate_lshc_1 at tt. It steps VDDL off in 1 us under two copies of the cell, one with A on VSS and one with A on the VDDL net itself, runs with a fixed 20 us step, and averages the current in each copy's VDD pin from 40 to 50 ms. It gave 0.1160 nA and 2.277 nA, where the bench gives 0.1160 nA and 2.277 nA for the held-low and following cases once settled.
 
 ## Results
 
@@ -56,14 +79,27 @@ These figures are from `signoff run signoff/daxlate.toml --only spec` on the see
 | A rising to X rising, settled, extracted | 0.328 ns | 8.14 ns | 6.42 ns | does not convert |
 | A falling to X falling, settled, extracted | 2.95 ns | 27.0 ns | 11.6 ns | does not convert |
 | A falling to X falling, first edge after A high at DC, extracted | 2.94 ns | 27.0 ns | 11.4 ns | does not convert |
-| worst held level, extracted | 4.9e-6 | 6.5e-7 | 0.0015 | 0.034 |
-| static current, worse state, extracted | 0.140 nA | 0.025 nA | 0.247 nA | 0.010 nA |
-| X with VDDL at 0 V | 0.0 V | 0.0 V | 0.0 V | 0.0 V |
-| current with VDDL at 0 V | 0.754 nA | 0.015 nA | 0.164 nA | 235 nA |
-| current with VDD at 0 V | 0.0097 nA | 0.00026 nA | 0.013 nA | 0.00022 nA |
 
-With VDDL at 0 V nothing drives the cross-coupled pair of daxlate_lsh_1, and at ss ngspice finds a DC point on this layout and on that of seed 42 where the pair and the output inverter draw 235 nA, while the layouts of seeds 2, 7 and 1234 give 0.0049 nA and the seed-1 layout of 2c76a33 gave 0.0045 nA. That figure gates nothing, and we have not run a transient from VDDL off to see whether that DC point holds.
+### Static states and island off
 
-Every row of the specification on these benches is met at both corners but one. daxlate_lsh_1 converts at ss only down to 0.406 V, so it misses 0.40 V there. The first falling edge after a hold with A high comes too late, an edge that the earlier sweep, with two periods from the DC point with A low, never judged. On that sweep the sizing before, with three fingers in XMN2 and four in XMN5, gave 0.392 V, where the present bench gives it 0.416 V. The miss stands on signoff/pending, and the cell's sizing note gives the sizings and the circuit change that we measured. daxlate_lsh_1 also misses its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. The schematic delays of daxlate_lsh_1 in its sizing note are at 0.30 V at tt, so they are not comparable with the 0.40 V here.
+These figures are from `signoff run signoff/daxlate.toml --only spec` at 0c39a2f, on the same seed-1 layouts, whose sources had not changed since ff9ff71. The sweep figures of that run equal those above.
+
+| figure | daxlate_lshc_1, tt | daxlate_lshc_1, ss | daxlate_lsh_1, tt | daxlate_lsh_1, ss |
+|---|---|---|---|---|
+| worst held level, settled | 5.0e-6 | 6.4e-7 | 0.0015 | 0.034 |
+| static current, worse state, settled | 0.140 nA | 0.025 nA | 0.247 nA | 0.010 nA |
+| island off, A held low: X's distance, both times | 2.0e-8 | 2.7e-9 | 3.3e-8 | 2.2e-9 |
+| island off, A held low: current at 1 ms, settled | 0.114, 0.114 nA | 0.0099, 0.0088 nA | 0.164, 0.164 nA | 0.0060, 0.0047 nA |
+| island off, A following: X's distance at 1 ms, settled | 1.1e-5, 1.1e-5 | 0.0096, 0.0051 | 0.337, 0.441 | 3.2e-5, 0.0014 |
+| island off, A following: current at 1 ms, settled | 1.89, 1.89 nA | 814, 1223 nA | 3823, 3848 nA | 4.16, 234.5 nA |
+| island off, settled after, A held low and following | 16, 16 ms | 32, 16 ms | 16, 16 ms | 64, 64 ms |
+| out_level (limit 0.1) | 1.1e-5 | 0.0096 | 0.441 | 0.0014 |
+| supply_na (limit 2 nA) | 1.89 nA | 1223 nA | 3848 nA | 234.5 nA |
+
+The static figures agree with those of the DC points that the bench took before, within 3%. With A held low both cells keep X at VSS once the island is off and draw less than their static current. With A following VDDL down both cells miss. Both pull-downs of the pair then have 0 V on their gates, and only leakage holds Q1, the node that A pulled low. In daxlate_lsh_1 at tt Q1 settles at 0.577 V and X stays at 0.671 V while the output inverter draws 3.85 uA. At ss Q1 rises over some milliseconds, X passes mid-rail near 4 ms and reaches VSS by 8 ms, and the cell settles with Q1 at 0.82 V, drawing 234.5 nA. These agree with the figures in row 30 of the design review, from a deck written apart from the project on this layout. daxlate_lshc_1 does the same at ss. X is still high at 1 ms, passes mid-rail near 2 ms and settles at VSS with Q1 at 0.74 V, while 1223 nA flows through the output inverter. At tt it holds X high with Q1 at 0.18 V and draws 1.89 nA, just inside the limit. Neither 1 ms nor the settled state sees X pass mid-rail, nor the several microamperes that both cells draw at ss in between, which the rule allows.
+
+Every row of the specification on the sweep and static benches is met at both corners but one. daxlate_lsh_1 converts at ss only down to 0.406 V, so it misses 0.40 V there. The first falling edge after a hold with A high comes too late, an edge that the earlier sweep, with two periods from the DC point with A low, never judged. On that sweep the sizing before, with three fingers in XMN2 and four in XMN5, gave 0.392 V, where the present bench gives it 0.416 V. The miss stands on signoff/pending, and the cell's sizing note gives the sizings and the circuit change that we measured. daxlate_lsh_1 also misses its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. The schematic delays of daxlate_lsh_1 in its sizing note are at 0.30 V at tt, so they are not comparable with the 0.40 V here.
+
+On the island_off bench, daxlate_lsh_1 misses both of its rows and daxlate_lshc_1 its current row, all in the case in which A follows VDDL down.
 
 The reference's shifter converts down to 0.36 V with a delay of 12 ns (Table I), works at 0.40 V at its worst corner (Section IV) and draws 130 pW of static power at 0.4 V (abstract), in a 0.18 um process at VDDH = 1.8 V. daxlate_lsh_1 reaches a lower VDDL at tt but misses the same worst-corner figure by 8 mV, and it is slower, because its VDD of 1.2 V gives the pull-ups and generators less drive.
