@@ -40,6 +40,7 @@ Channel 0 lies between n0 and p0 (track centres 1395, 1785, 2175) and channel 1 
 | net on a track | Metal1 segment, 160 high, from x(l) - 80 to x(r) + 80, or two such segments joined by a dogleg (below) |
 | net in both channels | Metal2 column, 200 wide, with a Via1 (190) on a Metal1 pad of 290 x 210 on the net's track in each channel, Metal2 ending 50 past each Via1 |
 | VDDL diffusion column in the island | Metal1 pad 210 x 440 at the top of the column, Via1 up to the VDDL pin |
+| gate on its band's supply | the gate's poly and contact as above, with the contact on a supply column of the device itself and a Metal1 stub, 160 wide, from the Activ edge to the contact (below) |
 
 The jogged contact is what lets an inverter route in one channel. Its drain stubs come from both bands next to the gate, so a contact on the gate itself would always sit beside a stub that passes its track. The kit's sg13g2_inv_1 places its gate contact beside the gate in the same way.
 
@@ -62,9 +63,19 @@ Poly is encoded by device. Seen from the channel, a device's poly is its span, f
 - Two devices in facing bands whose spans come within `poly_gap` columns of each other have gate tracks `poly_tracks` apart, with the lower band's track lower. If their gates are one net, on one track, their spans must overlap or keep `poly_gap`.
 - A contact jogged onto the column where the next device of its band starts or ends stands 40 nm from that device's first gate. That device's poly must then stop `poly_tracks` short of the contact's track, whatever its net, unless it has its own contact on the same column, where the two pads merge. This is the case of the first daxlate_lshc_1 at seed 2, whose Gat_b errors were one net's pad and bar 40 nm apart.
 
-VSS may only sit on n bands, VDD on p bands and VDDL on the island, every gate is on a signal net that some diffusion or port drives, and every device has L on the grid. The engine stops with an error otherwise.
+VSS may only sit on n bands, VDD on p bands and VDDL on the island, every gate is on a signal net that some diffusion or port drives or on its band's supply (below), and every device has L on the grid. The engine stops with an error otherwise.
 
 The deck file has no Metal2 endcap value for Via1 (M2.c1 is only in the maximal deck), so the Metal2 ends take V1_c1, which has the same value of 50 nm in the kit's rule table.
+
+### Tied gates
+
+A device whose gate is on the supply of its band, such as an idle leaker, has that gate tied inside the device. The supply is VSS in n0 and n1, VDD in p0 and p1 and VDDL on the island. The gate's contact sits on one of the device's own diffusion columns on the supply, the end column with the poly jog or a column inside the device, and a Metal1 stub as wide as a signal stub runs from that column's Activ edge to the contact's pad on its track. The column's PCell strip already joins its wire to the rail, or its pad and strap on the island, so the tie needs no other wire. A leaker of five 630 nm fingers with its source and gate on VSS, for example, takes its contact on either end VSS column or on one of the two inside.
+
+The engine routes the tie as a net of its own, named `tie DEVICE`, whose wire is the contact's column on one track. Every rule of stubs, segments and poly then binds it as it binds a signal net's stub and contact, in the same z3 problem. Other nets' pieces keep `segment_gap` from it on its track and `stub_gap` from its stub on every track that the stub passes, a stub from the facing band on the same column keeps `stub_tracks` from it, and its poly keeps `poly_gap` or `poly_tracks` from other spans. The contact's column is a supply column of the device under every slot and flip. The tie's shapes carry the supply's name, so that the model check takes them for the rail's net and reports a short to any other net. It also refuses a tied contact off the device's supply columns by name, before the shapes.
+
+The engine refuses, naming the device and its line, a gate on a supply that its band does not reach (an NMOS gate on VDD or VDDL, a PMOS gate on VSS, a p0 or p1 gate on VDDL and an island gate on VDD), and a tied gate whose device has no diffusion on that supply, which would need a wire to another device's column.
+
+The engine tests tie_bands, tie_stub_gap and tie_contact_column place a tie in every band and hold the tie's stub spacing and its contact's column at and just past their limits. An inverter with an NMOS leaker gated by VSS and a PMOS leaker gated by VDD on its output, in the lower row and in the upper row, and a VDDL inverter with an island leaker gated by VDDL (the engine cases tie_leakers and tie_vddl) were placed by the engine of commit 9d2c17b at the seeds 1, 2, 7, 42 and 1234, drawn by build_cell.py, and passed signoff's drc and lvs at every seed in a configuration written for that run. Some seeds put the NMOS leaker's contact on a VSS column inside the device and others on an end column.
 
 ## Metal2 stubs and doglegs
 
@@ -112,7 +123,7 @@ The vddl band starts at the first even column whose Activ lies NW_b1 + NW_c past
 
 ## Netlist file
 
-The engine reads cells/NAME/NAME.spice as ngspice reads it. A `+` line continues the last line before it that is neither a comment nor blank, even when the `+` is indented, and spaces around `=` are dropped. An end-of-line comment starts at `;`, at `//` or at a `$` after a blank, and a `$` inside a word starts none, as in ngspice. A name holding a quote, a backslash, a control character or a byte that is not UTF-8 stops the engine, since the placement file writes names as they are. So does a byte order mark at the start, which ngspice reads as part of the first line, and a supply that a device uses but the .subckt line leaves out.
+The engine reads cells/NAME/NAME.spice as ngspice reads it. A `+` line continues the last line before it that is neither a comment nor blank, even when the `+` is indented, and spaces around `=` are dropped. An end-of-line comment starts at `;`, at `//` or at a `$` after a blank, and a `$` inside a word starts none, as in ngspice. A name holding a quote, a backslash, a control character or a byte that is not UTF-8 stops the engine, since the placement file writes names as they are. Any other UTF-8 name reaches the placement file unchanged, byte for byte, as the CTest name_utf8 holds for a port named X and e-acute. So does a byte order mark at the start, which ngspice reads as part of the first line, and a supply that a device uses but the .subckt line leaves out.
 
 ## Floorplan file
 
@@ -139,4 +150,4 @@ build_cell.py draws the frame around this: rails, substrate and NWell ties, the 
 
 Metal1 routes along a channel and Metal2 only across it, in crossings and stubs. A net takes at most one dogleg in a channel. The proof study (*Proof study on a flip-flop's transistor list*) shows what the channel's three tracks cost on the transistor list of a flip-flop.
 
-The width proof holds within this model. A layout that routes a stack net or a strap net on a track, or that bridges two pieces of one net's poly with extra poly, is outside it.
+The width proof holds within this model. A layout that routes a stack net or a strap net on a track, that bridges two pieces of one net's poly with extra poly, or that ties a gate to a supply column of another device, is outside it.
