@@ -12,6 +12,10 @@ XMNI AN A VSS VSS sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
 XMN1 Q1 A VSS VSS sg13_lv_nmos w=3.15u l=0.13u ng=5 m=1
 XMN2 Q2 AN VSS VSS sg13_lv_nmos w=3.15u l=0.13u ng=5 m=1
 
+* Q1 held at AN while Q2 is high, since with A and AN both low once the island
+* is off nothing else holds it
+XMN3 Q1 Q2 AN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+
 * cross-coupled pull-ups
 XMP1 Q1 Q2 VDD VDD sg13_lv_pmos w=0.30u l=1.66u ng=1 m=1
 XMP2 Q2 Q1 VDD VDD sg13_lv_pmos w=0.30u l=1.66u ng=1 m=1
