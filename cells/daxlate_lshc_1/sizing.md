@@ -2,7 +2,7 @@
 
 ## Design
 
-daxlate_lshc_1 is the conventional cross-coupled level shifter of Fig. 1(a) in "A Low-Power Subthreshold to Above-Threshold Voltage Level Shifter" (Hosseini, Saberi and Lotfi, Section I). It is the library's reference, against which the contention-free daxlate_lsh_1 is measured. An inverter on VDDL makes AN from A. XMN1, driven by A, pulls Q1 down, and XMN2, driven by AN, pulls Q2 down. XMP1 and XMP2 are the cross-coupled pull-ups from VDD. An inverter on VDD drives X from Q1, so X follows A at VDD levels.
+daxlate_lshc_1 is the conventional cross-coupled level shifter of Fig. 1(a) in "A Low-Power Subthreshold to Above-Threshold Voltage Level Shifter" (Hosseini, Saberi and Lotfi, Section I), with one device added so that it holds its output once its VDDL island is switched off. It is the library's reference, against which the contention-free daxlate_lsh_1 is measured. An inverter on VDDL makes AN from A. XMN1, driven by A, pulls Q1 down, and XMN2, driven by AN, pulls Q2 down. XMP1 and XMP2 are the cross-coupled pull-ups from VDD. An inverter on VDD drives X from Q1, so X follows A at VDD levels. XMN3, gated by Q2, joins Q1 to AN, and it is not part of the reference's circuit.
 
 | port | direction | supply | function |
 |---|---|---|---|
@@ -18,7 +18,17 @@ The internal nodes are AN, Q1 and Q2.
 
 When A rises, XMN1 has to pull Q1 down against XMP1, which is fully on because its gate Q2 is still low. Once Q1 has fallen far enough, XMP2 charges Q2, XMP1 turns off and the latch flips. Falling A works the same way through AN, XMN2 and XMP2. Section III of the reference reduces this to the condition G_mN1(VDDL - V_tN1) > G_mP1 VDDH, so a weak pull-up and a strong pull-down let the cell work at a lower VDDL. In either stable state no path conducts and the cell draws only leakage.
 
+XMN3 is off while A is low, since its gate Q2 is then at VSS and AN stands at VDDL. While A is high, Q2 is at VDD and XMN3 joins Q1 to AN, which is then at VSS as well, so it carries no current. On a rising edge it turns on only once Q2 has risen, after the latch has flipped. On a falling edge it is still on as AN rises, so it lifts Q1 with AN while XMN2 pulls Q2 down. That helps the falling edge, as the results below show.
+
 The first sizing made the pull-ups weak only by their width, with every gate 0.13 um long, and needed 48 pull-down fingers on each side and 59 sites. This sizing makes them weak by their length instead. A long pull-up costs a few diffusion columns in a PMOS band, while each pull-down finger it saves is 0.63 um of NMOS.
+
+## With the island off
+
+When the VDDL island is switched off, A and AN both end at 0 V and neither pull-down is driven. If A was low, Q1 stays at VDD through XMP1, which is on, and X stays low. If A was high and follows VDDL down, Q1 was low, and without XMN3 only leakage holds it there. The island_off bench of *Shifter benches* found that the cell without XMN3, on its seed-1 layout of ff9ff71, then let Q1 rise to 0.74 V at ss. X passed mid-rail near 2 ms and settled at VSS, while the output inverter drew 1223 nA from VDD. At tt it held X high and drew 1.89 nA, just inside the limit of 2 nA.
+
+XMN3 holds Q1 at AN in that state. Q2 stays at VDD through XMP2 as long as Q1 is low, so XMN3 stays fully on, and AN sits near VSS through the input inverter, whose supply and gate are then both at 0 V. In the schematic runs of the results below, Q1 settles at 0.039 V at tt and 0.13 V at ss, and X stays high. With A held low, Q2 drifts up once XMN2 is no longer driven, to 0.072 V at tt and 0.29 V at ss. XMN3 then leaks a little from Q1 to AN, which XMP1 easily makes up, and the current stays below the cell's static current at both corners.
+
+AN is the right node to return Q1 to, because it is low exactly when Q1 should be low, and it goes low when the island goes off. A device from Q1 to VSS would have to be turned off on every falling edge, and one from Q1 to A would find A high whenever Q1 is low. Q2 and X both say that Q1 should be low. We gate XMN3 by Q2, because channel 1, between p1 and n1, already carries Q1, Q2 and AN for XMN2 and XMP2, so XMN3 goes beside XMN2 without another net in that channel. The variants gated by X, and the others that we tried, are listed at the end.
 
 ## Conditions and method
 
@@ -33,11 +43,11 @@ A is a 1 MHz square wave between 0 and VDDL with 100 ps edges, and X drives 5 fF
 
 The sweep starts with a nominal VDDL equal to the corner's VDD and steps down by 20 mV to 0.10 V, judging the first edges at each step. It starts at VDD because some sizings of the contention-free shifter fail at a higher VDDL and still work lower down, and a sweep that starts near the target would miss that failure. The steady state is judged from the bottom of that range upward until it converts, and a second pass in 2 mV steps below that step judges both regimes at each step until the first one fails. So every step from VDD down to the lowest working step converts its first edges, and the lowest steps also converge to a periodic steady state that converts. All VDDL figures are nominal, so at ss the applied supply is 0.9 of the value shown. The runner also prints the first failing step and the number of working steps below it. That number was 0 in every run of this note.
 
-The static figures come from the DC point of each input state at the nominal VDDL. The static current is the sum of the currents drawn from VDD and VDDL. The held level of Q1 or Q2 is its distance from the rail it should sit on, as a fraction of VDD.
+The static bench reaches each input state by an edge at the nominal VDDL and leaves it until it has settled. The static current is the sum of the currents drawn from VDD and VDDL. The held level of Q1 or Q2 is its distance from the rail it should sit on, as a fraction of VDD. The island_off bench ramps VDDL to 0 V over 10 us, with A held low or following VDDL down from high, and gives X's distance from the nearer rail as a fraction of VDD and the current from VDD, each the worse of 1 ms after the ramp and the settled state. *Shifter benches* gives both benches and their settling rule.
 
 The delays run from 50% of VDDL on A to 50% of VDD on X, for the rising and the falling edge of A apart. The settled delays come from the last period of the steady-state run at the nominal VDDL, and the first falling delay from the run that starts with A high at DC.
 
-The runner `python3 cells/daxlate_lshc_1/sizing/run.py` runs the decks in cells/shifter_sizing/, which both shifters share, at both corners, at most four ngspice processes at a time with one thread each, and works in build/sizing/daxlate_lshc_1/. Its option `--device NAME=FINGERSxWIDTH` runs a copy of the schematic with one device resized, and `--device NAME=FINGERSxWIDTHxLENGTH` also sets its gate length, which must lie on the layout's column grid of L = 0.13 + 0.51 k um, up to 4.21 um. `--corner` limits the run to one corner. The runner exits non-zero when a deck errors, a figure is missing or the cell does not convert at 0.60 V. A sizing that does not convert at 0.60 V has no delay there, and the runner then prints its sweep figures without delays.
+The runner `python3 cells/daxlate_lshc_1/sizing/run.py` runs the decks in cells/shifter_sizing/, which both shifters share, one ngspice process a corner at a time with one thread each, and works in build/sizing/daxlate_lshc_1/. It runs the sweep and the static bench, and with `--island-off` the island_off bench alone. Its option `--device NAME=FINGERSxWIDTH` runs a copy of the schematic with one device resized, and `--device NAME=FINGERSxWIDTHxLENGTH` also sets its gate length, which must lie on the layout's column grid of L = 0.13 + 0.51 k um, up to 4.21 um. `--netlist PATH` runs another netlist of the cell, and `--corner` limits the run to one corner. The runner exits non-zero when a deck errors, a figure is missing or the cell does not convert at 0.60 V.
 
 ## Sizes
 
@@ -49,59 +59,97 @@ The gate lengths lie on the layout's column grid and m = 1 throughout.
 | XMNI | input inverter pull-down | 0.63 | 0.13 | 1 | 0.63 |
 | XMN1 | pull-down of Q1, gate A | 3.15 | 0.13 | 5 | 0.63 |
 | XMN2 | pull-down of Q2, gate AN | 3.15 | 0.13 | 5 | 0.63 |
+| XMN3 | joins Q1 to AN, gate Q2 | 0.30 | 0.13 | 1 | 0.30 |
 | XMP1 | pull-up of Q1, gate Q2 | 0.30 | 1.66 | 1 | 0.30 |
 | XMP2 | pull-up of Q2, gate Q1 | 0.30 | 1.66 | 1 | 0.30 |
 | XMPO | output pull-up | 0.30 | 0.13 | 1 | 0.30 |
 | XMNO | output pull-down | 0.63 | 0.13 | 1 | 0.63 |
 
+XMN3 is the smallest device that the layout allows. It only has to carry leakage, and the narrowest gate puts the least load on Q2, which the weak XMP2 charges on the rising edge. At 0.63 um it gives the same lowest VDDL at both corners and a slower rising edge at ss (7.31 ns against 6.77 ns), in the runs of the last section.
+
 The pull-up length is set by the layout. At 20 sites each PMOS band has 11 diffusion and gate columns. A finger of L = 0.13 + 0.51 k um takes 2 (k + 1) columns and a device one more, so a one-finger pull-up of 1.66 um (k = 3) takes 9 columns and one of 2.17 um takes 11. XMP1 and XMP2 go in different bands, and XMPO, three columns, shares a band and its VDD column with one of them. That band then holds 3 + 9 - 1 = 11 columns with a 1.66 um pull-up, and 1.66 um is the longest pull-up that fits beside XMPO. Two devices share a diffusion column only with equal finger widths, so XMPO is drawn at the pull-up's 0.30 um.
 
-The pull-ups use the smallest finger the layout allows, because every bit of pull-up strength has to be paid for in pull-down. With XMP1, XMP2 and XMPO at 0.40 um the ss figure rises from 0.576 V to 0.588 V (`python3 cells/daxlate_lshc_1/sizing/run.py --corner ss --device XMP1=1x0.40x1.66 --device XMP2=1x0.40x1.66 --device XMPO=1x0.40`), which would fail the margin below.
+The pull-ups use the smallest finger the layout allows, because every bit of pull-up strength has to be paid for in pull-down. The pull-downs use the widest NMOS finger, which gives the most current for a given band length, and five fingers is the fewest that meet the margin against 1.66 um pull-ups. With XMN3 in place, four fingers give 0.582 V at ss (`python3 cells/daxlate_lshc_1/sizing/run.py --corner ss --device XMN1=4x0.63 --device XMN2=4x0.63`), 10 mV above five fingers. We kept five, since the PMOS bands set the cell's width and the fifth finger keeps the margin that the cell had. XMNI and XMNO share the pull-downs' finger width, so they can share VSS diffusions with them. XMPI stays one finger at the PMOS limit of 0.84 um on its own VDDL island. The inverters hardly affect conversion, as the runs before XMN3 below show.
 
-The pull-downs use the widest NMOS finger, which gives the most current for a given band length, and five fingers is the fewest that meet the margin against 1.66 um pull-ups. XMNI and XMNO share that finger width, so they can share VSS diffusions with the pull-downs. XMPI stays one finger at the PMOS limit of 0.84 um on its own VDDL island. The inverters hardly affect conversion. With XMNI, XMPI or XMNO at 0.30 um the ss figure stays at 0.576 V (`python3 cells/daxlate_lshc_1/sizing/run.py --corner ss --device XMNI=1x0.30`, `--device XMPI=1x0.30`, `--device XMNO=1x0.30`). Drawing XMPO at 0.84 um instead of 0.30 um leaves both VDDL figures as they are and shortens the rising delay at ss from 6.41 ns to 6.07 ns (`python3 cells/daxlate_lshc_1/sizing/run.py --device XMN1=5x0.63 --device XMN2=5x0.63 --device XMP1=1x0.30x1.66 --device XMP2=1x0.30x1.66`), but it could not share the pull-up's VDD column.
+## Layout
 
-The engine proves the layout minimal at 20 sites, 9.60 by 7.56 um or 72.6 um2, with 19 sites unsat (build/place/daxlate_lshc_1.report from `make`). That is 1.38 times the 52.6 um2 of sg13g2_dfrbp_1, against 4.1 times for the old sizing.
+XMN3 goes in band n1 beside XMN2, with columns of its own, since it shares no diffusion net with XMN2. The engine routes the cell in its Metal1 tier at 20 sites, 9.60 by 7.56 um or 72.6 um2, with no blocked router tracks, and the relaxation proves 19 sites unsat (build/place/daxlate_lshc_1.report from `make`). The other four seeds route in the Metal1 tier at the same width. So the added device costs no width. That is 1.38 times the 52.6 um2 of sg13g2_dfrbp_1.
 
 ## Results
 
-These figures come from `python3 cells/daxlate_lshc_1/sizing/run.py`, which exits with 0.
+These figures come from `python3 cells/daxlate_lshc_1/sizing/run.py` and `python3 cells/daxlate_lshc_1/sizing/run.py --island-off` on the schematic of cb56b36, and both exit with 0.
 
 | corner | lowest nominal VDDL, 20 mV steps | lowest nominal VDDL, 2 mV steps | static current, A low | static current, A high | held Q1, worse state | held Q2, worse state |
 |---|---|---|---|---|---|---|
-| tt | 0.42 V | 0.420 V | 0.143 nA | 0.140 nA | 5.0e-6 | 4.2e-6 |
-| ss | 0.58 V | 0.576 V (0.518 V applied) | 0.026 nA | 0.020 nA | 6.7e-7 | 4.0e-7 |
+| tt | 0.42 V | 0.416 V | 0.143 nA | 0.146 nA | 5.1e-6 | 4.5e-6 |
+| ss | 0.58 V | 0.572 V (0.515 V applied) | 0.026 nA | 0.023 nA | 6.7e-7 | 4.9e-7 |
 
-| corner | delay A to X, rising | delay A to X, falling |
-|---|---|---|
-| tt | 0.270 ns | 2.19 ns |
-| ss | 6.30 ns | 21.0 ns |
+| corner | delay A to X, rising | delay A to X, falling | least level of Q1 and Q2 at 0.60 V |
+|---|---|---|---|
+| tt | 0.275 ns | 2.04 ns | -0.11 V |
+| ss | 6.77 ns | 12.2 ns | -0.10 V |
 
-The delays are the settled ones at the nominal VDDL. The first edges after a DC point take the same time within 0.01 ns, since this cell keeps nothing from one period to the next.
+| corner | island off, A held low: X's distance, current | island off, A following: X's distance, current | out_level (limit 0.1) | supply_na (limit 2 nA) |
+|---|---|---|---|---|
+| tt | 2.1e-8, 0.141 nA | 1.9e-7, 0.260 nA | 1.9e-7 | 0.260 nA |
+| ss | 2.8e-9, 0.021 nA | 3.8e-8, 0.058 nA | 3.8e-8 | 0.058 nA |
 
-Both corners convert at the nominal 0.60 V, and so does every 20 mV step from VDD down to the figures above. At ss the step below nominal still works, which leaves 24 mV on the 2 mV grid, the same margin as the old sizing. Q1 and Q2 hold within a few microvolts of their rails, so the output inverter draws no crowbar current at DC. The falling edge is the slow one, because the long pull-up XMP1 has to charge Q1 before X can fall.
+Every island_off figure is the same at 1 ms and once settled, within 1%, and every case settled by 16 ms. Without XMN3 the same runs on the schematic of aa43429 give 2.28 nA at tt with A following. At ss they give 2730 nA 1 ms after the ramp, with X already 5% of VDD below its rail, and 1249 nA once settled, with X at VSS.
 
-## Old and new sizing
+The delays are the settled ones at the nominal VDDL. The first edges after a DC point take the same time within 0.01 ns.
 
-The old figures come from `python3 cells/daxlate_lshc_1/sizing/run.py --device XMN1=48x0.63 --device XMN2=48x0.63 --device XMP1=1x0.30x0.13 --device XMP2=1x0.30x0.13 --device XMPO=1x0.84`, which rebuilds the old schematic and gives the same VDDL, static and held figures as the first sizing did. The new figures are those of the results above.
+Without XMN3 the schematic converted at ss down to 0.576 V, and the falling edge of A failed first, at 0.574 V. A pull-down that turns off drives its node below VSS, and when A falls, the fast edge of A couples through XMN1's gate-drain capacitance and channel charge and drove Q1 to -0.21 V. With Q1 below VSS, XMP2 has more than VDD across its gate and holds Q2 up harder while XMN2 pulls it down. XMN3 now lifts Q1 with AN on that edge, so Q1 dips only to -0.10 V and the falling delay at ss drops from 21.0 ns to 12.2 ns. The rising edge is now the first to fail, at 0.570 V, where it failed before as well, so the figure moves 4 mV lower. Q1 and Q2 hold within a few microvolts of their rails, so the output inverter draws no crowbar current in either state.
 
-| | old sizing | new sizing |
-|---|---|---|
-| pull-downs XMN1 and XMN2 | 48 fingers, 30.24 um each | 5 fingers, 3.15 um each |
-| pull-ups XMP1 and XMP2 | 0.30 / 0.13 um | 0.30 / 1.66 um |
-| output pull-up XMPO | 0.84 um | 0.30 um |
-| cell width and area | 59 sites, 214.1 um2 | 20 sites, 72.6 um2 |
-| tt, lowest nominal VDDL, 20 mV and 2 mV steps | 0.42 V, 0.416 V | 0.42 V, 0.420 V |
-| ss, lowest nominal VDDL, 20 mV and 2 mV steps | 0.58 V, 0.576 V | 0.58 V, 0.576 V |
-| ss margin on the 2 mV grid | 24 mV | 24 mV |
-| static current, worse state, tt and ss | 0.72 nA, 0.026 nA | 0.143 nA, 0.026 nA |
-| held level, worst, tt and ss | 3.1e-6, 1.0e-7 | 5.0e-6, 6.7e-7 |
-| delay A to X at tt, rising and falling | 0.116 ns, 3.54 ns | 0.270 ns, 2.20 ns |
-| delay A to X at ss, rising and falling | 0.674 ns, 43.0 ns | 6.41 ns, 21.3 ns |
-| least level of Q1 and Q2 at 0.60 V, tt and ss | -0.26 V, -0.28 V | -0.28 V, -0.21 V |
+## Layouts of the five fixed seeds
 
-The new sizing has a tenth of the pull-down and the same ss figure. Its rising edge is slower, since five fingers pull Q1 down against the pull-up with much less excess current than 48 did. Its falling edge is faster at both corners, since Q1 now carries five pull-down drains instead of 48.
+We ran `signoff run signoff/daxlate.toml --only spec` on the extraction of the layouts that `make` and `make SEED=N build/seed/N/gds/daxlate_lshc_1.gds` build at commit cb56b36, for the seeds other than 1 with `-D gds=build/seed/N/gds`. Every step from VDD down converts at both corners on every layout.
 
-## Candidate sizings
+| seed | lowest nominal VDDL, tt | lowest nominal VDDL, ss | spare at ss against 0.60 V | delay at ss, rising | delay at ss, falling |
+|---|---|---|---|---|---|
+| 1 | 0.418 V | 0.574 V | 26 mV | 12.1 ns | 18.2 ns |
+| 2 | 0.418 V | 0.572 V | 28 mV | 9.11 ns | 16.8 ns |
+| 7 | 0.418 V | 0.574 V | 26 mV | 12.4 ns | 18.3 ns |
+| 42 | 0.418 V | 0.574 V | 26 mV | 11.0 ns | 16.5 ns |
+| 1234 | 0.418 V | 0.574 V | 26 mV | 12.3 ns | 18.4 ns |
+
+The static and island_off figures came out the same on all five layouts, to four digits.
+
+| figure | tt | ss | limit |
+|---|---|---|---|
+| static current, worse state | 0.143 nA | 0.025 nA | 2 nA |
+| held level, worst | 5.0e-6 | 6.5e-7 | 0.1 |
+| island off, A held low: current, at 1 ms and settled | 0.138 nA | 0.020 nA | |
+| island off, A following: current, at 1 ms and settled | 0.249 nA | 0.056 nA | |
+| island off, supply_na | 0.249 nA | 0.056 nA | 2 nA |
+| island off, out_level | 1.8e-7 | 3.8e-8 | 0.1 |
+
+Each seed keeps at least 26 mV to spare at ss, against the 10 mV that the specification's margin asks for, and the island_off current stays under an eighth of its limit at both corners. The rising edge at ss is slower than on the layouts without XMN3 (12.1 ns against 8.14 ns on seed 1), and the falling edge is faster (18.2 ns against 27.0 ns). Q2 now also drives XMN3's gate. The extraction slows the rising edge more than the schematic shows (6.77 ns against 6.30 ns before XMN3), which we have not looked into. `signoff run signoff/daxlate.toml --only drc,lvs` passes daxlate_lshc_1 on seed 1 (no violation, 9 devices and 5 ports match), and `--only drc` passes it on the other four seeds.
+
+The planted spacing fault still breaks the cell's layout at every seed. With tests/faults/drop_spacing.patch applied, the engine narrows the cell to 16 sites at all five seeds, and `signoff run signoff/daxlate.toml --only drc` finds NW.c, NW.d and pSD.c on each.
+
+## What we tried
+
+Each row is a copy of the schematic of aa43429 with the lines given added, run with `python3 cells/daxlate_lshc_1/sizing/run.py --netlist PATH` and with `--island-off`. All runs exit with 0. The island_off current is the worse of both cases, times and corners.
+
+| candidate | added | tt, 2 mV steps | ss, 2 mV steps | island off, worst current | result |
+|---|---|---|---|---|---|
+| none | | 0.420 V | 0.576 V | 2730 nA at ss | misses the current row at both corners on the schematic |
+| XMN3 gated by Q2, 0.30 um | `XMN3 Q1 Q2 AN VSS` 0.30/0.13 | 0.416 V | 0.572 V | 0.26 nA at tt | chosen |
+| XMN3 gated by Q2, 0.63 um | `XMN3 Q1 Q2 AN VSS` 0.63/0.13 | 0.416 V | 0.572 V | 0.30 nA at tt | slower rising edge, and no layout in n0 at three seeds |
+| XMN3 gated by X, 0.63 um | `XMN3 Q1 X AN VSS` 0.63/0.13 | 0.416 V | 0.572 V | 0.30 nA at tt | no layout in n0 at three seeds |
+| XMN3 gated by X, 0.30 um | `XMN3 Q1 X AN VSS` 0.30/0.13 | 0.420 V | 0.582 V | 0.26 nA at tt | 18 mV at ss on the schematic |
+| diode and switch, as for daxlate_lsh_1 | `XMN3 Q1 Q1 M VSS` and `XMN4 M Q2 AN VSS`, 0.30/0.13 | 0.420 V | 0.576 V | 4.66 nA at ss | misses the current row at ss |
+| keeper to VSS | `XMN3 Q1 Q2 VSS VSS` 0.30/4.21 | 0.444 V | 0.594 V | 292.5 nA at ss | 6 mV at ss, misses the current row |
+
+The 0.63 um devices went in n0 beside XMNI and XMN1, where they share the AN and Q1 columns. Seed 1 placed both at 20 sites in the engine's guided tier, but at seeds 2, 7 and 1234 z3 gave unknown at 20 sites within the Makefile's resource limit of 20 million, and the build stopped. Gated by X, the device also brings X into channel 0 as far as XMN1. With the device 0.30 um wide and gated by X, the rising delay at ss still grew by 1.3 ns over the last two periods at 0.580 V, so that step failed.
+
+The diode and switch is what row 30 of the design review found to hold daxlate_lsh_1. Here the diode leaves Q1 well above AN once the island is off, at 0.33 V at ss, and the output inverter then draws 4.66 nA. The conventional latch needs no diode, because Q1 and AN sit on the same rail whenever Q2 is high. The keeper from Q1 to VSS holds Q1 low on every falling edge, which keeps XMP2 on against XMN2, and its long gate leaks 0.95 nA at tt in the static state with A high. With A held low and the island off, Q2 drifts up to 0.40 V at ss by 1 ms and turns the keeper on. The cell draws 292.5 nA then, and the latch flips, so that X settles at VDD with A low. The island_off rows judge X's distance from the nearer rail, so they pass that flip.
+
+## Sizing before XMN3
+
+The runs in this section were made on the schematic before XMN3 was added, at aa43429 and earlier, and the commands give other figures on the schematic of today. They chose the pull-ups and pull-downs, which XMN3 left as they were.
+
+### Candidate sizings
 
 Each row comes from `python3 cells/daxlate_lshc_1/sizing/run.py --device XMN1=N1x0.63 --device XMN2=N2x0.63 --device XMP1=1x0.30xL1 --device XMP2=1x0.30xL2 --device XMPO=1x0.30` with the row's values, and every run exits with 0. The pull-up widths are 0.30 um throughout. The rows that do not fit have a 2.17 um pull-up on both sides. Such a pull-up takes all 11 columns of its band, so neither band has room for XMPO.
 
@@ -122,25 +170,19 @@ Each row comes from `python3 cells/daxlate_lshc_1/sizing/run.py --device XMN1=N1
 | 2.17 | 2.17 | 6 | 6 | no | 0.42 V | 0.402 V | 0.56 V | 0.558 V | 1.87 ns | 13.3 ns |
 | 2.17 | 2.17 | 8 | 8 | no | 0.40 V | 0.392 V | 0.56 V | 0.546 V | 1.21 ns | 12.3 ns |
 
-The row of 8 fingers against 2.17 um pull-ups works at 0.56 V and fails at 0.54 V at ss, and the row of 4 fingers against 2.17 um works at 0.58 V, as measured before this sizing. A static current of at most 0.20 nA at tt and 0.033 nA at ss, and held levels within 1e-5 of VDD, hold for every row, so the static limits never decided between them.
+A static current of at most 0.20 nA at tt and 0.033 nA at ss, and held levels within 1e-5 of VDD, held for every row, so the static limits never decided between them.
 
-## Why five fingers against 1.66 um
+### Why five fingers against 1.66 um
 
-The cell has to convert at 0.60 V at ss with at least 20 mV to spare on the 2 mV grid, so its ss figure must be 0.580 V or lower. Against symmetric 1.66 um pull-ups, four fingers give 0.588 V and five give 0.576 V. Against 1.15 um pull-ups even six fingers give only 0.584 V. Symmetric 2.17 um pull-ups would need only four fingers, but neither band then has room for XMPO. So five fingers against 1.66 um is the least symmetric sizing that meets the margin and fits in 20 sites.
+The cell has to convert at 0.60 V at ss with at least 20 mV to spare on the 2 mV grid, so its ss figure must be 0.580 V or lower. Against symmetric 1.66 um pull-ups, four fingers gave 0.588 V and five gave 0.576 V. Against 1.15 um pull-ups even six fingers gave only 0.584 V. Symmetric 2.17 um pull-ups would need only four fingers, but neither band then has room for XMPO. So five fingers against 1.66 um is the least symmetric sizing that meets the margin and fits in 20 sites.
 
-We also ran asymmetric pairs, with the 2.17 um pull-up alone in its band and the 1.66 um one beside XMPO. XMN1 then pulls against 1.66 um and XMN2 against 2.17 um, so XMN2 can have fewer fingers. Five and four fingers give the same 0.576 V at ss, one finger less than the chosen sizing. We left it. The cell's width is set by the PMOS bands, and the NMOS bands have room for the extra finger, so it saves no area. It fills the second PMOS band to its last column, where the symmetric pair leaves two columns free. It also gives the two edges different pull-downs and pull-ups, a slower rising edge (8.34 ns against 6.41 ns at ss) and a second gate length in the cell.
+The asymmetric pairs, with the 2.17 um pull-up alone in its band and the 1.66 um one beside XMPO, let XMN2 have one finger less for the same 0.576 V at ss. We left them. The cell's width is set by the PMOS bands, so the finger saves no area, and the pair fills the second PMOS band to its last column, gives the two edges different pull-downs and pull-ups, a slower rising edge (8.34 ns against 6.41 ns at ss) and a second gate length in the cell.
 
-Six fingers would give 32 mV to spare at ss instead of 24 mV, for one more finger on each side. With five fingers, Q1 and Q2 carry far less drain capacitance than before, so the wiring capacitance of the layout is a larger part of their load. If the extracted netlist eats the margin, six fingers is the next step, and it still fits.
+With XMP1, XMP2 and XMPO at 0.40 um the ss figure rose from 0.576 V to 0.588 V. With XMNI, XMPI or XMNO at 0.30 um it stayed at 0.576 V. Drawing XMPO at 0.84 um instead of 0.30 um left both VDDL figures as they were and shortened the rising delay at ss from 6.41 ns to 6.07 ns, but it could not share the pull-up's VDD column.
 
-## Charge dumped by the turning-off pull-down
+### The old sizing
 
-A pull-down that turns off drives its node below VSS. When A falls, XMN1 turns off with Q1 at VSS, and the fast edge of A couples through its gate-drain capacitance and channel charge. The plain run prints q_least_at_nominal_v = -0.21 V at ss, the lowest level that Q1 or Q2 reaches at the nominal VDDL, and the step lines of its sweep log show that this is Q1. Q2 reaches only about -0.07 V, because AN falls more slowly, from the small input inverter. With Q1 below VSS, XMP2 has more than VDD across its gate and holds Q2 up harder while XMN2 pulls it down. Near the failure point the flip then takes longer than half a period. At ss the falling edge of A is the first to fail, at 0.574 V nominal in the 2 mV pass of the plain run, and the rising edge follows at 0.570 V.
-
-The dumped charge and the node capacitance both grow with the pull-down width, so a wider pull-down gains little. From four to eight fingers the ss figure improves by 32 mV against 1.66 um pull-ups and by 30 mV against 2.17 um pull-ups, much as it did for each doubling of the old sizing.
-
-## The old sizing
-
-The first sizing had 0.13 um pull-ups, and its ss figure fell only slowly as the pull-downs grew. Each row below comes from `python3 cells/daxlate_lshc_1/sizing/run.py --corner ss --device XMN1=Nx0.63 --device XMN2=Nx0.63 --device XMP1=1x0.30x0.13 --device XMP2=1x0.30x0.13 --device XMPO=1x0.84` with N fingers. The rows that do not convert at 0.60 V exit with 1 and a delay error, and the others with 0.
+The first sizing had 0.13 um pull-ups and a 0.84 um XMPO, and its ss figure fell only slowly as the pull-downs grew (`python3 cells/daxlate_lshc_1/sizing/run.py --corner ss --device XMN1=Nx0.63 --device XMN2=Nx0.63 --device XMP1=1x0.30x0.13 --device XMP2=1x0.30x0.13 --device XMPO=1x0.84` with N fingers).
 
 | fingers per pull-down | W (um) | ss, 20 mV steps | ss, 2 mV steps | converts at 0.60 V at ss |
 |---|---|---|---|---|
@@ -156,35 +198,8 @@ The first sizing had 0.13 um pull-ups, and its ss figure fell only slowly as the
 | 96 | 60.48 | 0.56 V | 0.548 V | yes |
 | 128 | 80.64 | 0.54 V | 0.540 V | yes |
 
-It took 48 fingers to keep the step below nominal working at ss, and a margin of 60 mV would have taken 128 fingers of 80.64 um per pull-down. That is the kind of cell that finding 5 of the design review set out to avoid, and its finding 13 asked for the long pull-ups used here.
-
-## On the extracted netlist
-
-The runner also takes another netlist of the cell in place of the schematic. We ran it on the netlist that `signoff extract signoff/daxlate.toml daxlate_lshc_1` writes, with `python3 cells/daxlate_lshc_1/sizing/run.py --netlist build/extracted/daxlate_lshc_1.spice`, which exits with 0. The layout is the one that the engine draws since it learned Metal2 straps (see *daxlate_lsh_1 sizing*), which places the same devices in another order at the same 20 sites.
-
-| corner | lowest nominal VDDL, 20 mV steps | lowest nominal VDDL, 2 mV steps | static current, worse state | held, worst | delay A to X, rising | delay A to X, falling |
-|---|---|---|---|---|---|---|
-| tt | 0.42 V | 0.420 V | 0.140 nA | 4.9e-6 | 0.367 ns | 3.20 ns |
-| ss | 0.58 V | 0.576 V (0.518 V applied) | 0.025 nA | 6.5e-7 | 9.35 ns | 26.2 ns |
-
-The extracted cell converts at the nominal 0.60 V at ss with 24 mV to spare on the 2 mV grid, as the schematic does. The wiring slows the ss rising edge by about half and the falling edge by about a quarter. The sweep bench sweep_lshc_1 gives the same figures (*Shifter benches*).
-
-## Layouts of the five fixed seeds
-
-The engine draws the cell at 20 sites at each of its fixed seeds, and each layout places the devices and wires in another order. We ran the sweep bench on the extraction of each with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`, on the layouts that `make` and `make seeds` build at commit ff9ff71. The engine of that commit draws other layouts of the same sizing than the one before. Every step from VDD down converts at both corners on every layout.
-
-| seed | lowest nominal VDDL, tt | lowest nominal VDDL, ss | spare at ss against 0.60 V |
-|---|---|---|---|
-| 1 | 0.420 V | 0.578 V | 22 mV |
-| 2 | 0.420 V | 0.576 V | 24 mV |
-| 7 | 0.422 V | 0.578 V | 22 mV |
-| 42 | 0.420 V | 0.576 V | 24 mV |
-| 1234 | 0.420 V | 0.576 V | 24 mV |
-
-On the layouts of commits 0e07ce5 and 0ab9d7e the same runs gave 0.574 to 0.578 V at ss.
-
-Each seed keeps at least 22 mV to spare at ss, more than the 10 mV that the specification's margin asks for, so the cell needs no change.
+It took 48 fingers, 59 sites and 214.1 um2 to keep the step below nominal working at ss, and a margin of 60 mV would have taken 128 fingers of 80.64 um per pull-down. That is the kind of cell that finding 5 of the design review set out to avoid, and its finding 13 asked for the long pull-ups used here. The sizing with 1.66 um pull-ups gave the same 0.576 V at ss with a tenth of the pull-down, at 20 sites and 72.6 um2.
 
 ## Not covered
 
-Apart from the one run above and the benches, these are schematic figures. The fast corner, mismatch and Qcrit are not run for this cell, and we have not checked whether the long pull-ups shift its Qcrit. A comes from an ideal source with 100 ps edges, and its fast falling edge sets the dip of Q1 that limits conversion at ss. The Verilog model has no specify block yet, since there is no Liberty to take its delays from.
+The fast corner, mismatch and Qcrit are not run for this cell, and we have not checked whether the long pull-ups or XMN3 shift its Qcrit. The island_off bench drives VDDL to 0 V. An island whose switch leaves VDDL floating is not run. A comes from an ideal source with 100 ps edges, and its fast falling edge sets the dip of Q1. The Verilog model has no specify block yet, since there is no Liberty to take its delays from.
