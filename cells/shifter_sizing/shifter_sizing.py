@@ -326,6 +326,12 @@ class Runner:
                 raise Failed(f"{corner} island_off: X is at {out:.3f} of VDD with A {'high' if case == '1' else 'low'} "
                              f"as VDDL begins to ramp")
             for when, values in (("1ms", run.first), ("settled", run.settled)):
+                # The specification measures X from the nearer rail, which a latch that
+                # flips to the other rail would pass. A held low is a defined 0, so X
+                # past VDD/2 there fails the run.
+                if case == "0" and values["x"] > vdd / 2:
+                    raise Failed(f"{corner} island_off: X has flipped to {values['x'] / vdd:.3f} of VDD "
+                                 f"with A held low, {'1 ms after the ramp' if when == '1ms' else 'once settled'}")
                 figures[f"{name}_{when}_out_level"] = min(abs(values["x"]), abs(vdd - values["x"])) / vdd
                 figures[f"{name}_{when}_supply_na"] = values["from_vdd"] * 1e9
             figures[f"{name}_settled_ms"] = run.settled_s * 1e3

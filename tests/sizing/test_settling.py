@@ -186,12 +186,31 @@ def test_out_level_just_inside_or_past_10_percent(island, corner, rail, when, in
     assert (figures["out_level"] < 0.1) is inside
 
 
+@pytest.mark.parametrize("when", ["1ms", "settled"])
+@pytest.mark.parametrize("inside", [True, False])
+def test_held_low_flip(island, when, inside):
+    """X of the held-low case stands a hair below or above VDD/2, 1 ms after the ramp
+    or once settled. Above it the latch has flipped, which the nearer rail alone
+    would pass."""
+    vdd = VDD["tt"]
+    level = vdd / 2 + (-HAIR if inside else HAIR)
+    x = step(level, 0.0, 4e-3) if when == "1ms" else step(0.0, level, 8e-3)
+    if inside:
+        assert island({"x": x}, {})[f"held_low_{when}_out_level"] == pytest.approx(level / vdd, abs=1e-9)
+    else:
+        with pytest.raises(settling.Failed, match="X has flipped .* with A held low"):
+            island({"x": x}, {})
+
+
 @pytest.mark.parametrize("worse", ["held_low", "following"])
 def test_worse_case(island, worse):
     """Each case is the worse in one figure of each order: unequal levels and currents."""
     vdd = VDD["tt"]
-    high, low = {"x": 0.05 * vdd, "from_vdd": 0.9e-9}, {"x": vdd - 0.03 * vdd, "from_vdd": 0.4e-9}
-    held_low, following = (high, low) if worse == "held_low" else (low, high)
+    worse_distance, other_distance = 0.05 * vdd, 0.03 * vdd
+    held_low = {"x": worse_distance if worse == "held_low" else other_distance,
+                "from_vdd": 0.9e-9 if worse == "held_low" else 0.4e-9}
+    following = {"x": vdd - (worse_distance if worse == "following" else other_distance),
+                 "from_vdd": 0.9e-9 if worse == "following" else 0.4e-9}
     figures = island(held_low, following)
 
     other = "following" if worse == "held_low" else "held_low"

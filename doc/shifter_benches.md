@@ -55,7 +55,7 @@ The island_off bench switches the VDDL island off the way a power switch does. T
 | held_low_settled_ms | when the held-low case settled, in ms after the ramp |
 | following_... | the same for the case in which A follows VDDL down |
 
-The locked rows hold out_level to 10% and supply_na to the static limit of 2 nA. The start of the ramp moves the figures little. In runs of our own on the extracted netlists of the run below, a ramp that began 10 us or 10 ms after the last edge, in place of about 1 ms, gave the same settled figures to three digits and the same worst figures. Only the current at 1 ms in the following case at ss moved, by 1% for daxlate_lshc_1 and by 12% for daxlate_lsh_1.
+The locked rows hold out_level to 10% and supply_na to the static limit of 2 nA. The specification measures X from the nearer rail, which a latch that flips to the other rail would pass. A held low is a defined 0, so in the held-low case X past VDD/2 at either time fails the run. In the following case either rail is accepted, since A has fallen with the supply that defined it. The start of the ramp moves the figures little. In runs of our own on the extracted netlists of the run below, a ramp that began 10 us or 10 ms after the last edge, in place of about 1 ms, gave the same settled figures to three digits and the same worst figures. Only the current at 1 ms in the following case at ss moved, by 1% for daxlate_lshc_1 and by 12% for daxlate_lsh_1.
 
 ### Settling
 
