@@ -56,7 +56,7 @@ Each width is the engine's, with one site less proven infeasible, from `make` (b
 
 ## Benches
 
-signoff runs the benches of benches/ at both corners on the netlists that it extracts. `benches/shifter_bench.py` is the sweep and static bench of both shifters, and `python3 benches/gm_vt.py` the Gm and Vt study, which gates nothing.
+signoff runs the benches of benches/ at both corners on the netlists that it extracts. `benches/shifter_bench.py` holds the sweep, static and island_off benches of both shifters. The static bench reaches each input state by a transient and judges it once settled, and the island_off bench ramps VDDL to 0 V with A held low and with A following it down, and judges X and the current from VDD. `python3 benches/gm_vt.py` is the Gm and Vt study, which gates nothing.
 
 ## Documents
 
@@ -65,7 +65,7 @@ signoff runs the benches of benches/ at both corners on the netlists that it ext
 | doc/layout_model.md | the geometry that the engine places and routes |
 | doc/design_review.rst | the findings of the design review and what covers each |
 | doc/proof_study.md | the engine's routing and minimality proof on chains of inverters and on the kit's flip-flop and latch transistor lists |
-| doc/shifter_benches.md | the sweep and static benches of the shifters and their figures |
+| doc/shifter_benches.md | the sweep, static and island_off benches of the shifters and their figures |
 | doc/condition_study.md | the reference's conversion condition against the simulated failure point of daxlate_lshc_1 |
 
 ## CI stage times
