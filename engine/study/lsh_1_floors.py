@@ -26,18 +26,23 @@ ROOT = pathlib.Path(__file__).resolve().parents[2]
 CELL = "daxlate_lsh_1"
 sys.path.insert(0, str(ROOT / "cells" / "shifter_sizing"))
 from shifter_sizing import Runner, device_size  # noqa: E402
-STACKS = [("XMN3", "XMN5"), ("XMN4", "XMN6"), ("XMP1", "XMP3"), ("XMP2", "XMP4")]
-ALONE = ["XMNI", "XMN1", "XMN2", "XMNO", "XMP5", "XMP6", "XMPO"]
+STACKS = [("XMN3", "XMN5"), ("XMN4", "XMN6"), ("XMP1", "XMP3"), ("XMP2", "XMP4"), ("XMNK1", "XMNK2")]
+ALONE = ["XMNI", "XMN1", "XMN2", "XMNO", "XMP5", "XMP6", "XMPO", "XMNL1", "XMNL2"]
 
 
-def draw(generator):
+def draw(generator, names):
+    """Bands of the devices in names. A stack or device that the schematic lacks is
+    left out, so that one list serves the cell before and after its keeper and leakers."""
     bands = {"XMPI": "vddl"}
     for stack in STACKS:
+        if not set(stack) <= names:
+            continue
         row = generator.randint(0, 1)
         for device in stack:
             bands[device] = f"{device[2].lower()}{row}"
     for device in ALONE:
-        bands[device] = f"{device[2].lower()}{generator.randint(0, 1)}"
+        if device in names:
+            bands[device] = f"{device[2].lower()}{generator.randint(0, 1)}"
     return bands
 
 
@@ -76,16 +81,21 @@ def main():
     parser.add_argument("--rlimit", type=int, default=20000000)
     parser.add_argument("--workers", type=int, default=4)
     parser.add_argument("--device", action="append", type=device_size, default=[], metavar="NAME=FINGERSxWIDTH[xLENGTH]")
+    parser.add_argument("--schematic", type=pathlib.Path, help="solve this schematic of the cell in place of the committed one")
+    parser.add_argument("--folder", type=pathlib.Path, default=ROOT / "build" / "study" / "lsh_1_floors")
     options = parser.parse_args()
-
-    generator = random.Random(options.seed)
-    plans = [draw(generator) for _ in range(options.floors)]
-    folder = ROOT / "build" / "study" / "lsh_1_floors"
-    folder.mkdir(parents=True, exist_ok=True)
+    if options.schematic and options.device:
+        parser.error("--schematic and --device exclude each other")
 
     # schematic and its measured footprints
+    folder = options.folder
+    folder.mkdir(parents=True, exist_ok=True)
     schematic = folder / f"{CELL}.spice"
-    schematic.write_text(Runner(CELL, {}).resized(dict(options.device)))
+    schematic.write_text(options.schematic.read_text() if options.schematic else Runner(CELL, {}).resized(dict(options.device)))
+    names = set(re.findall(r"^(X\w+) ", schematic.read_text(), re.M))
+
+    generator = random.Random(options.seed)
+    plans = [draw(generator, names) for _ in range(options.floors)]
     footprints = folder / "footprints.json"
     subprocess.run([str(ROOT / "klayout" / "klayout.sh"), "-rd", f"spice={schematic}", "-rd", f"out={footprints}",
                     "-r", str(ROOT / "klayout" / "footprints.py")], check=True)
