@@ -34,9 +34,10 @@ XMN4 G2 Q1 M2 VSS sg13_lv_nmos w=0.63u l=0.13u ng=1 m=1
 XMN6 VSS A M2 VSS sg13_lv_nmos w=1.26u l=0.13u ng=2 m=1
 XMNL2 G2 VSS VSS VSS sg13_lv_nmos w=1.89u l=0.13u ng=3 m=1
 
-* keeper of Q1 once the island is off, conducting only while X is high and AN low
-XMNK1 Q1 Q1 K VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
-XMNK2 K X AN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+* keeper of Q1 once the island is off. While X is high it is a diode from Q1 to AN,
+* and while X is low XMNK2 holds K at AN.
+XMNK1 Q1 X K VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
+XMNK2 K Q1 AN VSS sg13_lv_nmos w=0.30u l=0.13u ng=1 m=1
 
 * output inverter on VDD
 XMPO X Q1 VDD VDD sg13_lv_pmos w=0.30u l=0.13u ng=1 m=1
