@@ -3,11 +3,12 @@
 The sweep and static benches use the runner's decks and decisions, so each figure
 is repeated here by a deck that reaches it another way. The held levels come from
 transients that pulse A high once and then hold it low, or raise A and hold it high,
-until the cell has settled, not from a DC point. The lowest VDDL is checked with long runs of 16 periods from
-each DC point, with A's first edge at 0.25 us and X read by this file 2 ns before
-each following edge. Both decks are written from the sizing note's conditions for
-the slow corner, and run on the schematic, since the extracted netlist is made
-only later in the build.
+until the cell has settled, not from a DC point. The lowest VDDL is checked with
+long runs of 16 periods from each DC point, with A's first edge at 0.25 us and X
+read by this file 1 ns before each following edge, the time at which the bench
+judges a level. Both decks are written from the sizing note's conditions for the
+slow corner, and run on the schematic, since the extracted netlist is made only
+later in the build.
 """
 
 import concurrent.futures
@@ -69,7 +70,7 @@ quit
 
 
 def converts(own_deck, folder, nominal, start_high):
-    """Whether X is past 90% or 10% of VDD 2 ns before each edge after the first, in the
+    """Whether X is past 90% or 10% of VDD 1 ns before each edge after the first, in the
     input's sense, over 32 edges."""
     applied = f"{0.9 * nominal:.5f}"
     deck = CONVERT.format(state="high" if start_high else "low", applied=applied,
@@ -81,7 +82,7 @@ def converts(own_deck, folder, nominal, start_high):
     step = points[1][0] - points[0][0]
 
     for edge in range(32):
-        read = 0.25e-6 + (edge + 1) * 0.5e-6 - 2e-9
+        read = 0.25e-6 + (edge + 1) * 0.5e-6 - 1e-9
         level = points[round(read / step)][1]
         rising = (edge % 2 == 0) != start_high
         if not (level >= 0.9 * VDD if rising else level <= 0.1 * VDD):
