@@ -12,15 +12,44 @@ daxlate_lsh_1 is the contention-free level shifter of Fig. 2(a) in "A Low-Power 
 | VDDL | supply | | input inverter and its NWell island |
 | VSS | ground | | |
 
-The internal nodes are AN, Q1 and Q2, the mirror gates G1 and G2, the mirror outputs S1 and S2, and the generator stack nodes M1 and M2.
+The internal nodes are AN, Q1 and Q2, the mirror gates G1 and G2, the mirror outputs S1 and S2, the generator stack nodes M1 and M2, and the keeper's node K.
+
+Four changes to the reference's circuit let the cell convert at 0.40 V at the slow corner with margin on every layout and leave X at a rail once its VDDL island is switched off. Each is within the reference's scheme of two current generators that feed the pull-ups only while a transition needs them.
+
+| change | devices | why |
+|---|---|---|
+| the Q1 generator's stack is reordered, and its lower device is gated by X in place of Q2 | XMN5 at G1 with its gate on AN, XMN3 at VSS with its gate on X | M1 stays at 0 V while A is high, and the generator runs until X has fallen |
+| an idle leaker on each mirror gate | XMNL1 from G1 and XMNL2 from G2 to VSS, gates on VSS | the idle current that holds a high node, which the reordered stack no longer gives |
+| the Q2 generator keeps the reference's order with a one-finger XMN4 | XMN4 at G2 with its gate on Q1, XMN6 at VSS with its gate on A | A's edges couple into M2 rather than G2, and XMN4 loads Q1 little |
+| a keeper of Q1 | XMNK1 from Q1 to K, gated by X, and XMNK2 from K to AN, gated by Q1 | holds Q1 low once the island is off, and conducts at no other time |
 
 ## How it converts
 
-Each pull-up draws current only while its generator runs. The generator XMP6, XMN4 and XMN6 conducts while A is high and Q1 is still high, and XMP4 mirrors its current into XMP2, which charges Q2. The generator XMP5, XMN3 and XMN5 does the same for Q1 while A is low and Q2 is still high. When A rises, XMN1 pulls Q1 down against XMP1, whose mirror XMP3 carries almost nothing because its generator is off, so the pull-down never fights a full pull-up. Once Q1 is low, XMN4 turns its generator off and the cell draws only leakage.
+Each pull-up draws current only while its generator runs. The generator XMP6, XMN4 and XMN6 conducts while A is high and Q1 is still high, and XMP4 mirrors its current into XMP2, which charges Q2. The generator XMP5, XMN5 and XMN3 conducts while AN is high and X is still high, that is while A is low and Q1 has not yet passed the output inverter's threshold, and XMP3 mirrors its current into XMP1, which charges Q1 once Q2 has fallen. When A rises, XMN1 pulls Q1 down against XMP1, whose mirror carries only the idle current because X is low and its generator is off.
 
-The falling edge after a long hold with A high is the slowest edge at the slow corner. During that hold AN sits at 0 V, the mirror gate G1 rises to 1.21 V as its diode carries almost nothing, and XMN3, whose gate Q2 is high, charges the stack node M1 to about 1.1 V. When A falls, AN rises through XMPI on a 0.36 V supply, XMN5 must then pull M1 down before G1 can follow, and only then does XMP3 feed XMP1 enough current to raise Q1. In a periodic input G1, M1 and AN start lower, since the long diode has not pulled G1 back up within the period, so the same edge is faster there.
+The falling edge after a long hold with A high sets the lowest VDDL at the slow corner. It runs in three steps. At 0.384 V on the seed-1 layout AN takes about 230 ns to rise to 0.31 V through XMPI on a 0.35 V supply, XMN2 then takes about 160 ns to pull Q2 down by the threshold of XMP1, and XMP3 and XMP1 then charge Q1 past the output inverter's threshold in about 90 ns. In the reference's order XMN5 sat at VSS and the Q2-gated device at G1, so a hold with A high charged M1 to about 1.1 V, and XMN5 had to pull it down before G1 could follow, which cost about 175 ns of 427 ns at 0.40 V in the earlier sizing. With XMN5 at G1 and XMN3 at VSS, M1 stays at 0 V during that hold. XMN3 takes its gate from X because Q2 falls early in the edge, and a Q2-gated device at VSS turned the generator off before Q1 had risen. With XMN3 gated by Q2 the cell converted at no step from 0.41 V down on the stand-in (below).
 
-The held high node is kept up only by the mirror's idle current. At DC that is the leakage of the generator's Q-gated device (XMN3 or XMN4), scaled by the mirror ratio, against the leakage of the pull-down and the gate current of every device on the node. At the slow corner at 0 C the subthreshold leakage is so small that the thin-oxide gate current of the output inverter's NMOS matters. So the mirror has a high ratio, the output inverter's NMOS is drawn at the least finger width, and XMN3 and XMN4 have five fingers each for a larger idle current.
+While a node is held, its mirror carries the idle current of its generator times the mirror ratio, (2.52/0.13)/(0.30/0.64) or about 41 for XMP3 and 28 for XMP4. With A low, XMN3 at VSS is off, but its drain sees only M1, about 0.33 V, and its leakage is far below that of the reference's order. XMNL1 leaks from G1 to VSS in its place. XMNL2 does the same for G2, so that XMN4 can have one finger, and it keeps Q2 high once the island is off. The held levels are at most 6.3% of VDD on every layout at ss (*On the extracted netlist*).
+
+The rising edge is the other limit near the bottom. XMN1 pulls Q1 down while XMP1 stays on until Q2 rises, and XMP3 still carries current if G1 has not recovered from the falling edge. AN must also fall quickly when A rises. If AN is still high when X rises, XMN5 and XMN3 are both on and the Q1 generator starts again, which the crossing count catches as a glitch on X. XMNI has five fingers for that. An earlier keeper needed them (*With the island off*), and the committed cell keeps them, since its floorplan routes at every seed with them.
+
+## With the island off
+
+When VDDL ramps to 0 V, A and AN both end at 0 V, so neither pull-down works and only leakage would hold Q1. In the reference's circuit Q1 settled where the off currents balance, and the output inverter drew current with X off its rail (*Design review of the daxlate plan*, row 30). Without the keeper our circuit did the same on the schematic. X stayed near its rail, but Q1 sat part way up and the cell drew 225 nA at tt and 869 nA at ss with A following VDDL down.
+
+XMNK1 and XMNK2 conduct only while X is high and Q1 is a threshold above AN. While X is high, K follows Q1 and XMNK2, with its gate on Q1, is a diode from Q1 to AN. With the island off and A having been high, X is high and the keeper holds Q1 a threshold above 0 V, so X stays at VDD. In use it never conducts. With A low, X is low and XMNK1 is off, and XMNK2, whose gate Q1 is then high, holds K at AN. With A high, Q1 is low. On a falling edge AN is high, so the keeper would act only above AN plus a threshold, which is above the output inverter's threshold.
+
+The keeper holds Q1 only a threshold above AN, and at ss and 0 C that threshold lies close to the output inverter's. On the seed-7 layout at ss the margin ran out (*On the extracted netlist*). With A following VDDL down, Q1 crept up from 0 V to 0.27 V over 1.5 ms after the ramp and to 0.43 V by 2 ms, X fell at about 2.2 ms, and Q1 then settled at 0.75 V with 1.03 uA through the output inverter, since the keeper does nothing while X is low. That is from copies of the island_off deck with the trapezoidal rule, because ngspice stopped the bench's own run on a time step too small at AN, 2.0 ms after the ramp. A stronger keeper, or one that also holds Q1 high while X is low, is the next change, and we have not tried it.
+
+K joins only the two devices' facing diffusion and takes no router track. We tried two other orders of a diode and a switch first.
+
+| keeper | ss vddl_min, stand-in | what decided |
+|---|---|---|
+| switch gated by X at Q1, diode-connected device (gate on K) to AN | 0.386 V | K needs a track, and no floorplan with it routed at every seed (*Width against margin*) |
+| diode-connected device (gate on Q1) at Q1, switch gated by X at AN | 0.402 V with a three-finger XMNI, 0.388 V with five | K floats up to about 1.1 V while A is low and shares that charge with AN when X rises, which lifted AN by 80 mV at 0.390 V and restarted the Q1 generator. With five fingers in XMNI its layouts converted down to 0.384 to 0.386 V at ss at all five seeds, but ngspice stopped on a time step too small at AN in the tt sweep of the schematic, and at G1 in the ss static run of the seed-42 layout |
+| switch gated by X at Q1, XMNK2 gated by Q1 to AN (committed) | 0.386 V | K is held at AN while X is low, so nothing is shared, and ngspice ran every bench |
+
+The stand-in figures are from the schematic with the wiring capacitors of a 32-site layout for the first two rows and of the seed-1 layout of the second row's cell for the last.
 
 ## Conditions and method
 
@@ -31,9 +60,11 @@ We sized the schematic with the kit's models (cornerMOSlv.lib, sections mos_tt a
 | tt | typical | 1.20 V | 0.30 V | 25 C |
 | ss | slow | 1.32 V | 0.36 V (0.9 of 0.40 V) | 0 C |
 
-The runner and its decks are the ones of daxlate_lshc_1, described in its sizing note, with the nominal VDDL taken per corner. A is a 1 MHz square wave between 0 and VDDL with 100 ps edges, and X drives 5 fF. A step converts in two regimes, as *Shifter benches* describes. The first two edges from the DC point with A low and from the DC point with A high must each move X across VDD/2 exactly once and past 90% or 10% of VDD 1 ns before the next edge. A run of 14 periods from the DC point with A low must convert every edge, with its delay settled at the end. The crossing count fails a step whose X glitches, which the levels alone would pass. tests/sizing/test_second_crossings.py compares it at ss with a count of our own from the written waveform, on this schematic and on one with a one-finger input inverter. The sweep starts at VDD in 20 mV steps, and the lowest working step is refined in 2 mV steps with both regimes. Held levels and static current come from the DC point of each input state at the nominal VDDL. The settled delays come from the last period of a 14-period run at the nominal VDDL, and the first delays from the runs that start at DC.
+The runner and its decks are the ones of daxlate_lshc_1, described in its sizing note and in *Shifter benches*, with the nominal VDDL taken per corner. The sweep judges the first two edges from the DC point with A low and from the DC point with A high, and the settled steady state of 14 periods, and refines the lowest working step in 2 mV steps. The static figures come from each input state reached by an edge and left to settle, and the island_off figures from VDDL ramped to 0 V over 10 us with A held low and with A following it down, each judged 1 ms after the ramp and once settled.
 
-The runner is `python3 cells/daxlate_lsh_1/sizing/run.py`, with the options `--corner`, `--device NAME=FINGERSxWIDTH[xLENGTH]` and `--netlist PATH` of the conventional shifter's runner.
+The runner is `python3 cells/daxlate_lsh_1/sizing/run.py`, with the options `--corner`, `--device NAME=FINGERSxWIDTH[xLENGTH]`, `--netlist PATH` and `--island-off`.
+
+While choosing the circuit we ran many candidates, so we used a quicker search of our own for vddl_min at ss. It bisects on the 2 mV grid between 0.37 and 0.41 V (0.34 to 0.42 V in the early runs) and judges each step with the runner's own decks and decisions, the first edges from both DC points and then the 14-period steady state. It assumes one working range, which the full sweeps of the final cell bear out. Most candidates ran on a stand-in for a layout, the schematic with the wiring capacitors of an extraction added to it. The first stand-in took the 74 capacitors of the seed-1 extraction of the earlier 25-site cell, and the later ones those of a layout of the new circuit. For two candidates the stand-in with the capacitors of the candidate's own seed-1 layout gave the figure of that layout's extraction, 0.386 V and 0.384 V.
 
 ## Sizes
 
@@ -41,131 +72,125 @@ m = 1 throughout, and every gate length lies on the layout's column grid of L = 
 
 | device | role | W (um) | L (um) | fingers | finger width (um) |
 |---|---|---|---|---|---|
-| XMPI | input inverter pull-up, on VDDL | 2.52 | 0.13 | 3 | 0.84 |
-| XMNI | input inverter pull-down | 1.26 | 0.13 | 2 | 0.63 |
-| XMN1 | pull-down of Q1, gate A | 1.89 | 0.13 | 3 | 0.63 |
-| XMN2 | pull-down of Q2, gate AN | 1.26 | 0.13 | 2 | 0.63 |
+| XMPI | input inverter pull-up, on VDDL | 5.88 | 0.13 | 7 | 0.84 |
+| XMNI | input inverter pull-down | 3.15 | 0.13 | 5 | 0.63 |
+| XMN1 | pull-down of Q1, gate A | 3.15 | 0.13 | 5 | 0.63 |
+| XMN2 | pull-down of Q2, gate AN | 3.15 | 0.13 | 5 | 0.63 |
 | XMP1 | pull-up of Q1, gate Q2 | 0.84 | 0.13 | 1 | 0.84 |
 | XMP2 | pull-up of Q2, gate Q1 | 0.84 | 0.13 | 1 | 0.84 |
-| XMP3 | mirror feeding XMP1, gate G1 | 1.68 | 0.13 | 2 | 0.84 |
+| XMP3 | mirror feeding XMP1, gate G1 | 2.52 | 0.13 | 3 | 0.84 |
 | XMP4 | mirror feeding XMP2, gate G2 | 1.68 | 0.13 | 2 | 0.84 |
-| XMP5 | diode of the Q1 generator | 0.30 | 1.15 | 1 | 0.30 |
-| XMP6 | diode of the Q2 generator | 0.30 | 1.15 | 1 | 0.30 |
-| XMN3 | Q1 generator, gate Q2 | 3.15 | 0.13 | 5 | 0.63 |
-| XMN4 | Q2 generator, gate Q1 | 3.15 | 0.13 | 5 | 0.63 |
-| XMN5 | Q1 generator, gate AN | 3.15 | 0.13 | 5 | 0.63 |
-| XMN6 | Q2 generator, gate A | 2.52 | 0.13 | 4 | 0.63 |
+| XMP5 | diode of the Q1 generator | 0.30 | 0.64 | 1 | 0.30 |
+| XMP6 | diode of the Q2 generator | 0.30 | 0.64 | 1 | 0.30 |
+| XMN5 | Q1 generator at G1, gate AN | 2.52 | 0.13 | 4 | 0.63 |
+| XMN3 | Q1 generator at VSS, gate X | 0.63 | 0.13 | 1 | 0.63 |
+| XMN4 | Q2 generator at G2, gate Q1 | 0.63 | 0.13 | 1 | 0.63 |
+| XMN6 | Q2 generator at VSS, gate A | 1.26 | 0.13 | 2 | 0.63 |
+| XMNL1 | idle leaker of G1, gate VSS | 1.89 | 0.13 | 3 | 0.63 |
+| XMNL2 | idle leaker of G2, gate VSS | 1.89 | 0.13 | 3 | 0.63 |
+| XMNK1 | keeper switch from Q1, gate X | 0.30 | 0.13 | 1 | 0.30 |
+| XMNK2 | keeper device to AN, gate Q1 | 0.30 | 0.13 | 1 | 0.30 |
 | XMPO | output pull-up | 0.30 | 0.13 | 1 | 0.30 |
 | XMNO | output pull-down | 0.30 | 0.13 | 1 | 0.30 |
 
-The mirror ratio comes from a long, narrow diode against a short, wide mirror, (1.68/0.13) / (0.30/1.15), about 50 in strong inversion. The idle current that holds a high node at DC is the leakage of the generator's Q-gated device (XMN3 or XMN4) times that ratio, so XMN3 and XMN4 have five fingers. The output NMOS has the least finger width, because its gate current loads Q1 at 0 C.
-
-The idle current matters in a transition too. At a high VDDL the pull-down clears the opposite node within a few nanoseconds, which turns the generator off before its mirror has charged the rising node far. From then on that node rises only on the idle current, and it must pass the output inverter's threshold within the half period. The long diodes help here as well, since a diode of L = 1.15 um pulls its mirror gate back up more slowly once the generator stops.
-
-Each pull-up shares its source column with its mirror at the pull-up's width of 0.84 um. XMN5 and XMN6 name VSS as their drain in the schematic, which puts M1 and M2 on their end columns.
-
-The input inverter drives the gates of seven pull-down and generator fingers from VDDL, two of XMN2 and five of XMN5. Its NMOS must pull AN down soon after A rises. If AN stays high while Q2 rises, the Q1 generator turns on again and X glitches, which the crossing count catches. Its PMOS must pull AN up within the half period at 0.36 V, which starts the falling edge at ss, so XMPI has three fingers.
-
-The two halves are no longer alike. The falling edge after a hold with A high sets the lowest VDDL at ss, so its generator gets the fifth finger of XMN5, and XMN2 gives up one finger to keep the load on AN and the lower NMOS band as they were. XMN6 keeps four fingers, because a fifth there slowed the rising edge instead (*What decided the sizing*).
+The input inverter, the pull-downs and the Q1 generator carry the falling edge and are large. The seven-finger XMPI raises AN on a 0.36 V supply against the gates of XMN2 and XMN5 and 6.5 fF of wiring, and the five-finger XMNI brings it down again before X rises. The Q2 generator is small, since X does not wait for it. The output inverter and XMN4 keep the least sizes, because Q1 is the heaviest node and the output NMOS's gate current loads it at 0 C. Each pull-up shares its source column with its mirror at the pull-up's width of 0.84 um.
 
 ## Results
 
-These figures are from one run of `python3 cells/daxlate_lsh_1/sizing/run.py` on the committed schematic.
+These figures are from one run of `python3 cells/daxlate_lsh_1/sizing/run.py` and one of `python3 cells/daxlate_lsh_1/sizing/run.py --island-off` on the committed schematic.
 
 | figure | tt | ss |
 |---|---|---|
-| lowest nominal VDDL, 20 mV steps | 0.26 V | 0.40 V |
-| lowest nominal VDDL, 2 mV refinement | 0.258 V | 0.390 V |
-| first failing step | 0.24 V | 0.38 V |
+| lowest nominal VDDL, 20 mV steps, first edges | 0.24 V | 0.38 V |
+| lowest nominal VDDL, 2 mV refinement | 0.226 V | 0.370 V |
+| first failing step | 0.22 V | 0.36 V |
 | working steps below the first failure | 0 | 0 |
 | converts at the nominal VDDL | yes | yes |
-| worst held level, fraction of VDD | 0.0015 | 0.032 |
-| static current, VDD and VDDL, worse state | 0.25 nA | 0.011 nA |
-| A rising to X rising, settled | 56.4 ns | 288 ns |
-| A falling to X falling, settled | 87.8 ns | 398 ns |
-| A falling to X falling, first edge after A high at DC | 78.1 ns | 376 ns |
-
-Every step from VDD down to the lowest working step converts at both corners, with no glitch. On the schematic the slow corner meets its 0.40 V with 10 mV to spare on the 2 mV grid, and the tt corner its 0.30 V with 42 mV. Neither meets its stretch figure (0.20 V at tt, 0.30 V at ss).
-
-In the worse state Q1 sits 3.2% of VDD below its rail at ss with A low, well inside the specification's 10%. So the cell has no keeper. The static current is at most 0.25 nA against the 2 nA limit.
+| worst held level, fraction of VDD | 0.0036 | 0.0619 |
+| static current, VDD and VDDL, worse state | 0.388 nA | 0.0237 nA |
+| A rising to X rising, settled | 43.8 ns | 149.0 ns |
+| A falling to X falling, settled | 45.7 ns | 194.3 ns |
+| A falling to X falling, first edge after A high at DC | 44.9 ns | 225.4 ns |
+| island off, X's distance from its rail, fraction of VDD | 8.9e-07 | 9.5e-07 |
+| island off, current from VDD | 0.43 nA | 0.17 nA |
 
 ## On the extracted netlist
 
-The layout (below) passes LVS, and signoff extracts its netlist with wiring capacitance. We ran the sweep and static benches on the layouts of all five fixed seeds of the engine with `signoff run signoff/daxlate.toml --only spec`, for the seeds other than 1 with `-D gds=build/seed/N/gds`. The layouts are those that `make` and `make seeds` build at commit ff9ff71, whose engine draws other layouts of the committed sizing than that of commit 0e07ce5. The lowest nominal VDDL of each is below, beside the same runs on the layouts of 0e07ce5 and on those of the sizing that came before (commit d5da920, which had three fingers in XMN2 and four in XMN5, run with the two-regime sweep before its delay runs were made precise, which does not change vddl_min).
+signoff extracts the layout's netlist with wiring capacitance, after matching it to the schematic. The engine laid out the committed schematic and floorplan of commit 05311fd at all five fixed seeds, with the arguments that `make` and `make SEED=N build/seed/N/gds/daxlate_lsh_1.gds` give it, in a copy of the project, and we ran `signoff extract signoff/daxlate.toml daxlate_lsh_1` on each, with `-D gds=` the seed's folder for the seeds other than 1. Each extraction then went through `python3 cells/daxlate_lsh_1/sizing/run.py --netlist build/extracted/daxlate_lsh_1.spice` and the same with `--island-off`. The held level is the worse of Q1 and Q2 in the worse state, the static current the worse state's from VDD and VDDL, and the island_off figures the worse of the two cases and of the two times.
 
-| seed | tt, layouts of ff9ff71 | ss, layouts of ff9ff71 | tt, layouts of 0e07ce5 | ss, layouts of 0e07ce5 | tt, sizing before | ss, sizing before |
-|---|---|---|---|---|---|---|
-| 1 | 0.272 V | 0.406 V | 0.272 V | 0.408 V | 0.262 V | 0.416 V |
-| 2 | 0.264 V | 0.404 V | 0.266 V | 0.406 V | 0.272 V | 0.414 V |
-| 7 | 0.264 V | 0.404 V | 0.266 V | 0.406 V | 0.264 V | 0.414 V |
-| 42 | 0.266 V | 0.406 V | 0.266 V | 0.404 V | 0.260 V | 0.418 V |
-| 1234 | 0.274 V | 0.406 V | 0.264 V | 0.404 V | 0.262 V | 0.414 V |
+| seed | vddl_min, tt | vddl_min, ss | held level, tt | held level, ss | static current, tt | static current, ss | island_off level, tt | island_off level, ss | island_off current, tt | island_off current, ss |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 1 | 0.240 V | 0.384 V | 0.0035 | 0.063 | 0.38 nA | 0.022 nA | 8.3e-07 | 6.7e-07 | 0.41 nA | 0.12 nA |
+| 2 | 0.240 V | 0.386 V | 0.0035 | 0.063 | 0.38 nA | 0.022 nA | 8.3e-07 | 6.2e-07 | 0.41 nA | 0.11 nA |
+| 7 | 0.238 V | 0.384 V | 0.0035 | 0.063 | 0.38 nA | 0.022 nA | 8.3e-07 | run stopped | 0.41 nA | run stopped |
+| 42 | 0.242 V | 0.386 V | 0.0035 | 0.063 | 0.38 nA | 0.022 nA | 8.3e-07 | 5.9e-07 | 0.41 nA | 0.11 nA |
+| 1234 | 0.240 V | 0.384 V | 0.0035 | 0.063 | 0.38 nA | 0.022 nA | 8.3e-07 | 6.9e-07 | 0.41 nA | 0.13 nA |
 
-The cell misses the specification's 0.40 V at ss on every layout, by 4 to 6 mV on the layouts of ff9ff71, and so it also misses the 10 mV to spare that the five-seed check asks for. Both stand on signoff/pending. At tt every layout converts with 26 mV or more to spare against 0.30 V. Every step from VDD down converts its first edges to 0.42 V at ss on every layout, and the steady state holds to the bottom of the range.
+The cell converts at the specification's 0.40 V at ss with 14 to 16 mV to spare on the 2 mV grid on every layout, and at 0.30 V at tt with 58 mV or more. The five layouts differ by 2 mV at ss and 4 mV at tt. The held level and the static current are met at both corners on every layout. The worst held level is Q2's with A high at ss, 6.3% of VDD, and the static current is at most 0.38 nA. Once the island is off, X stays within 1e-6 of VDD of its rail and the cell draws at most 0.41 nA from VDD at tt on every layout and at ss on four of them.
 
-On the seed-1 layout the static bench gives a worst held level of 0.034 of VDD at ss and 0.0015 at tt, and a static current of at most 0.25 nA, all the same to two figures as before the change. At tt and 0.40 V the settled delays are 5.8 ns rising and 12.1 ns falling.
+On the seed-7 layout the island_off run at ss did not finish. ngspice stopped on a time step too small at AN 2.0 ms after the ramp, in the case with A following VDDL down, and a run that cannot finish fails. Copies of the deck with the trapezoidal rule show why (*With the island off*). X falls about 2.2 ms after the ramp, and the cell then draws 1.03 uA with Q1 at 0.75 V, which misses both island_off rows. The same copies give 0.10 to 0.12 nA with X at its rail on the layouts of seeds 2, 42 and 1234, as the bench does. So the seed-7 island_off rows at ss stand as a miss.
 
-The wiring costs the cell about 15 mV at ss against the schematic's 0.390 V. We measured where by taking the wiring capacitors of one net at a time out of the seed-1 extraction of the sizing before, in runs of our own from the DC point with A high at 0.42 V and ss. The first falling delay was 434 ns with all of them, 344 ns without those of Q1, 353 ns without M1's, 377 ns without AN's and 399 ns without G1's. Without Q2's the cell failed, since Q2 must fall slowly enough for XMN3 to keep the generator running.
+On the seed-1 layout the settled delays at the nominal VDDL are 60.3 ns rising and 62.7 ns falling at tt and 0.30 V, and 222 ns rising and 274 ns falling at ss and 0.40 V, where the first fall after a hold with A high takes 318 ns.
+
+## Width against margin
+
+The new devices and the larger input inverter made the cell wider and its routing harder. The engine must find the width, prove one site less unsat, and route every other seed at that width and at seed 1's count of blocked router tracks within the rlimit of 1,000 million that the Makefile gives the cell. Each candidate below was laid out in a copy of the project with its own floorplan, by the engine as `make` runs it, and at the other seeds as `make SEED=N` runs it. Its figures are from our bisection on the extraction of each layout that routed. The candidates differ from the committed cell as the first column says.
+
+| candidate | floorplan | sites | seeds that routed | ss vddl_min, extracted |
+|---|---|---|---|---|
+| diodes of L = 1.15 um, keeper with a diode-connected XMNK2, XMNI of two fingers, leakers of five fingers | upper row XMN1, XMN2 and the Q1 generator with its mirror, diode and pull-up, lower row the rest | 32 at seed 1, unknown at 29 to 31, so the build stops | 1, laid out at 32 sites | 0.392 V, failing at 0.390 V on a glitch in the steady state |
+| diodes of L = 1.15 um, keeper with a diode-connected XMNK2, XMNI of three fingers | the devices gated by A in the lower row, the keeper in the upper | 29, proven by the relaxation | 1, unknown at 2, 7 and 42 | 0.386 V |
+| diodes of L = 1.15 um, keeper with its diode at Q1 and its switch at AN | as the first | 29, proven by the relaxation | 1 and 2, unknown at 7 and 42 | 0.384 V at both |
+| diodes of L = 1.15 um, keeper with its diode at Q1 and its switch at AN | committed | 29, proven by the relaxation | 1, 2 and 42, unknown at 7 and 1234 | not extracted |
+| keeper with its diode at Q1 and its switch at AN (commit c4ac615) | committed | 28, proven by the relaxation | all five | 0.386 V at seeds 1, 2, 7 and 1234 from the runner, 0.384 V at seed 42 from our bisection, where the runner's ss static run stopped |
+| keeper with a diode-connected XMNK2 | committed | unknown at 28 | none | not extracted |
+| committed | committed | 28, proven by the relaxation | all five | *On the extracted netlist* |
+
+Shorter diodes cost about 2 mV at ss on the stand-in (0.386 V against 0.384 V) and gave the cell a site back and enough freedom in its bands that every seed routed. A track for K took that freedom away again, which decided the keeper's order. The committed cell is 28 sites, 13.44 by 7.56 um or 101.6 um2, three sites over the earlier 25. The committed floorplan keeps G1 in the upper channel and A in the lower one. The relaxation refutes 27 sites on the strip of the upper PMOS band, and the committed layouts used 506 to 981 million of the rlimit at 28 sites (seeds 1 and 7), so any change to the cell's devices or to the engine can leave a seed unrouted.
 
 ## What decided the sizing
 
-The mirrors and generators need more than one finger. With the stack devices at one finger each (`--corner ss --device XMN2=3x0.63 --device XMP3=1x0.84 --device XMP4=1x0.84 --device XMN3=1x0.63 --device XMN4=1x0.63 --device XMN5=1x0.63 --device XMN6=1x0.63`), no step converts at ss from 1.32 V down, because a one-finger mirror cannot hold Q1 against the pull-down's leakage and the loads' gate current.
+We started from the measured candidate of the earlier sizing, both generators reordered with XMN3 gated by X and five-finger leakers, which gave 0.388 V at ss on the schematic and 0.404 V on the stand-in of the 25-site layout. Its limit was the falling edge, both the first after a hold with A high and the one after a rise. The table shows the steps that gained most, each a run of our bisection at ss on that stand-in.
 
-The layout decided the rest, because the extracted netlist fails where the schematic works. Three sizings came before the sizing with three fingers in XMN2 and four in XMN5, and each line below is a runner run at ss with the options shown. These runs used the earlier sweep, which judged two periods from the DC point with A low only, so their figures are lower than the present bench gives.
+| sizing | stand-in, ss |
+|---|---|
+| measured candidate of the earlier sizing | 0.404 V |
+| Q2 generator in the reference's order, XMN4 of five fingers, no XMNL2 | 0.406 V |
+| and three-finger XMN2, five-finger XMPI | 0.392 V |
+| and five-finger XMN1, three-finger XMNI, four-finger XMN2 | 0.390 V |
+| and seven-finger XMPI | 0.386 V |
+| and five-finger XMN2, three-finger XMN5 | 0.388 V |
+| and XMN4 of one finger, XMNL2, two-finger XMN6 | 0.386 V |
+| and the keeper, switch at Q1 | 0.388 V |
+| coordinate search from there, one finger up or down in 15 devices | 0.384 V |
 
-| sizing | runner options | schematic, lowest VDDL at ss | held at ss | layout |
-|---|---|---|---|---|
-| three-finger mirrors, four-finger XMN3 and XMN4 | `--device XMN2=3x0.63 --device XMN5=4x0.63 --device XMP3=3x0.84 --device XMP4=3x0.84 --device XMN3=4x0.63 --device XMN4=4x0.63` | 0.386 V | 0.022 | 26 sites (commit 779f94a); extracted, 0.400 V |
-| two-finger mirrors, diodes of L = 0.64 um | `--device XMN2=3x0.63 --device XMN5=4x0.63 --device XMN3=4x0.63 --device XMN4=4x0.63 --device XMP5=1x0.30x0.64 --device XMP6=1x0.30x0.64` | 0.374 V | 0.085 | 24 sites; of three layouts, one extracted to 0.402 V and two failed at 1.32 V |
-| two-finger mirrors, four-finger XMN3 and XMN4 | `--device XMN2=3x0.63 --device XMN5=4x0.63 --device XMN3=4x0.63 --device XMN4=4x0.63` | 0.378 V | 0.044 | 25 sites; of five layouts, three extracted to 0.390 to 0.398 V and two failed at 1.32 V |
-| three-finger XMN2, four-finger XMN5 | `--device XMN2=3x0.63 --device XMN5=4x0.63` | 0.380 V | 0.032 | 25 sites; both layouts extracted to 0.392 V |
+The coordinate search took XMP3 to three fingers, XMN5 to four and XMNI back to two, and then found no single change that gained. The last rows fit the 2 mV grid by less than a step each, so we read them with the worst delay at the lowest working step too. The rest of the sizing followed the layouts (*Width against margin*). On the extraction of the first 32-site layout the cell failed at 0.390 V on a glitch, the rising edge restarting the Q1 generator while AN was still high, and XMNI went to three fingers and then, with the keeper's diode at Q1, to five. The leakers went to three fingers, which still held the nodes within 3.1% of VDD at ss on the stand-in of the 32-site layout, and saved eight NMOS columns.
 
-The layouts in the last column were built by the engine from floorplans that `engine/study/lsh_1_floors.py` found sat at that width, and each was run through `signoff extract` and the runner at ss (`--corner ss --netlist`). We looked at the waveforms of one failing layout, the present floorplan with four-finger XMN3 and XMN4, at 1.32 V. It fails in the way described above. The generator stops before Q1 has passed the output inverter's threshold, and the idle current does not bring it there within the half period. The schematic, with no wiring, passes every one of these sizings from VDD down. So we chose the sizing with the larger idle current, which passed on every layout we extracted, over the smaller cell.
+What did not work:
 
-With a two-finger XMPI (`--device XMPI=2x0.84` beside the options of the first row) the schematic still converts at 0.40 V at ss, but with 6 mV to spare on the 2 mV grid, and a layout of it at 25 sites extracted to 0.412 V. So XMPI keeps three fingers.
-
-### With the sweep in two regimes
-
-The sweep in two regimes found that the sizing with three fingers in XMN2 and four in XMN5 misses 0.40 V at ss on every layout, at 0.414 to 0.418 V. Its limit is the first falling edge after a hold with A high (*How it converts*). On the schematic at 0.40 V that edge took 427 ns, about 125 ns of it for AN to reach 0.3 V, 175 ns for XMN5 to pull M1 from 1.17 V to 0.40 V and G1 from 1.21 V to 0.94 V, and 130 ns for Q1 to rise. With G1, M1 and AN forced to the levels that they have before a settled falling edge, 0.985, 0.91 and 0.10 V, the same edge took 332 ns.
-
-Each line below is a runner run with the options shown, which give XMN2 and XMN5 explicitly against the committed schematic. The extracted figures are from the runner on the `signoff extract` netlists of the five seeds' layouts.
-
-| sizing | runner options | schematic, ss and tt | extracted at ss, seeds 1, 2, 7, 42, 1234 | what limits it |
-|---|---|---|---|---|
-| three fingers in XMN2, four in XMN5 | `--device XMN2=3x0.63 --device XMN5=4x0.63` | 0.396 V, 0.258 V | 0.416, 0.414, 0.414, 0.418, 0.414 V | the first fall from DC with A high |
-| six fingers in XMN5 | `--device XMN2=3x0.63 --device XMN5=6x0.63` | 0.392 V, 0.264 V | 0.408 V on all five, tt 0.274 to 0.276 V | the same, and tt is worse |
-| two fingers in XMN2, six in XMN5 | `--device XMN5=6x0.63` | 0.392 V, 0.260 V | 0.404, 0.408, 0.404, 0.404, 0.406 V, tt 0.274 to 0.278 V | no better at ss than the committed sizing, worse at tt |
-| six fingers in XMN5 and in XMN6 | `--corner ss --device XMN2=3x0.63 --device XMN5=6x0.63 --device XMN6=6x0.63` | 0.396 V at ss | not laid out | the first rise at 0.40 V takes 418 ns, because Q2 rises while AN is still high and restarts the Q1 generator against XMN1 |
-| committed, two fingers in XMN2, five in XMN5 | none | 0.390 V, 0.258 V | 0.408, 0.406, 0.406, 0.404, 0.404 V | the first fall from DC with A high |
-
-We also screened about 60 other NMOS sizings and a few PMOS ones on a stand-in for the layout, the schematic with the wiring capacitors of the seed-1 extraction added to it, which gave 0.414 V for the sizing before against 0.416 V extracted. The NMOS sizings took XMN1 from 2 to 4 fingers, XMN2 from 2 to 3, XMN3 from 3 to 6, XMN4 from 4 to 5, XMN5 from 4 to 7, XMN6 from 4 to 6 and XMNI from 2 to 3, and none converted the first fall at 0.40 V. On the committed sizing, diodes of L = 1.66 or 2.17 um, a three-finger XMP3 or a two-finger XMP1 gave 0.408 V, and a four-finger XMPI, which does not fit 25 sites, gave 0.404 V. The floorplans do not help either. Of 600 that `engine/study/lsh_1_floors.py --sites 25 --floors 600 --rlimit 100000000` drew for the committed sizing, 6 were sat, one of them the committed floorplan, and none of the other five converted lower on its seed-1 extraction.
-
-So the sizing is at its limit. Each lever gains 2 to 4 mV before the next edge takes over, usually the settled fall or the rise after the first fall. We chose the sizing that gains most at ss, 8 to 14 mV on each layout, and it keeps every other row met.
-
-### A circuit change that we measured
-
-The stack order of the generators is the largest single cost. With XMN5 above XMN3, so that the AN-gated device sits at G1 and the other at VSS, M1 is not charged during the hold, and the first fall at 0.40 V on the schematic drops from 427 ns to 276 ns. But the held node then collapses. With the off device at the bottom, its drain sees only about 0.33 V, and the idle current that holds a high node falls with it, so Q1 sits at 0.70 of VDD at ss and the cell draws 11.8 nA.
-
-We tried three changes together on the schematic, in a copy of the cell. XMN3 and XMN4 move to the bottom of their stacks, XMN3 takes its gate from X in place of Q2 so that its generator runs until X has fallen, whatever the VDDL, and an NMOS with its gate on VSS, five fingers of 0.63 um, leaks from each of G1 and G2 to VSS for the idle current. With XMN3 at one finger of 0.63 um and XMN4 at one of 0.30 um, the schematic converts down to 0.382 V at ss with a worst held level of 0.039 and a static current of 0.019 nA. On the stand-in for the layout it gave 0.396 V. The engine does not draw a gate tied to a supply, so this circuit has no layout yet, and even its stand-in figure misses the 10 mV to spare. It stays a candidate for the next sizing of the cell, together with a floorplan that shortens Q1, M1 and AN.
+- XMN3 gated by Q2 at VSS, as the reference gates it. No step converted from 0.41 V down on the stand-in of the 29-site layout, because the generator stops as soon as Q2 falls.
+- No leaker on G1, with XMN3 of three or five fingers in its place. The held level at ss was 13% and 11% of VDD on the stand-in.
+- No leaker on G2, with XMN4 of one or three fingers. At ss the held level was 18% of VDD with one finger, and with three, the cell drew 5.0 nA from VDD once the island was off with A following VDDL down.
+- No keeper. On the schematic X stayed near its rail once the island was off, but Q1 sat part way up and the output inverter drew 225 nA at tt and 869 nA at ss.
+- The keeper switched by Q2 in place of X. It converted down to 0.388 V on the stand-in, but ngspice stopped on a time step too small at AN in the island_off run at ss.
+- A two-finger XMP3 (0.388 V on the stand-in of the 29-site layout) and a five- or six-finger XMPI (0.392 and 0.388 V on the stand-in of the 32-site layout, against 0.386 V with seven).
 
 ## Layout
 
-The engine proves the layout minimal at 25 sites, 12.00 by 7.56 um or 90.7 um2, with 24 sites unsat (build/place/daxlate_lsh_1.report from `make`). That is 1.7 times the 52.6 um2 of sg13g2_dfrbp_1, and one site over the 24 that the cell may take (signoff/pending). The three-finger XMPI ends the island at column 16, so both PMOS bands start at column 28. At 24 sites the last usable column is 42, which leaves 15 columns in each PMOS band. The two pull-ups with their mirrors take 15 columns, since S1 and S2 cannot share a column. The two diodes of 6 columns share their VDD column, and the output pull-up then needs a break of its own, which makes 17 columns. Over both bands that makes 32 columns against 30, however the devices are split between them. So 24 sites needs shorter diodes, one-finger mirrors or a two-finger XMPI, and the runs above, made on the sizing with three fingers in XMN2 and four in XMN5, rule each of them out. A two-finger XMPI would also not be enough on its own. It gives the PMOS bands 34 columns, but of 300 floorplans that the study drew at 24 sites on that sizing, none routes (`engine/study/lsh_1_floors.py --sites 24 --floors 300 --rlimit 100000000 --device XMN2=3x0.63 --device XMN5=4x0.63 --device XMPI=2x0.84` gives 56 unsat and 244 that need more columns). Shorter diodes with five-finger XMN3 and XMN4 might hold at a high VDDL, but none of the 200 floorplans that the study drew for that sizing was sat at 24 sites (`engine/study/lsh_1_floors.py --sites 24 --floors 200 --rlimit 100000000 --device XMN2=3x0.63 --device XMN5=4x0.63 --device XMP5=1x0.30x0.64 --device XMP6=1x0.30x0.64`). With one-finger mirrors (`--corner ss --device XMN2=3x0.63 --device XMN5=4x0.63 --device XMP3=1x0.84 --device XMP4=1x0.84 --device XMN3=4x0.63 --device XMN4=4x0.63`) the schematic converts at no step from 1.32 V down, and Q1 sits 13% of VDD below its rail at DC.
+The engine proves the layout minimal at 28 sites, 13.44 by 7.56 um or 101.6 um2, with 27 sites refuted by the relaxation on the strip of the upper PMOS band (the engine's report at seed 1). That is three sites over the earlier cell and four over the 24 that the cell may take. The seven-finger XMPI ends the island at column 24, and both PMOS bands start after it. The upper PMOS band holds XMP3, XMP1 and the diode XMP5, and the lower one XMPO, the diode XMP6, XMP4 and XMP2. The two leakers tie their gates to a VSS column of their own, as *Layout model*, section Tied gates, describes.
 
-XMN2 gave its third finger to XMN5, so the upper NMOS band keeps its 15 fingers, and the engine still proves 25 sites with 24 unsat.
-
-The multi-finger mirrors and generators make S1, S2, M1 and M2 strap nets, each joined by a Metal2 strap over its band (*Layout model*, section Connections). Before the engine had straps, with a channel track for each such net, it routed none of the floorplans drawn for an earlier sizing (*Proof study on a flip-flop's transistor list*, section daxlate_lsh_1). The second VDDL column of XMPI takes the island's VDDL strap from the pin.
+The floorplan puts XMPI, XMNI, XMN1 and XMN6 in the lower row, so that A stays in the lower channel, and the Q1 generator with its mirror, diode, leaker and pull-up in the upper row, so that G1 stays in the upper one. The keeper goes with the output inverter in the lower row. Q1, Q2, AN and X cross between the channels.
 
 ## Against the reference
 
-The reference's figures are post-layout in a 0.18 um process with VDDH = 1.8 V (Section IV, Table I). Ours are from the runs above in SG13G2 with VDD = 1.2 V, on the schematic and on the seed-1 extraction of the layout of commit 0e07ce5. The seed-1 layout of ff9ff71 gives 0.272 V at tt and 0.406 V at ss (*On the extracted netlist*). The extracted delays at 0.30 V are from `python3 cells/daxlate_lsh_1/sizing/run.py --corner tt --netlist build/extracted/daxlate_lsh_1.spice`.
+The reference's figures are post-layout in a 0.18 um process with VDDH = 1.8 V (Section IV, Table I). Ours are from the runs above in SG13G2 with VDD = 1.2 V, on the schematic and on the seed-1 extraction of the layout of commit 05311fd.
 
 | figure | reference | daxlate_lsh_1, schematic | daxlate_lsh_1, extracted |
 |---|---|---|---|
-| lowest VDDL, typical corner, 1 MHz | 0.36 V | 0.258 V nominal | 0.272 V nominal |
-| worst corner (slow devices, VDDL -10%, VDDH or VDD +10%, 0 C) | converts at 0.40 V | converts at 0.390 V nominal, every step from VDD down | converts at 0.408 V nominal, every step from VDD down, so not at 0.40 V |
-| delay, typical corner, settled | 12 ns at VDDL = 0.45 V | 56.4 and 87.8 ns at 0.30 V | 88.5 and 132 ns at 0.30 V |
-| static power, typical corner | 130 pW at VDDL = 0.4 V | 0.25 nA, about 0.30 nW | 0.24 nA, about 0.29 nW |
-| area | 120.9 um2 active area | | 90.7 um2 cell area, 25 sites |
+| lowest VDDL, typical corner, 1 MHz | 0.36 V | 0.226 V nominal | 0.240 V nominal |
+| worst corner (slow devices, VDDL -10%, VDDH or VDD +10%, 0 C) | converts at 0.40 V | converts at 0.370 V nominal, every step from VDD down | converts at 0.384 V nominal, every step from VDD down |
+| delay, typical corner, settled | 12 ns at VDDL = 0.45 V | 43.8 and 45.7 ns at 0.30 V | 60.3 and 62.7 ns at 0.30 V |
+| static power, typical corner | 130 pW at VDDL = 0.4 V | 0.39 nA, about 0.47 nW | 0.38 nA, about 0.46 nW |
+| area | 120.9 um2 active area | | 101.6 um2 cell area, 28 sites |
 
-The low VDD is the main difference in the process. The pull-ups' gate drive and the window in which a generator and its pull-up are both on shrink with VDD, and the generators must finish their work within that window. That window is what the wiring of an earlier layout closed at a high VDDL at ss. The thin gate oxide of SG13G2 also leaks enough at 0 C to pull a held node, which a 0.18 um process with thicker oxide would not see, so our mirror ratio is higher than the held level alone at tt would need.
+The low VDD is the main difference in the process. The pull-ups' gate drive and the window in which a generator and its pull-up are both on shrink with VDD. The thin gate oxide of SG13G2 also leaks enough at 0 C to pull a held node, which a 0.18 um process with thicker oxide would not see, so the idle current that holds a node needs its own leakers here. The reference's cell has no keeper.
