@@ -3,8 +3,10 @@ Design review
 
 This table follows the findings of the *Design review of the daxlate plan*,
 one row for each of its eleven findings, a second table follows the nine
-findings of its second round, and a third the findings of its third round
-that the sweep bench and CI cover. For each we state the case that
+findings of its second round, a third the findings of its third round
+that the sweep bench and CI cover, and a fourth those of its fourth round
+that the shifters' re-sizing, the engine's tied gates and the island_off
+bench cover. For each we state the case that
 fails, how severe it is, what the design does about it and which test or
 run shows that the fix holds. Where nothing covers a finding yet, the row
 says so and names the part of the library that will.
@@ -442,6 +444,117 @@ belongs to the flip-flop's sweep and stays with that part.
        step whose steady state it judged.
      - The cases of row 21, the refinement case in test_sweep.py whose fine
        step fails alone, and the steady_N lines of the bench's output.
+
+Fourth round
+------------
+
+The fourth round measured both shifters on layouts of solver seeds that the
+project never runs, with decks written apart from the project's, and with
+their VDDL island switched off, and ran a mutation draw on the engine. This
+table holds the rows that the re-sizing of daxlate_lsh_1, the engine's tied
+gates, the island_off bench and the static bench by transient cover. Rows 32
+to 35 and 37 to 40 belong to the block, the engine's SAT path and the
+flip-flop benches, and stay with those parts.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix in the design
+     - Covered by
+   * - 29
+     - daxlate_lsh_1 missed 0.40 V at ss on all eight layouts measured, at
+       0.404 to 0.406 V. The first falling edge after a long hold with A high
+       took 499.5 ns at 0.404 V on the seed-1 layout and moved about 12.6 ns
+       per mV.
+     - high
+     - The engine draws a gate tied to its band's supply. daxlate_lsh_1 is
+       changed within the reference's circuit. The Q1 generator is reordered
+       with XMN3 at the bottom of its stack and gated by X, each mirror gate
+       has an idle leaker to VSS with its gate on VSS, the Q2 generator keeps
+       the reference's order with a one-finger XMN4, and the input
+       inverter, pull-downs and Q1 mirror are larger. The cell grows from 25
+       to 28 sites (*daxlate_lsh_1 sizing*).
+     - The five-seed table of *daxlate_lsh_1 sizing*, from signoff's
+       extraction and the sizing runner on the layouts of commit 05311fd,
+       0.384 to 0.386 V at ss and 0.238 to 0.242 V at tt, so 14 to 16 mV to
+       spare at ss. The row lsh_1_vddl_min_ss of signoff's spec run on the
+       seed-1 layout in CI. The engine tests tie_bands, tie_stub_gap and
+       tie_contact_column, and signoff's drc of the cell's layouts at all
+       five seeds and its lvs at seed 1 in CI.
+   * - 30
+     - With the VDDL island ramped off while A followed it down,
+       daxlate_lsh_1 left X at 0.671 V with 3.85 uA drawn from VDD at tt,
+       and settled at 234.5 nA at ss. The island_off bench found
+       daxlate_lshc_1 drawing 1223 nA at ss in the same case.
+     - high
+     - The island_off bench and its locked rows for every VDDL-input cell.
+       In daxlate_lsh_1 a two-device keeper joins Q1 to AN while X is high,
+       so Q1 follows AN to 0 V once the island is off. In daxlate_lshc_1 one
+       NMOS gated by Q2 joins Q1 to AN, which is low exactly when Q1 should
+       be low.
+     - The island_off rows of both shifters in signoff's spec run on the
+       seed-1 layouts in CI, and the five-seed table of each sizing note.
+       daxlate_lshc_1 meets both rows on all five layouts of commit cb56b36.
+       daxlate_lsh_1 meets them on the layouts of seeds 1, 2, 42 and 1234 of
+       commit 05311fd. On the seed-7 layout its run at ss stops on a time
+       step too small, and copies of the deck with the trapezoidal rule show
+       X falling about 2.2 ms after the ramp with 1.03 uA drawn, a miss that
+       stands on signoff/pending (plan:figure:lsh_1_island_off_seeds). The
+       bench's cases are those of row 41, and a held-low case whose X passes
+       VDD/2 must fail.
+   * - 31
+     - The static bench's figure with VDDL at 0 V depended on where the DC
+       solver landed, 234.7 nA on the layouts of seeds 1 and 77 and
+       0.005 nA on seeds 5 and 4096, from one circuit with two DC
+       solutions there.
+     - medium
+     - Every static state is reached by a transient. The static bench
+       starts from the DC point with A low, raises A and lowers it again,
+       and judges each state once it has settled by the rule of row 41.
+       The DC points with one supply at 0 V are gone, and the island_off
+       bench ramps VDDL off by a transient in their place.
+     - tests/sizing/test_settling.py, on runs written by hand: the worse
+       state in both orders, each held node, X a hair either side of its
+       threshold once settled, a node still moving at 1 s, and missing,
+       garbled or short wrdata, each of which must fail. The static rows of
+       both shifters in signoff's spec runs.
+   * - 36
+     - A mutation draw on the engine killed 14 of 16 mutants. A two-byte
+       UTF-8 name read backwards and an off-by-one in the message of an
+       unknown blocked-track bound survived, and a mutant of the '$' comment
+       reader made glued_dollar loop forever, which would hang CI.
+     - medium
+     - A case whose port name holds a two-byte UTF-8 character, a case that
+       runs out of rlimit while it minimises the blocked router tracks, and
+       a timeout of 120 s on every CTest entry.
+     - The engine tests name_utf8 (the placement file compared byte for
+       byte), blocked_unknown (the ring of three inverters at seed 1 and
+       15 million rlimit, whose message must name the bound 2 and say that
+       3 is not proven least) and the TIMEOUT property that engine/tests/
+       CMakeLists.txt sets on all its tests. With the '$' mutant put back,
+       glued_dollar ended as a timeout after 120 s.
+   * - 41
+     - Judging island_off at 1 ms missed the slow corner's drift, since a
+       starved 2 fF node at 0 C drifts about 0.07 V a millisecond and
+       crosses 10% at about 2 ms. The static bench's settling had the same
+       gap.
+     - medium
+     - Both benches judge 1 ms after their origin and again once settled,
+       when X, Q1 and Q2 each move less than 0.5% of VDD over the last
+       doubling of the time, 10 ms at least, and a node still moving over the
+       doubling to 1.024 s fails the run. The move over a doubling is the
+       range of every written point in it, so a node that leaves and comes
+       back still moves.
+     - tests/sizing/test_settling.py: a move a hair inside and past 0.5%
+       for each node, a rest before 10 ms that does not count, a bump inside
+       a doubling, a node still moving at 1 s and one just inside the limit
+       in the last doubling. On the seed-1 layout of commit ff9ff71,
+       daxlate_lsh_1 at ss drew 4.16 nA 1 ms after the ramp and 234.5 nA
+       once settled at 64 ms, so the settled state set the figure.
 
 Cases from the second review
 ----------------------------

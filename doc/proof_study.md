@@ -98,4 +98,4 @@ The contention-free shifter met the channel limit first. Its multi-finger mirror
 | XMPI at one finger | 30 sites | 0 | 99 | 12 | 17 | 25 sites |
 | XMPI at one finger | 36 sites | 0 | 117 | 11 | 0 | 25 sites |
 
-The engine now joins such nets with a Metal2 strap over their band (*Layout model*). With the committed floorplan and sizing, `make` refutes 24 sites on the relaxation alone, with strips:p0 in the core, and finds a model at 25 sites in the Metal1 tier (build/place/daxlate_lsh_1.report). Its PMOS need 32 columns and 24 sites leave 30 beside the island, so no routing narrows it, and the pending row plan:cell:daxlate_lsh_1_width keeps the 25 sites.
+The engine now joins such nets with a Metal2 strap over their band (*Layout model*). With the floorplan and sizing of commit a485510, `make` refuted 24 sites on the relaxation alone, with strips:p0 in the core, and found a model at 25 sites in the Metal1 tier. The cell was then changed for its slow-corner row and its island_off rows (*daxlate_lsh_1 sizing*). With the floorplan and sizing of commit 05311fd, `make` refutes 27 sites on the relaxation alone, with strips:p1 in the core, and finds a model at 28 sites only in the full problem, with 505 million rlimit at seed 1 (build/place/daxlate_lsh_1.report in CI of commit ff43ebc). The pending row plan:cell:daxlate_lsh_1_width keeps the 28 sites against the 24 that the cell may take.

@@ -67,39 +67,33 @@ A deck of our own in tests/sizing/test_second_simulation.py checks the island_of
 
 ## Results
 
-These figures are from `signoff run signoff/daxlate.toml --only spec` on the seed-1 layouts of both cells as committed at ff9ff71. The schematic figures are from the sizing notes, and the figures of the other seeds' layouts are in each cell's sizing note.
+These figures are from the spec run of `bash .ci/run` on a clean clone of commit ff43ebc, whose seed-1 layouts are those of daxlate_lshc_1 at cb56b36 and of daxlate_lsh_1 at 05311fd. The schematic figures and those of the other seeds' layouts are in each cell's sizing note.
 
 | figure | daxlate_lshc_1, tt | daxlate_lshc_1, ss | daxlate_lsh_1, tt | daxlate_lsh_1, ss |
 |---|---|---|---|---|
-| lowest VDDL, extracted | 0.420 V | 0.578 V | 0.272 V | 0.406 V |
-| lowest VDDL, schematic | 0.420 V | 0.576 V | 0.258 V | 0.390 V |
-| specification's limit | 0.60 V | 0.60 V | 0.30 V | 0.40 V |
-| working steps below the first failure | 0 | 0 | 0 | 0 |
-| nominal VDDL of the delays and DC points | 0.60 V | 0.60 V | 0.40 V | 0.40 V |
-| A rising to X rising, settled, extracted | 0.328 ns | 8.14 ns | 6.42 ns | does not convert |
-| A falling to X falling, settled, extracted | 2.95 ns | 27.0 ns | 11.6 ns | does not convert |
-| A falling to X falling, first edge after A high at DC, extracted | 2.94 ns | 27.0 ns | 11.4 ns | does not convert |
+| specification's limit on the lowest VDDL | 0.60 V | 0.60 V | 0.30 V | 0.40 V |
+| lowest VDDL, extracted | 0.418 V | 0.574 V | 0.240 V | 0.384 V |
+| nominal VDDL of the delays and static states | 0.60 V | 0.60 V | 0.40 V | 0.40 V |
+| A rising to X rising, settled | 0.355 ns | 12.1 ns | 4.11 ns | 222 ns |
+| A falling to X falling, settled | 3.06 ns | 18.2 ns | 6.73 ns | 274 ns |
+| A falling to X falling, first edge after A high at DC | 3.06 ns | 18.2 ns | 6.74 ns | 318 ns |
+| worst held level, settled | 5.0e-6 | 6.5e-7 | 0.0035 | 0.063 |
+| static current, worse state, settled | 0.143 nA | 0.025 nA | 0.393 nA | 0.022 nA |
+| island off, out_level (limit 0.1) | 1.8e-7 | 3.8e-8 | 8.3e-7 | 6.7e-7 |
+| island off, supply_na (limit 2 nA) | 0.249 nA | 0.056 nA | 0.414 nA | 0.122 nA |
 
-### Static states and island off
+Every row of the specification on these benches is met at both corners. daxlate_lsh_1 converts at ss down to 0.384 V, 16 mV below its 0.40 V, and misses only its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. Its worst held node is Q2 with A high at ss, 6.3% of VDD, which the idle leakers set. Once the island is off, both cells keep X within a millionth of VDD of its rail and draw less than half a nanoampere in both cases, at 1 ms and once settled.
 
-These figures are from `signoff run signoff/daxlate.toml --only spec` at 0c39a2f, on the same seed-1 layouts, whose sources had not changed since ff9ff71. The sweep figures of that run equal those above.
+### Before the island_off fixes
+
+Before the keeper of daxlate_lsh_1 and XMN3 of daxlate_lshc_1, the same benches at 0c39a2f on the seed-1 layouts of ff9ff71 gave the figures below. They are the runs that found the misses.
 
 | figure | daxlate_lshc_1, tt | daxlate_lshc_1, ss | daxlate_lsh_1, tt | daxlate_lsh_1, ss |
 |---|---|---|---|---|
-| worst held level, settled | 5.0e-6 | 6.4e-7 | 0.0015 | 0.034 |
-| static current, worse state, settled | 0.140 nA | 0.025 nA | 0.247 nA | 0.010 nA |
-| island off, A held low: X's distance, both times | 2.0e-8 | 2.7e-9 | 3.3e-8 | 2.2e-9 |
-| island off, A held low: current at 1 ms, settled | 0.114, 0.114 nA | 0.0099, 0.0088 nA | 0.164, 0.164 nA | 0.0060, 0.0047 nA |
 | island off, A following: X's distance at 1 ms, settled | 1.1e-5, 1.1e-5 | 0.0096, 0.0051 | 0.337, 0.441 | 3.2e-5, 0.0014 |
 | island off, A following: current at 1 ms, settled | 1.89, 1.89 nA | 814, 1223 nA | 3823, 3848 nA | 4.16, 234.5 nA |
 | island off, settled after, A held low and following | 16, 16 ms | 32, 16 ms | 16, 16 ms | 64, 64 ms |
-| out_level (limit 0.1) | 1.1e-5 | 0.0096 | 0.441 | 0.0014 |
-| supply_na (limit 2 nA) | 1.89 nA | 1223 nA | 3848 nA | 234.5 nA |
 
-The static figures agree with those of the DC points that the bench took before, within 3%. With A held low both cells keep X at VSS once the island is off and draw less than their static current. With A following VDDL down both cells miss. Both pull-downs of the pair then have 0 V on their gates, and only leakage holds Q1, the node that A pulled low. In daxlate_lsh_1 at tt Q1 settles at 0.577 V and X stays at 0.671 V while the output inverter draws 3.85 uA. At ss Q1 rises over some milliseconds, X passes mid-rail near 4 ms and reaches VSS by 8 ms, and the cell settles with Q1 at 0.82 V, drawing 234.5 nA. These agree with the figures in row 30 of the design review, from a deck written apart from the project on this layout. daxlate_lshc_1 does the same at ss. X is still high at 1 ms, passes mid-rail near 2 ms and settles at VSS with Q1 at 0.74 V, while 1223 nA flows through the output inverter. At tt it holds X high with Q1 at 0.18 V and draws 1.89 nA, just inside the limit. Neither 1 ms nor the settled state sees X pass mid-rail, nor the several microamperes that both cells draw at ss in between, which the rule allows.
+With A following VDDL down, both pull-downs of the pair then had 0 V on their gates, and only leakage held Q1, the node that A pulled low. In daxlate_lsh_1 at tt Q1 settled at 0.577 V and X stayed at 0.671 V while the output inverter drew 3.85 uA. At ss Q1 rose over some milliseconds, X passed mid-rail near 4 ms and reached VSS by 8 ms, and the cell settled with Q1 at 0.82 V, drawing 234.5 nA. These agree with row 30 of the design review, from a deck written apart from the project on that layout. daxlate_lshc_1 did the same at ss, with X passing mid-rail near 2 ms and 1223 nA through the output inverter once settled. Neither 1 ms nor the settled state sees X pass mid-rail, nor the several microamperes that both cells drew at ss in between, which the rule allows.
 
-Every row of the specification on the sweep and static benches is met at both corners but one. daxlate_lsh_1 converts at ss only down to 0.406 V, so it misses 0.40 V there. The first falling edge after a hold with A high comes too late, an edge that the earlier sweep, with two periods from the DC point with A low, never judged. On that sweep the sizing before, with three fingers in XMN2 and four in XMN5, gave 0.392 V, where the present bench gives it 0.416 V. The miss stands on signoff/pending, and the cell's sizing note gives the sizings and the circuit change that we measured. daxlate_lsh_1 also misses its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. The schematic delays of daxlate_lsh_1 in its sizing note are at 0.30 V at tt, so they are not comparable with the 0.40 V here.
-
-On the island_off bench, daxlate_lsh_1 misses both of its rows and daxlate_lshc_1 its current row, all in the case in which A follows VDDL down.
-
-The reference's shifter converts down to 0.36 V with a delay of 12 ns (Table I), works at 0.40 V at its worst corner (Section IV) and draws 130 pW of static power at 0.4 V (abstract), in a 0.18 um process at VDDH = 1.8 V. daxlate_lsh_1 reaches a lower VDDL at tt but misses the same worst-corner figure by 8 mV, and it is slower, because its VDD of 1.2 V gives the pull-ups and generators less drive.
+The reference's shifter converts down to 0.36 V with a delay of 12 ns (Table I), works at 0.40 V at its worst corner (Section IV) and draws 130 pW of static power at 0.4 V (abstract), in a 0.18 um process at VDDH = 1.8 V. daxlate_lsh_1 reaches a lower VDDL at tt and meets the same worst-corner figure with 16 mV to spare, but it is slower, because its VDD of 1.2 V gives the pull-ups and generators less drive.
