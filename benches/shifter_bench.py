@@ -71,20 +71,20 @@ def sweep_lines(figures, vdd):
     return lines
 
 
-def static_lines(figures):
-    lines = [f"held_worst = {figures['held_worst']:.4g}", f"supply_na = {figures['supply_na']:.4g}"]
-    for name, value in figures.items():
-        if name.startswith(("a0_", "a1_")):
-            lines.append(f"{name} = {value:.4g}")
+def settled_lines(figures, rows, prefixes):
+    """The lines of a settled bench, the rows' figures first and then every figure
+    whose name starts with one of the prefixes."""
+    lines = [f"{name} = {figures[name]:.4g}" for name in rows]
+    lines += [f"{name} = {value:.4g}" for name, value in figures.items() if name.startswith(prefixes)]
     return lines
+
+
+def static_lines(figures):
+    return settled_lines(figures, ("held_worst", "supply_na"), ("a0_", "a1_"))
 
 
 def island_off_lines(figures):
-    lines = [f"out_level = {figures['out_level']:.4g}", f"supply_na = {figures['supply_na']:.4g}"]
-    for name, value in figures.items():
-        if name.startswith(("held_low_", "following_")):
-            lines.append(f"{name} = {value:.4g}")
-    return lines
+    return settled_lines(figures, ("out_level", "supply_na"), ("held_low_", "following_"))
 
 
 def names_storage_nodes(netlist):
