@@ -36,7 +36,7 @@ The delay settles within a few periods in every run that we looked at. These fig
 
 When the step at VDD fails, the range is empty, and vddl_min stands 20 mV above VDD so that the row fails on its figure. no_conversion is 1 only when no step converts its first edges. The bench also prints, at the nominal VDDL, the settled delays of the last period of the steady-state run and the first delays from each DC point, and the count of working steps below the first failure.
 
-The sweep reads X alone. signoff's extraction of a faulted layout names the inner nets otherwise, and the planted mirror-gate fault is judged by this bench at ss. That entry stands on signoff/pending, because the re-sized cell still converts at ss with the fault in place (*Planted faults* in tests/faults).
+The sweep reads X alone. signoff's extraction of a faulted layout names the inner nets otherwise, and the planted mirror-gate fault is judged by this bench at ss. With the fault in place the re-sized cell converts at ss only down to 0.420 V, so the entry catches it (*Planted faults* in tests/faults).
 
 ## Static
 

@@ -8,9 +8,9 @@ Each entry remakes and checks only the cell that it tests. Its build command mak
 
 | fault | patch touches | entries, each for one cell | must fail | status |
 |---|---|---|---|---|
-| drop_spacing: NW.b1 left out of the engine's gap between the VDDL island and the VDD PMOS | engine source | drop_spacing_lshc_1 and drop_spacing_lsh_1 at seed 1, and drop_spacing_CELL_seed_N at the seeds 2, 7, 42 and 1234, each with that seed's layout copied into build/gds | drc of the cell | in place |
+| drop_spacing: NW.b1 left out of the engine's gap between the VDDL island and the VDD PMOS | engine source | drop_spacing_lshc_1 and drop_spacing_lsh_1 at seed 1, and drop_spacing_CELL_seed_N at the seeds 2, 7, 42 and 1234, each with that seed's layout copied into build/gds | drc of the cell | in place, but the entries of daxlate_lsh_1 at seeds 7, 42 and 1234 stand on signoff/pending, since z3 gives unknown at the faulted width within the rlimit and the build stops |
 | merge_vddl_nwell: the VDDL NWell merged into the VDD well | the frame drawing in klayout/ | merge_vddl_nwell_lshc_1 and merge_vddl_nwell_lsh_1 | lvs of the cell | in place |
-| mirror_gate: the engine draws no contact on the gate of XMP4, the mirror that feeds XMP2 in daxlate_lsh_1 | engine source (the drawing of gate contacts) | mirror_gate and mirror_gate_sweep, daxlate_lsh_1 | lvs of daxlate_lsh_1, and the row lsh_1_vddl_min_ss | lvs in place, sweep open because the faulted cell still converts at ss |
+| mirror_gate: the engine draws no contact on the gate of XMP4, the mirror that feeds XMP2 in daxlate_lsh_1 | engine source (the drawing of gate contacts) | mirror_gate and mirror_gate_sweep, daxlate_lsh_1 | lvs of daxlate_lsh_1, and the row lsh_1_vddl_min_ss | in place |
 | swap_d_reset: D and RESET_B swapped in the subcircuit line of daxlate_lsdfrbp_1 | its schematic | | a signoff check, found by running it | waits for daxlate_lsdfrbp_1 |
 
-An engine fault compiles the engine again in the copy. The compile goes through the work tree's ccache, which the Makefile names by an absolute path outside build/, so a copy compiles only the file that its patch changed. The build log of each fault in build/signoff/daxlate/faults/ ends its compile with ccache's hits and misses for that build. The gap that drop_spacing shortens sets the width of every central cell, so the faulted engine proves a narrower cell, and every layout of that width puts VDD PMOS devices in the edge of the VDD NWell, whatever the seed. Its entries show this for each cell at each fixed seed. The mirror-gate fault has two entries. mirror_gate must fail lvs. mirror_gate_sweep must fail the row lsh_1_vddl_min_ss, which signoff runs on its own extraction of the faulted layout. Since the re-sizing for that row, the clean cell meets it, but the faulted cell meets it too. In the faults run of CI at commit cde3001, on the layout of c4ac615, the faulted extraction converted at ss down to 0.386 V, as the clean one does. The re-sized cell's Q2 generator has a one-finger XMN4 and an idle leaker on G2, and XMN2 has five fingers, and in that run the Q2 side converted with the floating gate at the level that ngspice gave it. So the entry stands on signoff/pending, and the fault is caught by lvs alone. The sweep bench reads only X, since the faulted extraction names the inner nets otherwise. The gate's level in such a run is whatever ngspice gives a node with only capacitance on it, so the figure shows that the fault is seen, not how silicon with that fault would behave.
+An engine fault compiles the engine again in the copy. The compile goes through the work tree's ccache, which the Makefile names by an absolute path outside build/, so a copy compiles only the file that its patch changed. The build log of each fault in build/signoff/daxlate/faults/ ends its compile with ccache's hits and misses for that build. The gap that drop_spacing shortens sets the width of every central cell, so the faulted engine proves a narrower cell, and every layout of that width puts VDD PMOS devices in the edge of the VDD NWell, whatever the seed. Its entries show this for each cell at each fixed seed. The mirror-gate fault has two entries. mirror_gate must fail lvs. mirror_gate_sweep must fail the row lsh_1_vddl_min_ss, which signoff runs on its own extraction of the faulted layout. Since the re-sizing for that row the clean cell meets it, at 0.384 V on the seed-1 layout, and in the faults run of CI at commit ff43ebc the faulted extraction converted at ss only down to 0.420 V, so the entry is judged again and catches the fault. On the layout of the commit before the keeper's last change (c4ac615) the faulted extraction still converted down to 0.386 V, so this catch depends on the circuit. The sweep bench reads only X, since the faulted extraction names the inner nets otherwise. The gate's level in such a run is whatever ngspice gives a node with only capacitance on it, so the figure shows that the fault is seen, not how silicon with that fault would behave.
