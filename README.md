@@ -88,6 +88,8 @@ We measured `bash .ci/run` on clean clones of commit 7d8eb43 ('Makefile: daxlate
 
 signoff runs its checks side by side, so its own wall times overlap. On 2 cores it gave 5.7 minutes for the spec benches, 7.7 for the 14 planted faults and 4.4 for logic, and on 6 cores 4.1, 4.9 and 0.3. The faults now cost the most. Under the spacing fault daxlate_lsh_1 narrows to 22 sites and needs Metal2 stubs, so each of its fault copies solves for up to a minute of one core. A fault copy compiles only the engine file that its patch changed (ccache hits of 8 or 9 of 9 compiles in every engine copy of the two-core run), and remakes one cell.
 
+The re-sized daxlate_lsh_1 of 28 sites costs far more. A clean clone of commit ff43ebc under `taskset -c 2-7`, beside a second one under `taskset -c 0,1` and other work on the machine, took 1.2 minutes for the engine build, 4.2 for solving and drawing the cells and 39.5 minutes and 117 core-minutes up to the end of `signoff run`, with 20.7 minutes of signoff's wall time in the planted faults and 8.8 in the spec benches. Each fault copy that touches daxlate_lsh_1 solves it again at 1,000 million rlimit, and the spacing fault's entries at seeds 7, 42 and 1234 end in z3's unknown at 26 sites after the full limit. That run stopped at signoff with those three entries, which now stand on signoff/pending, and its seed stage did not run. The two-core clone had not finished when this was written, so the 2-core time of this commit is not measured, and at 117 core-minutes before the seed stage it cannot meet 60 minutes on 2 cores (plan:ci:two_core_times).
+
 The clean clones of commit 5fb9479, before the flip-flop engine, took 16.5 minutes and 25.7 core-minutes on 2 cores and 11.6 minutes on 8.
 
 Earlier, clean clones of commit 2c76a33 took 19.6 minutes on 2 cores and 14.4 on 6, with 8 faults that each compiled the whole engine and re-solved both cells.
