@@ -8,9 +8,10 @@ KLAYOUT := klayout/klayout.sh
 ENGINE := build/engine/daxlate-place
 
 # Each cell's z3 resource limit per check, a count and not a time. The
-# contention-free shifter routes in the Metal1 tier with about 25 million,
-# but under the planted spacing fault it narrows to 22 sites, where it needs
-# Metal2 stubs, and its other seeds then took 235 to 504 million there.
+# contention-free shifter routes only in the full problem at its 28 sites,
+# where its layouts took 506 to 981 million at seeds 1 and 7. Under the planted
+# spacing fault it narrows to 26 sites, where seeds 7, 42 and 1234 give unknown
+# within this limit (signoff/pending).
 RLIMIT := 20000000
 RLIMIT_daxlate_lsh_1 := 1000000000
 
