@@ -493,9 +493,11 @@ flip-flop benches, and stay with those parts.
      - high
      - The island_off bench and its locked rows for every VDDL-input cell.
        In daxlate_lsh_1 a two-device keeper joins Q1 to AN while X is high,
-       so Q1 follows AN to 0 V once the island is off. In daxlate_lshc_1 one
-       NMOS gated by Q2 joins Q1 to AN, which is low exactly when Q1 should
-       be low.
+       so Q1 follows AN to 0 V once the island is off at tt. At ss on the
+       seed-1 layout, with A following VDDL down, Q1 creeps past the output
+       inverter's threshold and X falls to VSS some milliseconds after the
+       ramp. In daxlate_lshc_1 one NMOS gated by Q2 joins Q1 to AN, which is
+       low exactly when Q1 should be low.
      - The island_off rows of both shifters in signoff's spec run on the
        seed-1 layouts in CI, and the five-seed table of each sizing note.
        daxlate_lshc_1 meets both rows on all five layouts of commit cb56b36.

@@ -50,7 +50,7 @@ The channels leave NMOS fingers up to 0.63 um and PMOS fingers up to 0.84 um. Wi
 | cell | function | width | notes |
 |---|---|---|---|
 | daxlate_lshc_1 | X = A | 20 sites, 9.60 um, 72.6 um2 | conventional shifter, specified at a nominal VDDL of 0.60 V, with 0.30/1.66 um pull-ups against five-finger pull-downs, and an NMOS gated by Q2 that holds Q1 at AN once the VDDL island is off (sizing in cells/daxlate_lshc_1/sizing.md) |
-| daxlate_lsh_1 | X = A | 28 sites, 13.44 um, 101.6 um2 | contention-free shifter with the Q1 generator reordered and gated by X, idle leakers on both mirror gates and a keeper that holds Q1 at AN once the VDDL island is off, converting down to 0.240 V at tt and 0.384 V at ss on its seed-1 extraction (spec run of CI at commit ff43ebc), and 0.384 to 0.386 V at ss on the layouts of all five fixed seeds of commit 05311fd (sizing in cells/daxlate_lsh_1/sizing.md) |
+| daxlate_lsh_1 | X = A | 28 sites, 13.44 um, 101.6 um2 | contention-free shifter, A driven by a CMOS gate on VDDL, with the Q1 generator reordered and gated by X, idle leakers on both mirror gates and a keeper that holds Q1 at AN once the VDDL island is off at tt (at ss X falls to VSS with A following VDDL down), converting down to 0.240 V at tt and 0.384 V at ss on its seed-1 extraction (spec run of CI at commit ff43ebc), and 0.384 to 0.386 V at ss on the layouts of all five fixed seeds of commit 05311fd (sizing in cells/daxlate_lsh_1/sizing.md) |
 
 Each width is the engine's, with one site less proven infeasible, from `make` (build/place/CELL.report). For comparison the kit's sg13g2_dfrbp_1 takes 52.6 um2. The VDDL figures are from the sweep benches on the extracted netlists of the seed-1 layouts (*Shifter benches*). The sweep judges each step from both DC points of the input and in the settled periodic state.
 

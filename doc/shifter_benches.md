@@ -82,7 +82,7 @@ These figures are from the spec run of `bash .ci/run` on a clean clone of commit
 | island off, out_level (limit 0.1) | 1.8e-7 | 3.8e-8 | 8.3e-7 | 6.7e-7 |
 | island off, supply_na (limit 2 nA) | 0.249 nA | 0.056 nA | 0.414 nA | 0.122 nA |
 
-Every row of the specification on these benches is met at both corners. daxlate_lsh_1 converts at ss down to 0.384 V, 16 mV below its 0.40 V, and misses only its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. Its worst held node is Q2 with A high at ss, 6.3% of VDD, which the idle leakers set. Once the island is off, both cells keep X within a millionth of VDD of its rail and draw less than half a nanoampere in both cases, at 1 ms and once settled.
+Every row of the specification on these benches is met at both corners. daxlate_lsh_1 converts at ss down to 0.384 V, 16 mV below its 0.40 V, and misses only its stretch figures of 0.20 V at tt and 0.30 V at ss, which gate nothing and stand on signoff/pending. Its worst held node is Q2 with A high at ss, 6.3% of VDD, which the idle leakers set. Once the island is off, both cells keep X within a millionth of VDD of a rail and draw less than half a nanoampere in both cases, at 1 ms and once settled. At ss, with A following VDDL down, X of daxlate_lsh_1 falls from VDD to VSS between the two times, passing mid-rail, which neither time sees.
 
 ### Before the island_off fixes
 

@@ -6,7 +6,7 @@ daxlate_lsh_1 is the contention-free level shifter of Fig. 2(a) in "A Low-Power 
 
 | port | direction | supply | function |
 |---|---|---|---|
-| A | input | VDDL | swings between 0 and VDDL |
+| A | input | VDDL | swings between 0 and VDDL, driven by a CMOS gate on VDDL such as a kit cell |
 | X | output | VDD | X = A |
 | VDD | supply | | pull-ups, mirrors, generators and output inverter |
 | VDDL | supply | | input inverter and its NWell island |
@@ -31,15 +31,15 @@ The falling edge after a long hold with A high sets the lowest VDDL at the slow 
 
 While a node is held, its mirror carries the idle current of its generator times the mirror ratio, (2.52/0.13)/(0.30/0.64) or about 41 for XMP3 and 28 for XMP4. With A low, XMN3 at VSS is off, but its drain sees only M1, about 0.33 V, and its leakage is far below that of the reference's order. XMNL1 leaks from G1 to VSS in its place. XMNL2 does the same for G2, so that XMN4 can have one finger, and it keeps Q2 high once the island is off. The held levels are at most 6.3% of VDD on every layout at ss (*On the extracted netlist*).
 
-The rising edge is the other limit near the bottom. XMN1 pulls Q1 down while XMP1 stays on until Q2 rises, and XMP3 still carries current if G1 has not recovered from the falling edge. AN must also fall quickly when A rises. If AN is still high when X rises, XMN5 and XMN3 are both on and the Q1 generator starts again, which the crossing count catches as a glitch on X. XMNI has five fingers for that. An earlier keeper needed them (*With the island off*), and the committed cell keeps them, since its floorplan routes at every seed with them.
+The rising edge is the other limit near the bottom. XMN1 pulls Q1 down while XMP1 stays on until Q2 rises, and XMP3 still carries current if G1 has not recovered from the falling edge. AN must also fall quickly when A rises. If AN is still high when X rises, XMN5 and XMN3 are both on and the Q1 generator starts again, which the crossing count catches as a glitch on X. A slow linear ramp straight at A does this. At tt, A ramped over 10 us makes X rise, fall back and rise again (our run on the seed-1 extraction at commit e4cfefb, with VDDL at 0.40 V and 5 fF at X, where a 6 us ramp gave one clean edge). XMNI has five fingers so that AN falls quickly. An earlier keeper needed them (*With the island off*), and the committed cell keeps them, since its floorplan routes at every seed with them.
 
 ## With the island off
 
 When VDDL ramps to 0 V, A and AN both end at 0 V, so neither pull-down works and only leakage would hold Q1. In the reference's circuit Q1 settled where the off currents balance, and the output inverter drew current with X off its rail (*Design review of the daxlate plan*, row 30). Without the keeper our circuit did the same on the schematic. X stayed near its rail, but Q1 sat part way up and the cell drew 225 nA at tt and 869 nA at ss with A following VDDL down.
 
-XMNK1 and XMNK2 conduct only while X is high and Q1 is a threshold above AN. While X is high, K follows Q1 and XMNK2, with its gate on Q1, is a diode from Q1 to AN. With the island off and A having been high, X is high and the keeper holds Q1 a threshold above 0 V, so X stays at VDD. In use it never conducts. With A low, X is low and XMNK1 is off, and XMNK2, whose gate Q1 is then high, holds K at AN. With A high, Q1 is low. On a falling edge AN is high, so the keeper would act only above AN plus a threshold, which is above the output inverter's threshold.
+XMNK1 and XMNK2 conduct only while X is high and Q1 is a threshold above AN. While X is high, K follows Q1 and XMNK2, with its gate on Q1, is a diode from Q1 to AN. With the island off and A having been high, X is high and the keeper holds Q1 a threshold above 0 V, so X stays at VDD at tt. At ss the keeper's threshold lies close to the output inverter's, and on the seed-1 layout Q1 creeps past it and X falls to VSS some milliseconds after the ramp, passing mid-rail. In use the keeper never conducts. With A low, X is low and XMNK1 is off, and XMNK2, whose gate Q1 is then high, holds K at AN. With A high, Q1 is low. On a falling edge AN is high, so the keeper would act only above AN plus a threshold, which is above the output inverter's threshold.
 
-The keeper holds Q1 only a threshold above AN, and at ss and 0 C that threshold lies close to the output inverter's. On the seed-7 layout at ss the margin ran out (*On the extracted netlist*). With A following VDDL down, Q1 crept up from 0 V to 0.27 V over 1.5 ms after the ramp and to 0.43 V by 2 ms, X fell at about 2.2 ms, and Q1 then settled at 0.75 V with 1.03 uA through the output inverter, since the keeper does nothing while X is low. That is from copies of the island_off deck with the trapezoidal rule, because ngspice stopped the bench's own run on a time step too small at AN, 2.0 ms after the ramp. A stronger keeper, or one that also holds Q1 high while X is low, is the next change, and we have not tried it.
+The seed-7 layout is the one on which Q1 stops part way up once X has fallen, and misses both rows (*On the extracted netlist*). With A following VDDL down at ss, Q1 crept up from 0 V to 0.27 V over 1.5 ms after the ramp and to 0.43 V by 2 ms, X fell at about 2.2 ms, and Q1 then settled at 0.75 V with 1.03 uA through the output inverter, since the keeper does nothing while X is low. That is from copies of the island_off deck with the trapezoidal rule, because ngspice stopped the bench's own run on a time step too small at AN, 2.0 ms after the ramp. A keeper that also holds Q1 high while X is low is the next change, and we have not tried it.
 
 K joins only the two devices' facing diffusion and takes no router track. We tried two other orders of a diode and a switch first.
 
@@ -111,7 +111,7 @@ These figures are from one run of `python3 cells/daxlate_lsh_1/sizing/run.py` an
 | A rising to X rising, settled | 43.8 ns | 149.0 ns |
 | A falling to X falling, settled | 45.7 ns | 194.3 ns |
 | A falling to X falling, first edge after A high at DC | 44.9 ns | 225.4 ns |
-| island off, X's distance from its rail, fraction of VDD | 8.9e-07 | 9.5e-07 |
+| island off, X's distance from the nearer rail, fraction of VDD | 8.9e-07 | 9.5e-07 |
 | island off, current from VDD | 0.43 nA | 0.17 nA |
 
 ## On the extracted netlist
@@ -126,9 +126,9 @@ signoff extracts the layout's netlist with wiring capacitance, after matching it
 | 42 | 0.242 V | 0.386 V | 0.0035 | 0.063 | 0.38 nA | 0.022 nA | 8.3e-07 | 5.9e-07 | 0.41 nA | 0.11 nA |
 | 1234 | 0.240 V | 0.384 V | 0.0035 | 0.063 | 0.38 nA | 0.022 nA | 8.3e-07 | 6.9e-07 | 0.41 nA | 0.13 nA |
 
-The cell converts at the specification's 0.40 V at ss with 14 to 16 mV to spare on the 2 mV grid on every layout, and at 0.30 V at tt with 58 mV or more. The five layouts differ by 2 mV at ss and 4 mV at tt. The held level and the static current are met at both corners on every layout. The worst held level is Q2's with A high at ss, 6.3% of VDD, and the static current is at most 0.38 nA. Once the island is off, X stays within 1e-6 of VDD of its rail and the cell draws at most 0.41 nA from VDD at tt on every layout and at ss on four of them.
+The cell converts at the specification's 0.40 V at ss with 14 to 16 mV to spare on the 2 mV grid on every layout, and at 0.30 V at tt with 58 mV or more. The five layouts differ by 2 mV at ss and 4 mV at tt. The held level and the static current are met at both corners on every layout. The worst held level is Q2's with A high at ss, 6.3% of VDD, and the static current is at most 0.38 nA. Once the island is off, X stays within 1e-6 of VDD of a rail and the cell draws at most 0.41 nA from VDD at tt on every layout and at ss on four of them. On the seed-1 layout at ss, with A following VDDL down, X falls from VDD to VSS between the two times, passing mid-rail, which neither time sees.
 
-On the seed-7 layout the island_off run at ss did not finish. ngspice stopped on a time step too small at AN 2.0 ms after the ramp, in the case with A following VDDL down, and a run that cannot finish fails. Copies of the deck with the trapezoidal rule show why (*With the island off*). X falls about 2.2 ms after the ramp, and the cell then draws 1.03 uA with Q1 at 0.75 V, which misses both island_off rows. The same copies give 0.10 to 0.12 nA with X at its rail on the layouts of seeds 2, 42 and 1234, as the bench does. So the seed-7 island_off rows at ss stand as a miss.
+On the seed-7 layout the island_off run at ss did not finish. ngspice stopped on a time step too small at AN 2.0 ms after the ramp, in the case with A following VDDL down, and a run that cannot finish fails. Copies of the deck with the trapezoidal rule show why (*With the island off*). X falls about 2.2 ms after the ramp, and the cell then draws 1.03 uA with Q1 at 0.75 V, which misses both island_off rows. The same copies give 0.10 to 0.12 nA with X at a rail on the layouts of seeds 2, 42 and 1234, as the bench does. So the seed-7 island_off rows at ss stand as a miss.
 
 On the seed-1 layout the settled delays at the nominal VDDL are 60.3 ns rising and 62.7 ns falling at tt and 0.30 V, and 222 ns rising and 274 ns falling at ss and 0.40 V, where the first fall after a hold with A high takes 318 ns.
 
