@@ -37,7 +37,7 @@ The rising edge is the other limit near the bottom. XMN1 pulls Q1 down while XMP
 
 When VDDL ramps to 0 V, A and AN both end at 0 V, so neither pull-down works and only leakage would hold Q1. In the reference's circuit Q1 settled where the off currents balance, and the output inverter drew current with X off its rail (*Design review of the daxlate plan*, row 30). Without the keeper our circuit did the same on the schematic. X stayed near its rail, but Q1 sat part way up and the cell drew 225 nA at tt and 869 nA at ss with A following VDDL down.
 
-XMNK1 and XMNK2 conduct only while X is high and Q1 is a threshold above AN. While X is high, K follows Q1 and XMNK2, with its gate on Q1, is a diode from Q1 to AN. With the island off and A having been high, X is high and the keeper holds Q1 a threshold above 0 V, so X stays at VDD at tt. At ss the keeper's threshold lies close to the output inverter's, and on the seed-1 layout Q1 creeps past it and X falls to VSS some milliseconds after the ramp, passing mid-rail. In use the keeper never conducts. With A low, X is low and XMNK1 is off, and XMNK2, whose gate Q1 is then high, holds K at AN. With A high, Q1 is low. On a falling edge AN is high, so the keeper would act only above AN plus a threshold, which is above the output inverter's threshold.
+XMNK1 and XMNK2 conduct only while X is high and Q1 is a threshold above AN. While X is high, K follows Q1 and XMNK2, with its gate on Q1, is a diode from Q1 to AN. With the island off and A having been high, X is high and the keeper holds Q1 a threshold above 0 V, so X stays at VDD at tt. At ss the keeper's threshold lies close to the output inverter's, and on the seed-1 layout Q1 creeps past it and X falls to VSS some milliseconds after the ramp, passing mid-rail (*On the extracted netlist*). In use the keeper never conducts. With A low, X is low and XMNK1 is off, and XMNK2, whose gate Q1 is then high, holds K at AN. With A high, Q1 is low. On a falling edge AN is high, so the keeper would act only above AN plus a threshold, which is above the output inverter's threshold.
 
 The seed-7 layout is the one on which Q1 stops part way up once X has fallen, and misses both rows (*On the extracted netlist*). With A following VDDL down at ss, Q1 crept up from 0 V to 0.27 V over 1.5 ms after the ramp and to 0.43 V by 2 ms, X fell at about 2.2 ms, and Q1 then settled at 0.75 V with 1.03 uA through the output inverter, since the keeper does nothing while X is low. That is from copies of the island_off deck with the trapezoidal rule, because ngspice stopped the bench's own run on a time step too small at AN, 2.0 ms after the ramp. A keeper that also holds Q1 high while X is low is the next change, and we have not tried it.
 
@@ -126,7 +126,7 @@ signoff extracts the layout's netlist with wiring capacitance, after matching it
 | 42 | 0.242 V | 0.386 V | 0.0035 | 0.063 | 0.38 nA | 0.022 nA | 8.3e-07 | 5.9e-07 | 0.41 nA | 0.11 nA |
 | 1234 | 0.240 V | 0.384 V | 0.0035 | 0.063 | 0.38 nA | 0.022 nA | 8.3e-07 | 6.9e-07 | 0.41 nA | 0.13 nA |
 
-The cell converts at the specification's 0.40 V at ss with 14 to 16 mV to spare on the 2 mV grid on every layout, and at 0.30 V at tt with 58 mV or more. The five layouts differ by 2 mV at ss and 4 mV at tt. The held level and the static current are met at both corners on every layout. The worst held level is Q2's with A high at ss, 6.3% of VDD, and the static current is at most 0.38 nA. Once the island is off, X stays within 1e-6 of VDD of a rail and the cell draws at most 0.41 nA from VDD at tt on every layout and at ss on four of them. On the seed-1 layout at ss, with A following VDDL down, X falls from VDD to VSS between the two times, passing mid-rail, which neither time sees.
+The cell converts at the specification's 0.40 V at ss with 14 to 16 mV to spare on the 2 mV grid on every layout, and at 0.30 V at tt with 58 mV or more. The five layouts differ by 2 mV at ss and 4 mV at tt. The held level and the static current are met at both corners on every layout. The worst held level is Q2's with A high at ss, 6.3% of VDD, and the static current is at most 0.38 nA. Once the island is off, X stays within 1e-6 of VDD of a rail and the cell draws at most 0.41 nA from VDD at tt on every layout and at ss on four of them. On the seed-1 layout at ss, with A following VDDL down, X falls from VDD to VSS between the two times, passing mid-rail, which neither time sees. The runner's island_off run on the seed-1 extraction at commit e4cfefb, whose engine, floorplan and schematic are those of 05311fd, shows X falling between 2.05 and 2.13 ms after the ramp.
 
 On the seed-7 layout the island_off run at ss did not finish. ngspice stopped on a time step too small at AN 2.0 ms after the ramp, in the case with A following VDDL down, and a run that cannot finish fails. Copies of the deck with the trapezoidal rule show why (*With the island off*). X falls about 2.2 ms after the ramp, and the cell then draws 1.03 uA with Q1 at 0.75 V, which misses both island_off rows. The same copies give 0.10 to 0.12 nA with X at a rail on the layouts of seeds 2, 42 and 1234, as the bench does. So the seed-7 island_off rows at ss stand as a miss.
 
